@@ -1,0 +1,69 @@
+* Shurra S-parameters, 50 ohm ports at the pads
+
+.include ../netlist/match_in.spice
+.include ../netlist/match_inter.spice
+.include ../netlist/match_out.spice
+.include ../netlist/shurra.spice
+
+Xdut rfin rfout vcc iref 0 shurra
+Vcc vcc 0 {vdd}
+Iref iref iref_src 100u
+Rref iref_src 0 1k
+Xpadin rfin 0 cparasitic c=30f
+Xpadout rfout 0 cparasitic c=30f
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set numdgt=10
+* 0.25 GHz steps put 30, 58, 60, 63 and 70 GHz on the grid
+sp lin 437 1g 110g
+let ghz = real(frequency)/1e9
+let s21 = db(s_2_1)
+let s11 = db(s_1_1)
+let s12 = db(s_1_2)
+let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
+let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
+
+* single-frequency and band figures
+let i60 = 236
+let s21_60g_db = s21[i60]
+let s21_min_db = vecmin(s21[228,248])
+let s11_max_db = vecmax(s11[228,248])
+let s12_max_db = vecmax(s12[116,276])
+let k_min = vecmin(rollett)
+let delta_max = vecmax(delta)
+
+* -3 dB edges: first crossings of the peak less 3 dB, searched outward from 60 GHz
+let level = vecmax(s21) - 3
+let bw_low_ghz = 60
+let bw_high_ghz = 60
+if s21[i60] >= level
+  let i = i60
+  while i > 0
+    if s21[i-1] < level
+      break
+    end
+    let i = i - 1
+  end
+  let bw_low_ghz = ghz[i]
+  if i > 0
+    let bw_low_ghz = ghz[i-1] + (ghz[i]-ghz[i-1])*(level-s21[i-1])/(s21[i]-s21[i-1])
+  end
+  let i = i60
+  let last = length(ghz) - 1
+  while i < last
+    if s21[i+1] < level
+      break
+    end
+    let i = i + 1
+  end
+  let bw_high_ghz = ghz[i]
+  if i < last
+    let bw_high_ghz = ghz[i] + (ghz[i+1]-ghz[i])*(s21[i]-level)/(s21[i]-s21[i+1])
+  end
+end
+
+print s21_60g_db s21_min_db bw_low_ghz bw_high_ghz s11_max_db s12_max_db k_min delta_max
+.endc
+.end

@@ -1,0 +1,8 @@
+* Input match: double stub with the DC block after the first stub
+
+.subckt match_in pad b bias gnd lstub1=150p cblock=400f lseries=100p lstub2=150p
+Xstub1 pad gnd coil ind={lstub1}
+Xblock pad mid cap_cmim w={sqrt(cblock/1.5e-15)*1e-6} l={sqrt(cblock/1.5e-15)*1e-6}
+Xseries mid b coil ind={lseries}
+Xstub2 b bias coil ind={lstub2}
+.ends match_in

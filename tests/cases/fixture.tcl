@@ -1,0 +1,238 @@
+# Shared helpers for the tests, sourced by every tests/*.test file
+
+namespace eval fixture {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable cases [file join $root tests cases]
+    variable scratch {}
+    variable counter 0
+
+    variable frequency 60e9
+    variable period [expr {1.0 / 60e9}]
+    variable limit [expr {10.0 ** -0.1}]
+}
+
+# Scratch folder under TMPDIR, removed by fixture::cleanup
+proc fixture::scratch {} {
+    variable scratch
+    if {$scratch ne {}} {
+        return $scratch
+    }
+    set base /tmp
+    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+        set base $::env(TMPDIR)
+    }
+    for {set attempt 0} {$attempt < 100} {incr attempt} {
+        set candidate [file join $base shurra-tests-[pid]-[expr {int(rand() * 1e9)}]]
+        if {![file exists $candidate]} {
+            file mkdir $candidate
+            set scratch $candidate
+            return $scratch
+        }
+    }
+    error "could not make a scratch folder under $base"
+}
+
+proc fixture::cleanup {} {
+    variable scratch
+    if {$scratch ne {}} {
+        file delete -force $scratch
+        set scratch {}
+    }
+}
+
+proc fixture::path {name} {
+    return [file join [scratch] $name]
+}
+
+# Fill in a deck from tests/cases, run it with ngspice in the scratch folder
+# and return the ngspice output
+proc fixture::runDeck {name substitutions} {
+    variable cases
+    variable counter
+    set channel [open [file join $cases $name]]
+    set text [read $channel]
+    close $channel
+
+    set deck [path "deck[incr counter]-$name"]
+    set channel [open $deck w]
+    puts -nonewline $channel [string map $substitutions $text]
+    close $channel
+
+    set here [pwd]
+    cd [scratch]
+    try {
+        set output [exec ngspice -b $deck 2>@1]
+    } finally {
+        cd $here
+    }
+    return $output
+}
+
+# PWL pairs for an envelope that holds one level per step and ramps from the
+# previous level over the first two cycles. The ends are pinned because
+# ngspice extends a B source pwl with the slope of its outer segments.
+proc fixture::envelope {levels cycles {start 0} {initial 0}} {
+    variable period
+    set pairs [list 0 $initial]
+    set previous $initial
+    set stepStart $start
+    foreach level $levels {
+        if {$stepStart > 0} {
+            lappend pairs $stepStart $previous
+        }
+        lappend pairs [expr {$stepStart + 2 * $period}] $level
+        set previous $level
+        set stepStart [expr {$stepStart + $cycles * $period}]
+    }
+    lappend pairs [expr {$stepStart + 1000 * $period}] $previous
+    return [join $pairs ", "]
+}
+
+# Make a stepped transient rawfile and return its path. Settings:
+#   emf      EMF amplitude per step (V)
+#   out      output amplitude per step (V)
+#   supply   supply current per step (A), drawn from vcc
+#   vcc      supply voltage (V)
+#   cycles   carrier cycles per step
+#   start    time of the first step (s)
+#   stop     transient length in steps (defaults to the number of steps)
+#   lets     extra control lines, for example vce_ vectors
+#   vectors  vectors to write
+#   filetype binary or ascii
+proc fixture::transient {name settings} {
+    variable frequency
+    variable period
+    set settings [dict merge {
+        supply {} vcc 2.5 cycles 40 start 0 lets {} filetype binary
+        vectors {v(emf) v(rfout) v(vcc) i(vcc)}
+    } $settings]
+    dict with settings {}
+    if {$supply eq {}} {
+        set supply [lrepeat [llength $emf] 0.04]
+    }
+    if {![info exists stop]} {
+        set stop [llength $emf]
+    }
+
+    set raw [path $name.raw]
+    set output [runDeck compression.sp [list \
+        @FREQ@ $frequency \
+        @EMF@ [envelope $emf $cycles $start] \
+        @OUT@ [envelope $out $cycles $start] \
+        @SUPPLY@ [envelope $supply $cycles $start [lindex $supply 0]] \
+        @VCC@ $vcc \
+        @TMAX@ [expr {$period / 40}] \
+        @TSTOP@ [expr {$start + $stop * $cycles * $period}] \
+        @FILETYPE@ $filetype \
+        @LETS@ [join $lets \n] \
+        @RAW@ $raw \
+        @VECTORS@ [join $vectors]]]
+    if {![file isfile $raw]} {
+        error "ngspice wrote no $raw:\n$output"
+    }
+    return $raw
+}
+
+# EMF and output amplitudes for steps of available input power (mW), gain
+# ratio to the small-signal gain and small-signal gain (linear)
+proc fixture::drive {inputPowers ratios gain} {
+    set emf {}
+    set out {}
+    foreach power $inputPowers ratio $ratios {
+        set watts [expr {$power * 1e-3}]
+        lappend emf [expr {sqrt(8.0 * 50 * $watts)}]
+        lappend out [expr {sqrt(2.0 * 50 * $watts * $gain * $ratio)}]
+    }
+    return [list $emf $out]
+}
+
+# Run compression.tcl as its own process and return a dict with its exit
+# status and its stdout and stderr together
+proc fixture::measure {args} {
+    variable root
+    set script [file join $root scripts compression.tcl]
+    set command [list [info nameofexecutable] $script {*}$args]
+    set code [catch {exec {*}$command 2>@1} output options]
+    set status 0
+    if {$code} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        set errorCode [dict get $options -errorcode]
+        if {[lindex $errorCode 0] eq "CHILDSTATUS"} {
+            set status [lindex $errorCode 2]
+        } else {
+            set status -1
+        }
+    }
+    return [dict create status $status output $output]
+}
+
+# Figures (name = number) of a successful run. Any other line but the step
+# log is an error.
+proc fixture::figures {result} {
+    if {[dict get $result status] != 0} {
+        error "compression.tcl failed with status [dict get $result status]:\n[dict get $result output]"
+    }
+    set figures [dict create]
+    foreach line [split [dict get $result output] \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "figure $name is not a number: $value"
+            }
+            dict set figures $name $value
+        } elseif {![regexp {^step \d+ } $line]} {
+            error "unexpected output line \"$line\""
+        }
+    }
+    return $figures
+}
+
+proc fixture::figure {result name} {
+    set figures [figures $result]
+    if {![dict exists $figures $name]} {
+        error "no figure $name in:\n[dict get $result output]"
+    }
+    return [dict get $figures $name]
+}
+
+# Step log as a dict keyed by step number, each a dict of its fields
+proc fixture::steps {result} {
+    figures $result
+    set steps [dict create]
+    foreach line [split [dict get $result output] \n] {
+        if {[regexp {^step (\d+) (.*)$} $line -> index fields]} {
+            dict set steps $index $fields
+        }
+    }
+    return $steps
+}
+
+# Close to within a tolerance, reported with both values when not
+proc fixture::near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "got $value, expected $expected within $tolerance"
+}
+
+proc fixture::dbm {milliwatts} {
+    return [expr {10.0 * log10($milliwatts)}]
+}
+
+proc fixture::readBytes {path} {
+    set channel [open $path rb]
+    set contents [read $channel]
+    close $channel
+    return $contents
+}
+
+proc fixture::writeBytes {path contents} {
+    set channel [open $path wb]
+    puts -nonewline $channel $contents
+    close $channel
+    return $path
+}
+
+# Exit status and whether the message contains a pattern
+proc fixture::refused {result pattern} {
+    list [dict get $result status] [string match -nocase $pattern [dict get $result output]]
+}
