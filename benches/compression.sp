@@ -9,7 +9,6 @@
 .param period={1/freq}
 .param cycles=40
 .param ramp={2*period}
-.param op1db_expected=6
 * pref is the expected input P1dB (dBm); the control block sets it from the corner's gain
 .param pref=-20
 
@@ -44,7 +43,9 @@ Rsource emf rfin 50
 .control
 set numdgt=10
 
-* small-signal gain at 60 GHz sets the step levels
+* small-signal gain at 60 GHz sets the step levels around the expected
+* input P1dB: the output P1dB budget of the worst corner (+6 dBm), less the gain
+let op1db_expected = 6
 ac lin 1 60g 60g
 let gain_ac_db = 10*log10(4*mag(v(rfout))^2)
 let pref_new = op1db_expected - gain_ac_db + 1
