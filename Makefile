@@ -1,10 +1,16 @@
 # Shurra build, simulation and checks
+#   make sim       netlists, S-parameters and compression at typical, results table
+#   make check     what CI runs: tests, then signoff run on every configuration
+#   make loadpull  stage 3 load-pull at slow_cold (design review R1), table in build/
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := cascode bias_mirror cascode_bias ref_mirror
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LOADS := 30 38 46 54 62 70 80
 
-.PHONY: netlist sim test check clean
+.PHONY: netlist sim test check loadpull clean
 
 netlist: $(NETLISTS)
 
@@ -14,15 +20,23 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	test -s $@
 
 sim: netlist
-	signoff sim signoff/shurra.toml sparam --corner tt
+	signoff sim signoff/shurra.toml sparam --corner tt --samples 0
 	signoff sim signoff/shurra.toml compression --corner tt
+	@echo
+	@echo "Shurra at typical, schematic (make sim)"
+	@cat build/signoff/shurra.sim.sparam/spec/table.md build/signoff/shurra.sim.compression/spec/table.md | grep -v '^|---' | awk 'NR == 1 || !/^\| Row/'
+
+loadpull: netlist
+	signoff sim signoff/shurra.toml loadpull --corner slow_cold
+	tclsh scripts/loadpull.tcl build/signoff/shurra.sim.loadpull/spec/loadpull/slow_cold $(LOADS) | tee build/loadpull.txt
 
 test:
 	tclsh tests/all.tcl
 
 check: netlist test
-	for config in signoff/shurra.toml; do signoff run $$config || exit 1; done
-	cat signoff/pending
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

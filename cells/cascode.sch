@@ -9,9 +9,10 @@ T {same 16 emitters as Q1 hold Q1 near Vcb = 0} -40 -385 0 0 0.25 0.25 {}
 T {Q1 common emitter} -40 130 0 0 0.3 0.3 {}
 T {16 emitters, about 1.4 mA each at 22 mA in stage 3
 two Nx = 8 per device keep the model inside Nx 1 to 10} -40 165 0 0 0.25 0.25 {}
-T {4 ohm: keeps Q2's base low at 60 GHz;
-30 ohm gave Q2 a negative output conductance
-from 19 to 75 GHz; 50/0.5 um, heads included} -520 -150 0 0 0.25 0.25 {}
+T {30 ohm damps the stack's 2 pF decap; 10/0.89 um, heads included} -520 -150 0 0 0.25 0.25 {}
+T {local 1 pF at Q2's base: without it the 30 ohm
+gives Q2 a negative output conductance from 19 to 75 GHz
+25.8 x 25.8 um} -520 -110 0 0 0.25 0.25 {}
 T {16 ohm base resistor per half (8 ohm per stage):
 sets each stage's gain near 9 dB and the input Q near 1
 for the 52 to 70 GHz band; 12.5/0.5 um, heads included} -520 120 0 0 0.25 0.25 {}
@@ -73,9 +74,9 @@ C {devices/lab_pin.sym} 20 -90 0 0 {name=l10 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -240 -170 0 0 {name=l11 sig_type=std_logic lab=casb}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l12 sig_type=std_logic lab=casb}
 C {sg13g2_pr/rppd.sym} -240 -230 0 0 {name=Rdamp
-w=50u
-l=0.5u
-value=4
+w=10u
+l=0.89u
+value=30.1
 model=rppd
 body=gnd
 spiceprefix=X
@@ -104,3 +105,11 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 130 -30 0 0 {name=l16 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 130 30 0 0 {name=l17 sig_type=std_logic lab=bb}
+C {sg13g2_pr/cap_cmim.sym} -330 -140 0 0 {name=Cb
+model=cap_cmim
+w=25.8u
+l=25.8u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} -330 -170 0 0 {name=l18 sig_type=std_logic lab=casb}
+C {devices/lab_pin.sym} -330 -110 0 0 {name=l19 sig_type=std_logic lab=gnd}

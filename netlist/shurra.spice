@@ -20,10 +20,10 @@
 *   cblock_out     1 pF  DC block
 
 .subckt shurra rfin rfout vcc iref gnd
-+ lstub1=300p cblock_in=650f lseries_in=20p lstub2=63p
-+ lcollector1=46p cseries1=1.9p lbase2=27p
-+ lcollector2=52p cseries2=340f lbase3=77p
-+ lchoke=147p lseries_out=58p cblock_out=1p
++ lstub1=300p cblock_in=2p lseries_in=25p lstub2=72p
++ lcollector1=28p cseries1=690f lbase2=36p
++ lcollector2=49p cseries2=530f lbase3=72p
++ lchoke=300p lseries_out=133p cblock_out=1p
 + cwire_b=8f cwire_c=8f
 Xin rfin b1 bias1 gnd match_in lstub1={lstub1} cblock={cblock_in} lseries={lseries_in} lstub2={lstub2}
 Xinter1 c1 vccd1 b2 bias2 gnd match_inter lcollector={lcollector1} cseries={cseries1} lbase={lbase2}

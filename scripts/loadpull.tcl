@@ -1,0 +1,40 @@
+#!/usr/bin/env tclsh
+# Load-pull table from the rawfiles of benches/loadpull.sp: output P1dB and
+# saturated power of stage 3 for each load resistor, read by compression.tcl
+# with the bench's 10 ohm source and the load as the output resistance.
+# usage: tclsh scripts/loadpull.tcl DIR LOAD...
+
+set here [file dirname [file normalize [info script]]]
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh loadpull.tcl DIR LOAD..."
+    exit 1
+}
+set dir [lindex $argv 0]
+set best {}
+puts [format "%-8s %-12s %-12s %-10s" load_ohm op1db_dbm psat_dbm gain_db]
+foreach load [lrange $argv 1 end] {
+    set raw [file join $dir loadpull_raw_$load]
+    if {[catch {exec tclsh [file join $here compression.tcl] -source 10 -load $load $raw} output]} {
+        puts stderr "loadpull: $load ohm: $output"
+        exit 1
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name {op1db_dbm psat_dbm gain_db} {
+        if {![dict exists $figures $name]} {
+            puts stderr "loadpull: $load ohm: compression.tcl printed no $name"
+            exit 1
+        }
+    }
+    set op1db [dict get $figures op1db_dbm]
+    puts [format "%-8s %-12.3f %-12.3f %-10.3f" $load $op1db [dict get $figures psat_dbm] [dict get $figures gain_db]]
+    if {$best eq {} || $op1db > [lindex $best 1]} {
+        set best [list $load $op1db]
+    }
+}
+puts "best_load_ohm = [lindex $best 0]"
+puts "best_op1db_dbm = [lindex $best 1]"
