@@ -1,0 +1,96 @@
+# Shurra design notes
+
+Design failures met on the way, each with its cause and fix, and the records
+that the review asked for. Every figure is from the schematic (pa_core from
+its xschem cells, estimated 8 fF wire loads), run with `signoff sim
+signoff/shurra.toml BENCH --corner CORNER` on 2026-12-22 unless it says
+otherwise.
+
+## Failures
+
+### Every stage oscillated on its own: negative output conductance
+The first cut had a 30 ohm rppd between the stack's 2 pF decap and Q2's base,
+and nothing else at the base. Each stage, extracted alone as a two-port at
+typical, showed a negative output conductance from 19 to 75 GHz (down to
+-1.0 mS at 60 GHz for stage 3). With the first network values the amplifier
+had 60 dB of gain near 40 GHz, |S22| above 0 dB at 22 and 37 GHz, K down to
+0.003 and |Delta| up to 1.53. Cause: a resistive base impedance on a common-base
+HBT feeds Cbc back with the wrong phase. A first fix, cutting the rppd to 4 ohm,
+held at typical but left -0.17 mS at fast_cold, where the output port showed
+|S22| of +0.36 dB and K of -161 from 49 to 64 GHz. Fix: a local 1 pF cap_cmim
+at Q2's base inside the cascode cell, with the 30 ohm rppd kept between it and
+the stack decap as the damping the plan wanted. Stage 3's output conductance is
+then +0.8 mS at 60 GHz at fast_cold and positive from 1 to 110 GHz.
+
+### Too much gain, too narrow a band
+Q1's input is about 2.3 - j13 ohm at 60 GHz, a Q near 6, and each stage alone
+had a maximum stable gain of 17 to 27 dB. Matching that input from a
+kilo-ohm collector gave a narrow, 50 dB peak that moved with every value.
+Fix: a 16 ohm rppd in each Q1 half's base (8 ohm per stage), which makes the
+input about 12 - j15 ohm, cuts each stage to about 9 dB in the amplifier and
+lets the networks cover 47 to 80 GHz at typical.
+
+### Hand-set network values
+The first values were set by hand from single-stage estimates and missed the
+band by 15 GHz. The values in netlist/shurra.spice come from a Nelder-Mead
+search over the twelve coils and caps on the whole amplifier's S-parameters at
+typical (goal: 27 to 29.5 dB from 57 to 64 GHz, S11 below -13 dB, K above 1.5,
+the gain peak within 2 dB of 61.5 GHz, coils of 20 to 300 pH, stage 3's
+collector load within 1.5 ohm of the load-pull choice). The search ran outside
+the project on ngspice; its result was then run through every bench at every
+corner.
+
+### The load in the plan was too low
+The plan put stage 3's load at 34 to 40 ohm from a 0.7 V swing estimate. The
+load-pull at slow_cold (doc/loadpull.md) puts the best P1dB near 62 ohm and
+the best saturated power at 54 to 62 ohm. Fix: the output network was re-tuned
+for about 55 ohm; the output P1dB at slow_cold rose from +8.2 dBm (38 ohm,
+first network) to +9.3 dBm.
+
+### Bench errors seen in the first CI run
+- compression.sp read a .param from the control block, so the step level came
+  out empty and ngspice stopped at 'alterparam pref='. Fix: the expected
+  output P1dB is a vector in the control block.
+- idle.sp measured par('-v(vcc)*i(vcc)*1000'), which control-mode meas does
+  not take. Fix: the power is a let vector first.
+- loadpull.sp wrote loadpull_$rl.raw, which ngspice reads as the variable
+  'rl.raw'. Fix: no extension on those rawfiles.
+
+### Edge test tilted by the pads
+The first tank test of the -3 dB edges read both edges 0.25 GHz low: the 30 fF
+pads at both ports tilt a 50 ohm response by about 0.2 dB across the band.
+Fix: the test removes the pads along with the amplifier, since it checks the
+edge search and not the pads.
+
+## Records
+
+### R6: S-parameters at slow_hot and fast_cold
+| corner | S21 at 60 GHz | lowest S21, 58 to 63 GHz | -3 dB band | S11 max | K min | abs(Delta) max |
+|---|---|---|---|---|---|---|
+| tt | 28.23 dB | 28.07 dB | 46.7 to 80.4 GHz | -13.08 dB | 1811 | 0.9798 |
+| slow_hot | 17.54 dB | 17.33 dB | 41.5 to 77.4 GHz | -11.75 dB | 5838 | 0.9766 |
+| fast_cold | 37.76 dB | 37.41 dB | 50.6 to 82.6 GHz | -15.54 dB | 583 | 0.9821 |
+
+The lowest K lies at fast_cold as the review expected. |Delta| peaks at 1 GHz,
+where both DC-blocked ports reflect almost fully. slow_hot keeps 2.3 dB over
+the 15 dB row, less than the 5 dB the plan budgeted (20 dB at slow_hot); the
+typical gain sits at the plan's 28 dB, and the spread from slow_hot to
+fast_cold is 20 dB instead of 16 dB.
+
+### Compression at every corner, and its CPU time
+| corner | gain | output P1dB | saturated | PAE | peak Vce Q1 | peak Vcb Q2 | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 28.23 dB | 10.66 dBm | 12.51 dBm | 14.7 % | 0.92 V | 2.35 V | 9.1 s |
+| slow_cold | 25.51 dB | 9.34 dBm | 11.77 dBm | 13.8 % | 0.95 V | 1.96 V | 9.3 s |
+| slow_hot | 17.52 dB | 6.75 dBm | 10.47 dBm | 9.3 % | 0.84 V | 1.97 V | 10.5 s |
+| fast_cold | 37.79 dB | 12.87 dBm | 13.32 dBm | 16.1 % | 0.97 V | 2.67 V | 9.8 s |
+| fast_hot | 30.44 dB | 12.54 dBm | 13.20 dBm | 15.3 % | 0.93 V | 2.75 V | 10.4 s |
+
+CPU is the user time of `signoff sim ... compression` (one ngspice run and its
+post script) on this machine; the budget is 45 s a run. The peaks come from
+the 40-cycle top step, not from a thermal steady state (review R12).
+
+### Idle at typical
+pdc 100.9 mW; stage currents 6.87, 9.74 and 20.72 mA (idle bench). Over the
+20 mismatch samples pdc runs from 91.8 to 106.2 mW; stage 1 spans 5.8 to
+9.6 mA, because QR is one emitter against Q1's sixteen.
