@@ -6,19 +6,20 @@ S {}
 E {}
 T {8 fingers
 IREF, 12.5 uA a finger} -40 110 0 0 0.25 0.25 {}
-T {35 fingers
-4.375 x IREF} 190 110 0 0 0.25 0.25 {}
-T {50 fingers
-6.25 x IREF} 420 110 0 0 0.25 0.25 {}
-T {110 fingers
-13.75 x IREF} 650 110 0 0 0.25 0.25 {}
+T {36 fingers
+4.5 x IREF} 190 110 0 0 0.25 0.25 {}
+T {51 fingers
+6.375 x IREF} 420 110 0 0 0.25 0.25 {}
+T {117 fingers
+14.625 x IREF} 650 110 0 0 0.25 0.25 {}
 T {12 fingers
 1.5 x IREF} 880 110 0 0 0.25 0.25 {}
 T {12 fingers
 1.5 x IREF} 1110 110 0 0 0.25 0.25 {}
 T {12 fingers
 1.5 x IREF} 1340 110 0 0 0.25 0.25 {}
-T {5/1 um fingers everywhere, ratios set by ng} 0 -250 0 0 0.3 0.3 {}
+T {5/1 um fingers everywhere, ratios set by ng
+ob1 to ob3 sit 3 to 6% above 1/16 of 7, 10 and 22 mA: QR's feed also carries Q1's base current} 0 -250 0 0 0.3 0.3 {}
 T {Wide fingers keep the overdrive low, so oc1 to oc3 stay within 2% with 0.4 V across them at slow_cold.
 The instance format adds as, ad, ps and pd (0.34 um end and 0.38 um shared strips),
 which the kit symbol leaves out.} 0 -220 0 0 0.25 0.25 {}
@@ -75,43 +76,43 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {devices/lab_pin.sym} -50 0 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 230 0 0 0 {name=Mob1
 l=1u
-w=175u
-ng=35
+w=180u
+ng=36
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=34p
-ad=34p
-ps=193.6u
-pd=193.6u
+as=35.7p
+ad=34.2p
+ps=204.28u
+pd=193.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 250 80 0 1 {name=l3 sig_type=std_logic lab=ob1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 0 0 0 {name=Mob2
 l=1u
-w=250u
-ng=50
+w=255u
+ng=51
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=49p
-ad=47.5p
-ps=279.6u
-pd=269u
+as=49.2p
+ad=49.2p
+ps=279.68u
+pd=279.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 410 0 0 0 {name=l4 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 480 80 0 1 {name=l5 sig_type=std_logic lab=ob2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 690 0 0 0 {name=Mob3
 l=1u
-w=550u
-ng=110
+w=585u
+ng=117
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=106p
-ad=104.5p
-ps=602.4u
-pd=591.8u
+as=111.9p
+ad=111.9p
+ps=634.76u
+pd=634.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 710 80 0 1 {name=l7 sig_type=std_logic lab=ob3}

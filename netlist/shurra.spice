@@ -1,22 +1,20 @@
 * Shurra top level: matching networks around the core, with estimated wire loads
 *
-* Network values come from a Nelder-Mead search on the whole amplifier's
-* S-parameters at typical (schematic, ngspice .sp 1 to 110 GHz): flat |S21|
-* near 28 dB from 57 to 64 GHz, S11 below -13 dB, K above 1.5 everywhere,
-* every coil 20 pH or more, and stage 3's collector load held at 38 ohm
-* (the load-pull choice for slow_cold, see doc/loadpull.md).
-*   lstub1       300 pH  resonates the 30 fF pad near 53 GHz and returns RFIN to ground
-*   cblock_in    650 fF  DC block; its reactance is part of the series arm
-*   lseries_in    20 pH  trims the series arm
-*   lstub2        63 pH  shunt at Q1's base of stage 1, feeds bias1
-*   lcollector1   46 pH  tunes stage 1's collector (about 45 fF with the wire)
-*   cseries1     1.9 pF  DC block, nearly a short at 60 GHz
-*   lbase2        27 pH  with lcollector1 sets stage 1's load: a low-Q, wide band
-*   lcollector2   52 pH  tunes stage 2's collector
-*   cseries2     340 fF  series arm that steps stage 3's input down to stage 2's load
-*   lbase3        77 pH  shunt at stage 3's base, feeds bias3
-*   lchoke       147 pH  with lseries_out, cblock_out and the pad: 38 ohm at Q2 of stage 3
-*   lseries_out   58 pH
+* Network values from a Nelder-Mead search on the whole amplifier's
+* S-parameters at typical, with stage 3's collector load held at the
+* load-pull choice (about 55 ohm, doc/loadpull.md)
+*   lstub1       300 pH  resonates the 30 fF pad near 53 GHz, grounds RFIN
+*   cblock_in      2 pF  DC block
+*   lseries_in    25 pH  trims the series arm
+*   lstub2        72 pH  shunt at stage 1's base, feeds bias1
+*   lcollector1   28 pH  low, so stage 1 sees a wide, low-Q load
+*   cseries1     690 fF  series arm of the first step-down
+*   lbase2        36 pH  shunt at stage 2's base, feeds bias2
+*   lcollector2   49 pH
+*   cseries2     530 fF
+*   lbase3        72 pH  shunt at stage 3's base, feeds bias3
+*   lchoke       300 pH  mostly a feed; lseries_out tunes out Q2's capacitance
+*   lseries_out  133 pH  with the block and the pad: 55 ohm at Q2 of stage 3
 *   cblock_out     1 pF  DC block
 
 .subckt shurra rfin rfout vcc iref gnd

@@ -37,18 +37,18 @@ port), typical corner, 2.5 V, 27 C, made by `make sim` and, for the DC power,
 
 | row | specification | Shurra, schematic, typical |
 |---|---|---|
-| abs(S21) at 60 GHz | 15 dB at least | 28.23 dB |
-| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 28.07 dB |
-| -3 dB band | covers 58 to 63 GHz | 46.7 to 80.4 GHz |
-| highest abs(S11), 58 to 63 GHz | -7 dB at most | -13.08 dB |
+| abs(S21) at 60 GHz | 15 dB at least | 28.54 dB |
+| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 28.40 dB |
+| -3 dB band | covers 58 to 63 GHz | 46.5 to 80.1 GHz |
+| highest abs(S11), 58 to 63 GHz | -7 dB at most | -12.96 dB |
 | highest abs(S12), 30 to 70 GHz | -40 dB at most | -121.9 dB |
-| lowest Rollett K, 1 to 110 GHz | above 1 | 1811 |
+| lowest Rollett K, 1 to 110 GHz | above 1 | 1737 |
 | highest abs(Delta), 1 to 110 GHz | below 1 | 0.9798 |
-| gain from the lowest compression step | 15 dB at least | 28.23 dB |
-| output P1dB at 60 GHz | +4 dBm at least | +10.66 dBm |
-| saturated output power (stretch) | +9 dBm at least | +12.51 dBm |
-| peak PAE (stretch) | 10 % at least | 14.7 % |
-| DC power, no drive | 130 mW at most | 100.9 mW |
+| gain from the lowest compression step | 15 dB at least | 28.54 dB |
+| output P1dB at 60 GHz | +4 dBm at least | +10.98 dBm |
+| saturated output power (stretch) | +9 dBm at least | +12.58 dBm |
+| peak PAE (stretch) | 10 % at least | 14.6 % |
+| DC power, no drive | 130 mW at most | 105.2 mW |
 
 The other corners, the mismatch runs and the load-pull are in
 doc/design_notes.md and doc/loadpull.md. No figure here comes from the drawn

@@ -45,7 +45,7 @@ The plan put stage 3's load at 34 to 40 ohm from a 0.7 V swing estimate. The
 load-pull at slow_cold (doc/loadpull.md) puts the best P1dB near 62 ohm and
 the best saturated power at 54 to 62 ohm. Fix: the output network was re-tuned
 for about 55 ohm; the output P1dB at slow_cold rose from +8.2 dBm (38 ohm,
-first network) to +9.3 dBm.
+first network) to +9.7 dBm.
 
 ### Bench errors seen in the first CI run
 - compression.sp read a .param from the control block, so the step level came
@@ -67,30 +67,41 @@ edge search and not the pads.
 ### R6: S-parameters at slow_hot and fast_cold
 | corner | S21 at 60 GHz | lowest S21, 58 to 63 GHz | -3 dB band | S11 max | K min | abs(Delta) max |
 |---|---|---|---|---|---|---|
-| tt | 28.23 dB | 28.07 dB | 46.7 to 80.4 GHz | -13.08 dB | 1811 | 0.9798 |
-| slow_hot | 17.54 dB | 17.33 dB | 41.5 to 77.4 GHz | -11.75 dB | 5838 | 0.9766 |
-| fast_cold | 37.76 dB | 37.41 dB | 50.6 to 82.6 GHz | -15.54 dB | 583 | 0.9821 |
+| tt | 28.54 dB | 28.40 dB | 46.5 to 80.1 GHz | -12.96 dB | 1737 | 0.9798 |
+| slow_hot | 17.73 dB | 17.50 dB | 41.2 to 77.1 GHz | -11.67 dB | 5638 | 0.9766 |
+| fast_cold | 38.11 dB | 37.77 dB | 50.4 to 82.3 GHz | -15.34 dB | 560 | 0.9821 |
 
 The lowest K lies at fast_cold as the review expected. |Delta| peaks at 1 GHz,
-where both DC-blocked ports reflect almost fully. slow_hot keeps 2.3 dB over
+where both DC-blocked ports reflect almost fully. slow_hot keeps 2.7 dB over
 the 15 dB row, less than the 5 dB the plan budgeted (20 dB at slow_hot); the
 typical gain sits at the plan's 28 dB, and the spread from slow_hot to
-fast_cold is 20 dB instead of 16 dB.
+fast_cold is 20 dB instead of 16 dB. Over the 20 mismatch samples at typical,
+S21 at 60 GHz runs from 26.24 to 30.13 dB and S11 reaches -9.06 dB.
+S12 near -122 dB is a schematic figure: no ground, supply or substrate
+coupling is modelled, so the drawn core will set the real isolation.
 
 ### Compression at every corner, and its CPU time
 | corner | gain | output P1dB | saturated | PAE | peak Vce Q1 | peak Vcb Q2 | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 28.23 dB | 10.66 dBm | 12.51 dBm | 14.7 % | 0.92 V | 2.35 V | 9.1 s |
-| slow_cold | 25.51 dB | 9.34 dBm | 11.77 dBm | 13.8 % | 0.95 V | 1.96 V | 9.3 s |
-| slow_hot | 17.52 dB | 6.75 dBm | 10.47 dBm | 9.3 % | 0.84 V | 1.97 V | 10.5 s |
-| fast_cold | 37.79 dB | 12.87 dBm | 13.32 dBm | 16.1 % | 0.97 V | 2.67 V | 9.8 s |
-| fast_hot | 30.44 dB | 12.54 dBm | 13.20 dBm | 15.3 % | 0.93 V | 2.75 V | 10.4 s |
+| tt | 28.54 dB | 10.98 dBm | 12.58 dBm | 14.6 % | 0.92 V | 2.37 V | 9.9 s |
+| slow_cold | 25.78 dB | 9.67 dBm | 11.86 dBm | 13.7 % | 0.95 V | 1.99 V | 11.5 s |
+| slow_hot | 17.71 dB | 7.05 dBm | 10.49 dBm | 9.2 % | 0.83 V | 1.99 V | 11.8 s |
+| fast_cold | 38.13 dB | 13.14 dBm | 13.40 dBm | 16.0 % | 0.98 V | 2.68 V | 14.5 s |
+| fast_hot | 30.80 dB | 12.77 dBm | 13.27 dBm | 15.1 % | 0.93 V | 2.76 V | 12.7 s |
 
 CPU is the user time of `signoff sim ... compression` (one ngspice run and its
 post script) on this machine; the budget is 45 s a run. The peaks come from
-the 40-cycle top step, not from a thermal steady state (review R12).
+the 40-cycle top step, not from a thermal steady state (review R12). Q2's
+collector-emitter peak reaches 3.48 V at fast_cold, above BVCEO, as the held
+base allows; its collector-base peak stays under the 3.0 V budget.
 
 ### Idle at typical
-pdc 100.9 mW; stage currents 6.87, 9.74 and 20.72 mA (idle bench). Over the
-20 mismatch samples pdc runs from 91.8 to 106.2 mW; stage 1 spans 5.8 to
-9.6 mA, because QR is one emitter against Q1's sixteen.
+pdc 105.15 mW; stage currents 7.06, 9.93 and 21.94 mA (idle bench). The
+mirror copies ob1 to ob3 sit 3 to 6% above a sixteenth of the target currents,
+because each QR feed also carries its Q1 pair's base current; with exact
+ratios the stages ran at 6.87, 9.74 and 20.71 mA.
+
+Over the 20 mismatch samples pdc runs from 92.9 to 123.6 mW and stage 3 from
+17.5 to 29.0 mA (sigma 2.9 mA). The spread comes with QR being one emitter
+against Q1's sixteen; it leaves 6.4 mW on the pdc_mismatch row and is the
+first thing to look at when the corners and mismatch are closed.
