@@ -79,6 +79,6 @@ the pending list, which is not a sign-off.
 | netlist/ | SPICE levels: coil model, pa_stage, pa_core, matching networks, top level |
 | benches/ | ngspice decks: sparam, compression, idle, loadpull |
 | scripts/ | Tcl: rawfile reader, compression and load-pull measurement |
-| tests/ | tcltest suites; decks and stand-ins we wrote in tests/cases/ |
+| tests/ | tcltest suites; their decks and stand-in circuits in tests/cases/ |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review table, design notes, load-pull record |
