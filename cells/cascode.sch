@@ -9,10 +9,10 @@ T {same 16 emitters as Q1 hold Q1 near Vcb = 0} -40 -385 0 0 0.25 0.25 {}
 T {Q1 common emitter} -40 130 0 0 0.3 0.3 {}
 T {16 emitters, about 1.4 mA each at 22 mA in stage 3
 two Nx = 8 per device keep the model inside Nx 1 to 10} -40 165 0 0 0.25 0.25 {}
-T {30 ohm damps the stack's 2 pF decap; 10/0.89 um, heads included} -520 -150 0 0 0.25 0.25 {}
+T {30 ohm damps the stack's 2 pF decap; 10/0.89 um, heads included} -820 -150 0 0 0.25 0.25 {}
 T {local 1 pF at Q2's base: without it the 30 ohm
 gives Q2 a negative output conductance from 19 to 75 GHz
-25.8 x 25.8 um} -520 -110 0 0 0.25 0.25 {}
+25.8 x 25.8 um} -820 -110 0 0 0.25 0.25 {}
 T {16 ohm base resistor per half (8 ohm per stage):
 sets each stage's gain near 9 dB and the input Q near 1
 for the 52 to 70 GHz band; 12.5/0.5 um, heads included} -520 120 0 0 0.25 0.25 {}
