@@ -8,7 +8,6 @@ CELLS := cascode bias_mirror cascode_bias ref_mirror
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LOADS := 30 38 46 54 62 70 80
 
 .PHONY: netlist sim test check loadpull clean
 
@@ -28,7 +27,8 @@ sim: netlist
 
 loadpull: netlist
 	signoff sim signoff/shurra.toml loadpull --corner slow_cold
-	tclsh scripts/loadpull.tcl build/signoff/shurra.sim.loadpull/spec/loadpull/slow_cold $(LOADS) | tee build/loadpull.txt
+	tclsh scripts/loadpull.tcl build/signoff/shurra.sim.loadpull/spec/loadpull/slow_cold > build/loadpull.txt
+	cat build/loadpull.txt
 
 test:
 	tclsh tests/all.tcl

@@ -5,24 +5,10 @@
 .include ../netlist/match_out.spice
 .include ../netlist/shurra.spice
 
-.param freq=60g
-.param period={1/freq}
-.param cycles=40
-.param ramp={2*period}
+.param rsource=50
 * pref is the expected input P1dB (dBm); the control block sets it from the corner's gain
 .param pref=-20
-
-* EMF amplitude (V peak) for an available power of p dBm into 50 ohm
-.func emf_peak(p) {sqrt(8*50*1e-3*pwr(10, p/10))}
-.param a1={emf_peak(pref-20)}
-.param a2={emf_peak(pref-7.5)}
-.param a3={emf_peak(pref-5)}
-.param a4={emf_peak(pref-2.5)}
-.param a5={emf_peak(pref)}
-.param a6={emf_peak(pref+2.5)}
-.param a7={emf_peak(pref+5)}
-.param a8={emf_peak(pref+7.5)}
-.param tstep={cycles*period}
+.include steps.inc
 
 Xdut rfin rfout vcc iref 0 shurra
 Vcc vcc 0 {vdd}
@@ -32,19 +18,11 @@ Xpadin rfin 0 cparasitic c=30f
 Xpadout rfout 0 cparasitic c=30f
 Rload rfout 0 50
 
-* source: envelope times carrier, behind 50 ohm; Vac carries the small-signal drive
-Venv env 0 pwl(0 0 {ramp} {a1} {tstep} {a1} {tstep+ramp} {a2} {2*tstep} {a2} {2*tstep+ramp} {a3}
-+ {3*tstep} {a3} {3*tstep+ramp} {a4} {4*tstep} {a4} {4*tstep+ramp} {a5} {5*tstep} {a5} {5*tstep+ramp} {a6}
-+ {6*tstep} {a6} {6*tstep+ramp} {a7} {7*tstep} {a7} {7*tstep+ramp} {a8} {8*tstep} {a8})
-Bcarrier emf_carrier 0 V = v(env)*sin(2*3.141592653589793*freq*time)
-Vac emf emf_carrier dc 0 ac 1
-Rsource emf rfin 50
-
 .control
 set numdgt=10
 
 * small-signal gain at 60 GHz sets the step levels around the expected
-* input P1dB: the output P1dB budget of the worst corner (+6 dBm), less the gain
+* input P1dB: an output P1dB of +6 dBm, near the worst corner's, less the gain
 let op1db_expected = 6
 ac lin 1 60g 60g
 let gain_ac_db = 10*log10(4*mag(v(rfout))^2)

@@ -5,25 +5,14 @@
 * 40 pH coil that cancels most of its input reactance. Its collector sees an
 * ideal 135 pH coil, which resonates Q2's collector and its 8 fF wire at 60 GHz,
 * in parallel with the swept load resistor. Ideal elements keep the coils' loss
-* out of the device's load-pull; the output network's 0.6 dB come on top.
+* out of the device's load-pull; the output network's loss comes on top.
+* The rawfiles are loadpull_raw_<load>, one for each load in the foreach below.
 
-.param freq=60g
-.param period={1/freq}
-.param cycles=40
-.param ramp={2*period}
-.param tstep={cycles*period}
 .param rload=38
+.param rsource=10
 * pref is the expected input P1dB (dBm); the control block sets it per load
 .param pref=-10
-.func emf_peak(p) {sqrt(8*10*1e-3*pwr(10, p/10))}
-.param a1={emf_peak(pref-20)}
-.param a2={emf_peak(pref-7.5)}
-.param a3={emf_peak(pref-5)}
-.param a4={emf_peak(pref-2.5)}
-.param a5={emf_peak(pref)}
-.param a6={emf_peak(pref+2.5)}
-.param a7={emf_peak(pref+5)}
-.param a8={emf_peak(pref+7.5)}
+.include steps.inc
 
 Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref 0 pa_core
 Vcc vcc 0 {vdd}
@@ -38,15 +27,10 @@ Lc2 c2 vccd2 10n
 
 * stage 3 input
 Lb3 b3 bias3 10n
+* same 8 fF wire estimate as the top level
 Cw3b b3 0 8f
 Cin b3 drive 10p
-Ltune_in drive src 40p
-Venv env 0 pwl(0 0 {ramp} {a1} {tstep} {a1} {tstep+ramp} {a2} {2*tstep} {a2} {2*tstep+ramp} {a3}
-+ {3*tstep} {a3} {3*tstep+ramp} {a4} {4*tstep} {a4} {4*tstep+ramp} {a5} {5*tstep} {a5} {5*tstep+ramp} {a6}
-+ {6*tstep} {a6} {6*tstep+ramp} {a7} {7*tstep} {a7} {7*tstep+ramp} {a8} {8*tstep} {a8})
-Bcarrier emf_carrier 0 V = v(env)*sin(2*3.141592653589793*freq*time)
-Vac emf emf_carrier dc 0 ac 1
-Rsource emf src 10
+Ltune_in drive rfin 40p
 
 * stage 3 load
 Lt c3 vccd3 135p
@@ -61,6 +45,7 @@ foreach rl 30 38 46 54 62 70 80
   alterparam rload = $rl
   reset
   ac lin 1 60g 60g
+  * available power from the 10 ohm source is emf^2/80, hence 40 = 4 x rsource
   let gain_ac_db = 10*log10(40*mag(v(rfout))^2/$rl)
   let pref_new = op1db_expected - gain_ac_db + 1
   echo "load $rl ohm: small-signal gain $&gain_ac_db dB"

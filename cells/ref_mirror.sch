@@ -19,7 +19,7 @@ T {12 fingers
 T {12 fingers
 1.5 x IREF} 1340 110 0 0 0.25 0.25 {}
 T {5/1 um fingers everywhere, ratios set by ng
-ob1 to ob3 sit 3 to 6% above 1/16 of 7, 10 and 22 mA: QR's feed also carries Q1's base current} 0 -250 0 0 0.3 0.3 {}
+ob1 to ob3 sit 2 to 6% above 1/16 of 7, 10 and 22 mA: QR's feed also carries Q1's base current} 0 -250 0 0 0.3 0.3 {}
 T {Wide fingers keep the overdrive low, so oc1 to oc3 stay within 2% with 0.4 V across them at slow_cold.
 The instance format adds as, ad, ps and pd (0.34 um end and 0.38 um shared strips),
 which the kit symbol leaves out.} 0 -220 0 0 0.25 0.25 {}

@@ -2,17 +2,32 @@
 # Load-pull table from the rawfiles of benches/loadpull.sp: output P1dB and
 # saturated power of stage 3 for each load resistor, read by compression.tcl
 # with the bench's 10 ohm source and the load as the output resistance.
-# usage: tclsh scripts/loadpull.tcl DIR LOAD...
+# The loads are read from the rawfile names (loadpull_raw_<ohm>), so the
+# bench's foreach is the one list of them.
+# usage: tclsh scripts/loadpull.tcl DIR
 
 set here [file dirname [file normalize [info script]]]
-if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh loadpull.tcl DIR LOAD..."
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh loadpull.tcl DIR"
     exit 1
 }
 set dir [lindex $argv 0]
+set loads {}
+foreach raw [glob -nocomplain -directory $dir loadpull_raw_*] {
+    set load [string range [file tail $raw] [string length loadpull_raw_] end]
+    if {![string is double -strict $load] || $load <= 0} {
+        puts stderr "loadpull: $raw names no load in ohm"
+        exit 1
+    }
+    lappend loads $load
+}
+if {[llength $loads] < 2} {
+    puts stderr "loadpull: [llength $loads] rawfiles in $dir, a load-pull needs two or more"
+    exit 1
+}
 set best {}
 puts [format "%-8s %-12s %-12s %-10s" load_ohm op1db_dbm psat_dbm gain_db]
-foreach load [lrange $argv 1 end] {
+foreach load [lsort -real $loads] {
     set raw [file join $dir loadpull_raw_$load]
     if {[catch {exec tclsh [file join $here compression.tcl] -source 10 -load $load $raw} output]} {
         puts stderr "loadpull: $load ohm: $output"

@@ -4,48 +4,54 @@ Design failures met on the way, each with its cause and fix, and the records
 that the review asked for. Every figure is from the schematic (pa_core from
 its xschem cells, estimated 8 fF wire loads), run with `signoff sim
 signoff/shurra.toml BENCH --corner CORNER` on 2026-12-22 unless it says
-otherwise.
+otherwise. Figures marked "scratch" come from ngspice decks kept outside the
+project while designing (a single stage extracted as a two-port, or the whole
+amplifier with trial network values), on the same schematic netlists and kit
+models; those decks are not committed, so those figures cannot be rerun from
+the project as it stands.
 
 ## Failures
 
 ### Every stage oscillated on its own: negative output conductance
 The first cut had a 30 ohm rppd between the stack's 2 pF decap and Q2's base,
 and nothing else at the base. Each stage, extracted alone as a two-port at
-typical, showed a negative output conductance from 19 to 75 GHz (down to
+typical (scratch), showed a negative output conductance from 19 to 75 GHz (down to
 -1.0 mS at 60 GHz for stage 3). With the first network values the amplifier
-had 60 dB of gain near 40 GHz, |S22| above 0 dB at 22 and 37 GHz, K down to
+had 60 dB of gain near 40 GHz (scratch), |S22| above 0 dB at 22 and 37 GHz, K down to
 0.003 and |Delta| up to 1.53. Cause: a resistive base impedance on a common-base
 HBT feeds Cbc back with the wrong phase. A first fix, cutting the rppd to 4 ohm,
-held at typical but left -0.17 mS at fast_cold, where the output port showed
-|S22| of +0.36 dB and K of -161 from 49 to 64 GHz. Fix: a local 1 pF cap_cmim
+held at typical but left -0.17 mS at fast_cold (scratch), where the output
+port showed |S22| of +0.36 dB and K of -161 from 49 to 64 GHz (sparam bench at
+fast_cold on that design). Fix: a local 1 pF cap_cmim
 at Q2's base inside the cascode cell, with the 30 ohm rppd kept between it and
 the stack decap as the damping the plan wanted. Stage 3's output conductance is
-then +0.8 mS at 60 GHz at fast_cold and positive from 1 to 110 GHz.
+then +0.8 mS at 60 GHz at fast_cold and positive from 1 to 110 GHz (scratch).
 
 ### Too much gain, too narrow a band
 Q1's input is about 2.3 - j13 ohm at 60 GHz, a Q near 6, and each stage alone
-had a maximum stable gain of 17 to 27 dB. Matching that input from a
-kilo-ohm collector gave a narrow, 50 dB peak that moved with every value.
+had a maximum stable gain of 17 to 27 dB (scratch, typical). Matching that input from a
+kilo-ohm collector gave a narrow peak of about 50 dB (scratch) that moved with
+every value.
 Fix: a 16 ohm rppd in each Q1 half's base (8 ohm per stage), which makes the
-input about 12 - j15 ohm, cuts each stage to about 9 dB in the amplifier and
+input about 12 - j15 ohm (scratch), cuts each stage to about 9 dB in the amplifier and
 lets the networks cover 47 to 80 GHz at typical.
 
 ### Hand-set network values
 The first values were set by hand from single-stage estimates and missed the
-band by 15 GHz. The values in netlist/shurra.spice come from a Nelder-Mead
+band by about 15 GHz (scratch: gain peak at 46 GHz). The values in netlist/shurra.spice come from a Nelder-Mead
 search over the twelve coils and caps on the whole amplifier's S-parameters at
 typical (goal: 27 to 29.5 dB from 57 to 64 GHz, S11 below -13 dB, K above 1.5,
 the gain peak within 2 dB of 61.5 GHz, coils of 20 to 300 pH, stage 3's
-collector load within 1.5 ohm of the load-pull choice). The search ran outside
-the project on ngspice; its result was then run through every bench at every
-corner.
+collector load within 1.5 ohm of the load-pull choice). The search script ran
+outside the project on ngspice and is not committed; its result was then run
+through every bench at every corner with signoff sim.
 
 ### The load in the plan was too low
 The plan put stage 3's load at 34 to 40 ohm from a 0.7 V swing estimate. The
 load-pull at slow_cold (doc/loadpull.md) puts the best P1dB near 62 ohm and
 the best saturated power at 54 to 62 ohm. Fix: the output network was re-tuned
 for about 55 ohm; the output P1dB at slow_cold rose from +8.2 dBm (38 ohm,
-first network) to +9.7 dBm.
+first network, compression bench at commit 0df800b) to +9.7 dBm.
 
 ### Bench errors seen in the first CI run
 - compression.sp read a .param from the control block, so the step level came
@@ -97,7 +103,7 @@ base allows; its collector-base peak stays under the 3.0 V budget.
 
 ### Idle at typical
 pdc 105.15 mW; stage currents 7.06, 9.93 and 21.94 mA (idle bench). The
-mirror copies ob1 to ob3 sit 3 to 6% above a sixteenth of the target currents,
+mirror copies ob1 to ob3 sit 2 to 6% above a sixteenth of the target currents,
 because each QR feed also carries its Q1 pair's base current; with exact
 ratios the stages ran at 6.87, 9.74 and 20.71 mA.
 

@@ -17,13 +17,14 @@ bench, placed around each load's own expected input P1dB.
 | 38 | 10.772 | 12.656 | 15.422 |
 | 46 | 11.316 | 13.006 | 16.115 |
 | 54 | 11.590 | 13.126 | 16.676 |
-| 62 | 11.652 | 13.124 | 17.143 |
+| 62 | 11.652 | 13.123 | 17.143 |
 | 70 | 11.570 | 13.049 | 17.538 |
 | 80 | 11.338 | 12.893 | 17.956 |
 
 P1dB peaks near 62 ohm and saturated power between 54 and 62 ohm. The output
 network (300 pH choke, 133 pH series coil, 1 pF block, pad and 50 ohm) presents
-about 55 ohm in parallel form at 60 GHz, 0.06 dB below the best P1dB with less
+about 55 ohm in parallel form at 60 GHz (hand calculation from the coil model,
+not a simulation), 0.06 dB below the best P1dB with less
 collector swing than 62 ohm would need. The hand estimate of 34 to 40 ohm
 assumed a 0.7 V swing limit; the transistors reach further before they
 compress, and the stage's current rises under drive.
