@@ -4,19 +4,17 @@
 .include ../netlist/match_inter.spice
 .include ../netlist/match_out.spice
 .include ../netlist/shurra.spice
+.include env.inc
 
 .param rsource=50
 * pref is the expected input P1dB (dBm); the control block sets it from the corner's gain
 .param pref=-20
 .include steps.inc
 
-Xdut rfin rfout vcc iref 0 shurra
-Vcc vcc 0 {vdd}
-Iref iref 0 100u
-Rref iref 0 10meg
-Xpadin rfin 0 cparasitic c=30f
-Xpadout rfout 0 cparasitic c=30f
-Rload rfout 0 50
+Xdut rfin rfout vcc iref 0 gin shurra
+Xenv supply vcc rfin rfout gin gout 0 iref bench_env
+Vsupply supply 0 {vdd}
+Rload rfout gout 50
 
 .control
 set numdgt=10
@@ -32,7 +30,7 @@ echo "expected input P1dB $&pref_new dBm"
 alterparam pref = $&pref_new
 reset
 
-save v(emf) v(rfout) v(vcc) i(vcc) v(xdut.b1) v(xdut.c1) v(xdut.b2) v(xdut.c2) v(xdut.b3) v(xdut.c3)
+save v(emf) v(rfout) v(gin) v(gout) v(supply) i(vsupply) v(xdut.b1) v(xdut.c1) v(xdut.b2) v(xdut.c2) v(xdut.b3) v(xdut.c3)
 + v(xdut.xcore.xstage1.xcascode.mid) v(xdut.xcore.xstage2.xcascode.mid) v(xdut.xcore.xstage3.xcascode.mid)
 + v(xdut.xcore.xstage1.xcascode.casb) v(xdut.xcore.xstage2.xcascode.casb) v(xdut.xcore.xstage3.xcascode.casb)
 tran 0.26p 5.3334n 0 0.26p
@@ -52,7 +50,8 @@ let vce_q2_s3 = v(xdut.c3) - v(xdut.xcore.xstage3.xcascode.mid)
 let vcb_q2_s3 = v(xdut.c3) - v(xdut.xcore.xstage3.xcascode.casb)
 
 set filetype=binary
-write compression.raw v(emf) v(rfout) v(vcc) i(vcc) vce_q1_s1 vcb_q1_s1 vce_q2_s1 vcb_q2_s1
+let vout = v(rfout) - v(gout)
+write compression.raw v(emf) vout v(supply) i(vsupply) vce_q1_s1 vcb_q1_s1 vce_q2_s1 vcb_q2_s1
 + vce_q1_s2 vcb_q1_s2 vce_q2_s2 vcb_q2_s2 vce_q1_s3 vcb_q1_s3 vce_q2_s3 vcb_q2_s3
 .endc
 .end

@@ -6,22 +6,20 @@
 .include ../netlist/match_inter.spice
 .include ../netlist/match_out.spice
 .include ../netlist/shurra.spice
+.include env.inc
 
-Xdut rfin rfout vcc iref 0 shurra
+Xdut rfin rfout vcc iref 0 gin shurra
 * 100 ns ramps: slow against every bias time constant, fast against the run
-Vcc vcc 0 pwl(0 0 100n {vdd})
-Iref iref 0 pwl(0 0 100n 100u)
-Rref iref 0 10meg
-Rsource rfin 0 50
-Xpadin rfin 0 cparasitic c=30f
-Xpadout rfout 0 cparasitic c=30f
-Rload rfout 0 50
+Xenv supply vcc rfin rfout gin gout 0 iref bench_env ramp=100n
+Vsupply supply 0 pwl(0 0 100n {vdd})
+Rsource rfin gin 50
+Rload rfout gout 50
 
 .control
 set numdgt=10
-save vcc i(vcc) l.xdut.xinter1.xcollector.lcoil#branch l.xdut.xinter2.xcollector.lcoil#branch l.xdut.xout.xchoke.lcoil#branch
+save supply i(vsupply) l.xdut.xinter1.xcollector.lcoil#branch l.xdut.xinter2.xcollector.lcoil#branch l.xdut.xout.xchoke.lcoil#branch
 tran 1n 400n
-let p_vcc = -v(vcc)*i(vcc)*1000
+let p_vcc = -v(supply)*i(vsupply)*1000
 meas tran pdc_mw avg p_vcc from=300n to=400n
 * the collector coils carry each stage's current from its vccd node to its
 * collector; the branch current runs from the collector end, hence the sign

@@ -4,15 +4,13 @@
 .include ../netlist/match_inter.spice
 .include ../netlist/match_out.spice
 .include ../netlist/shurra.spice
+.include env.inc
 
-Xdut rfin rfout vcc iref 0 shurra
-Vcc vcc 0 {vdd}
-Iref iref iref_src 100u
-Rref iref_src 0 1k
-Xpadin rfin 0 cparasitic c=30f
-Xpadout rfout 0 cparasitic c=30f
-V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+Xdut rfin rfout vcc iref 0 gin shurra
+Xenv supply vcc rfin rfout gin gout 0 iref bench_env
+Vsupply supply 0 {vdd}
+V1 rfin gin dc 0 ac 1 portnum 1 z0 50
+V2 rfout gout dc 0 ac 1 portnum 2 z0 50
 
 .control
 set numdgt=10

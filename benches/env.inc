@@ -1,0 +1,27 @@
+* Shurra bench environment: the chip's supply feed, port grounds, pads and reference
+*
+* Every bench of the whole amplifier instantiates this once. Node 0 is the
+* core's ground plane; supply is the ideal source the bench provides.
+
+.subckt bench_env supply vcc rfin rfout gin gout gret iref ramp=0
+
+* bond wire from the ideal supply, no closer off-chip decoupling
+Lbond supply bond 1n
+Rbond bond vcc 0.2
+
+* each RF port's pad ground, joined to the core's plane through the pad vias;
+* gret is 0 except where a bench inserts a shared return
+Lgin gin gin_via 10p
+Rgin gin_via gret 20m
+Lgout gout gout_via 10p
+Rgout gout_via gret 20m
+
+* pad capacitance at both RF pads
+Xpadin rfin gin cparasitic c=30f
+Xpadout rfout gout cparasitic c=30f
+
+* IREF: 100 uA drawn out at 27 C, proportional to absolute temperature;
+* ramp > 0 brings it up from zero with the supply
+Biref iref 0 I = 100u*(temper+273.15)/300.15*(ramp > 0 ? min(time/ramp, 1) : 1)
+Rref iref 0 10meg
+.ends bench_env
