@@ -6,20 +6,21 @@ S {}
 E {}
 T {8 fingers
 IREF, 12.5 uA a finger} -40 110 0 0 0.25 0.25 {}
-T {36 fingers
-4.5 x IREF} 190 110 0 0 0.25 0.25 {}
-T {51 fingers
-6.375 x IREF} 420 110 0 0 0.25 0.25 {}
-T {117 fingers
-14.625 x IREF} 650 110 0 0 0.25 0.25 {}
-T {12 fingers
-1.5 x IREF} 880 110 0 0 0.25 0.25 {}
-T {12 fingers
-1.5 x IREF} 1110 110 0 0 0.25 0.25 {}
-T {12 fingers
-1.5 x IREF} 1340 110 0 0 0.25 0.25 {}
+T {69 fingers
+8.625 x IREF} 190 110 0 0 0.25 0.25 {}
+T {99 fingers
+12.375 x IREF} 420 110 0 0 0.25 0.25 {}
+T {221 fingers
+27.625 x IREF} 650 110 0 0 0.25 0.25 {}
+T {16 fingers
+2 x IREF} 880 110 0 0 0.25 0.25 {}
+T {20 fingers
+2.5 x IREF} 1110 110 0 0 0.25 0.25 {}
+T {32 fingers
+4 x IREF} 1340 110 0 0 0.25 0.25 {}
 T {5/1 um fingers everywhere, ratios set by ng
-ob1 to ob3 sit 2 to 6% above 1/16 of 7, 10 and 22 mA: QR's feed also carries Q1's base current} 0 -250 0 0 0.3 0.3 {}
+ob1 to ob3 feed two replica emitters, an eighth of 7, 10 and 22 mA, trimmed at typical
+oc1 to oc3 feed the Vbe multipliers: stage 3 gets the most, as its Q2 base current is largest} 0 -250 0 0 0.3 0.3 {}
 T {Wide fingers keep the overdrive low, so oc1 to oc3 stay within 2% with 0.4 V across them at slow_cold.
 The instance format adds as, ad, ps and pd (0.34 um end and 0.38 um shared strips),
 which the kit symbol leaves out.} 0 -220 0 0 0.25 0.25 {}
@@ -76,85 +77,85 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {devices/lab_pin.sym} -50 0 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 230 0 0 0 {name=Mob1
 l=1u
-w=180u
-ng=36
+w=345u
+ng=69
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=35.7p
-ad=34.2p
-ps=204.28u
-pd=193.68u
+as=66.3p
+ad=66.3p
+ps=376.52u
+pd=376.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 250 80 0 1 {name=l3 sig_type=std_logic lab=ob1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 0 0 0 {name=Mob2
 l=1u
-w=255u
-ng=51
+w=495u
+ng=99
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=49.2p
-ad=49.2p
-ps=279.68u
-pd=279.68u
+as=94.8p
+ad=94.8p
+ps=537.92u
+pd=537.92u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 410 0 0 0 {name=l4 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 480 80 0 1 {name=l5 sig_type=std_logic lab=ob2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 690 0 0 0 {name=Mob3
 l=1u
-w=585u
-ng=117
+w=1105u
+ng=221
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=111.9p
-ad=111.9p
-ps=634.76u
-pd=634.76u
+as=210.7p
+ad=210.7p
+ps=1194.28u
+pd=1194.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 710 80 0 1 {name=l7 sig_type=std_logic lab=ob3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 0 0 0 {name=Moc1
 l=1u
-w=60u
-ng=12
+w=80u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=12.9p
-ad=11.4p
-ps=75.16u
-pd=64.56u
+as=16.7p
+ad=15.2p
+ps=96.68u
+pd=86.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 870 0 0 0 {name=l8 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 940 80 0 1 {name=l9 sig_type=std_logic lab=oc1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 0 0 0 {name=Moc2
 l=1u
-w=60u
-ng=12
+w=100u
+ng=20
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=12.9p
-ad=11.4p
-ps=75.16u
-pd=64.56u
+as=20.5p
+ad=19p
+ps=118.2u
+pd=107.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1170 80 0 1 {name=l11 sig_type=std_logic lab=oc2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 0 0 0 {name=Moc3
 l=1u
-w=60u
-ng=12
+w=160u
+ng=32
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=12.9p
-ad=11.4p
-ps=75.16u
-pd=64.56u
+as=31.9p
+ad=30.4p
+ps=182.76u
+pd=172.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1330 0 0 0 {name=l12 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1400 80 0 1 {name=l13 sig_type=std_logic lab=oc3}

@@ -1,13 +1,12 @@
-* One gain stage: cascode, replica bias, cascode bias and supply decoupling
+* One gain stage: cascode, replica bias, cascode bias and supply filter
 
-.subckt pa_stage b c bias vccd iin_b iin_c vcc gnd
+.subckt pa_stage b c bias vccd iin_b iin_c vcc gnd lfeed=1u wdecap=44.7u
 Xcascode b c cas gnd cascode
 Xbias iin_b bias gnd bias_mirror
 Xcasbias iin_c cas gnd cascode_bias
 
 * supply filter
-* 10/1 um rsil: 1.6 ohm (contacts included), 35 mV at stage 3, and it damps the decap against the supply wiring
-Xrfeed vcc vccd gnd rsil w=10u l=1u b=0
-* 3 pF: 0.9 ohm at 60 GHz
-Xcvccd vccd gnd cap_cmim w=44.7u l=44.7u
+* rsil 10 um wide: 1.6 ohm at 1 um (contacts included), 10 ohm at 13 um
+Xrfeed vcc vccd gnd rsil w=10u l={lfeed} b=0
+Xcvccd vccd gnd cap_cmim w={wdecap} l={wdecap}
 .ends pa_stage
