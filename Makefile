@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist sim test check loadpull clean
+.PHONY: netlist sim test check loadpull factors crossings clean
 
 netlist: $(NETLISTS)
 
@@ -29,6 +29,26 @@ loadpull: netlist
 	signoff sim signoff/shurra.toml loadpull --corner slow_cold
 	tclsh scripts/loadpull.tcl build/signoff/shurra.sim.loadpull/spec/loadpull/slow_cold > build/loadpull.txt
 	cat build/loadpull.txt
+
+# corners outside the sign-off, named in sweeps/corners.toml
+SWEEPS := sweeps/corners.toml
+sweep_corners = $(shell sed -n 's/^name = "\($(1)[a-z0-9_]*\)"/\1/p' $(SWEEPS))
+
+factors: netlist
+	mkdir -p build
+	for corner in tt $(call sweep_corners,f_); do \
+	    signoff sim $(SWEEPS) sparam --corner $$corner --samples 0 | grep "^sparam $$corner:" || exit 1; \
+	done > build/factors.txt
+	cat build/factors.txt
+
+crossings: netlist
+	mkdir -p build
+	for corner in $(call sweep_corners,x_); do \
+	    for bench in sparam idle; do \
+	        signoff sim $(SWEEPS) $$bench --corner $$corner --samples 0 | grep "^$$bench $$corner:" || exit 1; \
+	    done; \
+	done > build/crossings.txt
+	cat build/crossings.txt
 
 test:
 	tclsh tests/all.tcl

@@ -1,6 +1,4 @@
 * Shurra idle power: VCC and IREF ramped from zero, no drive
-* Prints pdc_mw (mean VCC power over the last 100 ns, reference included)
-* and each stage's collector current, read in its collector coil.
 
 .include ../netlist/match_in.spice
 .include ../netlist/match_inter.spice
@@ -18,16 +16,49 @@ Rload rfout gout 50
 .control
 set numdgt=10
 save supply i(vsupply) l.xdut.xinter1.xcollector.lcoil#branch l.xdut.xinter2.xcollector.lcoil#branch l.xdut.xout.xchoke.lcoil#branch
++ xdut.xcore.xstage1.xcascode.mid xdut.xcore.xstage1.xcascode.ba xdut.xcore.xstage1.xcascode.bb @q.xdut.xcore.xstage1.xcascode.xq2a.qnpn13g2[ib] @q.xdut.xcore.xstage1.xcascode.xq2b.qnpn13g2[ib]
++ xdut.xcore.xstage2.xcascode.mid xdut.xcore.xstage2.xcascode.ba xdut.xcore.xstage2.xcascode.bb @q.xdut.xcore.xstage2.xcascode.xq2a.qnpn13g2[ib] @q.xdut.xcore.xstage2.xcascode.xq2b.qnpn13g2[ib]
++ xdut.xcore.xstage3.xcascode.mid xdut.xcore.xstage3.xcascode.ba xdut.xcore.xstage3.xcascode.bb @q.xdut.xcore.xstage3.xcascode.xq2a.qnpn13g2[ib] @q.xdut.xcore.xstage3.xcascode.xq2b.qnpn13g2[ib]
 tran 1n 400n
+
 let p_vcc = -v(supply)*i(vsupply)*1000
 meas tran pdc_mw avg p_vcc from=300n to=400n
-* the collector coils carry each stage's current from its vccd node to its
-* collector; the branch current runs from the collector end, hence the sign
+
+* stage currents, read in the collector coils; the branch current runs
+* from the collector end, hence the sign
 let i1 = -l.xdut.xinter1.xcollector.lcoil#branch*1000
 let i2 = -l.xdut.xinter2.xcollector.lcoil#branch*1000
 let i3 = -l.xdut.xout.xchoke.lcoil#branch*1000
 meas tran stage1_ma avg i1 from=300n to=400n
 meas tran stage2_ma avg i2 from=300n to=400n
 meas tran stage3_ma avg i3 from=300n to=400n
+
+* Q1 collector-base voltage, the lower of its two base groups, and Q2 base current
+let vcb_a = v(xdut.xcore.xstage1.xcascode.mid) - v(xdut.xcore.xstage1.xcascode.ba)
+let vcb_b = v(xdut.xcore.xstage1.xcascode.mid) - v(xdut.xcore.xstage1.xcascode.bb)
+let ib_q2 = (@q.xdut.xcore.xstage1.xcascode.xq2a.qnpn13g2[ib] + @q.xdut.xcore.xstage1.xcascode.xq2b.qnpn13g2[ib])*1e6
+meas tran vcb_a1 avg vcb_a from=300n to=400n
+meas tran vcb_b1 avg vcb_b from=300n to=400n
+meas tran stage1_q2_ib_ua avg ib_q2 from=300n to=400n
+let stage1_q1_vcb_v = min(vcb_a1, vcb_b1)
+
+let vcb_a = v(xdut.xcore.xstage2.xcascode.mid) - v(xdut.xcore.xstage2.xcascode.ba)
+let vcb_b = v(xdut.xcore.xstage2.xcascode.mid) - v(xdut.xcore.xstage2.xcascode.bb)
+let ib_q2 = (@q.xdut.xcore.xstage2.xcascode.xq2a.qnpn13g2[ib] + @q.xdut.xcore.xstage2.xcascode.xq2b.qnpn13g2[ib])*1e6
+meas tran vcb_a2 avg vcb_a from=300n to=400n
+meas tran vcb_b2 avg vcb_b from=300n to=400n
+meas tran stage2_q2_ib_ua avg ib_q2 from=300n to=400n
+let stage2_q1_vcb_v = min(vcb_a2, vcb_b2)
+
+let vcb_a = v(xdut.xcore.xstage3.xcascode.mid) - v(xdut.xcore.xstage3.xcascode.ba)
+let vcb_b = v(xdut.xcore.xstage3.xcascode.mid) - v(xdut.xcore.xstage3.xcascode.bb)
+let ib_q2 = (@q.xdut.xcore.xstage3.xcascode.xq2a.qnpn13g2[ib] + @q.xdut.xcore.xstage3.xcascode.xq2b.qnpn13g2[ib])*1e6
+meas tran vcb_a3 avg vcb_a from=300n to=400n
+meas tran vcb_b3 avg vcb_b from=300n to=400n
+meas tran stage3_q2_ib_ua avg ib_q2 from=300n to=400n
+let stage3_q1_vcb_v = min(vcb_a3, vcb_b3)
+
+let q1_vcb_min_v = min(stage1_q1_vcb_v, min(stage2_q1_vcb_v, stage3_q1_vcb_v))
+print stage1_q1_vcb_v stage2_q1_vcb_v stage3_q1_vcb_v q1_vcb_min_v
 .endc
 .end
