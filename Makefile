@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist sim test check loadpull factors crossings clean
+.PHONY: netlist sim test check loadpull factors crossings mismatch clean
 
 netlist: $(NETLISTS)
 
@@ -29,6 +29,12 @@ loadpull: netlist
 	signoff sim signoff/shurra.toml loadpull --corner slow_cold
 	tclsh scripts/loadpull.tcl build/signoff/shurra.sim.loadpull/spec/loadpull/slow_cold > build/loadpull.txt
 	cat build/loadpull.txt
+
+mismatch: netlist
+	mkdir -p build
+	signoff sim signoff/shurra.toml idle --corner tt --samples 200 > build/mismatch.log
+	tclsh scripts/mismatch.tcl build/signoff/shurra.sim.idle/spec/values.csv pdc_mismatch > build/mismatch.txt
+	cat build/mismatch.txt
 
 # corners outside the sign-off, named in sweeps/corners.toml
 SWEEPS := sweeps/corners.toml
