@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist sim test check loadpull factors crossings mismatch clean
+.PHONY: netlist sim test check loadpull factors crossings mismatch ground clean
 
 netlist: $(NETLISTS)
 
@@ -35,6 +35,18 @@ mismatch: netlist
 	signoff sim signoff/shurra.toml idle --corner tt --samples 200 > build/mismatch.log
 	tclsh scripts/mismatch.tcl build/signoff/shurra.sim.idle/spec/values.csv pdc_mismatch > build/mismatch.txt
 	cat build/mismatch.txt
+
+# shared return of both ports' pad grounds, swept at every corner
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+GROUND_STEPS := 0,0.1p,0.2p,0.3p,0.4p,0.5p,0.7p,1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,40p,50p
+
+ground: netlist
+	mkdir -p build
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/shurra.toml sparam --corner $$corner --samples 0 --at lshared=$(GROUND_STEPS) > build/ground.$$corner.log || exit 1; \
+	    tclsh scripts/ground.tcl build/signoff/shurra.sim.sparam/spec/values.csv || exit 1; \
+	done > build/ground.txt
+	cat build/ground.txt
 
 # corners outside the sign-off, named in sweeps/corners.toml
 SWEEPS := sweeps/corners.toml

@@ -7,7 +7,10 @@
 .include env.inc
 
 Xdut rfin rfout vcc iref 0 gin shurra
-Xenv supply vcc rfin rfout gin gout 0 iref bench_env
+Xenv supply vcc rfin rfout gin gout gret iref bench_env
+* return shared by both ports' pad grounds: none, except in make ground
+.param lshared=0
+Lshared gret 0 {lshared}
 Vsupply supply 0 {vdd}
 V1 rfin gin dc 0 ac 1 portnum 1 z0 50
 V2 rfout gout dc 0 ac 1 portnum 2 z0 50

@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# Shared ground return: the smallest inductance at which K reaches 1 and at
+# which S12 passes -40 dB, from a values.csv of the sparam bench swept over
+# lshared (signoff sim ... sparam --at lshared=...)
+# usage: tclsh scripts/ground.tcl VALUES.CSV
+
+namespace eval ground {
+    variable limits {rollett_k {<= 1} s12 {> -40}}
+    variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+}
+
+proc ground::fail {message} {
+    return -code error -errorcode {GROUND} $message
+}
+
+# SPICE number with an optional scale suffix, in henry
+proc ground::henry {text} {
+    variable suffixes
+    if {![regexp {^([-+0-9.eE]+?)([fpnum]?)$} $text -> number suffix]
+            || ![string is double -strict $number]} {
+        fail "lshared value \"$text\" is not a SPICE number"
+    }
+    if {$suffix eq {}} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $suffixes $suffix]}]
+}
+
+# corner -> row -> list of {henry value}
+proc ground::read {path} {
+    variable limits
+    if {![file readable $path]} {
+        fail "$path cannot be read"
+    }
+    set channel [open $path]
+    set lines [split [string trim [::read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path: header is \"[lindex $lines 0]\", not a values.csv"
+    }
+    set table [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        lassign [split $line ,] row where value
+        if {![dict exists $limits $row]} {
+            continue
+        }
+        if {![regexp {^(\S+) lshared=(\S+)$} $where -> corner inductance]} {
+            fail "$path line $number: \"$where\" names no lshared value"
+        }
+        if {![string is double -strict $value]} {
+            fail "$path line $number: value \"$value\" is not a number"
+        }
+        set points {}
+        if {[dict exists $table $corner $row]} {
+            set points [dict get $table $corner $row]
+        }
+        dict set table $corner $row [linsert $points end [list [henry $inductance] $value]]
+    }
+    if {[dict size $table] == 0} {
+        fail "$path holds no swept rollett_k or s12"
+    }
+    return $table
+}
+
+# First inductance, in increasing order, at which a row meets its limit,
+# with the last one below it; {} when none does
+proc ground::crossing {points limit} {
+    set previous {}
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point inductance value
+        if [list $value {*}$limit] {
+            return [list $inductance $previous]
+        }
+        set previous $inductance
+    }
+    return {}
+}
+
+proc ground::picohenry {value} {
+    return [format %.3g [expr {$value * 1e12}]]
+}
+
+proc ground::main {arguments} {
+    variable limits
+    if {[llength $arguments] != 1} {
+        fail "usage: tclsh ground.tcl VALUES.CSV"
+    }
+    set table [read [lindex $arguments 0]]
+    dict for {corner rows} $table {
+        set words [list $corner]
+        dict for {row limit} $limits {
+            if {![dict exists $rows $row]} {
+                fail "corner $corner has no $row values"
+            }
+            set points [dict get $rows $row]
+            set highest [picohenry [tcl::mathfunc::max {*}[lmap point $points {lindex $point 0}]]]
+            set found [crossing $points $limit]
+            if {$found eq {}} {
+                lappend words "${row}: none up to $highest pH"
+            } elseif {[lindex $found 1] eq {}} {
+                lappend words "${row}: already at [picohenry [lindex $found 0]] pH"
+            } else {
+                lappend words "${row}: [picohenry [lindex $found 0]] pH (held at [picohenry [lindex $found 1]] pH)"
+            }
+        }
+        puts [join $words ", "]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {ground::main $argv} message]} {
+        puts stderr "ground: $message"
+        exit 1
+    }
+}

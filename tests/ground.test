@@ -1,0 +1,63 @@
+# Shared-return crossings of scripts/ground.tcl, on small values.csv files
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+source [file join [file dirname [file normalize [info script]]] cases fixture.tcl]
+source [file join $fixture::root scripts ground.tcl]
+
+proc valuesFile {lines} {
+    set path [fixture::path values.csv]
+    set channel [open $path w]
+    puts $channel "row,where,value,unit,netlist"
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# K falls through 1 between 1p and 2p; S12 passes -40 dB between 500f and 1p
+set sweep {
+    "rollett_k,tt lshared=0.0,80,,schematic"
+    "rollett_k,tt lshared=500f,9,,schematic"
+    "rollett_k,tt lshared=1p,1.2,,schematic"
+    "rollett_k,tt lshared=2p,0.4,,schematic"
+    "s12,tt lshared=0.0,-96,dB,schematic"
+    "s12,tt lshared=500f,-45,dB,schematic"
+    "s12,tt lshared=1p,-39,dB,schematic"
+    "s12,tt lshared=2p,-35,dB,schematic"
+    "s21_60g,tt lshared=2p,20,dB,schematic"
+}
+
+proc report {lines} {
+    set channel [open |[list [info nameofexecutable] [file join $fixture::root scripts ground.tcl] [valuesFile $lines]] r]
+    set text [string trim [read $channel]]
+    close $channel
+    return $text
+}
+
+test known-crossings {K reaches 1 at 2 pH and S12 passes -40 dB at 1 pH} -body {
+    report $sweep
+} -result {tt, rollett_k: 2 pH (held at 1 pH), s12: 1 pH (held at 0.5 pH)}
+
+test both-orders {the same sweep written backwards gives the same crossings} -body {
+    report [lreverse $sweep]
+} -result {tt, rollett_k: 2 pH (held at 1 pH), s12: 1 pH (held at 0.5 pH)}
+
+test no-crossing {a sweep that holds both rows reports none up to its largest step} -body {
+    report [lmap line $sweep {string map {,0.4, ,1.1, ,-39, ,-41, ,-35, ,-42,} $line}]
+} -result {tt, rollett_k: none up to 2 pH, s12: none up to 2 pH}
+
+test missing-file {a values.csv that is not there is an error} -body {
+    ground::read [fixture::path absent.csv]
+} -returnCodes error -match glob -result {*cannot be read}
+
+test garbled-inductance {an lshared value that is not a SPICE number is an error} -body {
+    ground::read [valuesFile {"rollett_k,tt lshared=2q,0.4,,schematic"}]
+} -returnCodes error -match glob -result {*not a SPICE number}
+
+test unswept {a values.csv without the sweep is an error} -body {
+    ground::read [valuesFile {"rollett_k,tt,80,,schematic"}]
+} -returnCodes error -match glob -result {*names no lshared value}
+
+fixture::cleanup
+cleanupTests
