@@ -1,0 +1,768 @@
+#!/usr/bin/env tclsh
+# Nelder-Mead search of the matching networks (make tune).
+#
+# Run as the command bench "tune" of signoff/shurra.toml, so that signoff
+# hands it the corner's header ($SIGNOFF_HEADER: models, coil model, the
+# current netlist/networks.spice) and the pa_core netlist ($SIGNOFF_NETLIST:
+# the schematic today, the extracted core once it is drawn). Each evaluation
+# runs two decks in $SIGNOFF_DIR:
+#   tune_sp.sp    the circuit part of benches/sparam.sp (the project's netlist
+#                 files and benches/env.inc: supply feed, port grounds, pads)
+#                 with its own sweep, written out for this script to score
+#   tune_load.sp  the output network alone (the match_out instance of
+#                 netlist/shurra.spice, choke to an AC ground, the env pad and
+#                 port ground, 50 ohm): the parallel resistance at stage 3's
+#                 collector at 60 GHz
+# Both include candidate.spice after the header, whose .param lines override
+# the values of netlist/networks.spice. The search starts from those values
+# and runs a fixed number of evaluations; the result, rounded to 1 pH and
+# 1 fF and simulated once more, is written as $SIGNOFF_DIR/networks.spice and
+# its figures printed as "name = number". Any failed simulation stops the
+# search with a non-zero exit.
+#
+# Sourced by tests/tune.test for the neldermead namespace alone.
+
+# ---------------------------------------------------------------------------
+# Goals and bounds, written once
+# ---------------------------------------------------------------------------
+
+namespace eval tune {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # |S21| target at the corner the bench runs at (make tune: typical)
+    variable gainTargetDb 28.25
+
+    # Each goal: figure, kind, limit and scale in the figure's unit, weight.
+    # gain_rms_db is the RMS distance of |S21| from gainTargetDb over gainBand.
+    #   target  ((figure - limit) / scale)^2
+    #   max     ((figure - limit) / scale)^2 when above the limit
+    #   min     ((limit - figure) / scale)^2 when below the limit
+    #   minsat  as min, but saturating at 16 (x^2 16 / (16 + x^2)): Rollett K
+    #           swings by tens where the circuit is unstable, and a circuit
+    #           far from stable must neither outweigh every other goal nor
+    #           steer the search by that noise
+    # The limits carry their margins: S11 1 dB inside -13 dB, K 0.5 above 1.
+    variable goals [subst {
+        gain_rms_db  max    0             0.5 1.0
+        bw_low_ghz   max    52            1.0 1.0
+        bw_high_ghz  min    70            1.0 1.0
+        s11_max_db   max    -14           1.0 1.0
+        k_min        minsat 1.5           0.5 1.0
+        rload3_ohm   target 55            1.5 1.0
+    }]
+
+    # Frequencies (GHz): gain flat over gainBand, S11 over s11Band, K over
+    # the whole sweep, the -3 dB edges searched outward from centre, the
+    # stage 3 load at loadFrequency
+    variable gainBand {57 64}
+    variable s11Band {58 63}
+    variable centre 60
+    variable loadFrequency 60
+    # 0.25 GHz steps, the grid of benches/sparam.sp
+    variable sweep {437 1 110}
+
+    # Every value of netlist/networks.spice: name, group, the bounds of the
+    # search (searched on a log scale) or fixed, role. Caps: cap_cmim of
+    # 8 to 37 um square.
+    variable coil {20e-12 300e-12}
+    variable cap {100e-15 2e-12}
+    variable parameters [subst {
+        lstub1      input        {$coil}  "shunt at RFIN, grounds the pad"
+        cblock_in   input        fixed    "DC block"
+        lseries_in  input        {$coil}  "series arm"
+        lstub2      input        {$coil}  "shunt at stage 1's base, feeds bias1"
+        lcollector1 inter1       {$coil}  "stage 1 collector"
+        cseries1    inter1       {$cap}   "series arm"
+        lbase2      inter1       {$coil}  "shunt at stage 2's base, feeds bias2"
+        lcollector2 inter2       {$coil}  "stage 2 collector"
+        cseries2    inter2       {$cap}   "series arm"
+        lbase3      inter2       {$coil}  "shunt at stage 3's base, feeds bias3"
+        lchoke      output       {$coil}  "stage 3 collector feed from vccd3"
+        lseries_out output       {$coil}  "series coil to the pad"
+        cblock_out  output       fixed    "DC block"
+    }]
+    variable groupTitles {
+        input  "input match"
+        inter1 "inter-stage 1"
+        inter2 "inter-stage 2"
+        output "output match"
+    }
+
+    # Search: fixed budget of evaluations (each one run of both decks; the
+    # start's figures and the final check add two more), the first simplex
+    # 0.08 of each value's log range away from the start
+    variable evaluations 600
+    variable step 0.08
+}
+
+# ---------------------------------------------------------------------------
+# Nelder-Mead
+# ---------------------------------------------------------------------------
+
+namespace eval neldermead {}
+
+# Minimise the command prefix function, called with a list of n numbers and
+# returning a finite number, from the point start. Options:
+#   -step S            first simplex: start plus S (a number or a list) along
+#                      each axis, or minus S where plus leaves the bounds
+#   -lower L -upper U  bounds (lists); every trial point is clamped into them
+#   -maxEvaluations N  evaluation budget (default 200 n)
+#   -tolerance T       stop early once every vertex lies within T of the best
+#                      in each coordinate (default 0: run the whole budget)
+#   -log CMD           called with count, x, f and the best f after each
+# Adaptive coefficients (Gao and Han 2012), standard ones in two dimensions.
+# An evaluation that raises an error, or returns anything but a finite
+# number, is refused: the search stops with an error (errorcode NELDERMEAD
+# FAILED) and scores nothing. Returns a dict with x, f, evaluations,
+# iterations and stopped (budget or tolerance).
+proc neldermead::minimize {function start args} {
+    set n [llength $start]
+    if {$n < 1} {
+        error "neldermead: empty start point"
+    }
+    set options [dict merge [dict create -step 0.1 -lower {} -upper {} \
+        -maxEvaluations [expr {200 * $n}] -tolerance 0 -log {}] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-step -lower -upper -maxEvaluations -tolerance -log}} {
+            error "neldermead: unknown option $key"
+        }
+    }
+    set step [dict get $options -step]
+    if {[llength $step] == 1} {
+        set step [lrepeat $n $step]
+    }
+    set lower [dict get $options -lower]
+    set upper [dict get $options -upper]
+    if {$lower eq {}} {
+        set lower [lrepeat $n -Inf]
+    }
+    if {$upper eq {}} {
+        set upper [lrepeat $n Inf]
+    }
+    foreach list {step lower upper} {
+        if {[llength [set $list]] != $n} {
+            error "neldermead: -$list needs $n values"
+        }
+    }
+
+    variable state
+    set state [dict create function $function count 0 \
+        budget [dict get $options -maxEvaluations] log [dict get $options -log] \
+        bestX {} bestF {} lower $lower upper $upper]
+
+    set alpha 1.0
+    set beta [expr {1.0 + 2.0 / $n}]
+    set gamma [expr {0.75 - 1.0 / (2.0 * $n)}]
+    set delta [expr {1.0 - 1.0 / $n}]
+    set tolerance [dict get $options -tolerance]
+
+    set stopped budget
+    set iterations 0
+    try {
+        # first simplex
+        set x0 [clamp $start]
+        set simplex [list [list $x0 [evaluate $x0]]]
+        for {set i 0} {$i < $n} {incr i} {
+            set xi $x0
+            set value [expr {[lindex $x0 $i] + [lindex $step $i]}]
+            if {$value > [lindex $upper $i]} {
+                set value [expr {[lindex $x0 $i] - [lindex $step $i]}]
+            }
+            lset xi $i $value
+            set xi [clamp $xi]
+            lappend simplex [list $xi [evaluate $xi]]
+        }
+
+        while 1 {
+            # lsort is a stable merge sort: ties keep their order, so runs repeat exactly
+            set simplex [lsort -real -index 1 $simplex]
+            lassign [lindex $simplex 0] xBest fBest
+            lassign [lindex $simplex end] xWorst fWorst
+            set fSecond [lindex $simplex end-1 1]
+
+            if {$tolerance > 0 && [spread $simplex] <= $tolerance} {
+                set stopped tolerance
+                break
+            }
+            incr iterations
+
+            # centroid of all but the worst
+            set centroid [lrepeat $n 0.0]
+            foreach vertex [lrange $simplex 0 end-1] {
+                set centroid [combine 1.0 $centroid 1.0 [lindex $vertex 0]]
+            }
+            set centroid [combine [expr {1.0 / $n}] $centroid 0.0 $centroid]
+
+            set xr [clamp [combine [expr {1 + $alpha}] $centroid [expr {-$alpha}] $xWorst]]
+            set fr [evaluate $xr]
+            if {$fr < $fBest} {
+                set xe [clamp [combine [expr {1 + $alpha * $beta}] $centroid [expr {-$alpha * $beta}] $xWorst]]
+                set fe [evaluate $xe]
+                if {$fe < $fr} {
+                    lset simplex end [list $xe $fe]
+                } else {
+                    lset simplex end [list $xr $fr]
+                }
+                continue
+            }
+            if {$fr < $fSecond} {
+                lset simplex end [list $xr $fr]
+                continue
+            }
+            if {$fr < $fWorst} {
+                # outside contraction
+                set xc [clamp [combine [expr {1 + $alpha * $gamma}] $centroid [expr {-$alpha * $gamma}] $xWorst]]
+                set fc [evaluate $xc]
+                if {$fc <= $fr} {
+                    lset simplex end [list $xc $fc]
+                    continue
+                }
+            } else {
+                # inside contraction
+                set xc [clamp [combine [expr {1 - $gamma}] $centroid $gamma $xWorst]]
+                set fc [evaluate $xc]
+                if {$fc < $fWorst} {
+                    lset simplex end [list $xc $fc]
+                    continue
+                }
+            }
+            # shrink towards the best
+            for {set i 1} {$i <= $n} {incr i} {
+                set xi [combine [expr {1 - $delta}] $xBest $delta [lindex $simplex $i 0]]
+                lset simplex $i [list $xi [evaluate $xi]]
+            }
+        }
+    } trap {NELDERMEAD BUDGET} {} {
+        set stopped budget
+    }
+
+    return [dict create x [dict get $state bestX] f [dict get $state bestF] \
+        evaluations [dict get $state count] iterations $iterations stopped $stopped]
+}
+
+# One evaluation, counted against the budget; refused when it fails
+proc neldermead::evaluate {x} {
+    variable state
+    set count [dict get $state count]
+    if {$count >= [dict get $state budget]} {
+        return -code error -errorcode {NELDERMEAD BUDGET} "evaluation budget spent"
+    }
+    incr count
+    dict set state count $count
+    if {[catch {{*}[dict get $state function] $x} value]} {
+        return -code error -errorcode [list NELDERMEAD FAILED $count] \
+            "evaluation $count at {$x} failed: $value"
+    }
+    if {![string is double -strict $value] || $value != $value
+            || abs($value) == Inf} {
+        return -code error -errorcode [list NELDERMEAD FAILED $count] \
+            "evaluation $count at {$x} returned \"$value\", not a finite number"
+    }
+    if {[dict get $state bestF] eq {} || $value < [dict get $state bestF]} {
+        dict set state bestX $x
+        dict set state bestF $value
+    }
+    if {[dict get $state log] ne {}} {
+        {*}[dict get $state log] $count $x $value [dict get $state bestF]
+    }
+    return $value
+}
+
+# a*p + b*q, element by element
+proc neldermead::combine {a p b q} {
+    set result {}
+    foreach pi $p qi $q {
+        lappend result [expr {$a * $pi + $b * $qi}]
+    }
+    return $result
+}
+
+proc neldermead::clamp {x} {
+    variable state
+    set result {}
+    foreach value $x low [dict get $state lower] high [dict get $state upper] {
+        lappend result [expr {min(max($value, $low), $high)}]
+    }
+    return $result
+}
+
+# Largest distance of a vertex from the best, over the coordinates
+proc neldermead::spread {simplex} {
+    set best [lindex $simplex 0 0]
+    set largest 0.0
+    foreach vertex [lrange $simplex 1 end] {
+        foreach value [lindex $vertex 0] reference $best {
+            set largest [expr {max($largest, abs($value - $reference))}]
+        }
+    }
+    return $largest
+}
+
+# ---------------------------------------------------------------------------
+# Decks and figures
+# ---------------------------------------------------------------------------
+
+proc tune::fail {message} {
+    return -code error -errorcode {TUNE} $message
+}
+
+proc tune::readFile {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc tune::writeFile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# SPICE number with an optional scale suffix
+proc tune::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set text [string tolower $text]
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp {^([-+0-9.e]+?)(meg|[tgkmunpf])[a-z]*$} $text -> mantissa suffix]
+            && [string is double -strict $mantissa]} {
+        return [expr {$mantissa * [dict get $scales $suffix]}]
+    }
+    fail "not a SPICE number: $text"
+}
+
+# .param values of a networks file, as a dict
+proc tune::readNetworks {path} {
+    set values [dict create]
+    foreach line [split [readFile $path] \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} {
+            continue
+        }
+        foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $assignments] {
+            dict set values [string tolower $name] [number $value]
+        }
+    }
+    return $values
+}
+
+# Value as written: whole pH for coils, whole fF for caps
+proc tune::spiceValue {value} {
+    if {$value >= 1e-12} {
+        set picofarads [expr {$value * 1e12}]
+        if {abs($picofarads - round($picofarads)) < 1e-9} {
+            return [format %dp [expr {round($picofarads)}]]
+        }
+    }
+    return [format %df [expr {round($value * 1e15)}]]
+}
+
+proc tune::rounded {name value} {
+    if {[string match c* $name]} {
+        return [expr {round($value * 1e15) * 1e-15}]
+    }
+    return [expr {round($value * 1e12) * 1e-12}]
+}
+
+# A complete networks file; comment lines go under the header
+proc tune::networksText {values comments} {
+    variable parameters
+    variable groupTitles
+    set lines {
+        "* Matching network values of Shurra"
+        "* Generated by make tune (scripts/tune.tcl); edit the search there, not this file"
+    }
+    foreach comment $comments {
+        lappend lines "* $comment"
+    }
+    foreach {group title} $groupTitles {
+        set assignments {}
+        foreach {name paramGroup bounds role} $parameters {
+            if {$paramGroup eq $group} {
+                lappend assignments "$name=[spiceValue [dict get $values $name]]"
+            }
+        }
+        lappend lines "" "* $title" ".param [join $assignments]"
+    }
+    return "[join $lines \n]\n"
+}
+
+# The circuit part of benches/sparam.sp, its includes made absolute
+proc tune::sparamCircuit {root} {
+    set benches [file join $root benches]
+    set lines [lrange [split [readFile [file join $benches sparam.sp]] \n] 1 end]
+    set circuit {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.control} $line]} {
+            break
+        }
+        if {[regexp -nocase {^\s*\.include\s+"?([^"]+?)"?\s*$} $line -> path]} {
+            set line ".include \"[file normalize [file join $benches $path]]\""
+        }
+        lappend circuit $line
+    }
+    return [join $circuit \n]
+}
+
+# The output network's parameters from its instance in netlist/shurra.spice,
+# and the node order of bench_env in benches/env.inc
+proc tune::outputInstance {root} {
+    foreach line [split [readFile [file join $root netlist shurra.spice]] \n] {
+        if {[regexp -nocase {^\s*x\S*\s+.*\smatch_out\s+(.*)$} $line -> assignments]} {
+            return $assignments
+        }
+    }
+    fail "no match_out instance in netlist/shurra.spice"
+}
+
+proc tune::envNodes {root} {
+    foreach line [split [readFile [file join $root benches env.inc]] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+bench_env\s+(.*)$} $line -> rest]} {
+            set nodes {}
+            foreach word $rest {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend nodes $word
+            }
+            return $nodes
+        }
+    }
+    fail "no bench_env subcircuit in benches/env.inc"
+}
+
+proc tune::writeDecks {root dir} {
+    variable sweep
+    variable loadFrequency
+    global env
+    lassign $sweep points start stop
+    set header [list \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"[file join $dir candidate.spice]\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\""]
+
+    writeFile [file join $dir tune_sp.sp] [join [list \
+        "* Shurra network search: the S-parameter bench's circuit" \
+        {*}$header \
+        [sparamCircuit $root] \
+        .control \
+        "set num_threads=1" \
+        "sp lin $points ${start}g ${stop}g" \
+        "let ghz = real(frequency)/1e9" \
+        "let s21 = db(s_2_1)" \
+        "let s11 = db(s_1_1)" \
+        "let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)" \
+        "let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "set numdgt=12" \
+        "wrdata tune_sp.txt ghz s21 s11 rollett" \
+        .endc \
+        .end] \n]\n
+
+    # the env's RF output pad and port ground; every other env node grounded
+    set nodes {}
+    foreach node [envNodes $root] {
+        lappend nodes [expr {$node in {rfout gout} ? $node : 0}]
+    }
+    if {"rfout" ni $nodes || "gout" ni $nodes} {
+        fail "bench_env in benches/env.inc has no rfout or gout node"
+    }
+    writeFile [file join $dir tune_load.sp] [join [list \
+        "* Shurra network search: stage 3's collector load, the output network alone" \
+        {*}$header \
+        ".include \"[file join $root netlist match_out.spice]\"" \
+        ".include \"[file join $root benches env.inc]\"" \
+        "Xout c3 0 rfout 0 match_out [outputInstance $root]" \
+        "Xenv $nodes bench_env" \
+        "Rport rfout gout 50" \
+        "Iprobe 0 c3 dc 0 ac 1" \
+        .control \
+        "set num_threads=1" \
+        "set numdgt=12" \
+        "ac lin 1 ${loadFrequency}g ${loadFrequency}g" \
+        "let rload3_ohm = 1/real(1/v(c3))" \
+        "print rload3_ohm" \
+        .endc \
+        .end] \n]\n
+}
+
+# Run one deck in dir; refuse a non-zero exit and any ngspice error line
+proc tune::ngspice {dir deck} {
+    set here [pwd]
+    cd $dir
+    try {
+        set code [catch {exec ngspice -b $deck 2>@1} output]
+    } finally {
+        cd $here
+    }
+    set lines [split $output \n]
+    set errors [lsearch -all -inline -regexp $lines {^\s*(Error|Fatal|ERROR)\y}]
+    if {$code || [llength $errors]} {
+        writeFile [file join $dir [file rootname $deck].log] $output
+        fail "ngspice $deck failed[expr {$code ? "" : " (error lines)"}]:\n[join [lrange $lines end-15 end] \n]"
+    }
+    writeFile [file join $dir [file rootname $deck].log] $output
+    return $output
+}
+
+# Columns of the wrdata file as a dict of lists
+proc tune::readColumns {path} {
+    if {![file isfile $path]} {
+        fail "ngspice wrote no $path"
+    }
+    set rows [split [string trim [readFile $path]] \n]
+    set names [lindex $rows 0]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    foreach row [lrange $rows 1 end] {
+        if {[llength $row] != [llength $names]} {
+            fail "$path: row of [llength $row] values under [llength $names] names"
+        }
+        foreach name $names value $row {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                fail "$path: $name is \"$value\""
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# Figures of one candidate (a dict of values)
+proc tune::simulate {root dir values} {
+    variable sweep
+    variable gainBand
+    variable s11Band
+    variable centre
+    writeFile [file join $dir candidate.spice] [networksText $values {"candidate of the search"}]
+    file delete [file join $dir tune_sp.txt]
+
+    ngspice $dir tune_sp.sp
+    set columns [readColumns [file join $dir tune_sp.txt]]
+    foreach name {ghz s21 s11 rollett} {
+        if {![dict exists $columns $name]} {
+            fail "tune_sp.txt has no $name column"
+        }
+    }
+    set ghz [dict get $columns ghz]
+    set s21 [dict get $columns s21]
+    set s11 [dict get $columns s11]
+    if {[llength $ghz] != [lindex $sweep 0]} {
+        fail "tune_sp.txt holds [llength $ghz] points, not [lindex $sweep 0]"
+    }
+
+    set output [ngspice $dir tune_load.sp]
+    if {![regexp -line {^rload3_ohm\s*=\s*(\S+)\s*$} $output -> rload]
+            || ![string is double -strict $rload] || $rload != $rload} {
+        fail "tune_load.sp printed no rload3_ohm"
+    }
+
+    set figures [dict create rload3_ohm $rload k_min [tcl::mathfunc::min {*}[dict get $columns rollett]]]
+    set inGain {}
+    set inS11 {}
+    foreach f $ghz gain $s21 match $s11 {
+        if {$f >= [lindex $gainBand 0] - 1e-6 && $f <= [lindex $gainBand 1] + 1e-6} {
+            lappend inGain $gain
+        }
+        if {$f >= [lindex $s11Band 0] - 1e-6 && $f <= [lindex $s11Band 1] + 1e-6} {
+            lappend inS11 $match
+        }
+    }
+    set i60 [lsearch -real -sorted -increasing -bisect $ghz [expr {$centre + 1e-6}]]
+    if {$i60 < 0 || abs([lindex $ghz $i60] - $centre) > 1e-6} {
+        fail "the sweep has no $centre GHz point"
+    }
+    variable gainTargetDb
+    set squares 0.0
+    foreach gain $inGain {
+        set squares [expr {$squares + ($gain - $gainTargetDb) ** 2}]
+    }
+    dict set figures gain_rms_db [expr {sqrt($squares / [llength $inGain])}]
+    dict set figures s21_60g_db [lindex $s21 $i60]
+    dict set figures s21_min_db [tcl::mathfunc::min {*}$inGain]
+    dict set figures s21_max_db [tcl::mathfunc::max {*}$inGain]
+    dict set figures s11_max_db [tcl::mathfunc::max {*}$inS11]
+
+    # -3 dB edges as in benches/sparam.sp: the peak less 3 dB, searched
+    # outward from the centre, interpolated between grid points
+    set level [expr {[tcl::mathfunc::max {*}$s21] - 3}]
+    set low $centre
+    set high $centre
+    if {[lindex $s21 $i60] >= $level} {
+        set i $i60
+        while {$i > 0 && [lindex $s21 $i-1] >= $level} {
+            incr i -1
+        }
+        set low [lindex $ghz $i]
+        if {$i > 0} {
+            set low [expr {[lindex $ghz $i-1] + ([lindex $ghz $i] - [lindex $ghz $i-1])
+                * ($level - [lindex $s21 $i-1]) / ([lindex $s21 $i] - [lindex $s21 $i-1])}]
+        }
+        set i $i60
+        set last [expr {[llength $ghz] - 1}]
+        while {$i < $last && [lindex $s21 $i+1] >= $level} {
+            incr i
+        }
+        set high [lindex $ghz $i]
+        if {$i < $last} {
+            set high [expr {[lindex $ghz $i] + ([lindex $ghz $i+1] - [lindex $ghz $i])
+                * ([lindex $s21 $i] - $level) / ([lindex $s21 $i] - [lindex $s21 $i+1])}]
+        }
+    }
+    dict set figures bw_low_ghz $low
+    dict set figures bw_high_ghz $high
+    return $figures
+}
+
+# Cost of a set of figures, and its terms
+proc tune::cost {figures} {
+    variable goals
+    set total 0.0
+    set terms [dict create]
+    foreach {name kind limit scale weight} $goals {
+        set x [expr {([dict get $figures $name] - $limit) / $scale}]
+        switch -- $kind {
+            target {set term [expr {$x ** 2}]}
+            max    {set term [expr {$x > 0 ? $x ** 2 : 0.0}]}
+            min    {set term [expr {$x < 0 ? $x ** 2 : 0.0}]}
+            minsat {set term [expr {$x < 0 ? 16 * $x ** 2 / (16 + $x ** 2) : 0.0}]}
+            default {fail "goal $name: unknown kind $kind"}
+        }
+        set term [expr {$weight * $term}]
+        dict set terms $name $term
+        set total [expr {$total + $term}]
+    }
+    return [list $total $terms]
+}
+
+# Search coordinates: each free value's position in its log range, 0 to 1
+proc tune::toValues {start coordinates} {
+    variable parameters
+    set values $start
+    set index 0
+    foreach {name group bounds role} $parameters {
+        if {$bounds eq "fixed"} {
+            continue
+        }
+        lassign $bounds low high
+        set u [lindex $coordinates $index]
+        dict set values $name [expr {$low * ($high / $low) ** $u}]
+        incr index
+    }
+    return $values
+}
+
+proc tune::toCoordinates {values} {
+    variable parameters
+    set coordinates {}
+    foreach {name group bounds role} $parameters {
+        if {$bounds eq "fixed"} {
+            continue
+        }
+        lassign $bounds low high
+        set value [dict get $values $name]
+        lappend coordinates [expr {min(max(log($value / $low) / log($high / $low), 0.0), 1.0)}]
+    }
+    return $coordinates
+}
+
+proc tune::describe {figures} {
+    set parts {}
+    foreach name {s21_60g_db s21_min_db s21_max_db gain_rms_db bw_low_ghz bw_high_ghz s11_max_db k_min rload3_ohm} {
+        lappend parts "$name [format %.4g [dict get $figures $name]]"
+    }
+    return [join $parts ", "]
+}
+
+proc tune::objective {root dir start coordinates} {
+    set figures [simulate $root $dir [toValues $start $coordinates]]
+    return [lindex [cost $figures] 0]
+}
+
+proc tune::progress {count x f best} {
+    if {$count == 1 || $count % 25 == 0} {
+        puts "evaluation $count: cost [format %.5g $f], best [format %.5g $best]"
+        flush stdout
+    }
+}
+
+proc tune::main {} {
+    variable parameters
+    variable evaluations
+    variable step
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            fail "$name is not set: run as the tune bench, make tune"
+        }
+    }
+    variable root
+    set dir $env(SIGNOFF_DIR)
+    file mkdir $dir
+
+    # start: the project's current values, every one of them known here
+    set start [readNetworks [file join $root netlist networks.spice]]
+    set names {}
+    foreach {name group bounds role} $parameters {
+        lappend names $name
+        if {![dict exists $start $name]} {
+            fail "netlist/networks.spice has no $name"
+        }
+    }
+    foreach name [dict keys $start] {
+        if {$name ni $names} {
+            fail "netlist/networks.spice holds $name, which the search does not know"
+        }
+    }
+    writeDecks $root $dir
+
+    set startFigures [simulate $root $dir $start]
+    lassign [cost $startFigures] startCost
+    puts "start ([dict size $start] values, [llength [toCoordinates $start]] searched):\
+        cost [format %.5g $startCost]; [describe $startFigures]"
+
+    set result [neldermead::minimize [list tune::objective $root $dir $start] \
+        [toCoordinates $start] -step $step \
+        -lower [lrepeat [llength [toCoordinates $start]] 0.0] \
+        -upper [lrepeat [llength [toCoordinates $start]] 1.0] \
+        -maxEvaluations $evaluations -log tune::progress]
+
+    # the result as written, simulated once more
+    set values [toValues $start [dict get $result x]]
+    foreach name [dict keys $values] {
+        dict set values $name [rounded $name [dict get $values $name]]
+    }
+    set figures [simulate $root $dir $values]
+    lassign [cost $figures] finalCost terms
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+    writeFile [file join $dir networks.spice] [networksText $values [list \
+        "At $corner: [describe $figures]"]]
+    puts "final: [describe $figures]"
+    puts "final cost terms: [join [lmap {name term} $terms {format "%s %.4g" $name $term}] ", "]"
+
+    foreach name {s21_60g_db s21_min_db s21_max_db gain_rms_db bw_low_ghz bw_high_ghz s11_max_db k_min rload3_ohm} {
+        puts "$name = [format %.6g [dict get $figures $name]]"
+    }
+    puts "cost_start = [format %.6g $startCost]"
+    puts "cost = [format %.6g $finalCost]"
+    puts "evaluations = [dict get $result evaluations]"
+    foreach {name group bounds role} $parameters {
+        set value [dict get $values $name]
+        if {[string match c* $name]} {
+            puts "${name}_ff = [format %.0f [expr {$value * 1e15}]]"
+        } else {
+            puts "${name}_ph = [format %.0f [expr {$value * 1e12}]]"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {tune::main} message]} {
+        puts stderr "tune: $message"
+        exit 1
+    }
+}
