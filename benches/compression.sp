@@ -1,4 +1,5 @@
-* Shurra compression at 60 GHz: eight available-power steps of 40 cycles from a 50 ohm EMF
+* Shurra compression at 60 GHz: eight available-power steps of 40 cycles from
+* a 50 ohm EMF, placed around this corner's own input P1dB
 
 .include ../netlist/match_in.spice
 .include ../netlist/match_inter.spice
@@ -7,33 +8,29 @@
 .include env.inc
 
 .param rsource=50
-* pref is the expected input P1dB (dBm); the control block sets it from the corner's gain
-.param pref=-20
+.param rload=50
 .include steps.inc
 
 Xdut rfin rfout vcc iref 0 gin shurra
 Xenv supply vcc rfin rfout gin gout 0 iref bench_env
 Vsupply supply 0 {vdd}
-Rload rfout gout 50
+* the EMF returns to the input pad's ground as the load does to the output pad's
+Xsource emf rfin gin stepped_source
+Rload rfout gout {rload}
 
 .control
+set num_threads=1
 set numdgt=10
 
-* small-signal gain at 60 GHz sets the step levels around the expected
-* input P1dB: an output P1dB of +6 dBm, near the worst corner's, less the gain
-let op1db_expected = 6
-ac lin 1 60g 60g
-let gain_ac_db = 10*log10(4*mag(v(rfout))^2)
-let pref_new = op1db_expected - gain_ac_db + 1
-print gain_ac_db
-echo "expected input P1dB $&pref_new dBm"
-alterparam pref = $&pref_new
-reset
+* small-signal gain, a probe for this corner's input P1dB, the eight steps
+* placed around it and their schedule
+set schedule = "compression.schedule"
+.include place.inc
 
-save v(emf) v(rfout) v(gin) v(gout) v(supply) i(vsupply) v(xdut.b1) v(xdut.c1) v(xdut.b2) v(xdut.c2) v(xdut.b3) v(xdut.c3)
+save v(emf) v(gin) v(rfout) v(gout) v(supply) i(vsupply) v(xdut.b1) v(xdut.c1) v(xdut.b2) v(xdut.c2) v(xdut.b3) v(xdut.c3)
 + v(xdut.xcore.xstage1.xcascode.mid) v(xdut.xcore.xstage2.xcascode.mid) v(xdut.xcore.xstage3.xcascode.mid)
 + v(xdut.xcore.xstage1.xcascode.casb) v(xdut.xcore.xstage2.xcascode.casb) v(xdut.xcore.xstage3.xcascode.casb)
-tran 0.26p 5.3334n 0 0.26p
+tran $&tmax $&tstop 0 $&tmax
 
 * HBT stress waveforms, per stage
 let vce_q1_s1 = v(xdut.xcore.xstage1.xcascode.mid)
@@ -50,8 +47,9 @@ let vce_q2_s3 = v(xdut.c3) - v(xdut.xcore.xstage3.xcascode.mid)
 let vcb_q2_s3 = v(xdut.c3) - v(xdut.xcore.xstage3.xcascode.casb)
 
 set filetype=binary
+let vemf = v(emf) - v(gin)
 let vout = v(rfout) - v(gout)
-write compression.raw v(emf) vout v(supply) i(vsupply) vce_q1_s1 vcb_q1_s1 vce_q2_s1 vcb_q2_s1
+write compression.raw vemf vout v(supply) i(vsupply) vce_q1_s1 vcb_q1_s1 vce_q2_s1 vcb_q2_s1
 + vce_q1_s2 vcb_q1_s2 vce_q2_s2 vcb_q2_s2 vce_q1_s3 vcb_q1_s3 vce_q2_s3 vcb_q2_s3
 .endc
 .end

@@ -1,21 +1,23 @@
 * Shurra stage 3 load-pull: output power and 1 dB compression against the load
 * at Q2's collector. Run at slow_cold, where headroom sets the output P1dB
 * (make loadpull). Stages 1 and 2 sit idle with their coils replaced by
-* ideal feeds; stage 3 is driven from an EMF behind 10 ohm through an ideal
+* ideal feeds; stage 3 is driven from an EMF behind rsource through an ideal
 * 40 pH coil that cancels most of its input reactance. Its collector sees an
-* ideal 135 pH coil, which resonates Q2's collector and its 8 fF wire at 60 GHz,
-* in parallel with the swept load resistor. Ideal elements keep the coils' loss
-* out of the device's load-pull; the output network's loss comes on top.
-* The rawfiles are loadpull_raw_<load>, one for each load in the foreach below.
+* ideal 135 pH coil, which resonates Q2's collector and its cwire wire load
+* (netlist/shurra.spice) at 60 GHz, in parallel with the swept load resistor.
+* Ideal elements keep the coils' loss out of the device's load-pull; the
+* output network's loss comes on top. For each load in the foreach below the
+* deck writes loadpull_raw_<load> and its step schedule loadpull_schedule_<load>.
 
-.param rload=38
+* for cwire, the wire load estimate of the top level
+.include ../netlist/shurra.spice
+
 .param rsource=10
-* pref is the expected input P1dB (dBm); the control block sets it per load
-.param pref=-10
+.param rload=38
 .include steps.inc
 
-Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref 0 pa_core
-Vcc vcc 0 {vdd}
+Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 supply iref 0 pa_core
+Vsupply supply 0 {vdd}
 Iref iref 0 100u
 Rref iref 0 10meg
 
@@ -25,36 +27,37 @@ Lc1 c1 vccd1 10n
 Lb2 b2 bias2 10n
 Lc2 c2 vccd2 10n
 
-* stage 3 input
+* stage 3 input; the EMF returns to the core's ground, which gin names here
+* as in the compression bench, for benches/place.inc
+Xsource emf rfin gin stepped_source
+Vgin gin 0 0
 Lb3 b3 bias3 10n
-* same 8 fF wire estimate as the top level
-Cw3b b3 0 8f
+Xw3b b3 0 cparasitic c={cwire}
 Cin b3 drive 10p
 Ltune_in drive rfin 40p
 
-* stage 3 load
+* stage 3 load, returned to the core's ground through gout
 Lt c3 vccd3 135p
-Cw3c c3 0 8f
+Xw3c c3 0 cparasitic c={cwire}
 Cout c3 rfout 10p
-Rload rfout 0 {rload}
+Rload rfout gout {rload}
+Vgout gout 0 0
 
 .control
+set num_threads=1
 set numdgt=10
-let op1db_expected = 8
 foreach rl 30 38 46 54 62 70 80
   alterparam rload = $rl
   reset
-  ac lin 1 60g 60g
-  * available power from the 10 ohm source is emf^2/80, hence 40 = 4 x rsource
-  let gain_ac_db = 10*log10(40*mag(v(rfout))^2/$rl)
-  let pref_new = op1db_expected - gain_ac_db + 1
-  echo "load $rl ohm: small-signal gain $&gain_ac_db dB"
-  alterparam pref = $&pref_new
-  reset
-  save v(emf) v(rfout) v(vcc) i(vcc)
-  tran 0.26p 5.3334n 0 0.26p
+  echo "load $rl ohm"
+  set schedule = "loadpull_schedule_$rl"
+  .include place.inc
+  save v(emf) v(gin) v(rfout) v(gout) v(supply) i(vsupply)
+  tran $&tmax $&tstop 0 $&tmax
+  let vemf = v(emf) - v(gin)
+  let vout = v(rfout) - v(gout)
   set filetype=binary
-  write loadpull_raw_$rl v(emf) v(rfout) v(vcc) i(vcc)
+  write loadpull_raw_$rl vemf vout v(supply) i(vsupply)
   destroy all
 end
 .endc

@@ -1,31 +1,52 @@
-* Stepped 60 GHz source for the compression and load-pull benches: an EMF
-* behind rsource driving node rfin, eight available-power steps of 40 cycles
-* with two-cycle ramps. The lowest sits 20 dB below pref (the expected input
-* P1dB, dBm), the other seven 2.5 dB apart from pref-7.5 to pref+7.5. The
-* deck sets rsource and pref before it includes this file; the transient
-* lasts 8 steps (5.3334 ns at 60 GHz).
+* Stepped 60 GHz source for the compression and load-pull benches
+*
+* An EMF behind rsource, returned to the node the deck names: eight
+* available-power steps p1 to p8 (dBm into rsource), each of cycles carrier
+* cycles, joined by two-cycle ramps, on a transient of tstop with time steps
+* of at most tmax. The deck sets rsource and rload (the resistor the output
+* power is read across) before it includes this file; its control block sets
+* cycles and p1 to p8 with alterparam (benches/place.inc) and reads the
+* figures it needs through the .csparam vectors below.
 
 .param freq=60g
 .param period={1/freq}
 .param cycles=40
+* DFT window at the end of each step, in whole cycles
+.param window=20
 .param ramp={2*period}
 .param tstep={cycles*period}
+.param tstop={8*tstep}
+.param tmax={period/64}
+.param p1=-60 p2=-60 p3=-60 p4=-60 p5=-60 p6=-60 p7=-60 p8=-60
+
+.csparam freq=freq
+.csparam cycles=cycles
+.csparam window=window
+.csparam tstep=tstep
+.csparam tstop=tstop
+.csparam tmax=tmax
+.csparam rsource=rsource
+.csparam rload=rload
+.csparam p1=p1
+.csparam p2=p2
+.csparam p3=p3
+.csparam p4=p4
+.csparam p5=p5
+.csparam p6=p6
+.csparam p7=p7
+.csparam p8=p8
 
 * EMF amplitude (V peak) for an available power of p dBm into rsource
 .func emf_peak(p) {sqrt(8*rsource*1e-3*pwr(10, p/10))}
-.param a1={emf_peak(pref-20)}
-.param a2={emf_peak(pref-7.5)}
-.param a3={emf_peak(pref-5)}
-.param a4={emf_peak(pref-2.5)}
-.param a5={emf_peak(pref)}
-.param a6={emf_peak(pref+2.5)}
-.param a7={emf_peak(pref+5)}
-.param a8={emf_peak(pref+7.5)}
 
-* envelope times carrier; Vac carries the small-signal drive
-Venv env 0 pwl(0 0 {ramp} {a1} {tstep} {a1} {tstep+ramp} {a2} {2*tstep} {a2} {2*tstep+ramp} {a3}
-+ {3*tstep} {a3} {3*tstep+ramp} {a4} {4*tstep} {a4} {4*tstep+ramp} {a5} {5*tstep} {a5} {5*tstep+ramp} {a6}
-+ {6*tstep} {a6} {6*tstep+ramp} {a7} {7*tstep} {a7} {7*tstep+ramp} {a8} {8*tstep} {a8})
-Bcarrier emf_carrier 0 V = v(env)*sin(2*3.141592653589793*freq*time)
-Vac emf emf_carrier dc 0 ac 1
+* emf - ret is the EMF; Vac carries the small-signal drive for an ac analysis
+.subckt stepped_source emf rfin ret
+Venv env 0 pwl(0 0 {ramp} {emf_peak(p1)} {tstep} {emf_peak(p1)} {tstep+ramp} {emf_peak(p2)}
++ {2*tstep} {emf_peak(p2)} {2*tstep+ramp} {emf_peak(p3)} {3*tstep} {emf_peak(p3)} {3*tstep+ramp} {emf_peak(p4)}
++ {4*tstep} {emf_peak(p4)} {4*tstep+ramp} {emf_peak(p5)} {5*tstep} {emf_peak(p5)} {5*tstep+ramp} {emf_peak(p6)}
++ {6*tstep} {emf_peak(p6)} {6*tstep+ramp} {emf_peak(p7)} {7*tstep} {emf_peak(p7)} {7*tstep+ramp} {emf_peak(p8)}
++ {8*tstep} {emf_peak(p8)})
+Bcarrier carrier ret V = v(env)*sin(2*3.141592653589793*freq*time)
+Vac emf carrier dc 0 ac 1
 Rsource emf rfin {rsource}
+.ends stepped_source
