@@ -1,12 +1,17 @@
 #!/usr/bin/env tclsh
-# Gain, 1 dB compression, saturation, PAE and HBT voltage peaks from a stepped transient
+# Gain, 1 dB compression, saturation, PAE and HBT voltage peaks from a stepped
+# transient, read against the step schedule its deck wrote
+# usage: tclsh scripts/compression.tcl SCHEDULE RAWFILE
 
 source [file join [file dirname [file normalize [info script]]] rawfile.tcl]
 
 namespace eval compression {
-    variable defaults {
-        -freq 60e9 -cycles 40 -steps 8 -window 20 -start 0 -source 50 -load 50
-    }
+    # Schedule keys, each given once, and the step lines (step N dBm)
+    variable scheduleKeys {freq cycles window steps start rsource rload}
+
+    # How far a step's available input power, read from the EMF, may lie
+    # from its scheduled level (dB)
+    variable scheduleTolerance 0.05
 
     # Uniform grid used for the DFT. The raw ngspice time points are not
     # uniform, so the window is resampled with a local cubic first.
@@ -14,59 +19,130 @@ namespace eval compression {
 
     # 1 dB of gain compression as a linear power ratio
     variable compressionLimit [expr {10.0 ** -0.1}]
+
+    # A saturated power needs a top step compressed by at least this (dB)
+    variable saturationDepth 3.0
 }
 
 proc compression::usage {} {
-    return "usage: tclsh compression.tcl ?-freq Hz? ?-cycles N? ?-steps N?\
-        ?-window N? ?-start s? ?-source ohm? ?-load ohm? RAWFILE"
+    return "usage: tclsh compression.tcl SCHEDULE RAWFILE"
 }
 
 proc compression::fail {message} {
     return -code error -errorcode {COMPRESSION} $message
 }
 
-# Options
 proc compression::parseArguments {arguments} {
-    variable defaults
-    if {[llength $arguments] % 2 != 1} {
+    if {[llength $arguments] != 2} {
         fail [usage]
     }
-    set options [dict create {*}$defaults]
-    foreach {name value} [lrange $arguments 0 end-1] {
-        if {![dict exists $defaults $name]} {
-            fail "unknown option $name\n[usage]"
-        }
-        if {![string is double -strict $value]} {
-            fail "$name needs a number, got \"$value\""
-        }
-        dict set options $name $value
-    }
-
-    foreach name {-cycles -steps -window} {
-        set value [dict get $options $name]
-        if {![string is integer -strict $value] || $value < 1} {
-            fail "$name needs a positive whole number, got \"$value\""
-        }
-    }
-    foreach name {-freq -source -load} {
-        if {[dict get $options $name] <= 0} {
-            fail "$name must be positive"
-        }
-    }
-    if {[dict get $options -window] > [dict get $options -cycles] - 2} {
-        fail "-window [dict get $options -window] reaches into the two ramp cycles\
-            of a [dict get $options -cycles] cycle step"
-    }
-    if {[dict get $options -steps] < 2} {
-        fail "-steps must be at least 2 to find a compression point"
-    }
-
-    dict set options rawfile [lindex $arguments end]
-    return $options
+    lassign $arguments schedulePath rawfile
+    return [dict create schedule [readSchedule $schedulePath] rawfile $rawfile]
 }
 
-# Map a rawfile vector name to the name used here (v(emf) and emf are the
-# same vector, and vcc#branch is the older spelling of i(vcc))
+# The step schedule the deck wrote: one "key value" line for each of
+# scheduleKeys (carrier frequency in Hz, cycles a step, DFT window in cycles,
+# number of steps, time of the first step in s, source and load resistance in
+# ohm) and one "step N dBm" line for each step's available input power, in
+# the order the steps run. Blank lines and # comments are passed over.
+proc compression::readSchedule {path} {
+    variable scheduleKeys
+    if {![file isfile $path]} {
+        fail "$path: no such schedule file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set schedule [dict create]
+    set levels [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        set where "$path line $number"
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "step"} {
+            if {[llength $words] != 3} {
+                fail "$where: a step line is \"step N dBm\", got \"$line\""
+            }
+            lassign $words -> index level
+            if {![string is integer -strict $index] || $index < 1} {
+                fail "$where: step number \"$index\" is not a positive whole number"
+            }
+            if {![string is double -strict $level]} {
+                fail "$where: step $index needs a level in dBm, got \"$level\""
+            }
+            if {[dict exists $levels $index]} {
+                fail "$where: step $index is scheduled twice"
+            }
+            dict set levels $index $level
+            continue
+        }
+        if {[llength $words] != 2} {
+            fail "$where: expected \"key value\", got \"$line\""
+        }
+        lassign $words key value
+        if {$key ni $scheduleKeys} {
+            fail "$where: unknown schedule key \"$key\" (known: $scheduleKeys step)"
+        }
+        if {[dict exists $schedule $key]} {
+            fail "$where: $key is given twice"
+        }
+        if {![string is double -strict $value]} {
+            fail "$where: $key needs a number, got \"$value\""
+        }
+        dict set schedule $key $value
+    }
+
+    foreach key $scheduleKeys {
+        if {![dict exists $schedule $key]} {
+            fail "$path: the schedule gives no $key"
+        }
+    }
+    foreach key {cycles window steps} {
+        set value [dict get $schedule $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            fail "$path: $key needs a positive whole number, got \"$value\""
+        }
+    }
+    foreach key {freq rsource rload} {
+        if {[dict get $schedule $key] <= 0} {
+            fail "$path: $key must be positive"
+        }
+    }
+    if {[dict get $schedule start] < 0} {
+        fail "$path: start must not be negative"
+    }
+    if {[dict get $schedule window] > [dict get $schedule cycles] - 2} {
+        fail "$path: a window of [dict get $schedule window] cycles reaches into the\
+            two ramp cycles of a [dict get $schedule cycles] cycle step"
+    }
+    set steps [dict get $schedule steps]
+    if {$steps < 2} {
+        fail "$path: steps must be at least 2 to find a compression point"
+    }
+    for {set index 1} {$index <= $steps} {incr index} {
+        if {![dict exists $levels $index]} {
+            fail "$path: the schedule has $steps steps and no level for step $index"
+        }
+    }
+    if {[dict size $levels] != $steps} {
+        fail "$path: the schedule has $steps steps and [dict size $levels] step lines"
+    }
+    dict set schedule levels [lmap index [lsort -integer [dict keys $levels]] {
+        dict get $levels $index
+    }]
+    return $schedule
+}
+
+# Map a rawfile vector name to the name used here: the bench writes the EMF
+# (vemf, across the source), the load voltage (vout), v(supply) and
+# i(vsupply); v(supply) and supply are the same vector, and vsupply#branch is
+# the older spelling of i(vsupply)
 proc compression::canonicalName {name} {
     set name [string tolower $name]
     if {[regexp {^v\((.+)\)$} $name -> inner]} {
@@ -92,7 +168,7 @@ proc compression::loadVectors {path} {
             lappend stress $canonical
         }
     }
-    foreach needed {time emf rfout vcc i(vcc)} {
+    foreach needed {time vemf vout supply i(vsupply)} {
         if {![dict exists $vectors $needed]} {
             fail "$path: vector $needed is missing from plot \"[dict get $plot plotname]\""
         }
@@ -192,14 +268,14 @@ proc compression::dbm {watts what} {
     return [expr {10.0 * log10($watts / 1e-3)}]
 }
 
-# Per step power levels
-proc compression::measureSteps {options vectors} {
-    set frequency [dict get $options -freq]
+# Per step power levels, in the order the steps run
+proc compression::measureSteps {schedule vectors} {
+    set frequency [dict get $schedule freq]
     set period [expr {1.0 / $frequency}]
-    set cycles [dict get $options -cycles]
-    set window [dict get $options -window]
-    set start [dict get $options -start]
-    set steps [dict get $options -steps]
+    set cycles [dict get $schedule cycles]
+    set window [dict get $schedule window]
+    set start [dict get $schedule start]
+    set steps [dict get $schedule steps]
 
     set times [dict get $vectors time]
     set scheduleEnd [expr {$start + $steps * $cycles * $period}]
@@ -211,31 +287,54 @@ proc compression::measureSteps {options vectors} {
         fail "transient ends at [lindex $times end] s, shorter than the $steps step\
             schedule ending at $scheduleEnd s"
     }
+    if {[lindex $times end] > $scheduleEnd + $tolerance} {
+        fail "transient ends at [lindex $times end] s, longer than the $steps step\
+            schedule ending at $scheduleEnd s"
+    }
 
     # Supply power follows the ngspice convention, so a delivering source
-    # has negative i(vcc)
-    set supply [lmap voltage [dict get $vectors vcc] current [dict get $vectors i(vcc)] {
+    # has negative i(vsupply)
+    set supply [lmap voltage [dict get $vectors supply] current [dict get $vectors i(vsupply)] {
         expr {-$voltage * $current}
     }]
-    set columns [list [dict get $vectors emf] [dict get $vectors rfout] $supply]
+    set columns [list [dict get $vectors vemf] [dict get $vectors vout] $supply]
 
     set results {}
-    for {set step 1} {$step <= $steps} {incr step} {
+    foreach level [dict get $schedule levels] {
+        set step [expr {[llength $results] + 1}]
         set stepEnd [expr {$start + $step * $cycles * $period}]
         set windowStart [expr {$stepEnd - $window * $period}]
-        lassign [resample $times $columns $windowStart $period $window] emf rfout power
+        lassign [resample $times $columns $windowStart $period $window] emf load power
 
         set emfAmplitude [fundamental $emf]
-        set outputAmplitude [fundamental $rfout]
+        set outputAmplitude [fundamental $load]
         lappend results [dict create \
             step $step \
+            scheduled $level \
             start [expr {$stepEnd - $cycles * $period}] \
             end $stepEnd \
-            pin [expr {$emfAmplitude ** 2 / (8.0 * [dict get $options -source])}] \
-            pout [expr {$outputAmplitude ** 2 / (2.0 * [dict get $options -load])}] \
+            pin [expr {$emfAmplitude ** 2 / (8.0 * [dict get $schedule rsource])}] \
+            pout [expr {$outputAmplitude ** 2 / (2.0 * [dict get $schedule rload])}] \
             pdc [average $power]]
     }
     return $results
+}
+
+# Refuse a schedule that does not describe the rawfile: every step's
+# available input power, read from the EMF, must sit at its scheduled level
+proc compression::checkLevels {steps} {
+    variable scheduleTolerance
+    foreach step $steps {
+        set index [dict get $step step]
+        set measured [dbm [dict get $step pin] "input power of step $index"]
+        set scheduled [dict get $step scheduled]
+        if {abs($measured - $scheduled) > $scheduleTolerance} {
+            fail [format "the schedule does not describe this rawfile: step %d has\
+                %.3f dBm of available input power, scheduled %.3f dBm (%+.3f dB,\
+                more than %.2f dB off)" $index $measured $scheduled \
+                [expr {$measured - $scheduled}] $scheduleTolerance]
+        }
+    }
 }
 
 # Input power at 1 dB compression, from the linear gain ratio interpolated
@@ -288,10 +387,13 @@ proc compression::figure {name value} {
 # that fails part way never leaves figures behind.
 proc compression::main {arguments} {
     variable compressionLimit
+    variable saturationDepth
     set options [parseArguments $arguments]
+    set schedule [dict get $options schedule]
     lassign [loadVectors [dict get $options rawfile]] vectors stress
-    set vectors [increasingTime $vectors [concat emf rfout vcc i(vcc) $stress]]
-    set steps [lsort -command compression::comparePower [measureSteps $options $vectors]]
+    set vectors [increasingTime $vectors [concat vemf vout supply i(vsupply) $stress]]
+    set measured [measureSteps $schedule $vectors]
+    set steps [lsort -command compression::comparePower $measured]
 
     # Step log
     set lines {}
@@ -303,20 +405,21 @@ proc compression::main {arguments} {
         set pout [dict get $step pout]
         set pdc [dict get $step pdc]
         if {$pdc <= 0} {
-            fail "vcc delivers [expr {$pdc * 1e3}] mW in step $index, a supply must\
-                deliver power (i(vcc) is negative when it does)"
+            fail "the supply delivers [expr {$pdc * 1e3}] mW in step $index, a supply\
+                must deliver power (i(vsupply) is negative when it does)"
         }
         set efficiency [expr {100.0 * ($pout - $pin) / $pdc}]
         set bestEfficiency [expr {max($bestEfficiency, $efficiency)}]
         set saturatedPower [expr {max($saturatedPower, $pout)}]
-        lappend lines [format "step %d pin_dbm %.4f pout_dbm %.4f gain_db %.4f pae_pct %.4f pdc_mw %.4f" \
-            $index [dbm $pin "input power of step $index"] \
+        lappend lines [format "step %d pin_dbm %.4f scheduled_dbm %.4f pout_dbm %.4f gain_db %.4f pae_pct %.4f pdc_mw %.4f" \
+            $index [dbm $pin "input power of step $index"] [dict get $step scheduled] \
             [dbm $pout "output power of step $index"] \
             [expr {10.0 * log10($pout / $pin)}] $efficiency [expr {$pdc * 1e3}]]
     }
 
     puts [join $lines \n]
     flush stdout
+    checkLevels $measured
 
     # Compression figures
     set lines {}
@@ -324,16 +427,29 @@ proc compression::main {arguments} {
     set smallSignalGain [expr {[dict get $lowest pout] / [dict get $lowest pin]}]
     set inputPoint [inputCompressionPoint $steps $smallSignalGain]
     set outputPoint [expr {$inputPoint * $smallSignalGain * $compressionLimit}]
+
+    # The saturated power is the highest output of all steps, and only stands
+    # when the top step is driven well past the 1 dB point
+    set top [lindex $steps end]
+    set topCompression [expr {10.0 * log10($smallSignalGain * [dict get $top pin]
+        / [dict get $top pout])}]
+    if {$topCompression < $saturationDepth} {
+        fail [format "no saturated power: the top step (step %d, %.3f dBm available)\
+            is compressed by %.3f dB, less than the %.1f dB a saturated power needs" \
+            [dict get $top step] [dbm [dict get $top pin] "input power of the top step"] \
+            $topCompression $saturationDepth]
+    }
+
     lappend lines \
         [figure gain_db [expr {10.0 * log10($smallSignalGain)}]] \
         [figure op1db_dbm [dbm $outputPoint "output power at 1 dB compression"]] \
         [figure ip1db_dbm [dbm $inputPoint "input power at 1 dB compression"]] \
         [figure psat_dbm [dbm $saturatedPower "saturated output power"]] \
+        [figure top_compression_db $topCompression] \
         [figure pae_pct $bestEfficiency] \
         [figure pdc_mw [expr {[dict get $lowest pdc] * 1e3}]]
 
     # Voltage peaks over the whole top step
-    set top [lindex $steps end]
     set worst [dict create]
     foreach name $stress {
         set value [peak [dict get $vectors time] [dict get $vectors $name] \

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Load-pull table from the rawfiles of benches/loadpull.sp: output P1dB and
 # saturated power of stage 3 for each load resistor, read by compression.tcl
-# with the bench's 10 ohm source and the load as the output resistance.
-# The loads are read from the rawfile names (loadpull_raw_<ohm>), so the
-# bench's foreach is the one list of them.
+# against the step schedule the bench wrote with each rawfile, which carries
+# the source and load resistance. The loads are read from the rawfile names
+# (loadpull_raw_<ohm>), so the bench's foreach is the one list of them.
 # usage: tclsh scripts/loadpull.tcl DIR
 
 set here [file dirname [file normalize [info script]]]
@@ -29,7 +29,19 @@ set best {}
 puts [format "%-8s %-12s %-12s %-10s" load_ohm op1db_dbm psat_dbm gain_db]
 foreach load [lsort -real $loads] {
     set raw [file join $dir loadpull_raw_$load]
-    if {[catch {exec tclsh [file join $here compression.tcl] -source 10 -load $load $raw} output]} {
+    set schedule [file join $dir loadpull_schedule_$load]
+    if {[catch {open $schedule r} channel]} {
+        puts stderr "loadpull: $load ohm: no schedule $schedule"
+        exit 1
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^rload\s+(\S+)\s*$} $text -> rload]
+            || ![string is double -strict $rload] || $rload != $load} {
+        puts stderr "loadpull: $schedule does not give the ${load} ohm load of its rawfile"
+        exit 1
+    }
+    if {[catch {exec tclsh [file join $here compression.tcl] $schedule $raw} output]} {
         puts stderr "loadpull: $load ohm: $output"
         exit 1
     }

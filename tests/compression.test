@@ -51,7 +51,7 @@ proc knownSteps {} {
     set raw [fixture::path known.raw]
     if {![file exists $raw]} {
         set inputPowers [lmap emf {1 2 3 4 5 6 7 8} {expr {$emf ** 2 / 400.0 * 1e3}}]
-        lassign [fixture::drive $inputPowers {1 1 1 1 0.9 0.8 0.7 0.6} 40] emf out
+        lassign [fixture::drive $inputPowers {1 1 1 1 0.9 0.8 0.6 0.4} 40] emf out
         fixture::transient known [list emf $emf out $out]
     }
     return [fixture::steps [fixture::measure $raw]]
@@ -105,12 +105,36 @@ test compression-7 {a curve that never compresses by 1 dB is an error} -body {
         "*not bracketed*"
 } -result {1 1}
 
-test compression-8 {other -cycles, -window and -start read the same curve} -body {
-    set raw [referenceCurve short ascending {cycles 12 start 1e-10}]
-    set result [fixture::measure -cycles 12 -window 8 -start 1e-10 $raw]
-    fixture::near [fixture::figure $result op1db_dbm] \
+test compression-8 {other cycles, window and start in the schedule read the same curve} -body {
+    set raw [referenceCurve short ascending {cycles 12 start 1e-10 schedule {window 8}}]
+    fixture::near [fixture::figure [fixture::measure $raw] op1db_dbm] \
         [fixture::figure [reference ascending] op1db_dbm] 0.001
 } -result ok
+
+# Saturation
+test saturation-1 {the top step's compression is printed: a ratio of 0.25 is 6.021 dB} -body {
+    fixture::near [fixture::figure [reference descending] top_compression_db] \
+        [expr {-10 * log10(0.25)}] 0.01
+} -result ok
+
+# The reference curve with its top step compressed by 2 dB only
+proc shallowTop {} {
+    set ratios [lreplace $::ratios end end [expr {10 ** -0.2}]]
+    lassign [fixture::drive $::inputPowers $ratios $::smallSignalGain] emf out
+    return [fixture::measure [fixture::transient shallow [list emf $emf out $out]]]
+}
+
+test saturation-2 {a top step compressed by 2 dB gives no saturated power, and says by how much} -body {
+    set result [shallowTop]
+    set depth {}
+    regexp {compressed by ([-0-9.]+) dB} [dict get $result output] -> depth
+    list [dict get $result status] [string match "*no saturated power*step 8*" \
+        [dict get $result output]] [fixture::near $depth 2.0 0.01]
+} -result {1 1 ok}
+
+test saturation-3 {a refused saturated power leaves no figures behind} -body {
+    regexp -line {^\S+ = } [dict get [shallowTop] output]
+} -result 0
 
 # Supply power and efficiency
 set supplyCurrents {0.04 0.04 0.045 0.05 0.07 0.1 0.2 0.3}
@@ -120,16 +144,21 @@ test supply-1 {2.5 V at 40 mA reads 100 mW of DC power} -body {
     fixture::near [fixture::figure [fixture::measure $raw] pdc_mw] 100.0 0.1
 } -result ok
 
-test supply-2 {PAE is the best (Pout - Pin) / Pdc over the steps} -body {
+# Best (Pout - Pin) / Pdc over the reference steps with supplyCurrents at 2.5 V (%)
+proc bestEfficiency {} {
     set best -Inf
-    foreach power $inputPowers ratio $ratios current $supplyCurrents {
-        set efficiency [expr {100 * ($power * $smallSignalGain * $ratio - $power)
+    foreach power $::inputPowers ratio $::ratios current $::supplyCurrents {
+        set efficiency [expr {100 * ($power * $::smallSignalGain * $ratio - $power)
             / (2.5e3 * $current)}]
         set best [expr {max($best, $efficiency)}]
     }
+    return $best
+}
+
+test supply-2 {PAE is the best (Pout - Pin) / Pdc over the steps} -body {
     set raw [referenceCurve supply ascending [list supply $supplyCurrents]]
     set result [fixture::measure $raw]
-    fixture::near [fixture::figure $result pae_pct] $best [expr {0.005 * $best}]
+    fixture::near [fixture::figure $result pae_pct] [bestEfficiency] [expr {0.005 * [bestEfficiency]}]
 } -result ok
 
 test supply-3 {lowest step Pdc is reported with descending steps too} -body {
@@ -139,8 +168,17 @@ test supply-3 {lowest step Pdc is reported with descending steps too} -body {
 
 test supply-4 {a supply absorbing power is an error} -body {
     set raw [referenceCurve absorbing ascending [list supply [lrepeat 8 -0.04]]]
-    fixture::refused [fixture::measure $raw] "*i(vcc)*"
+    fixture::refused [fixture::measure $raw] "*i(vsupply)*"
 } -result {1 1}
+
+test supply-5 {PAE is the same with the steps run in either order} -body {
+    set ascending [fixture::figure [fixture::measure \
+        [referenceCurve supply ascending [list supply $supplyCurrents]]] pae_pct]
+    set descending [fixture::figure [fixture::measure \
+        [referenceCurve supplyDown descending [list supply [lreverse $supplyCurrents]]]] pae_pct]
+    list [fixture::near $descending $ascending [expr {1e-4 * $ascending}]] \
+        [fixture::near $descending [bestEfficiency] [expr {0.005 * [bestEfficiency]}]]
+} -result {ok ok}
 
 # Voltage stress
 # With descending steps the top-Pin step is step 1, which peaks at 2 V EMF.
@@ -148,7 +186,7 @@ test supply-4 {a supply absorbing power is an error} -body {
 set topEnd [expr {40 * $fixture::period}]
 proc stressLet {name offset scale} {
     set pedestalStart [expr {$::topEnd + 5 * $fixture::period}]
-    return "let $name = $offset + $scale * v(emf) + 10 * (time gt $pedestalStart)"
+    return "let $name = $offset + $scale * vemf + 10 * (time gt $pedestalStart)"
 }
 set stressLets [list \
     [stressLet vce_q1_s1 2.0 0.5] \
@@ -158,7 +196,7 @@ set stressLets [list \
 
 proc stressFigures {name vectors} {
     set raw [referenceCurve $name descending [list lets $::stressLets \
-        vectors [concat {v(emf) v(rfout) v(vcc) i(vcc)} $vectors]]]
+        vectors [concat {vemf vout v(supply) i(vsupply)} $vectors]]]
     set figures [fixture::figures [fixture::measure $raw]]
     return [lmap name {vce_q1_s1_peak_v vce_q2_s3_peak_v vce_peak_v vcb_peak_v} {
         format %.2f [dict get $figures $name]
@@ -174,34 +212,114 @@ test stress-2 {worst Vce with the larger vector written second} -body {
 } -result {3.00 3.60 3.60 1.50}
 
 # Vectors
-test vectors-1 {a rawfile without v(rfout) is an error} -body {
-    set raw [referenceCurve noOutput ascending {vectors {v(emf) v(vcc) i(vcc)}}]
-    fixture::refused [fixture::measure $raw] "*rfout*missing*"
+test vectors-1 {a rawfile without vout is an error} -body {
+    set raw [referenceCurve noOutput ascending {vectors {vemf v(supply) i(vsupply)}}]
+    fixture::refused [fixture::measure $raw] "*vout*missing*"
 } -result {1 1}
 
-test vectors-2 {bare vector names (emf, rfout) are accepted} -body {
+test vectors-2 {the supply written bare (supply, vsupply#branch) is accepted} -body {
     set contents [fixture::readBytes [referenceRaw ascending]]
     set bare [fixture::writeBytes [fixture::path bare.raw] \
-        [string map {\tv(emf)\t \temf\t \tv(rfout)\t \tRFOUT\t} $contents]]
+        [string map {\tv(supply)\t \tsupply\t \ti(vsupply)\t \tvsupply#branch\t} $contents]]
+    file copy -force [fixture::path ascending.schedule] [fixture::path bare.schedule]
     fixture::near [fixture::figure [fixture::measure $bare] op1db_dbm] \
         [fixture::figure [reference ascending] op1db_dbm] 1e-6
 } -result ok
 
-test vectors-3 {a transient shorter than the step schedule is an error} -body {
+# Schedule against rawfile
+# Levels of the reference curve, as its deck scheduled them (dBm)
+proc scheduledLevels {} {
+    lassign [fixture::drive $::inputPowers $::ratios $::smallSignalGain] emf out
+    return [lmap amplitude $emf {fixture::available $amplitude}]
+}
+
+test schedule-1 {a transient shorter than the schedule is refused} -body {
     set raw [referenceCurve shortRun ascending {stop 7.5}]
     fixture::refused [fixture::measure $raw] "*shorter*"
 } -result {1 1}
 
-# Options
-test options-1 {a window reaching into the ramp is refused} -body {
-    dict get [fixture::measure -window 39 [referenceRaw ascending]] status
-} -result 1
+test schedule-2 {a transient longer than the schedule is refused} -body {
+    set schedule [fixture::schedule [fixture::path sevenSteps.schedule] \
+        [list levels [lrange [scheduledLevels] 0 6]]]
+    fixture::refused [fixture::measure [referenceRaw ascending] $schedule] "*longer*"
+} -result {1 1}
 
-test options-2 {an unknown option is refused} -body {
-    dict get [fixture::measure -frequency 60e9 [referenceRaw ascending]] status
-} -result 1
+# The off-level report of a refusal: step number and measured less scheduled (dB)
+proc offLevel {result} {
+    if {![regexp {step (\d+) has [-0-9.]+ dBm of available input power, scheduled [-0-9.]+ dBm \(([-+0-9.]+) dB} \
+            [dict get $result output] -> step difference]} {
+        return "no off-level report in: [dict get $result output]"
+    }
+    return [list [dict get $result status] $step [format %.2f $difference]]
+}
 
-test options-3 {figures carry at least six significant digits} -body {
+test schedule-3 {a step scheduled 1 dB above what the rawfile holds is refused, by step and amount} -body {
+    set levels [scheduledLevels]
+    lset levels 4 [expr {[lindex $levels 4] + 1.0}]
+    set schedule [fixture::schedule [fixture::path stepFiveHigh.schedule] [list levels $levels]]
+    offLevel [fixture::measure [referenceRaw ascending] $schedule]
+} -result {1 5 -1.00}
+
+test schedule-4 {a schedule with half the source resistance reads every step 3.01 dB high} -body {
+    set schedule [fixture::schedule [fixture::path halfSource.schedule] \
+        [list levels [scheduledLevels] rsource 25]]
+    offLevel [fixture::measure [referenceRaw ascending] $schedule]
+} -result {1 1 3.01}
+
+test schedule-5 {a step the rawfile holds within 0.01 dB of its level is accepted} -body {
+    set levels [scheduledLevels]
+    lset levels 4 [expr {[lindex $levels 4] + 0.01}]
+    set schedule [fixture::schedule [fixture::path stepFiveNear.schedule] [list levels $levels]]
+    fixture::near [fixture::figure [fixture::measure [referenceRaw ascending] $schedule] op1db_dbm] \
+        [fixture::figure [reference ascending] op1db_dbm] 1e-6
+} -result ok
+
+test schedule-6 {a schedule reads the rawfile with its own load resistance: 25 ohm reads 3.01 dB more} -body {
+    set schedule [fixture::schedule [fixture::path halfLoad.schedule] \
+        [list levels [scheduledLevels] rload 25]]
+    fixture::near [expr {[fixture::figure [fixture::measure [referenceRaw ascending] $schedule] op1db_dbm]
+        - [fixture::figure [reference ascending] op1db_dbm]}] [expr {10 * log10(2)}] 0.001
+} -result ok
+
+# Schedule file
+proc scheduleResult {name entries} {
+    set schedule [fixture::schedule [fixture::path $name.schedule] \
+        [dict merge [list levels [scheduledLevels]] $entries]]
+    return [fixture::measure [referenceRaw ascending] $schedule]
+}
+
+test schedule-file-1 {a window reaching into the ramp is refused} -body {
+    fixture::refused [scheduleResult wideWindow {window 39}] "*ramp*"
+} -result {1 1}
+
+test schedule-file-2 {an unknown schedule key is refused} -body {
+    fixture::refused [scheduleResult unknownKey {extra {"frequency 60e9"}}] "*unknown schedule key*frequency*"
+} -result {1 1}
+
+test schedule-file-3 {a schedule of 8 steps with 9 step lines is refused} -body {
+    fixture::refused [scheduleResult extraStep {extra {"step 9 -10"}}] "*8 steps and 9 step lines*"
+} -result {1 1}
+
+test schedule-file-4 {a schedule without its source resistance is refused} -body {
+    set schedule [fixture::path noSource.schedule]
+    set channel [open $schedule w]
+    puts -nonewline $channel [string map {"rsource 50\n" {}} \
+        [fixture::readBytes [fixture::path ascending.schedule]]]
+    close $channel
+    referenceRaw ascending
+    fixture::refused [fixture::measure [referenceRaw ascending] $schedule] "*no rsource*"
+} -result {1 1}
+
+test schedule-file-5 {a missing schedule file is refused} -body {
+    fixture::refused [fixture::measure [referenceRaw ascending] [fixture::path absent.schedule]] \
+        "*no such schedule file*"
+} -result {1 1}
+
+test arguments-1 {a rawfile without a schedule is refused} -body {
+    fixture::refused [fixture::run [referenceRaw ascending]] "*usage*"
+} -result {1 1}
+
+test output-1 {figures carry at least six significant digits} -body {
     set short {}
     foreach line [split [dict get [reference ascending] output] \n] {
         if {[regexp {^(\S+) = -?([0-9.]+)} $line -> name mantissa]} {
@@ -211,8 +329,8 @@ test options-3 {figures carry at least six significant digits} -body {
             }
         }
     }
-    list [llength [fixture::figures [reference ascending]]] $short
-} -result {12 {}}
+    list [dict size [fixture::figures [reference ascending]]] $short
+} -result {7 {}}
 
 fixture::cleanup
 cleanupTests

@@ -7,8 +7,7 @@ source [file join [file dirname [file normalize [info script]]] cases fixture.tc
 source [file join $fixture::root scripts rawfile.tcl]
 
 # Two steps is the smallest schedule that can hold a compression point. The
-# flat one keeps its gain, so it never compresses.
-set schedule {-steps 2 -cycles 40 -window 20}
+# flat one keeps its gain, so it never compresses; both share one schedule.
 set outputs {compressed {2.0 10.0} flat {2.0 20.0}}
 
 proc twoStepRaw {name} {
@@ -29,19 +28,20 @@ proc acRaw {} {
 }
 
 proc measure {path} {
-    fixture::measure {*}$::schedule $path
+    twoStepRaw compressed
+    fixture::measure $path [fixture::path compressed.schedule]
 }
 
 # Reader
 test reader-1 {names and plot of a binary rawfile} -body {
     set plot [rawfile::transient [twoStepRaw compressed]]
     list [dict get $plot plotname] [dict get $plot names]
-} -result {{Transient Analysis} {time v(emf) v(rfout) v(vcc) i(vcc)}}
+} -result {{Transient Analysis} {time v(vemf) v(vout) v(supply) i(vsupply)}}
 
 test reader-2 {point-major data land in the right columns} -body {
     set columns [dict get [rawfile::transient [twoStepRaw compressed]] columns]
-    set vcc [lsort -unique -real [dict get $columns v(vcc)]]
-    set current [lsort -real [dict get $columns i(vcc)]]
+    set vcc [lsort -unique -real [dict get $columns v(supply)]]
+    set current [lsort -real [dict get $columns i(vsupply)]]
     set times [dict get $columns time]
     list $vcc [format %.4f [lindex $current 0]] [format %.4f [lindex $current end]] \
         [expr {[lsort -real $times] eq $times}] [format %.4e [lindex $times end]]
@@ -80,7 +80,7 @@ test refuse-4 {a rawfile whose Binary: line is replaced} -body {
 } -result {1 1}
 
 test refuse-5 {a file that is not a rawfile} -body {
-    set path [fixture::writeBytes [fixture::path text.raw] "time emf rfout\n0 0 0\n"]
+    set path [fixture::writeBytes [fixture::path text.raw] "time vemf vout\n0 0 0\n"]
     fixture::refused [measure $path] "*not an ngspice rawfile*"
 } -result {1 1}
 

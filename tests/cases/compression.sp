@@ -1,4 +1,5 @@
-* Stepped 60 GHz drive with a set output envelope for the compression tests
+* Stepped 60 GHz drive with a set output envelope for the compression tests,
+* written with the vector names of benches/compression.sp
 .param freq=@FREQ@
 .param twopi=6.283185307179586
 
@@ -12,8 +13,8 @@ Bout rfout 0 V={pwl(time, @OUT@) * sin(twopi*freq*time + 0.7)}
 Rload rfout 0 50
 
 * Supply with a set current draw
-Vcc vcc 0 @VCC@
-Bsupply vcc 0 I={pwl(time, @SUPPLY@)}
+Vsupply supply 0 @VCC@
+Bsupply supply 0 I={pwl(time, @SUPPLY@)}
 
 .tran @TMAX@ @TSTOP@ 0 @TMAX@
 
@@ -21,6 +22,8 @@ Bsupply vcc 0 I={pwl(time, @SUPPLY@)}
 set num_threads=1
 set filetype=@FILETYPE@
 run
+let vemf = v(emf)
+let vout = v(rfout)
 @LETS@
 write @RAW@ @VECTORS@
 .endc

@@ -88,10 +88,11 @@ proc fixture::envelope {levels cycles {start 0} {initial 0}} {
     return [join $pairs ", "]
 }
 
-# Make a stepped transient rawfile and return its path. Settings:
+# Make a stepped transient rawfile and the schedule that describes it (same
+# name, .schedule) and return the rawfile's path. Settings:
 #   emf      EMF amplitude per step (V)
 #   out      output amplitude per step (V)
-#   supply   supply current per step (A), drawn from vcc
+#   supply   supply current per step (A), drawn from the supply
 #   vcc      supply voltage (V)
 #   cycles   carrier cycles per step
 #   start    time of the first step (s)
@@ -99,12 +100,13 @@ proc fixture::envelope {levels cycles {start 0} {initial 0}} {
 #   lets     extra control lines, for example vce_ vectors
 #   vectors  vectors to write
 #   filetype binary or ascii
+#   schedule schedule entries that differ from the transient (see schedule)
 proc fixture::transient {name settings} {
     variable frequency
     variable period
     set settings [dict merge {
         supply {} vcc 2.5 cycles 40 start 0 lets {} filetype binary
-        vectors {v(emf) v(rfout) v(vcc) i(vcc)}
+        vectors {vemf vout v(supply) i(vsupply)} schedule {}
     } $settings]
     dict with settings {}
     if {$supply eq {}} {
@@ -130,7 +132,42 @@ proc fixture::transient {name settings} {
     if {![file isfile $raw]} {
         error "ngspice wrote no $raw:\n$output"
     }
+    schedule [path $name.schedule] [dict merge [list \
+        cycles $cycles start $start \
+        levels [lmap amplitude $emf {available $amplitude}]] $schedule]
     return $raw
+}
+
+# Available power (dBm) of an EMF amplitude (V peak) behind 50 ohm
+proc fixture::available {amplitude} {
+    return [expr {10.0 * log10($amplitude ** 2 / (8.0 * 50) / 1e-3)}]
+}
+
+# Write a step schedule as benches/place.inc does. Entries: freq, cycles,
+# window, steps (defaults to the number of levels), start, rsource, rload,
+# levels (dBm, one per step in the order they run) and extra (lines added
+# as they are)
+proc fixture::schedule {path entries} {
+    variable frequency
+    set entries [dict merge [list \
+        freq $frequency cycles 40 window 20 start 0 rsource 50 rload 50 \
+        levels {} extra {}] $entries]
+    if {![dict exists $entries steps]} {
+        dict set entries steps [llength [dict get $entries levels]]
+    }
+    set lines {}
+    foreach key {freq cycles window steps start rsource rload} {
+        lappend lines "$key [dict get $entries $key]"
+    }
+    set index 0
+    foreach level [dict get $entries levels] {
+        lappend lines [format "step %d %.4f" [incr index] $level]
+    }
+    lappend lines {*}[dict get $entries extra]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
 }
 
 # EMF and output amplitudes for steps of available input power (mW), gain
@@ -146,9 +183,18 @@ proc fixture::drive {inputPowers ratios gain} {
     return [list $emf $out]
 }
 
-# Run compression.tcl as its own process and return a dict with its exit
+# Run compression.tcl as its own process on a rawfile and, unless another is
+# given, the schedule fixture::transient wrote next to it
+proc fixture::measure {raw {schedule {}}} {
+    if {$schedule eq {}} {
+        set schedule [file rootname $raw].schedule
+    }
+    return [run $schedule $raw]
+}
+
+# Run compression.tcl with these arguments and return a dict with its exit
 # status and its stdout and stderr together
-proc fixture::measure {args} {
+proc fixture::run {args} {
     variable root
     set script [file join $root scripts compression.tcl]
     set command [list [info nameofexecutable] $script {*}$args]
