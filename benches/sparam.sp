@@ -13,6 +13,7 @@ V1 rfin gin dc 0 ac 1 portnum 1 z0 50
 V2 rfout gout dc 0 ac 1 portnum 2 z0 50
 
 .control
+set num_threads=1
 set numdgt=10
 * 0.25 GHz steps put 30, 58, 60, 63 and 70 GHz on the grid
 sp lin 437 1g 110g
@@ -23,12 +24,45 @@ let s12 = db(s_1_2)
 let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
 let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
 
+* indices on the sweep: 60 GHz is the point within tol of it (none leaves
+* the index at -1, which voids the run); each band runs from its first point
+* at or above its lower end to its last point at or below its upper end
+let tol = 1e-6
+let last = length(ghz) - 1
+let i60 = -1
+let i58 = -1
+let i63 = -1
+let i30 = -1
+let i70 = -1
+let i = 0
+while i le last
+  if abs(ghz[i] - 60) le tol
+    let i60 = i
+  end
+  if ghz[i] ge 58 - tol
+    if i58 lt 0
+      let i58 = i
+    end
+  end
+  if ghz[i] le 63 + tol
+    let i63 = i
+  end
+  if ghz[i] ge 30 - tol
+    if i30 lt 0
+      let i30 = i
+    end
+  end
+  if ghz[i] le 70 + tol
+    let i70 = i
+  end
+  let i = i + 1
+end
+
 * single-frequency and band figures
-let i60 = 236
 let s21_60g_db = s21[i60]
-let s21_min_db = vecmin(s21[228,248])
-let s11_max_db = vecmax(s11[228,248])
-let s12_max_db = vecmax(s12[116,276])
+let s21_min_db = vecmin(s21[i58,i63])
+let s11_max_db = vecmax(s11[i58,i63])
+let s12_max_db = vecmax(s12[i30,i70])
 let k_min = vecmin(rollett)
 let delta_max = vecmax(delta)
 
@@ -49,7 +83,6 @@ if s21[i60] >= level
     let bw_low_ghz = ghz[i-1] + (ghz[i]-ghz[i-1])*(level-s21[i-1])/(s21[i]-s21[i-1])
   end
   let i = i60
-  let last = length(ghz) - 1
   while i < last
     if s21[i+1] < level
       break
