@@ -77,7 +77,7 @@ the pending list, which is not a sign-off.
 |---|---|
 | cells/ | xschem leaf cells: cascode, bias_mirror, cascode_bias, ref_mirror |
 | netlist/ | SPICE levels: coil model, pa_stage, pa_core, matching networks, top level |
-| benches/ | ngspice decks: sparam, compression, idle, loadpull |
+| benches/ | ngspice decks: sparam, compression, idle, loadpull, stress |
 | scripts/ | Tcl: rawfile reader, compression and load-pull measurement |
 | tests/ | tcltest suites; their decks and stand-in circuits in tests/cases/ |
 | signoff/ | sign-off configuration, locked limits, pending list |
