@@ -115,3 +115,175 @@ named here come from the schematic runs listed in doc/design_notes.md.
        edges read 60 GHz, so both rows fail.
      - benches/sparam.sp; tests/sparam.test (edges-single-tank, edges-dip,
        edges-peak-out-of-band)
+
+Review of the first transistor-level design
+-------------------------------------------
+
+The first design was measured against the plan by independent decks (an AC
+two-port, long CW transients, operating points, 200 fixed mismatch seeds),
+which reproduced the project's S21, S11 and output P1dB within 0.1 dB. The
+faults below lie outside what the benches of that design exercised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With VCC fed through a bond wire instead of an ideal source at the
+       pin, fast_cold showed abs(S22) of +18.5 dB near 28.5 GHz and K of -88.
+     - serious
+     - Every bench runs in benches/env.inc (1 nH and 0.2 ohm VCC feed, each
+       port on its own pad ground). The drivers' feeds are 10 ohm into 3 pF,
+       stage 3 holds its choke return on 30 pF, and the core's VCC carries
+       15 pF with a 30 pF, 4 ohm damper.
+     - rollett_k, delta and s12 at every corner in the environment
+   * - T2
+     - An ideal ground hid the ports' coupling: a return shared by both ports
+       of a few pH drives K below 1.
+     - serious
+     - Each port returns to its own pad ground; the shared-return tolerance
+       is recorded as an integration rule rather than budgeted.
+     - ``make ground`` (record in doc/design_notes.md)
+   * - T3
+     - S21 at 60 GHz spread 20 dB over the corners (17.7 dB at slow_hot).
+     - serious
+     - IREF rises as absolute temperature to the 1.5; Q1 no longer
+       saturates at idle, which also lifted slow_hot.
+     - s21 rows at every corner; ``make factors`` (record in
+       doc/design_notes.md)
+   * - T4
+     - Well past compression stage 3's Q2 reached 4.4 to 5.0 V
+       collector-base and 4.6 mA an emitter at the fast corners.
+     - serious
+     - A rated maximum input of -5 dBm and a stress bench at it; a 120 fF
+       shunt cap at stage 3's collector shorts the harmonics that set the
+       peak. The current per emitter is still over its rating at the fast
+       corners.
+     - benches/stress.sp with rows hbt_vcb and hbt_current; the current is
+       listed in signoff/pending
+   * - T5
+     - Steps placed from a fixed +6 dBm left the top step 1.1 to 1.9 dB
+       compressed, so psat and the stress peaks came from it.
+     - serious
+     - Steps placed from each corner's own probed P1dB, top step 5 dB or more
+       into compression; the post script reads the deck's schedule and
+       refuses a psat below 3 dB of compression.
+     - tests/compression.test (schedule mismatch, shallow top step, PAE in
+       both orders); compression at every corner
+   * - T6
+     - DC power sigma of 7.5 mW over 200 seeds.
+     - moderate
+     - Q1 as eight Nx = 2 instances against two replica emitters.
+     - pdc_mismatch; ``make mismatch`` (record in doc/design_notes.md)
+   * - T7
+     - Q1 idled at a collector-base voltage of -0.17 to -0.26 V in stage 3.
+     - moderate
+     - The held base comes from a Vbe multiplier fed with enough current to
+       carry Q2's base current.
+     - row q1_vcb_idle at every corner
+   * - T8
+     - At slow_hot the drivers took half the compression at the 1 dB point.
+     - moderate
+     - The steeper reference gives the drivers 30% more current when hot;
+       slow_hot output P1dB rose from +7.05 to +9.05 dBm.
+     - op1db at slow_hot
+   * - T9
+     - The network search was not in the project, and inner nets were probed
+       by hierarchical name.
+     - moderate
+     - ``make tune`` (scripts/tune.tcl) runs the search as a command bench on
+       the core netlist that signoff hands it. Labelling probed nets comes
+       with the drawn core.
+     - tests/tune.test; probed nets listed in signoff/pending
+       (extracted-rf-rows)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Six replica instances would be needed against two Q1 instances, and
+       would break the 130 mW row.
+     - serious
+     - Averaging on both sides (eight against two); the replica current is
+       counted in the DC power.
+     - pdc, pdc_mismatch, ``make mismatch``
+   * - P2
+     - 9 pF of decoupling behind 1.6 ohm rang near 1.7 GHz with Q 14 and
+       would lift vccd3 by 0.3 to 0.7 V when the drive switches on.
+     - serious
+     - Damped feeds and the VCC damper; the stress bench switches the rated
+       input on within two cycles and takes its peaks from then on.
+     - stress rows; the VCC kick record in doc/design_notes.md
+   * - P3
+     - A fixed shared-return target of 5 pH cannot be met at 20 dB or more
+       of gain.
+     - serious
+     - No target; the sweep is recorded and becomes an integration rule.
+     - ``make ground``
+   * - P4
+     - A proportional reference alone cannot bring the spread to 10 dB.
+     - serious
+     - Spread of 15 dB or less with 18 dB or more at slow_hot.
+     - s21 rows; ``make factors``
+   * - P5
+     - A held base that follows the swing repeats the first cut's
+       instability; a kilo-ohm resistor in the stack lifts Q1's Vce with
+       every reversed base current.
+     - serious
+     - The Vbe multiplier holds the base at 310 to 580 ohm at DC and sinks a
+       reversed base current.
+     - idle bench (q1_vcb_idle, Q2 base currents); stress bench
+
+Review of the circuit revision
+------------------------------
+
+The circuit revision (mirror averaging, Vbe multiplier, supply filters and
+VCC decoupling, the reference law, the re-centred networks, the rated input)
+was given with the specification and the plan to one reviewer who had no
+part in it and read no project file. The reviewer worked single-stage decks
+on the kit's models; the whole amplifier was not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - At -5 dBm the drivers are saturated and stage 3 sees about +9 dBm;
+       its Q2 passes 3.8 V collector-base from +3 dBm and 3.5 mA an emitter
+       from +6 dBm at the fast corners.
+     - serious
+     - The collector shunt cap brings the peak Vcb under 3.8 V. Current per
+       emitter: three attempts are recorded in doc/design_notes.md (drivers
+       shrunk, ballast in the base feed, stage 3 doubled); none met it.
+     - stress rows; hbt_current listed in signoff/pending
+   * - V2
+     - DC power at typical is 112 mW against the plan's 105 mW, and the
+       4.5-sigma figure passes 130 mW.
+     - moderate
+     - Not taken: the row holds 18 mW of margin at typical and every one of
+       200 seeds stays under 125 mW; the 4.5-sigma figure is recorded.
+     - pdc, pdc_mismatch, ``make mismatch``
+   * - V3
+     - The cap_cmim total is about 64,000 um2, not 55,000 um2.
+     - minor
+     - Corrected in the floorplan budget.
+     - the drawn core (listed in signoff/pending)

@@ -8,7 +8,7 @@
 Xin rfin b1 bias1 gin match_in lstub1={lstub1} cblock={cblock_in} lseries={lseries_in} lstub2={lstub2}
 Xinter1 c1 vccd1 b2 bias2 gnd match_inter lcollector={lcollector1} cseries={cseries1} lbase={lbase2}
 Xinter2 c2 vccd2 b3 bias3 gnd match_inter lcollector={lcollector2} cseries={cseries2} lbase={lbase3}
-Xout c3 vccd3 rfout gnd match_out lchoke={lchoke} lseries={lseries_out} cblock={cblock_out}
+Xout c3 vccd3 rfout gnd match_out lchoke={lchoke} cshunt={cshunt_out} lseries={lseries_out} cblock={cblock_out}
 Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref gnd pa_core
 
 * wire load at each of the core's RF ports; drops out once the extracted

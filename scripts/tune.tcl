@@ -78,6 +78,7 @@ namespace eval tune {
         cseries2    inter2       {$cap}   "series arm"
         lbase3      inter2       {$coil}  "shunt at stage 3's base, feeds bias3"
         lchoke      output       {$coil}  "stage 3 collector feed from vccd3"
+        cshunt_out  output       fixed    "harmonic short at stage 3's collector"
         lseries_out output       {$coil}  "series coil to the pad"
         cblock_out  output       fixed    "DC block"
     }]
