@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist sim test check loadpull tune factors crossings mismatch ground clean
+.PHONY: netlist sim test check loadpull tune factors crossings mismatch ground kick clean
 
 netlist: $(NETLISTS)
 
@@ -36,6 +36,9 @@ mismatch: netlist
 	signoff sim signoff/shurra.toml idle --corner tt --samples 200 > build/mismatch.log
 	tclsh scripts/mismatch.tcl build/signoff/shurra.sim.idle/spec/values.csv pdc_mismatch > build/mismatch.txt
 	cat build/mismatch.txt
+
+kick: netlist
+	signoff sim signoff/shurra.toml kick --corner fast_cold --samples 0
 
 # shared return of both ports' pad grounds, swept at every corner
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
