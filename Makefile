@@ -1,8 +1,4 @@
-# Shurra build, simulation and checks
-#   make sim       netlists, S-parameters and compression at typical, results table
-#   make check     what CI runs: tests, then signoff run on every configuration
-#   make loadpull  stage 3 load-pull at slow_cold (design review R1), table in build/
-#   make tune      Nelder-Mead search of the matching networks at typical, into netlist/networks.spice
+# Shurra build, simulation and checks (targets in README.md)
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := cascode bias_mirror cascode_bias ref_mirror
@@ -42,13 +38,17 @@ kick: netlist
 
 # shared return of both ports' pad grounds, swept at every corner
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+comma := ,
 GROUND_STEPS := 0,0.1p,0.2p,0.3p,0.4p,0.5p,0.7p,1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,40p,50p
 
 ground: netlist
 	mkdir -p build
+	# signoff sim exits 1 once a shared return breaks a row, which is the point
+	# of the sweep; the script then insists on every step of this corner
 	for corner in $(CORNERS); do \
-	    signoff sim signoff/shurra.toml sparam --corner $$corner --samples 0 --at lshared=$(GROUND_STEPS) > build/ground.$$corner.log || exit 1; \
-	    tclsh scripts/ground.tcl build/signoff/shurra.sim.sparam/spec/values.csv || exit 1; \
+	    rm -f build/signoff/shurra.sim.sparam/spec/values.csv; \
+	    signoff sim signoff/shurra.toml sparam --corner $$corner --samples 0 --at lshared=$(GROUND_STEPS) > build/ground.$$corner.log; \
+	    tclsh scripts/ground.tcl build/signoff/shurra.sim.sparam/spec/values.csv $$corner $(words $(subst $(comma), ,$(GROUND_STEPS))) || exit 1; \
 	done > build/ground.txt
 	cat build/ground.txt
 

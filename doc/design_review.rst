@@ -160,7 +160,7 @@ faults below lie outside what the benches of that design exercised.
      - Well past compression stage 3's Q2 reached 4.4 to 5.0 V
        collector-base and 4.6 mA an emitter at the fast corners.
      - serious
-     - A rated maximum input of -5 dBm and a stress bench at it; a 120 fF
+     - A rated maximum input of -5 dBm and a stress bench at it; a 90 fF
        shunt cap at stage 3's collector shorts the harmonics that set the
        peak. The current per emitter is still over its rating at the fast
        corners.
@@ -190,7 +190,7 @@ faults below lie outside what the benches of that design exercised.
      - At slow_hot the drivers took half the compression at the 1 dB point.
      - moderate
      - The steeper reference gives the drivers 30% more current when hot;
-       slow_hot output P1dB rose from +7.05 to +9.05 dBm.
+       slow_hot output P1dB rose from +7.05 to +7.73 dBm.
      - op1db at slow_hot
    * - T9
      - The network search was not in the project, and inner nets were probed
@@ -280,7 +280,7 @@ on the kit's models; the whole amplifier was not simulated.
        4.5-sigma figure passes 130 mW.
      - moderate
      - Not taken: the row holds 18 mW of margin at typical and every one of
-       200 seeds stays under 125 mW; the 4.5-sigma figure is recorded.
+       200 seeds stays under 127 mW; the 4.5-sigma figure is recorded.
      - pdc, pdc_mismatch, ``make mismatch``
    * - V3
      - The cap_cmim total is about 64,000 um2, not 55,000 um2.

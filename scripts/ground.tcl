@@ -2,7 +2,8 @@
 # Shared ground return: the smallest inductance at which K reaches 1 and at
 # which S12 passes -40 dB, from a values.csv of the sparam bench swept over
 # lshared (signoff sim ... sparam --at lshared=...)
-# usage: tclsh scripts/ground.tcl VALUES.CSV
+# usage: tclsh scripts/ground.tcl VALUES.CSV CORNER STEPS
+# (STEPS: the number of lshared values the sweep ran, each of which must be there)
 
 namespace eval ground {
     variable limits {rollett_k {<= 1} s12 {> -40}}
@@ -84,11 +85,20 @@ proc ground::picohenry {value} {
 
 proc ground::main {arguments} {
     variable limits
-    if {[llength $arguments] != 1} {
-        fail "usage: tclsh ground.tcl VALUES.CSV"
+    if {[llength $arguments] != 3} {
+        fail "usage: tclsh ground.tcl VALUES.CSV CORNER STEPS"
     }
-    set table [read [lindex $arguments 0]]
+    lassign $arguments path expected steps
+    set table [read $path]
+    if {[dict keys $table] ne [list $expected]} {
+        fail "$path holds corners [dict keys $table], not $expected"
+    }
     dict for {corner rows} $table {
+        dict for {row limit} $limits {
+            if {[dict exists $rows $row] && [llength [dict get $rows $row]] != $steps} {
+                fail "corner $corner has [llength [dict get $rows $row]] $row values, the sweep ran $steps"
+            }
+        }
         set words [list $corner]
         dict for {row limit} $limits {
             if {![dict exists $rows $row]} {

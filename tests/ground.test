@@ -29,7 +29,7 @@ set sweep {
 }
 
 proc report {lines} {
-    set channel [open |[list [info nameofexecutable] [file join $fixture::root scripts ground.tcl] [valuesFile $lines]] r]
+    set channel [open |[list [info nameofexecutable] [file join $fixture::root scripts ground.tcl] [valuesFile $lines] tt 4] r]
     set text [string trim [read $channel]]
     close $channel
     return $text
@@ -58,6 +58,14 @@ test garbled-inductance {an lshared value that is not a SPICE number is an error
 test unswept {a values.csv without the sweep is an error} -body {
     ground::read [valuesFile {"rollett_k,tt,80,,schematic"}]
 } -returnCodes error -match glob -result {*names no lshared value}
+
+test short-sweep {a sweep missing a step is an error, not a shorter record} -body {
+    ground::main [list [valuesFile [lrange $sweep 1 end]] tt 4]
+} -returnCodes error -match glob -result {*3 rollett_k values, the sweep ran 4}
+
+test other-corner {a values.csv of another corner is an error} -body {
+    ground::main [list [valuesFile $sweep] fast_cold 4]
+} -returnCodes error -match glob -result {*not fast_cold}
 
 fixture::cleanup
 cleanupTests

@@ -2,15 +2,16 @@
 
 Design failures met on the way, each with its cause and fix, and the records
 that the review asked for. Every figure is from the schematic (pa_core from
-its xschem cells, estimated 8 fF wire loads), run with `signoff sim
-signoff/shurra.toml BENCH --corner CORNER` on 2026-12-22 unless it says
+its xschem cells, estimated 8 fF wire loads) in the bench environment of
+benches/env.inc, run on 2026-12-22 with the command that each section names;
+`signoff sim signoff/shurra.toml BENCH --corner CORNER` unless it says
 otherwise. Figures marked "scratch" come from ngspice decks kept outside the
-project while designing (a single stage extracted as a two-port, or the whole
-amplifier with trial network values), on the same schematic netlists and kit
-models; those decks are not committed, so those figures cannot be rerun from
-the project as it stands.
+project while designing, on the same netlists and kit models; those decks are
+not committed, so those figures cannot be rerun from the project as it stands.
+The drawn core and the model are not built, so no figure here is extracted or
+from the model.
 
-## Failures
+## Failures of the first design
 
 ### Every stage oscillated on its own: negative output conductance
 The first cut had a 30 ohm rppd between the stack's 2 pF decap and Q2's base,
@@ -38,13 +39,11 @@ lets the networks cover 47 to 80 GHz at typical.
 
 ### Hand-set network values
 The first values were set by hand from single-stage estimates and missed the
-band by about 15 GHz (scratch: gain peak at 46 GHz). The values in netlist/shurra.spice come from a Nelder-Mead
-search over the twelve coils and caps on the whole amplifier's S-parameters at
-typical (goal: 27 to 29.5 dB from 57 to 64 GHz, S11 below -13 dB, K above 1.5,
-the gain peak within 2 dB of 61.5 GHz, coils of 20 to 300 pH, stage 3's
-collector load within 1.5 ohm of the load-pull choice). The search script ran
-outside the project on ngspice and is not committed; its result was then run
-through every bench at every corner with signoff sim.
+band by about 15 GHz (scratch: gain peak at 46 GHz). The first design's values
+then came from a Nelder-Mead search run outside the project. That search is
+now scripts/tune.tcl, run by `make tune` on the core netlist that signoff
+hands it, with its goals and bounds at the top of the script; it writes
+netlist/networks.spice.
 
 ### The load in the plan was too low
 The plan put stage 3's load at 34 to 40 ohm from a 0.7 V swing estimate. The
@@ -68,46 +67,199 @@ pads at both ports tilt a 50 ohm response by about 0.2 dB across the band.
 Fix: the test removes the pads along with the amplifier, since it checks the
 edge search and not the pads.
 
+## Failures in the bench environment
+
+### The supply loop near 25 GHz
+With VCC fed through 1 nH and 0.2 ohm and each port on its own pad ground,
+the first design (and the revised stages before their supply was mended) was
+unstable at every corner: K down to -146 near 22.75 GHz at tt and -70 near
+24 GHz at fast_cold, with abs(S22) up to +14 dB (sparam bench). Scratch decks
+that stiffened one node at a time with 1 nF showed the loop: stage 3's choke
+returns to vccd3, vccd3 reaches the shared VCC node through 1.6 ohm, and VCC
+feeds the drivers' vccd nodes, whose collectors drive stage 3 again.
+Stiffening vccd3 or VCC alone stabilised it, stiffening vccd1 or vccd2 alone
+did not. A resistor of 2 to 20 ohm in series with the vccd decaps made it
+worse (scratch), and 10 to 25 pF more at vccd3 alone moved the peak without
+removing it. The fix is resistive isolation in the drivers' feeds (10 ohm into
+3 pF) together with stiff capacitance where stage 3's current returns: 30 pF
+at vccd3 behind the 1.6 ohm feed and 15 pF on the core's VCC. K is now 70 or
+more at every corner. A 30 pF, 4 ohm damper beside the 15 pF takes the
+feed's ring (see the kick record).
+
+### Q1 saturated at idle
+The two-diode stack held Q2's base about 60 mV per diode below the base that
+Q1 at its density needs, so Q1 idled at -0.17 to -0.26 V collector-base. The
+stack is now a Vbe multiplier (QM with 22 k over 15.7 k), fed with 200, 250 and
+400 uA at 27 C. A first feed of 150 uA starved at slow_hot, where stage 3's
+two Q2 draw 134 uA of base current, and left Q1 at -0.18 V there (scratch).
+
+### Negative output conductance at 16 GHz after a re-centring
+With a 120 fF collector shunt and the networks re-centred by make tune, K fell
+to -28.7 at 16.25 GHz at fast_cold with abs(S22) just above 1. The held
+base's 1 pF cap became too small a short at 16 GHz once the choke was small.
+A 2 pF local cap at Q2's base (scratch: K of 12.8, then 70 on the sparam
+bench) fixed it in every stage.
+
+### The search bought flat gain with driver compression
+The first make tune run after the collector shunt went in moved the
+inter-stage networks far from the earlier solution (cseries2 217 fF, lbase3
+at its 300 pH bound). Small-signal figures were good, but the output P1dB fell
+to +7.2 dBm at tt and +2.96 dBm at slow_cold (compression bench), under the
++4 dBm row: the drivers compressed first. The search scores small-signal
+figures only, so the inter-stage values were taken back from the previous
+search result and only the output match (lchoke, lseries_out) was re-centred
+by hand around the shunt, with `signoff sim ... sparam --at` sweeps. A
+compression figure in the search's goals would need a transient per
+evaluation and is left out for CPU time.
+
+### make ground stopped after one corner
+signoff sim exits non-zero once a swept row fails, which the shared-return
+sweep is meant to provoke. The target now removes values.csv before each
+corner and lets scripts/ground.tcl insist on every step of that corner.
+
 ## Records
 
-### R6: S-parameters at slow_hot and fast_cold
-| corner | S21 at 60 GHz | lowest S21, 58 to 63 GHz | -3 dB band | S11 max | K min | abs(Delta) max |
+### Every corner
+| corner | S21 at 60 GHz | -3 dB band | S11 max | K min | output P1dB | psat | PAE | DC power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27.84 dB | 50.5 to 70.4 GHz | -14.96 dB | 141.9 | +9.85 dBm | +12.43 dBm | 10.8 % | 112.1 mW |
+| slow_cold | 22.19 dB | 48.8 to 68.6 GHz | -15.02 dB | 247.4 | +6.55 dBm | +9.92 dBm | 8.1 % | 79.4 mW |
+| slow_hot | 20.49 dB | 46.5 to 66.9 GHz | -12.70 dB | 317.4 | +7.73 dBm | +10.70 dBm | 7.4 % | 124.9 mW |
+| fast_cold | 33.70 dB | 54.7 to 74.0 GHz | -20.43 dB | 70.0 | +10.89 dBm | +13.85 dBm | 14.5 % | 97.9 mW |
+| fast_hot | 33.17 dB | 52.1 to 72.4 GHz | -15.12 dB | 80.5 | +12.14 dBm | +14.31 dBm | 12.6 % | 159.2 mW |
+
+S-parameters from the sparam bench, P1dB, psat and PAE from the compression
+bench (top step 5.83 to 5.90 dB into compression at every corner), DC power
+from the idle bench. S12 stays at -88 dB or below from 30 to 70 GHz and
+abs(Delta) at 0.981 or below. The lowest S21 from 58 to 63 GHz is 19.60 dB,
+at slow_hot. The compression run, probe included, took 24 to 46 s of user time a
+corner with three benches running at once on this machine (`/usr/bin/time`
+around signoff sim); fast_cold, the longest, took 43.1 s run alone, against
+the 45 s budget.
+
+### Gain spread
+S21 at 60 GHz spreads 13.21 dB, from 20.49 dB at slow_hot to 33.70 dB at
+fast_cold. One factor at a time from typical (`make factors`, corners in
+sweeps/corners.toml):
+
+| factor | S21 at 60 GHz | change from tt |
+|---|---|---|
+| tt | 27.84 dB | |
+| HBT wcs / bcs | 22.56 / 33.21 dB | -5.28 / +5.37 dB |
+| resistors wcs / bcs | 27.16 / 28.54 dB | -0.68 / +0.70 dB |
+| caps wcs / bcs | 27.71 / 27.77 dB | -0.13 / -0.07 dB |
+| MOS ss / ff | 27.83 / 27.85 dB | under 0.02 dB |
+| VCC 2.3 / 2.7 V | 27.84 / 27.83 dB | under 0.02 dB |
+| -20 / 85 C | 28.09 / 27.00 dB | +0.25 / -0.84 dB |
+
+The HBT corner carries 10.6 dB of the spread. The reference on IREF rises as
+absolute temperature to the 1.5 (77 uA at -20 C, 130 uA at 85 C), which leaves
+1.1 dB to temperature. With a law proportional to absolute temperature the
+spread at the same stage was 15.1 dB, and with the square 11.2 dB (scratch).
+The steeper law was not taken further because every current rises with it at
+fast_hot, where the stress rows are tightest.
+
+### Idle at every corner
+| corner | DC power | stage currents | Q1 Vcb (stage 1, 2, 3) | Q2 base current (stage 1, 2, 3) |
+|---|---|---|---|---|
+| tt | 112.14 mW | 6.98, 10.02, 22.01 mA | 0.230, 0.218, 0.168 V | 9.2, 14.5, 42.4 uA |
+| slow_cold | 79.40 mW | 5.37, 7.70, 16.95 mA | 0.250, 0.239, 0.190 V | 8.4, 12.6, 34.2 uA |
+| slow_hot | 124.92 mW | 8.63, 12.23, 25.88 mA | 0.200, 0.180, 0.103 V | 31.1, 47.6, 134.3 uA |
+| fast_cold | 97.90 mW | 5.56, 8.04, 18.11 mA | 0.254, 0.248, 0.218 V | 1.1, 2.5, 9.3 uA |
+| fast_hot | 159.21 mW | 9.19, 13.18, 28.96 mA | 0.207, 0.192, 0.144 V | 3.2, 10.7, 42.3 uA |
+
+Q1's collector-base voltage is 0.10 V or more everywhere (row q1_vcb_idle).
+No Q2 base current is reversed at idle. The slow_cold headroom is Q2's
+collector-emitter voltage of 1.15 V in stage 3 (scratch, same circuit).
+
+### DC power over mismatch
+`make mismatch` (idle bench, 200 fixed seeds at typical): mean 112.45 mW,
+sigma 4.98 mW, lowest 98.98 mW, highest 126.49 mW, mean plus 4.5 sigma
+134.84 mW. The 4.5-sigma figure is over the 130 mW row, and no seed is.
+
+### Shared ground return
+`make ground` sweeps a return shared by both ports' pad grounds from 0 to 50
+pH (sparam bench, `--at lshared=...`):
+
+| corner | K first at or below 1 | S12 first above -40 dB |
+|---|---|---|
+| tt | 1 pH (held at 0.7 pH) | 1 pH (held at 0.7 pH) |
+| slow_cold | 1.5 pH (held at 1 pH) | 1 pH (held at 0.7 pH) |
+| slow_hot | 2 pH (held at 1.5 pH) | 1 pH (held at 0.7 pH) |
+| fast_cold | 0.5 pH (held at 0.4 pH) | 1.5 pH (held at 1 pH) |
+| fast_hot | 0.5 pH (held at 0.4 pH) | 1.5 pH (held at 1 pH) |
+
+The integration rule is therefore that the two ports' grounds may share at
+most 0.4 pH, which in practice means separate ground pads and bond wires for
+the input and the output, joined only on the board's plane.
+
+### Supply kick
+`make kick` (benches/kick.sp at fast_cold): a 40 mA step drawn from VCC at
+idle dips VCC by 113 mV and swings vccd3 by 149 mV within 5 ns; from 5 ns on
+VCC moves by 4.0 mV peak to peak, and it settles 8.0 mV low, the step times
+the feed's 0.2 ohm.
+
+### Crossings
+`make crossings` ran sparam and idle once at ss with -20 C and 2.7 V, ff with
+85 C and 2.3 V, fast HBTs with wcs resistors and caps, and slow HBTs with bcs
+resistors and caps (all 2.5 V and 27 C for the last two). Every row held.
+
+| crossing | S21 at 60 GHz | -3 dB band | S11 max | K min | DC power | Q1 Vcb min |
 |---|---|---|---|---|---|---|
-| tt | 28.54 dB | 28.40 dB | 46.5 to 80.1 GHz | -12.96 dB | 1737 | 0.9798 |
-| slow_hot | 17.73 dB | 17.50 dB | 41.2 to 77.1 GHz | -11.67 dB | 5638 | 0.9766 |
-| fast_cold | 38.11 dB | 37.77 dB | 50.4 to 82.3 GHz | -15.34 dB | 560 | 0.9821 |
+| ss, -20 C, 2.7 V | 22.24 dB | 48.9 to 68.9 GHz | -15.00 dB | 249.1 | 93.68 mW | 0.197 V |
+| ff, 85 C, 2.3 V | 33.26 dB | 52.0 to 72.1 GHz | -15.16 dB | 78.8 | 134.93 mW | 0.134 V |
+| HBT bcs, R and C wcs | 32.49 dB | 50.8 to 70.4 GHz | -17.42 dB | 109.2 | 114.78 mW | 0.180 V |
+| HBT wcs, R and C bcs | 23.26 dB | 50.2 to 70.5 GHz | -12.96 dB | 182.5 | 109.08 mW | 0.154 V |
 
-The lowest K lies at fast_cold as the review expected. |Delta| peaks at 1 GHz,
-where both DC-blocked ports reflect almost fully. slow_hot keeps 2.7 dB over
-the 15 dB row, less than the 5 dB the plan budgeted (20 dB at slow_hot); the
-typical gain sits at the plan's 28 dB, and the spread from slow_hot to
-fast_cold is 20 dB instead of 16 dB. Over the 20 mismatch samples at typical,
-S21 at 60 GHz runs from 26.24 to 30.13 dB and S11 reaches -9.06 dB.
-S12 near -122 dB is a schematic figure: no ground, supply or substrate
-coupling is modelled, so the drawn core will set the real isolation.
+### HBT stress at the rated input
+The rated maximum input is -5 dBm available from 50 ohm, 12 dB above the
+typical input P1dB of -16.96 dBm. benches/stress.sp switches it on within two
+cycles and holds it 8.07 ns:
 
-### Compression at every corner, and its CPU time
-| corner | gain | output P1dB | saturated | PAE | peak Vce Q1 | peak Vcb Q2 | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 28.54 dB | 10.98 dBm | 12.58 dBm | 14.6 % | 0.92 V | 2.37 V | 9.9 s |
-| slow_cold | 25.78 dB | 9.67 dBm | 11.86 dBm | 13.7 % | 0.95 V | 1.99 V | 11.5 s |
-| slow_hot | 17.71 dB | 7.05 dBm | 10.49 dBm | 9.2 % | 0.83 V | 1.99 V | 11.8 s |
-| fast_cold | 38.13 dB | 13.14 dBm | 13.40 dBm | 16.0 % | 0.98 V | 2.68 V | 14.5 s |
-| fast_hot | 30.80 dB | 12.77 dBm | 13.27 dBm | 15.1 % | 0.93 V | 2.76 V | 12.7 s |
+| corner | peak Vcb | current per emitter | Q1 peak Vce | DC power | CPU |
+|---|---|---|---|---|---|
+| tt | 2.50 V (stage 3 Q2) | 3.02 mA (stage 3 Q1) | 1.41 V | 210.6 mW | 29.6 s |
+| slow_cold | 1.60 V | 1.98 mA | 1.36 V | 134.7 mW | 25.2 s |
+| slow_hot | 1.73 V | 1.97 mA | 1.23 V | 149.4 mW | 21.5 s |
+| fast_cold | 3.31 V | 5.13 mA (stage 3 Q2) | 1.80 V | 353.0 mW | 34.0 s |
+| fast_hot | 3.50 V | 4.46 mA (stage 3 Q2) | 1.60 V | 325.5 mW | 25.6 s |
 
-CPU is the user time of `signoff sim ... compression` (one ngspice run and its
-post script) on this machine; the budget is 45 s a run. The peaks come from
-the 40-cycle top step, not from a thermal steady state (review R12). Q2's
-collector-emitter peak reaches 3.48 V at fast_cold, above BVCEO, as the held
-base allows; its collector-base peak stays under the 3.0 V budget.
+Every peak Vcb is under the 3.8 V BVCBO minimum. Before the shunt the revised
+circuit reached 5.00 V at fast_cold and 4.90 V at fast_hot (stress bench). The
+collector peak of 7.2 V at fast_cold was mostly harmonics (Fourier of the last cycle
+at fast_cold: 1.67 V at 60 GHz, 1.22 V at 120 GHz, 0.81 V at 180 GHz, all
+near in phase). A shunt cap_cmim of 90 fF at stage 3's collector, inside the
+output match, brings the fast_cold peak to 3.31 V; 120 fF gave 2.47 V but
+cost 1.3 dB of output P1dB, and 70 fF left fast_hot at 3.67 V.
 
-### Idle at typical
-pdc 105.15 mW; stage currents 7.06, 9.93 and 21.94 mA (idle bench). The
-mirror copies ob1 to ob3 sit 2 to 6% above a sixteenth of the target currents,
-because each QR feed also carries its Q1 pair's base current; with exact
-ratios the stages ran at 6.87, 9.74 and 20.71 mA.
+Q1's collector-emitter peak passes the BVCEO minimum of 1.4 V at tt (1.41 V),
+fast_cold (1.80 V) and fast_hot (1.60 V). Q1's base also sits at a low
+impedance, so its limit lies between BVCEO and BVCBO; no row binds it, and the
+datasheet will print it.
 
-Over the 20 mismatch samples pdc runs from 92.9 to 123.6 mW and stage 3 from
-17.5 to 29.0 mA (sigma 2.9 mA). The spread comes with QR being one emitter
-against Q1's sixteen; it leaves 6.4 mW on the pdc_mismatch row and is the
-first thing to look at when the corners and mismatch are closed.
+The average current per emitter stays over the 3.5 mA rating at the fast
+corners. Three attempts, each run on the stress bench at fast_cold (scratch
+copies of the bench deck and cells, 4.2 ns hold unless stated):
+
+1. Smaller drivers, to limit the drive that reaches stage 3: stage 2 at 7 mA
+   and at 5 mA left stage 3 at 79.5 and 78.6 mA (4.97 and 4.91 mA an
+   emitter) against 80 mA, so stage 3's drive hardly falls with the drivers'
+   current.
+2. A ballast resistance in each stage's replica-biased base feed, with 8 times
+   it in the replica's base so the idle current holds: 1 kohm gave 70.5 mA
+   (4.4 mA an emitter), 2 kohm 59.7 mA (3.73 mA) and 5 kohm 42.7 mA (2.67 mA)
+   over a 12 ns hold. The 5 kohm feed drops 0.64 V at slow_hot idle, where
+   Q1's base current is 128 uA, so the idle current then rests on the match of
+   the replica's and Q1's current gain rather than on their areas. None was
+   kept.
+3. Stage 3 as two cascode cells in parallel (32 emitters, one replica pair at
+   a sixteenth): stage 3 then drew 138 mA, 4.3 mA an emitter. Under this
+   overdrive the current grows with the device.
+
+The current falls with the input: at fast_cold 2.58 mA an emitter at -15 dBm
+and 4.0 mA at -10 dBm (scratch, 150 fF shunt). The rated input must stay at
+least 10 dB above the typical input P1dB, so it cannot come down to where the
+fast corners meet the rating. A gain that rests less on the HBT corner (a
+stage gain set by a resistor ratio) is the change left. The row stays open
+in signoff/pending with these best figures.
+
