@@ -1,12 +1,7 @@
-* Control-block lines shared by benches/compression.sp and benches/loadpull.sp:
-* place the eight steps of benches/steps.inc around this corner's own input
-* P1dB and write their schedule for scripts/compression.tcl.
+* Step placement for the compression and load-pull control blocks
 *
 * The deck names the EMF's return gin and the load's return gout, and sets
-* the variable schedule to the file to write before it includes this. These
-* lines find the small-signal gain at freq, locate the input P1dB with a short
-* probe transient, set p1 to p8, write the schedule and leave the circuit
-* reset for the deck's own transient of tstop.
+* the variable schedule to the file to write before it includes this.
 
 * small-signal gain: Vac drives 1 V of EMF, an available power of 1/(8 rsource)
 ac lin 1 $&freq $&freq

@@ -1,12 +1,7 @@
 * Stepped 60 GHz source for the compression and load-pull benches
 *
-* An EMF behind rsource, returned to the node the deck names: eight
-* available-power steps p1 to p8 (dBm into rsource), each of cycles carrier
-* cycles, joined by two-cycle ramps, on a transient of tstop with time steps
-* of at most tmax. The deck sets rsource and rload (the resistor the output
-* power is read across) before it includes this file; its control block sets
-* cycles and p1 to p8 with alterparam (benches/place.inc) and reads the
-* figures it needs through the .csparam vectors below.
+* The deck sets rsource and rload before it includes this file; its control
+* block sets cycles and p1 to p8 (dBm available) with alterparam.
 
 .param freq=60g
 .param period={1/freq}

@@ -1,8 +1,4 @@
-* Shurra HBT stress at the rated maximum input: 60 GHz from a 50 ohm EMF
-* Prints, for every HBT, its peak collector-base voltage from switch-on to the
-* end of the hold and its mean collector current per emitter over the last
-* whole cycles of the hold; for each Q1 its peak collector-emitter voltage;
-* the DC power from the ideal supply under drive; then the worst of each.
+* Shurra HBT stress at the rated maximum input, 60 GHz from a 50 ohm EMF
 
 .include ../netlist/match_in.spice
 .include ../netlist/match_inter.spice
@@ -10,25 +6,21 @@
 .include ../netlist/shurra.spice
 .include env.inc
 
-* rated maximum input, dBm available from 50 ohm: 11.6 dB above the typical input P1dB of -16.6 dBm (README)
+* rated maximum input, dBm available from 50 ohm: 12 dB above the typical input P1dB
 .param prated=-5
 .param rsource=50
 
 .param freq=60g
 .param period={1/freq}
-* the transient starts from the operating point, so the circuit is settled
-* from the first instant; 0.2 ns of quiet come before the switch-on
+* switch-on, two-cycle ramp, hold of 8.07 ns
 .param ton=0.2n
-* switch-on ramp of two carrier cycles, then the hold to tstop (8.07 ns)
 .param tramp={2*period}
 .param tstop=8.3n
-* currents and power are averaged over the last 60 whole cycles (1 ns)
+* averages over the last 60 cycles
 .param tavg={tstop - 60*period}
 
-* EMF amplitude (V peak) for prated dBm available from rsource
 .param emf_pk={sqrt(8*rsource*1e-3*pwr(10, prated/10))}
 
-* the control block reads the times as constant vectors
 .csparam ton={ton}
 .csparam tstop={tstop}
 .csparam tavg={tavg}
@@ -39,17 +31,13 @@ Xenv supply vcc rfin rfout gin gout 0 iref bench_env
 Vsupply supply 0 {vdd}
 Rload rfout gout 50
 
-* envelope times carrier, the carrier starting from zero at the switch-on;
-* the EMF returns to the input pad's ground
+* source, returned to the input pad ground
 Venv env 0 pwl(0 0 {ton} 0 {ton+tramp} {emf_pk} {tstop} {emf_pk})
 Bemf emf gin V = v(env)*sin(2*3.141592653589793*freq*(time-ton))
 Rsource emf rfin {rsource}
 
-* CPU (45 s a run): KLU, and trtol 20 in place of 7, which loosens only the
-* truncation-error control of the time step. Over a 10.5 ns run at fast_cold
-* the CPU was 79 s with Sparse, about 60 s with KLU and 49 s with KLU and trtol 20;
-* KLU moved no worst figure by more than 0.01 %, trtol 20 moved Vcb by
-* 0.15 %, the current per emitter by 0.46 % and the DC power by 0.27 %.
+* KLU and trtol 20 keep the run under 45 s of CPU; against the defaults they
+* moved Vcb by 0.15 %, the current by 0.46 % and the power by 0.27 % at fast_cold
 .option klu trtol=20
 
 .control

@@ -1,24 +1,11 @@
 #!/usr/bin/env tclsh
-# Nelder-Mead search of the matching networks (make tune).
+# Nelder-Mead search of the matching networks, run as the tune bench (make tune)
 #
-# Run as the command bench "tune" of signoff/shurra.toml, so that signoff
-# hands it the corner's header ($SIGNOFF_HEADER: models, coil model, the
-# current netlist/networks.spice) and the pa_core netlist ($SIGNOFF_NETLIST:
-# the schematic today, the extracted core once it is drawn). Each evaluation
-# runs two decks in $SIGNOFF_DIR:
-#   tune_sp.sp    the circuit part of benches/sparam.sp (the project's netlist
-#                 files and benches/env.inc: supply feed, port grounds, pads)
-#                 with its own sweep, written out for this script to score
-#   tune_load.sp  the output network alone (the match_out instance of
-#                 netlist/shurra.spice, choke to an AC ground, the env pad and
-#                 port ground, 50 ohm): the parallel resistance at stage 3's
-#                 collector at 60 GHz
-# Both include candidate.spice after the header, whose .param lines override
-# the values of netlist/networks.spice. The search starts from those values
-# and runs a fixed number of evaluations; the result, rounded to 1 pH and
-# 1 fF and simulated once more, is written as $SIGNOFF_DIR/networks.spice and
-# its figures printed as "name = number". Any failed simulation stops the
-# search with a non-zero exit.
+# Each evaluation runs two decks in $SIGNOFF_DIR: the circuit part of
+# benches/sparam.sp, and the output network alone for stage 3's load. Both
+# include candidate.spice after $SIGNOFF_HEADER, so its .param lines override
+# netlist/networks.spice. The search scores small-signal figures only, so a
+# result must still be checked on the compression bench.
 #
 # Sourced by tests/tune.test for the neldermead namespace alone.
 
