@@ -20,8 +20,12 @@ Rgout gout_via gret 20m
 Xpadin rfin gin cparasitic c=30f
 Xpadout rfout gout cparasitic c=30f
 
+Xiref iref iref_source ramp={ramp}
+.ends bench_env
+
 * IREF: 100 uA drawn out at 27 C, rising as absolute temperature to the 1.5;
 * ramp > 0 brings it up from zero with the supply
+.subckt iref_source iref ramp=0
 Biref iref 0 I = 100u*pow((temper+273.15)/300.15, 1.5)*(ramp > 0 ? min(time/ramp, 1) : 1)
 Rref iref 0 10meg
-.ends bench_env
+.ends iref_source

@@ -15,11 +15,11 @@
 .param rsource=10
 .param rload=38
 .include steps.inc
+.include env.inc
 
 Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 supply iref 0 pa_core
 Vsupply supply 0 {vdd}
-Iref iref 0 100u
-Rref iref 0 10meg
+Xiref iref iref_source
 
 * stages 1 and 2 idle
 Lb1 b1 bias1 10n
