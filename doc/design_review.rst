@@ -52,8 +52,9 @@ named here come from the schematic runs listed in doc/design_notes.md.
      - Interpolating compression in dB across 4 dB steps reads P1dB 0.6 to
        0.8 dB low; fixed levels cannot bracket P1dB at every corner.
      - serious
-     - The deck places seven steps 2.5 dB apart around the corner's expected
-       input P1dB (from its small-signal gain); the script interpolates the
+     - The deck probes the corner's own input P1dB and places four steps
+       1 dB apart around it, with the lowest 20 dB below and the top 5 dB or
+       more into compression (benches/place.inc); the script interpolates the
        linear gain ratio against input power in mW.
      - tests/compression.test, tests/rawfile.test; compression bench
    * - R6
