@@ -193,6 +193,16 @@ The integration rule is therefore that the two ports' grounds may share at
 most 0.4 pH, which in practice means separate ground pads and bond wires for
 the input and the output, joined only on the board's plane.
 
+### Network search
+`make tune` ran 600 evaluations (about 5 minutes of CPU) each time. On the
+revised stages before the collector shunt it reached S21 of 28.32 dB at
+60 GHz, flat to 0.06 dB RMS from 57 to 64 GHz, a -3 dB band of 46.2 to
+78.5 GHz, S11 of -14.72 dB, K of 98.4 and 55.1 ohm at stage 3's collector;
+those values were kept for the input and inter-stage networks. With the
+shunt in place it reached 28.50 dB, 47.3 to 72.8 GHz, -14.44 dB, K of 267.7
+and 54.8 ohm, but with the drivers compressing first (see the failures
+above), so its output match was replaced by the hand-set one.
+
 ### Supply kick
 `make kick` (benches/kick.sp at fast_cold): a 40 mA step drawn from VCC at
 idle dips VCC by 113 mV and swings vccd3 by 149 mV within 5 ns; from 5 ns on
