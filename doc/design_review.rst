@@ -286,5 +286,6 @@ on the kit's models; the whole amplifier was not simulated.
    * - V3
      - The cap_cmim total is about 64,000 um2, not 55,000 um2.
      - minor
-     - Corrected in the floorplan budget.
+     - Counted again with the 2 pF base caps that came later: about 99 pF,
+       66,000 um2, which the drawn core must floorplan.
      - the drawn core (listed in signoff/pending)
