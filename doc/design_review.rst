@@ -24,8 +24,9 @@ named here come from the schematic runs listed in doc/design_notes.md.
      - Low-pass output section (collector choke, series coil, DC block, pad).
        The load was then set by a load-pull of stage 3 at slow_cold, which put
        the best P1dB near 58 to 62 ohm rather than the 34 to 40 ohm of the hand
-       estimate; the network presents about 55 ohm (hand calculation from the
-       coil model).
+       estimate. On the revised stage the best P1dB moved to about 46 ohm, and
+       the network with its collector shunt presents 47.2 ohm (an AC run of
+       the output network alone, doc/loadpull.md).
      - ``make loadpull`` (doc/loadpull.md); op1db row at every corner
    * - R2
      - A coil model with its 60 GHz loss in the DC path drops 56 to 68 mV in

@@ -2,8 +2,6 @@
 * Written by make tune (scripts/tune.tcl); the output match (lchoke,
 * cshunt_out, lseries_out) was then set by hand around the collector shunt,
 * because the search scores small-signal figures only (doc/design_notes.md).
-* At tt on the sparam bench: S21 27.84 dB at 60 GHz, -3 dB band 50.5 to
-* 70.4 GHz, S11 -14.96 dB, K 141.9
 
 * input match
 .param lstub1=287p cblock_in=2p lseries_in=26p lstub2=76p

@@ -201,7 +201,9 @@ revised stages before the collector shunt it reached S21 of 28.32 dB at
 those values were kept for the input and inter-stage networks. With the
 shunt in place it reached 28.50 dB, 47.3 to 72.8 GHz, -14.44 dB, K of 267.7
 and 54.8 ohm, but with the drivers compressing first (see the failures
-above), so its output match was replaced by the hand-set one.
+above), so its output match was replaced by the hand-set one. The search's
+load target now follows the revised load-pull, 47 ohm instead of 55 ohm; it has
+not been run with that target.
 
 ### Supply kick
 `make kick` (benches/kick.sp at fast_cold): a 40 mA step drawn from VCC at
@@ -235,7 +237,8 @@ cycles and holds it 8.07 ns:
 | fast_hot | 3.50 V | 4.46 mA (stage 3 Q2) | 1.60 V | 325.5 mW | 25.6 s |
 
 Every peak Vcb is under the 3.8 V BVCBO minimum. Before the shunt the revised
-circuit reached 5.00 V at fast_cold and 4.90 V at fast_hot (stress bench). The
+circuit reached 5.00 V at fast_cold and 4.90 V at fast_hot (stress bench, with
+the networks of that time). The
 collector peak of 7.2 V at fast_cold was mostly harmonics (Fourier of the last cycle
 at fast_cold: 1.67 V at 60 GHz, 1.22 V at 120 GHz, 0.81 V at 180 GHz, all
 near in phase). A shunt cap_cmim of 90 fF at stage 3's collector, inside the
