@@ -9,7 +9,7 @@ T {two Nx = 8, 16 emitters in all} -40 -425 0 0 0.25 0.25 {}
 T {Q1 common emitter} -40 150 0 0 0.3 0.3 {}
 T {eight Nx = 2, 16 emitters in all, against two replica emitters:\nmore, smaller instances average the 10% area mismatch} -40 185 0 0 0.25 0.25 {}
 T {30 ohm damps the stack decap; 10/0.89 um, heads included} -820 -190 0 0 0.25 0.25 {}
-T {local 2 pF at Q2 base keeps its output conductance\npositive from 1 to 110 GHz at fast_cold; 36.5 x 36.5 um} -820 -150 0 0 0.25 0.25 {}
+T {local 2 pF at Q2 base keeps its output conductance\npositive from 1 to 110 GHz at fast_cold; two 25.81 um\nhalves, one beside each Q2 half} -820 -150 0 0 0.25 0.25 {}
 T {16 ohm per group of four (8 ohm per stage): sets each stage\nnear 9 dB and widens the input; 12.5/0.5 um, heads included} -620 120 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -420 -370 0 1 {name=p1 lab=b}
 C {devices/iopin.sym} -420 -340 0 1 {name=p2 lab=c}
@@ -148,11 +148,19 @@ b=0
 m=1}
 C {devices/lab_pin.sym} -460 -260 0 0 {name=l45 sig_type=std_logic lab=cas}
 C {devices/lab_pin.sym} -460 -200 0 0 {name=l46 sig_type=std_logic lab=casb}
-C {sg13g2_pr/cap_cmim.sym} -330 -140 0 0 {name=Cb
+C {sg13g2_pr/cap_cmim.sym} -330 -140 0 0 {name=Cba
 model=cap_cmim
-w=36.5u
-l=36.5u
+w=25.81u
+l=25.81u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -330 -170 0 0 {name=l47 sig_type=std_logic lab=casb}
 C {devices/lab_pin.sym} -330 -110 0 0 {name=l48 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -250 -140 0 0 {name=Cbb
+model=cap_cmim
+w=25.81u
+l=25.81u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} -250 -170 0 0 {name=l49 sig_type=std_logic lab=casb}
+C {devices/lab_pin.sym} -250 -110 0 0 {name=l50 sig_type=std_logic lab=gnd}
