@@ -6,13 +6,22 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist sim test check loadpull tune factors crossings mismatch ground kick clean
+.PHONY: netlist layout sim test check loadpull tune factors crossings mismatch ground kick clean
 
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	mkdir -p $(HOME)/.xschem build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N $*.spice $<
+	test -s $@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pa_core.gds
+
+build/layout/pa_core.gds: layout/pa_core.tcl layout/device.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	test -s $@
 
 sim: netlist

@@ -260,4 +260,325 @@ proc stage {lfeed decaps} {
     foreach {cell x y} $decaps {
         place $cell $x $y
     }
+
+    # metal4 lanes from the mirror's outputs, below the frame, to iin_b and iin_c
+    rect metal3 34.6 -12.5 41.5 -11.5
+    rect via3 34.6 -12.5 35.4 -11.5
+    rect metal4 34.6 -116.0 35.4 -11.5
+    rect via3 56.0 -23.5 56.8 -22.5
+    rect metal3 49.0 -23.5 56.8 -22.5
+    rect via2 49.1 -23.4 49.9 -22.6
+    rect metal4 56.0 -116.0 56.8 -22.5
 }
+
+# core: stages in signal order along the top edge, the tiled caps below them,
+# the reference mirror along the bottom edge
+set stage_x {30 155 280}
+set stage_y 303
+set core_w 390
+set core_h 346
+
+# 70.71 um tiles: 5000 um2, 7.5 pF each, columns by x and rows by y
+set tile_x {9 82.5 161 234.5 308}
+set tile_y {44 117.5}
+
+proc tiles {} {
+    device tile cmim "w=70.71u;l=70.71u"
+    foreach x $::tile_x {
+        foreach y $::tile_y {
+            place tile $x $y
+        }
+    }
+
+    # Cdamp (columns 0 and 1): one top plate on vcc, bottoms joined as vdamp
+    rect metal6 9 44 153.21 188.21
+    rect metal5 8.4 40 153.81 188.81
+
+    # Cvcc (column 2) and stage 3's vccd (columns 3 and 4): grounded bottoms
+    rect metal6 161 44 231.71 188.21
+    rect metal6 234.5 44 378.71 188.21
+    rect metal5 160.4 36 379.31 188.81
+}
+
+# Rows from the bottom. Each row gives its left half as {net fingers} segments from
+# the row end inwards, then the segment on the centre line. The right half is the
+# mirror image of the left, and a two-finger dummy closes each end. The centre
+# segments carry the odd finger counts of ob2, ob3 and ob1, and Mref (iref) sits on
+# either side of the middle one.
+set ref_mirror_rows {
+    {{ob3 10} {ob2 8} {ob3 10} {ob1 6} {ob3 9} {ob2 7} {oc3 5} {ob3 9} {ob1 5} {oc2 3} {oc1 3}}
+    {ob2 5}
+    {{ob3 8} {ob2 8} {ob3 8} {ob1 6} {ob3 8} {ob2 7} {oc3 6} {ob3 8} {ob1 6} {oc2 4} {oc1 2} {iref 4}}
+    {ob3 5}
+    {{ob3 10} {ob2 9} {ob3 10} {ob1 5} {ob3 9} {ob2 8} {oc3 5} {ob3 9} {ob1 5} {oc1 3} {oc2 3}}
+    {ob1 3}
+}
+
+proc ref_mirror_rect {layer x1 y1 x2 y2} {
+    rect $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]
+}
+
+proc ref_mirror_block {x0 y0} {
+    set pitch 1.38
+    set row_pitch 8.0
+    set tracks {vcc iref ob1 ob2 ob3 oc1 oc2 oc3}
+    set columns {ob1 ob2 ob3 iref oc1 oc2 oc3}
+
+    # rows as drawn
+    set rows {}
+    set widths {}
+    foreach {half centre} $::ref_mirror_rows {
+        set row [list {vcc 2 0}]
+        foreach segment $half {
+            lappend row [list {*}$segment 0]
+        }
+        lappend row [list {*}$centre 0]
+        foreach segment [lreverse $half] {
+            lappend row [list {*}$segment 1]
+        }
+        lappend row {vcc 2 1}
+        set slots 0
+        foreach segment $row {
+            incr slots [expr {[lindex $segment 1] + 1}]
+        }
+        lappend rows $row
+        lappend widths [expr {$pitch * $slots - 1.08}]
+    }
+
+    # outline
+    set width [expr {[tcl::mathfunc::max {*}$widths] + 4.2}]
+    set x1 [expr {$x0 + $width}]
+    set middle [expr {$x0 + $width / 2}]
+    set first_row [expr {$y0 + 3.3}]
+    set last_row [expr {$first_row + ([llength $rows] - 1) * $row_pitch}]
+    set top [expr {$last_row + 6.2}]
+
+    # device cells
+    foreach row $rows {
+        foreach segment $row {
+            set fingers [lindex $segment 1]
+            device ref_mirror_pmos$fingers pmosHV "w=[expr {5 * $fingers}]u;l=1u;ng=$fingers"
+        }
+    }
+    device ref_mirror_ntap ntap1 "w=[format %.2f [expr {$width - 1}]]u;l=1u"
+
+    # Segments sit one finger pitch apart, so their NWell and ThickGateOx merge
+    # across the 1.08 um gap. The ntap runs below each row, clear of the
+    # ThickGateOx edge by TGO.b.
+    set placed {}
+    foreach row $rows row_width $widths {
+        set y [expr {$first_row + [llength $placed] * $row_pitch}]
+        place ref_mirror_ntap [expr {$x0 + 0.5}] [expr {$y - 2.0}]
+        set x [expr {$middle - $row_width / 2}]
+        set segments {}
+        foreach segment $row {
+            place ref_mirror_pmos[lindex $segment 1] $x $y
+            lappend segments [list $x {*}$segment]
+            set x [expr {$x + $pitch * ([lindex $segment 1] + 1)}]
+        }
+        lappend placed [list $y $segments]
+    }
+
+    # M3 column places, one per signal
+    set index 0
+    foreach net $columns {
+        set left [expr {$middle + ($index - 3) * 2.6 - 1.0}]
+        dict set column_span $net [list $left [expr {$left + 2.0}]]
+        incr index
+    }
+
+    # sources, drains and gates of each row
+    foreach item $placed {
+        lassign $item y segments
+        set spans [dict create]
+        set gate_span {}
+        foreach segment $segments {
+            lassign $segment x net fingers mirrored
+            # Strips alternate vcc and drain from the segment's outer end, so an odd
+            # segment has its single-finger drain towards the centre on both sides.
+            for {set k 0} {$k <= $fingers} {incr k} {
+                set strip [expr {$x + 0.15 + $pitch * $k}]
+                set strip_net $net
+                if {$net eq "vcc" || ($mirrored ? $fingers - $k : $k) % 2 == 0} {
+                    set strip_net vcc
+                    ref_mirror_rect metal1 [expr {$strip - 0.08}] [expr {$y - 1.5}] [expr {$strip + 0.08}] [expr {$y + 0.1}]
+                }
+                set track [expr {$y + 0.3 + 0.6 * [lsearch $tracks $strip_net]}]
+                ref_mirror_rect via1 [expr {$strip - 0.15}] [expr {$track + 0.04}] [expr {$strip + 0.15}] [expr {$track + 0.34}]
+                dict lappend spans $strip_net [expr {$strip - 0.15}] [expr {$strip + 0.15}]
+            }
+            set gates [list [expr {$x + 0.34}] [expr {$x + $pitch * ($fingers - 1) + 1.34}]]
+            if {$net eq "vcc"} {
+                # dummy gates go to the vcc column at the row end
+                ref_mirror_rect pc [lindex $gates 0] [expr {$y + 5.18}] [lindex $gates 1] [expr {$y + 5.54}]
+                set edge [expr {$mirrored ? $x1 - 1.5 : $x0 + 1.5}]
+                ref_mirror_rect metal1 [expr {min($edge, [lindex $gates 0])}] [expr {$y + 5.18}] \
+                    [expr {max($edge, [lindex $gates 1])}] [expr {$y + 5.54}]
+            } else {
+                lappend gate_span {*}$gates
+            }
+        }
+
+        # gate bus, tied to the iref column
+        ref_mirror_rect pc [tcl::mathfunc::min {*}$gate_span] [expr {$y + 5.18}] \
+            [tcl::mathfunc::max {*}$gate_span] [expr {$y + 5.54}]
+        lassign [dict get $column_span iref] left right
+        ref_mirror_rect metal2 $left [expr {$y + 5.18}] $right [expr {$y + 5.54}]
+        ref_mirror_rect via1 $left [expr {$y + 5.18}] [expr {$left + 0.9}] [expr {$y + 5.54}]
+        ref_mirror_rect via2 [expr {$right - 0.9}] [expr {$y + 5.18}] $right [expr {$y + 5.54}]
+        dict lappend column_feeds iref [expr {$y + 5.18}]
+
+        # source and drain tracks
+        dict for {net edges} $spans {
+            set track [expr {$y + 0.3 + 0.6 * [lsearch $tracks $net]}]
+            if {$net eq "vcc"} {
+                ref_mirror_rect metal2 [expr {$x0 + 0.5}] $track [expr {$x1 - 0.5}] [expr {$track + 0.38}]
+                foreach left [list [expr {$x0 + 0.7}] [expr {$x1 - 1.3}]] {
+                    ref_mirror_rect via1 $left [expr {$track + 0.04}] [expr {$left + 0.6}] [expr {$track + 0.34}]
+                }
+                continue
+            }
+            lassign [dict get $column_span $net] left right
+            ref_mirror_rect metal2 [tcl::mathfunc::min $left {*}$edges] $track \
+                [tcl::mathfunc::max $right {*}$edges] [expr {$track + 0.38}]
+            ref_mirror_rect via2 $left $track $right [expr {$track + 0.38}]
+            dict lappend column_feeds $net $track
+        }
+    }
+
+    # vcc: ntap rows joined at both ends and strapped along the bottom
+    foreach left [list [expr {$x0 + 0.5}] [expr {$x1 - 1.5}]] {
+        ref_mirror_rect metal1 $left [expr {$first_row - 1.9}] [expr {$left + 1.0}] [expr {$last_row + 5.54}]
+    }
+    ref_mirror_rect via1 [expr {$x0 + 0.6}] [expr {$y0 + 1.45}] [expr {$x1 - 0.6}] [expr {$y0 + 2.15}]
+    ref_mirror_rect metal2 [expr {$x0 + 0.5}] [expr {$y0 + 0.3}] [expr {$x1 - 0.5}] [expr {$y0 + 2.7}]
+    ref_mirror_rect via2 [expr {$x0 + 0.6}] [expr {$y0 + 0.4}] [expr {$x1 - 0.6}] [expr {$y0 + 1.1}]
+    ref_mirror_rect metal3 $x0 $y0 $x1 [expr {$y0 + 3.0}]
+    ref_mirror_rect nwell $x0 $y0 $x1 $top
+
+    # terminals
+    set box [lmap value [list $x0 $y0 $x1 [expr {$y0 + 3.0}]] {format %.3f $value}]
+    set terminals [dict create vcc [list metal3 {*}$box]]
+    foreach net $columns {
+        lassign [dict get $column_span $net] left right
+        set bottom [tcl::mathfunc::min {*}[dict get $column_feeds $net]]
+        set box [lmap value [list $left $bottom $right $top] {format %.3f $value}]
+        ref_mirror_rect metal3 {*}$box
+        dict set terminals $net [list metal3 {*}$box]
+    }
+    return $terminals
+}
+
+# reference mirror along the bottom edge; each output climbs on metal4 to its
+# own metal3 track, which runs over to its stage's lane
+set mirror_x 30
+set mirror_y 2
+proc mirror {} {
+    set terminals [ref_mirror_block $::mirror_x $::mirror_y]
+    set top [lindex [dict get $terminals iref] 4]
+    set lanes {ob1 64.6 oc1 86.0 ob2 189.6 oc2 211.0 ob3 314.6 oc3 336.0}
+    set track [expr {$top + 1.1}]
+    foreach {net lane} $lanes {
+        lassign [dict get $terminals $net] layer x1 y1 x2 y2
+        rect via3 $x1 [expr {$top - 1}] $x2 $top
+        rect metal4 $x1 [expr {$top - 1}] $x2 [expr {$track + 0.6}]
+        rect via3 $x1 $track $x2 [expr {$track + 0.6}]
+        rect metal3 [expr {min($x1, $lane)}] $track [expr {max($x2, $lane + 0.8)}] [expr {$track + 0.6}]
+        rect via3 $lane $track [expr {$lane + 0.8}] [expr {$track + 0.6}]
+        rect metal4 $lane $track [expr {$lane + 0.8}] [expr {$::stage_y - 115}]
+        set track [expr {$track + 1.2}]
+    }
+
+    # iref straight down over the mirror to the bottom edge
+    lassign [dict get $terminals iref] layer x1 y1 x2 y2
+    rect via3 $x1 [expr {$top - 1}] $x2 $top
+    rect metal4 $x1 0 $x2 $top
+    pin iref metal4 $x1 0 $x2 1
+
+    # vcc strap over to the trunk
+    rect metal3 2 $::mirror_y $::mirror_x [expr {$::mirror_y + 3}]
+    stack 3 7 2.5 $::mirror_y 9.5 [expr {$::mirror_y + 3}]
+}
+
+proc supply {} {
+    set top [expr {$::stage_y - 112}]
+
+    # vcc: trunk from the pad edge, bus under the stages' feeds, straps to
+    # the Cdamp and Cvcc plates
+    rect metal7 2 0 10 [expr {$top + 5}]
+    rect metal7 2 $top [expr {[lindex $::stage_x 2] + 49.5}] [expr {$top + 5}]
+    foreach x {20 170} {
+        rect metal6 $x 188 [expr {$x + 20}] [expr {$top + 4}]
+        stack 6 7 [expr {$x + 1}] [expr {$top + 0.5}] [expr {$x + 19}] [expr {$top + 3.5}]
+    }
+
+    # stage 3's vccd: its rsil head down to the tiles of columns 3 and 4
+    set x3 [lindex $::stage_x 2]
+    rect metal6 [expr {$x3 + 52}] 188 [expr {$x3 + 56}] [expr {$::stage_y - 88}]
+
+    # vcc damper: 60 x 0.65 um rppd (about 4 ohm) from vdamp to ground
+    device res_vdamp rppd "w=60u;l=0.65u;b=0"
+    place res_vdamp 10 38.5
+    rect metal1 10.02 39.28 69.98 41.5
+    stack 1 5 11 40.3 60 41.5
+    rect metal1 10.02 36.4 69.98 38.37
+    rect via1 11 36.6 60 37.6
+    rect metal2 11 36.4 170 37.8
+    stack 2 5 162 36.4 170 37.8
+}
+
+# ground: metal5 bridges between the stages' planes with a substrate via
+# wall in each gap, a ring down the right side to the tiles, tabs at both edges
+proc ground {} {
+    device ptap_wall ptap1 "w=1u;l=80u"
+    set low [expr {$::stage_y - 50}]
+    set high [expr {$::stage_y + 30}]
+    foreach {left right} [list [lindex $::stage_x 0] [lindex $::stage_x 1] [lindex $::stage_x 1] [lindex $::stage_x 2]] {
+        foreach {y1 y2} {-50 -13 -7 30} {
+            rect metal5 [expr {$left + 94.6}] [expr {$::stage_y + $y1}] [expr {$right - 3.6}] [expr {$::stage_y + $y2}]
+        }
+        set wall [expr {$left + 105.5}]
+        place ptap_wall $wall $low
+        stack 1 5 $wall $low [expr {$wall + 1}] $high
+    }
+    set x3 [lindex $::stage_x 2]
+    foreach {y1 y2} {-50 -13 -7 30} {
+        rect metal5 [expr {$x3 + 94.6}] [expr {$::stage_y + $y1}] 388 [expr {$::stage_y + $y2}]
+    }
+    rect metal5 379 36 388 [expr {$::stage_y + 30}]
+    set x1 [lindex $::stage_x 0]
+    rect metal5 0 $low [expr {$x1 - 3.6}] [expr {$::stage_y - 13}]
+}
+
+proc ports {} {
+    set edge [expr {$::stage_y + 43}]
+    foreach x $::stage_x k {1 2 3} {
+        pin bias$k metal7 [expr {$x - 17}] [expr {$edge - 1}] [expr {$x - 13}] $edge
+        pin b$k metal7 [expr {$x - 10}] [expr {$edge - 1}] [expr {$x - 5.5}] $edge
+        pin c$k metal7 [expr {$x + 41.4}] [expr {$edge - 1}] [expr {$x + 49.4}] $edge
+        pin vccd$k metal7 [expr {$x + 100}] [expr {$edge - 1}] [expr {$x + 105}] $edge
+    }
+    pin vcc metal7 2 0 10 1
+    pin gnd metal5 0 [expr {$::stage_y - 50}] 1 [expr {$::stage_y - 13}]
+    rect metal5 387 [expr {$::stage_y - 50}] 388 [expr {$::stage_y - 13}]
+    label gnd center metal5
+}
+
+proc pa_core {} {
+    devices
+    foreach x $::stage_x lfeed {13 13 1} decaps {{cap_vccd 55.0 -104.0} {cap_vccd 55.0 -104.0} {}} {
+        origin $x $::stage_y
+        stage $lfeed $decaps
+    }
+    origin 0 0
+    tiles
+    supply
+    ground
+    mirror
+    ports
+}
+
+load pa_core -silent
+pa_core
+gds write [file join $build pa_core.gds]
+quit -noprompt
