@@ -48,6 +48,12 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
+# net name on drawn metal, for the nets that benches probe
+proc tag {name layer x1 y1 x2 y2} {
+    box {*}[at $x1 $y1] {*}[at $x2 $y2]
+    label $name center $layer
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name center $layer
@@ -173,8 +179,14 @@ proc cascode {} {
 
 # replica bias, cascode bias and supply filter below the cascode, with the
 # port lines (bias, b, c, vccd) running up to the stage's top edge at y = 43
-proc stage {lfeed decaps} {
+proc stage {index lfeed decaps} {
     cascode
+    set prefix xstage${index}
+    tag ${prefix}_xcascode_mid metal2 45.0 5.5 46.0 6.0
+    tag ${prefix}_xcascode_casb metal1 45.0 9.9 46.0 10.0
+    tag ${prefix}_xcascode_ba metal2 10.0 -6.0 11.0 -5.5
+    tag ${prefix}_xcascode_bb metal2 80.0 -6.0 81.0 -5.5
+    tag ${prefix}_xcasbias_mb metal1 42.0 -25.9 43.0 -25.6
 
     # b: from the resistor bar up to the top edge
     rect metal2 -9.5 -9.9 -7.0 -9.0
@@ -566,9 +578,9 @@ proc ports {} {
 
 proc pa_core {} {
     devices
-    foreach x $::stage_x lfeed {13 13 1} decaps {{cap_vccd 55.0 -104.0} {cap_vccd 55.0 -104.0} {}} {
+    foreach x $::stage_x index {1 2 3} lfeed {13 13 1} decaps {{cap_vccd 55.0 -104.0} {cap_vccd 55.0 -104.0} {}} {
         origin $x $::stage_y
-        stage $lfeed $decaps
+        stage $index $lfeed $decaps
     }
     origin 0 0
     tiles
