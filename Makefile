@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist layout sim test check loadpull tune factors crossings mismatch ground kick clean
+.PHONY: netlist layout extract sim test check loadpull tune factors crossings mismatch ground kick clean
 
 netlist: $(NETLISTS)
 
@@ -24,25 +24,33 @@ build/layout/pa_core.gds: layout/pa_core.tcl layout/device.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	test -s $@
 
-sim: netlist
+# Magic's extraction through signoff, then its parallel MOS fingers merged
+# into multi-finger devices, which the whole amplifier's benches simulate
+extract: build/extracted/pa_core.merged.spice
+
+build/extracted/pa_core.merged.spice: build/layout/pa_core.gds scripts/merge_fingers.tcl $(NETLISTS)
+	signoff extract signoff/pa_core.toml pa_core
+	tclsh scripts/merge_fingers.tcl build/extracted/pa_core.spice $@
+
+sim: netlist extract
 	signoff sim signoff/shurra.toml sparam --corner tt --samples 0
 	signoff sim signoff/shurra.toml compression --corner tt
 	@echo
 	@echo "Shurra at typical, schematic (make sim)"
 	@cat build/signoff/shurra.sim.sparam/spec/table.md build/signoff/shurra.sim.compression/spec/table.md | grep -v '^|---' | awk 'NR == 1 || !/^\| Row/'
 
-loadpull: netlist
+loadpull: netlist extract
 	signoff sim signoff/shurra.toml loadpull --corner slow_cold
 	tclsh scripts/loadpull.tcl build/signoff/shurra.sim.loadpull/spec/loadpull/slow_cold > build/loadpull.txt
 	cat build/loadpull.txt
 
-mismatch: netlist
+mismatch: netlist extract
 	mkdir -p build
 	signoff sim signoff/shurra.toml idle --corner tt --samples 200 > build/mismatch.log
 	tclsh scripts/mismatch.tcl build/signoff/shurra.sim.idle/spec/values.csv pdc_mismatch > build/mismatch.txt
 	cat build/mismatch.txt
 
-kick: netlist
+kick: netlist extract
 	signoff sim signoff/shurra.toml kick --corner fast_cold --samples 0
 
 # shared return of both ports' pad grounds, swept at every corner
@@ -50,7 +58,7 @@ CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 comma := ,
 GROUND_STEPS := 0,0.1p,0.2p,0.3p,0.4p,0.5p,0.7p,1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,40p,50p
 
-ground: netlist
+ground: netlist extract
 	mkdir -p build
 	# signoff sim exits 1 once a shared return breaks a row, which is the point
 	# of the sweep; the script then insists on every step of this corner
@@ -65,14 +73,14 @@ ground: netlist
 SWEEPS := sweeps/corners.toml
 sweep_corners = $(shell sed -n 's/^name = "\($(1)[a-z0-9_]*\)"/\1/p' $(SWEEPS))
 
-factors: netlist
+factors: netlist extract
 	mkdir -p build
 	for corner in tt $(call sweep_corners,f_); do \
 	    signoff sim $(SWEEPS) sparam --corner $$corner --samples 0 | grep "^sparam $$corner:" || exit 1; \
 	done > build/factors.txt
 	cat build/factors.txt
 
-crossings: netlist
+crossings: netlist extract
 	mkdir -p build
 	for corner in $(call sweep_corners,x_); do \
 	    for bench in sparam idle; do \
@@ -83,14 +91,14 @@ crossings: netlist
 
 # scripts/tune.tcl runs as the tune bench on the pa_core netlist signoff hands
 # it, and writes the whole networks file into its run folder
-tune: netlist
+tune: netlist extract
 	signoff sim signoff/shurra.toml tune --corner tt --samples 0
 	cp build/signoff/shurra.sim.tune/spec/tune/tt/networks.spice netlist/networks.spice
 
 test:
 	tclsh tests/all.tcl
 
-check: netlist test
+check: netlist extract test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending

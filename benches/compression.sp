@@ -28,23 +28,23 @@ set schedule = "compression.schedule"
 .include place.inc
 
 save v(emf) v(gin) v(rfout) v(gout) v(supply) i(vsupply) v(xdut.b1) v(xdut.c1) v(xdut.b2) v(xdut.c2) v(xdut.b3) v(xdut.c3)
-+ v(xdut.xcore.xstage1.xcascode.mid) v(xdut.xcore.xstage2.xcascode.mid) v(xdut.xcore.xstage3.xcascode.mid)
-+ v(xdut.xcore.xstage1.xcascode.casb) v(xdut.xcore.xstage2.xcascode.casb) v(xdut.xcore.xstage3.xcascode.casb)
++ v(xdut.xcore.xstage1_xcascode_mid) v(xdut.xcore.xstage2_xcascode_mid) v(xdut.xcore.xstage3_xcascode_mid)
++ v(xdut.xcore.xstage1_xcascode_casb) v(xdut.xcore.xstage2_xcascode_casb) v(xdut.xcore.xstage3_xcascode_casb)
 tran $&tmax $&tstop 0 $&tmax
 
 * HBT stress waveforms, per stage
-let vce_q1_s1 = v(xdut.xcore.xstage1.xcascode.mid)
-let vcb_q1_s1 = v(xdut.xcore.xstage1.xcascode.mid) - v(xdut.b1)
-let vce_q2_s1 = v(xdut.c1) - v(xdut.xcore.xstage1.xcascode.mid)
-let vcb_q2_s1 = v(xdut.c1) - v(xdut.xcore.xstage1.xcascode.casb)
-let vce_q1_s2 = v(xdut.xcore.xstage2.xcascode.mid)
-let vcb_q1_s2 = v(xdut.xcore.xstage2.xcascode.mid) - v(xdut.b2)
-let vce_q2_s2 = v(xdut.c2) - v(xdut.xcore.xstage2.xcascode.mid)
-let vcb_q2_s2 = v(xdut.c2) - v(xdut.xcore.xstage2.xcascode.casb)
-let vce_q1_s3 = v(xdut.xcore.xstage3.xcascode.mid)
-let vcb_q1_s3 = v(xdut.xcore.xstage3.xcascode.mid) - v(xdut.b3)
-let vce_q2_s3 = v(xdut.c3) - v(xdut.xcore.xstage3.xcascode.mid)
-let vcb_q2_s3 = v(xdut.c3) - v(xdut.xcore.xstage3.xcascode.casb)
+let vce_q1_s1 = v(xdut.xcore.xstage1_xcascode_mid)
+let vcb_q1_s1 = v(xdut.xcore.xstage1_xcascode_mid) - v(xdut.b1)
+let vce_q2_s1 = v(xdut.c1) - v(xdut.xcore.xstage1_xcascode_mid)
+let vcb_q2_s1 = v(xdut.c1) - v(xdut.xcore.xstage1_xcascode_casb)
+let vce_q1_s2 = v(xdut.xcore.xstage2_xcascode_mid)
+let vcb_q1_s2 = v(xdut.xcore.xstage2_xcascode_mid) - v(xdut.b2)
+let vce_q2_s2 = v(xdut.c2) - v(xdut.xcore.xstage2_xcascode_mid)
+let vcb_q2_s2 = v(xdut.c2) - v(xdut.xcore.xstage2_xcascode_casb)
+let vce_q1_s3 = v(xdut.xcore.xstage3_xcascode_mid)
+let vcb_q1_s3 = v(xdut.xcore.xstage3_xcascode_mid) - v(xdut.b3)
+let vce_q2_s3 = v(xdut.c3) - v(xdut.xcore.xstage3_xcascode_mid)
+let vcb_q2_s3 = v(xdut.c3) - v(xdut.xcore.xstage3_xcascode_casb)
 
 set filetype=binary
 let vemf = v(emf) - v(gin)

@@ -13,13 +13,19 @@ Vsupply supply 0 pwl(0 0 100n {vdd})
 Rsource rfin gin 50
 Rload rfout gout 50
 
+* Rdamp's twin, held at 1 mA, gives this corner's resistance for Q2's base
+* current (cas to casb); the extracted core merges Q2's halves and drops their names
+Xrdamp_twin rtwin 0 0 rppd w=10u l=0.89u b=0
+Itwin 0 rtwin 1m
+
 .control
 set numdgt=10
-save supply i(vsupply) l.xdut.xinter1.xcollector.lcoil#branch l.xdut.xinter2.xcollector.lcoil#branch l.xdut.xout.xchoke.lcoil#branch
-+ xdut.xcore.xstage1.xcascode.mid xdut.xcore.xstage1.xcascode.ba xdut.xcore.xstage1.xcascode.bb @q.xdut.xcore.xstage1.xcascode.xq2a.qnpn13g2[ib] @q.xdut.xcore.xstage1.xcascode.xq2b.qnpn13g2[ib]
-+ xdut.xcore.xstage2.xcascode.mid xdut.xcore.xstage2.xcascode.ba xdut.xcore.xstage2.xcascode.bb @q.xdut.xcore.xstage2.xcascode.xq2a.qnpn13g2[ib] @q.xdut.xcore.xstage2.xcascode.xq2b.qnpn13g2[ib]
-+ xdut.xcore.xstage3.xcascode.mid xdut.xcore.xstage3.xcascode.ba xdut.xcore.xstage3.xcascode.bb @q.xdut.xcore.xstage3.xcascode.xq2a.qnpn13g2[ib] @q.xdut.xcore.xstage3.xcascode.xq2b.qnpn13g2[ib]
+save supply i(vsupply) rtwin l.xdut.xinter1.xcollector.lcoil#branch l.xdut.xinter2.xcollector.lcoil#branch l.xdut.xout.xchoke.lcoil#branch
++ xdut.xcore.xstage1_xcascode_mid xdut.xcore.xstage1_xcascode_ba xdut.xcore.xstage1_xcascode_bb xdut.xcore.xstage1_xcascode_casb xdut.xcore.xstage1_cas
++ xdut.xcore.xstage2_xcascode_mid xdut.xcore.xstage2_xcascode_ba xdut.xcore.xstage2_xcascode_bb xdut.xcore.xstage2_xcascode_casb xdut.xcore.xstage2_cas
++ xdut.xcore.xstage3_xcascode_mid xdut.xcore.xstage3_xcascode_ba xdut.xcore.xstage3_xcascode_bb xdut.xcore.xstage3_xcascode_casb xdut.xcore.xstage3_cas
 tran 1n 400n
+let rdamp = v(rtwin)[0]/1m
 
 let p_vcc = -v(supply)*i(vsupply)*1000
 meas tran pdc_mw avg p_vcc from=300n to=400n
@@ -34,25 +40,25 @@ meas tran stage2_ma avg i2 from=300n to=400n
 meas tran stage3_ma avg i3 from=300n to=400n
 
 * Q1 collector-base voltage, the lower of its two base groups, and Q2 base current
-let vcb_a = v(xdut.xcore.xstage1.xcascode.mid) - v(xdut.xcore.xstage1.xcascode.ba)
-let vcb_b = v(xdut.xcore.xstage1.xcascode.mid) - v(xdut.xcore.xstage1.xcascode.bb)
-let ib_q2 = (@q.xdut.xcore.xstage1.xcascode.xq2a.qnpn13g2[ib] + @q.xdut.xcore.xstage1.xcascode.xq2b.qnpn13g2[ib])*1e6
+let vcb_a = v(xdut.xcore.xstage1_xcascode_mid) - v(xdut.xcore.xstage1_xcascode_ba)
+let vcb_b = v(xdut.xcore.xstage1_xcascode_mid) - v(xdut.xcore.xstage1_xcascode_bb)
+let ib_q2 = (v(xdut.xcore.xstage1_cas) - v(xdut.xcore.xstage1_xcascode_casb))/rdamp*1e6
 meas tran vcb_a1 avg vcb_a from=300n to=400n
 meas tran vcb_b1 avg vcb_b from=300n to=400n
 meas tran stage1_q2_ib_ua avg ib_q2 from=300n to=400n
 let stage1_q1_vcb_v = min(vcb_a1, vcb_b1)
 
-let vcb_a = v(xdut.xcore.xstage2.xcascode.mid) - v(xdut.xcore.xstage2.xcascode.ba)
-let vcb_b = v(xdut.xcore.xstage2.xcascode.mid) - v(xdut.xcore.xstage2.xcascode.bb)
-let ib_q2 = (@q.xdut.xcore.xstage2.xcascode.xq2a.qnpn13g2[ib] + @q.xdut.xcore.xstage2.xcascode.xq2b.qnpn13g2[ib])*1e6
+let vcb_a = v(xdut.xcore.xstage2_xcascode_mid) - v(xdut.xcore.xstage2_xcascode_ba)
+let vcb_b = v(xdut.xcore.xstage2_xcascode_mid) - v(xdut.xcore.xstage2_xcascode_bb)
+let ib_q2 = (v(xdut.xcore.xstage2_cas) - v(xdut.xcore.xstage2_xcascode_casb))/rdamp*1e6
 meas tran vcb_a2 avg vcb_a from=300n to=400n
 meas tran vcb_b2 avg vcb_b from=300n to=400n
 meas tran stage2_q2_ib_ua avg ib_q2 from=300n to=400n
 let stage2_q1_vcb_v = min(vcb_a2, vcb_b2)
 
-let vcb_a = v(xdut.xcore.xstage3.xcascode.mid) - v(xdut.xcore.xstage3.xcascode.ba)
-let vcb_b = v(xdut.xcore.xstage3.xcascode.mid) - v(xdut.xcore.xstage3.xcascode.bb)
-let ib_q2 = (@q.xdut.xcore.xstage3.xcascode.xq2a.qnpn13g2[ib] + @q.xdut.xcore.xstage3.xcascode.xq2b.qnpn13g2[ib])*1e6
+let vcb_a = v(xdut.xcore.xstage3_xcascode_mid) - v(xdut.xcore.xstage3_xcascode_ba)
+let vcb_b = v(xdut.xcore.xstage3_xcascode_mid) - v(xdut.xcore.xstage3_xcascode_bb)
+let ib_q2 = (v(xdut.xcore.xstage3_cas) - v(xdut.xcore.xstage3_xcascode_casb))/rdamp*1e6
 meas tran vcb_a3 avg vcb_a from=300n to=400n
 meas tran vcb_b3 avg vcb_b from=300n to=400n
 meas tran stage3_q2_ib_ua avg ib_q2 from=300n to=400n

@@ -36,6 +36,10 @@ Venv env 0 pwl(0 0 {ton} 0 {ton+tramp} {emf_pk} {tstop} {emf_pk})
 Bemf emf gin V = v(env)*sin(2*3.141592653589793*freq*(time-ton))
 Rsource emf rfin {rsource}
 
+* Rdamp's twin, held at 1 mA, gives this corner's resistance for Q2's base current
+Xrdamp_twin rtwin 0 0 rppd w=10u l=0.89u b=0
+Itwin 0 rtwin 1m
+
 * KLU and trtol 20 keep the run under 45 s of CPU; against the defaults they
 * moved Vcb by 0.15 %, the current by 0.46 % and the power by 0.27 % at fast_cold
 .option klu trtol=20
@@ -43,74 +47,94 @@ Rsource emf rfin {rsource}
 .control
 set numdgt=10
 
-* ngspice reads a dot or an underscore after $s as part of the variable's
-* name; $s[0] (the variable's first word) ends the name there.
-*
-* The HBTs, named s<stage>_<device>, from cells/*.sch:
-*   xcascode: q1a to q1h, Nx = 2, collector mid, base ba (a to d) or bb (e to h),
-*             emitter on ground; q2a and q2b, Nx = 8, collector c (the stage's
-*             port, xdut.c<stage>), base casb, emitter mid
-*   xbias:    qra and qrb, Nx = 1, diode connected, collector and base iin
-*             (xdut.xcore.ib<stage>), emitter on ground
-*   xcasbias: qm, Nx = 1, collector iin (xdut.xcore.ic<stage>), base mb,
-*             emitter on ground
-set q1s = ( )
+* The core is simulated as extracted, where parallel HBTs are merged and lose
+* their names, so currents come from the coils around it. Per stage, from
+* cells/*.sch:
+*   Q1 (q1a to q1h, Nx = 2, 16 emitters): collector mid, base ba (a to d) or bb
+*   Q2 (q2a and q2b, Nx = 8, 16 emitters): collector c<stage>, base casb, emitter mid
+*   QR (qra and qrb, Nx = 1): diode connected at ib<stage>
+*   QM (Nx = 1): collector ic<stage>, base mb
+* Q2 carries the collector coil's current and Q1 that plus Q2's base current,
+* read across Rdamp (cas to casb). QR carries its mirror output less Q1's base
+* current (the base coil's), and QM at most its mirror output; the mirror's
+* outputs share the supply current left after the collector coils in
+* proportion to their fingers (ob 69, 99, 221 and oc 16, 20, 32 of 465).
 set hbts = ( )
+set q1s = ( )
 foreach s 1 2 3
   save v(xdut.c$s) v(xdut.xcore.ib$s) v(xdut.xcore.ic$s)
-  save v(xdut.xcore.xstage$s[0].xcascode.mid) v(xdut.xcore.xstage$s[0].xcascode.ba)
-  save v(xdut.xcore.xstage$s[0].xcascode.bb) v(xdut.xcore.xstage$s[0].xcascode.casb)
-  save v(xdut.xcore.xstage$s[0].xcasbias.mb)
-  foreach q q1a q1b q1c q1d q1e q1f q1g q1h q2a q2b
-    save @q.xdut.xcore.xstage$s[0].xcascode.x$q[0].qnpn13g2[ic]
-  end
-  foreach q qra qrb
-    save @q.xdut.xcore.xstage$s[0].xbias.x$q[0].qnpn13g2[ic]
-  end
-  save @q.xdut.xcore.xstage$s[0].xcasbias.xqm.qnpn13g2[ic]
-  foreach q q1a q1b q1c q1d q1e q1f q1g q1h
-    set q1s = ( $q1s s$s[0]_$q )
-  end
-  foreach q q1a q1b q1c q1d q1e q1f q1g q1h q2a q2b qra qrb qm
-    set hbts = ( $hbts s$s[0]_$q )
-  end
+  save v(xdut.xcore.xstage$s[0]_xcascode_mid) v(xdut.xcore.xstage$s[0]_xcascode_ba)
+  save v(xdut.xcore.xstage$s[0]_xcascode_bb) v(xdut.xcore.xstage$s[0]_xcascode_casb)
+  save v(xdut.xcore.xstage$s[0]_cas) v(xdut.xcore.xstage$s[0]_xcasbias_mb)
+  set hbts = ( $hbts s$s[0]_q1a s$s[0]_q1e s$s[0]_q2 s$s[0]_qr s$s[0]_qm )
+  set q1s = ( $q1s s$s[0]_q1a s$s[0]_q1e )
 end
-save v(supply) i(vsupply)
+save l.xdut.xinter1.xcollector.lcoil#branch l.xdut.xinter2.xcollector.lcoil#branch l.xdut.xout.xchoke.lcoil#branch
+save l.xdut.xin.xstub2.lcoil#branch l.xdut.xinter1.xbase.lcoil#branch l.xdut.xinter2.xbase.lcoil#branch
+save v(supply) i(vsupply) v(rtwin)
 
 tran 0.26p $&tstop 0 0.26p
 
-* waveforms: vcb_<hbt> (V), ie_<hbt> (collector current per emitter, mA),
-* vce_<q1> (V)
+* mirror current: supply current less the collector coils, averaged over the window
+let i_supply = -i(vsupply)
+meas tran i_supply_a avg i_supply from=$&tavg to=$&tstop
+let i_mirror = i_supply_a*1000
+let rdamp = v(rtwin)[0]/1m
+
+* per stage: Q2's collector coil, Q2's base current across Rdamp, Q1's base coil
+let ic2 = -l.xdut.xinter1.xcollector.lcoil#branch*1000
+let ib1 = l.xdut.xin.xstub2.lcoil#branch*1000
+meas tran ic_coil_s1 avg ic2 from=$&tavg to=$&tstop
+meas tran ib_q1_s1 avg ib1 from=$&tavg to=$&tstop
+let ic2 = -l.xdut.xinter2.xcollector.lcoil#branch*1000
+let ib1 = l.xdut.xinter1.xbase.lcoil#branch*1000
+meas tran ic_coil_s2 avg ic2 from=$&tavg to=$&tstop
+meas tran ib_q1_s2 avg ib1 from=$&tavg to=$&tstop
+let ic2 = -l.xdut.xout.xchoke.lcoil#branch*1000
+let ib1 = l.xdut.xinter2.xbase.lcoil#branch*1000
+meas tran ic_coil_s3 avg ic2 from=$&tavg to=$&tstop
+meas tran ib_q1_s3 avg ib1 from=$&tavg to=$&tstop
+let n_ok = length(i_supply_a) + length(ic_coil_s1) + length(ic_coil_s2) + length(ic_coil_s3)
+let n_ok = n_ok + length(ib_q1_s1) + length(ib_q1_s2) + length(ib_q1_s3)
+let i_mirror = i_mirror - ic_coil_s1 - ic_coil_s2 - ic_coil_s3
+
+* waveforms: vcb_<hbt> (V), vce_<q1> (V); ic_<hbt>_ma, the mean collector
+* current per emitter over the window (mA)
 foreach s 1 2 3
-  let mid = v(xdut.xcore.xstage$s[0].xcascode.mid)
-  let ba = v(xdut.xcore.xstage$s[0].xcascode.ba)
-  let bb = v(xdut.xcore.xstage$s[0].xcascode.bb)
-  foreach q q1a q1b q1c q1d
-    let vcb_s$s[0]_$q = mid - ba
+  let nb = 69
+  let nc = 16
+  if $s = 2
+    let nb = 99
+    let nc = 20
   end
-  foreach q q1e q1f q1g q1h
-    let vcb_s$s[0]_$q = mid - bb
+  if $s = 3
+    let nb = 221
+    let nc = 32
   end
-  foreach q q1a q1b q1c q1d q1e q1f q1g q1h
-    let vce_s$s[0]_$q = mid
-    let ie_s$s[0]_$q = @q.xdut.xcore.xstage$s[0].xcascode.x$q[0].qnpn13g2[ic]*1000/2
-  end
-  foreach q q2a q2b
-    let vcb_s$s[0]_$q = v(xdut.c$s) - v(xdut.xcore.xstage$s[0].xcascode.casb)
-    let ie_s$s[0]_$q = @q.xdut.xcore.xstage$s[0].xcascode.x$q[0].qnpn13g2[ic]*1000/8
-  end
-  foreach q qra qrb
-    let vcb_s$s[0]_$q = v(xdut.xcore.ib$s) - v(xdut.xcore.ib$s)
-    let ie_s$s[0]_$q = @q.xdut.xcore.xstage$s[0].xbias.x$q[0].qnpn13g2[ic]*1000
-  end
-  let vcb_s$s[0]_qm = v(xdut.xcore.ic$s) - v(xdut.xcore.xstage$s[0].xcasbias.mb)
-  let ie_s$s[0]_qm = @q.xdut.xcore.xstage$s[0].xcasbias.xqm.qnpn13g2[ic]*1000
+  let mid = v(xdut.xcore.xstage$s[0]_xcascode_mid)
+  let casb = v(xdut.xcore.xstage$s[0]_xcascode_casb)
+  let ib2 = (v(xdut.xcore.xstage$s[0]_cas) - casb)/rdamp*1000
+  meas tran ib_q2_s$s[0] avg ib2 from=$&tavg to=$&tstop
+  let n_ok = n_ok + length(ib_q2_s$s[0])
+
+  let vcb_s$s[0]_q1a = mid - v(xdut.xcore.xstage$s[0]_xcascode_ba)
+  let vcb_s$s[0]_q1e = mid - v(xdut.xcore.xstage$s[0]_xcascode_bb)
+  let vcb_s$s[0]_q2 = v(xdut.c$s) - casb
+  let vcb_s$s[0]_qr = v(xdut.xcore.ib$s) - v(xdut.xcore.ib$s)
+  let vcb_s$s[0]_qm = v(xdut.xcore.ic$s) - v(xdut.xcore.xstage$s[0]_xcasbias_mb)
+  let vce_s$s[0]_q1a = mid
+  let vce_s$s[0]_q1e = mid
+
+  let ic_s$s[0]_q2_ma = ic_coil_s$s[0]/16
+  let ic_s$s[0]_q1a_ma = (ic_coil_s$s[0] + ib_q2_s$s[0])/16
+  let ic_s$s[0]_q1e_ma = ic_s$s[0]_q1a_ma
+  let ic_s$s[0]_qr_ma = (i_mirror*nb/465 - ib_q1_s$s[0])/2
+  let ic_s$s[0]_qm_ma = i_mirror*nc/465
 end
 
 * Each measure that succeeds adds one to n_ok; one that fails leaves no
 * vector, so the let that counts it fails too, the count falls short and no
 * worst figure is printed.
-let n_ok = 0
 let vcb_top = -1e3
 let ie_top = -1e3
 let vce_top = -1e3
@@ -119,8 +143,7 @@ set ie_top_at = none
 set vce_top_at = none
 foreach d $hbts
   meas tran vcb_$d[0]_v max vcb_$d from=$&ton to=$&tstop
-  meas tran ic_$d[0]_ma avg ie_$d from=$&tavg to=$&tstop
-  let n_ok = n_ok + length(vcb_$d[0]_v) + length(ic_$d[0]_ma)
+  let n_ok = n_ok + length(vcb_$d[0]_v)
   if vcb_$d[0]_v > vcb_top
     let vcb_top = vcb_$d[0]_v
     set vcb_top_at = $d
@@ -147,7 +170,7 @@ let n_ok = n_ok + length(pdc_mw)
 * the transient must reach the end of the hold, or the windows above were cut;
 * of HBTs with equal figures, the line below names the first
 let t_end = time[length(time)-1]
-let n_expected = 2*$#hbts + $#q1s + 1
+let n_expected = 7 + 3 + $#hbts + $#q1s + 1
 if n_ok = n_expected and t_end > tstop - period/100
   let vcb_peak_v = vcb_top
   let ic_emitter_max_ma = ie_top
