@@ -3,13 +3,14 @@
 * (make loadpull). Stages 1 and 2 sit idle with their coils replaced by
 * ideal feeds; stage 3 is driven from an EMF behind rsource through an ideal
 * 40 pH coil that cancels most of its input reactance. Its collector sees an
-* ideal 135 pH coil, which resonates Q2's collector and its cwire wire load
-* (netlist/shurra.spice) at 60 GHz, in parallel with the swept load resistor.
+* ideal 118 pH coil, which resonates the extracted collector node (57.8 fF at
+* idle, tt) and the port-to-coil wire (cwire, netlist/shurra.spice) at 60 GHz,
+* in parallel with the swept load resistor.
 * Ideal elements keep the coils' loss out of the device's load-pull; the
 * output network's loss comes on top. For each load in the foreach below the
 * deck writes loadpull_raw_<load> and its step schedule loadpull_schedule_<load>.
 
-* for cwire, the wire load estimate of the top level
+* for cwire, the port-to-coil wire of the top level
 .include ../netlist/shurra.spice
 
 .param rsource=10
@@ -37,7 +38,7 @@ Cin b3 drive 10p
 Ltune_in drive rfin 40p
 
 * stage 3 load, returned to the core's ground through gout
-Lt c3 vccd3 135p
+Lt c3 vccd3 118p
 Xw3c c3 0 cparasitic c={cwire}
 Cout c3 rfout 10p
 Rload rfout gout {rload}
