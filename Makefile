@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist layout extract sim test check loadpull tune factors crossings mismatch ground kick clean
+.PHONY: netlist layout extract plots sim test check loadpull tune factors crossings mismatch ground kick clean
 
 netlist: $(NETLISTS)
 
@@ -31,12 +31,16 @@ extract: build/extracted/pa_core.merged.spice
 build/extracted/pa_core.merged.spice: build/layout/pa_core.gds scripts/merge_fingers.tcl $(NETLISTS)
 	signoff extract signoff/pa_core.toml pa_core
 	tclsh scripts/merge_fingers.tcl build/extracted/pa_core.spice $@
+	tclsh scripts/merge_fingers.tcl --drawn build/extracted/pa_core.spice build/extracted/pa_core.drawn.spice
+
+plots: build/layout/pa_core.gds
+	klayout -zz -rd gds=build/layout/pa_core.gds -rd png=doc/layout.png -r layout/plot.py
 
 sim: netlist extract
 	signoff sim signoff/shurra.toml sparam --corner tt --samples 0
 	signoff sim signoff/shurra.toml compression --corner tt
 	@echo
-	@echo "Shurra at typical, schematic (make sim)"
+	@echo "Shurra at typical, extracted core (make sim)"
 	@cat build/signoff/shurra.sim.sparam/spec/table.md build/signoff/shurra.sim.compression/spec/table.md | grep -v '^|---' | awk 'NR == 1 || !/^\| Row/'
 
 loadpull: netlist extract
@@ -46,7 +50,7 @@ loadpull: netlist extract
 
 mismatch: netlist extract
 	mkdir -p build
-	signoff sim signoff/shurra.toml idle --corner tt --samples 200 > build/mismatch.log
+	signoff sim signoff/shurra.toml idle --corner tt --samples 200 -D extraction=drawn > build/mismatch.log
 	tclsh scripts/mismatch.tcl build/signoff/shurra.sim.idle/spec/values.csv pdc_mismatch > build/mismatch.txt
 	cat build/mismatch.txt
 

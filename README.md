@@ -46,40 +46,61 @@ the core.
 
 ## Results at typical
 
-Schematic (pa_core from its xschem cells, 8 fF estimated wire loads at each RF
-port) in the bench environment (benches/env.inc: VCC through 1 nH and
-0.2 ohm, each port on its own pad ground), typical corner, 2.5 V, 27 C, made
-by `make sim` on 2026-12-22, with the DC power from `signoff sim
-signoff/shurra.toml idle --corner tt` and the stress figures from `signoff sim
-signoff/shurra.toml stress --corner tt`.
+Extracted core (pa_core drawn in layout/pa_core.tcl, extracted by Magic through
+signoff with coupling capacitance, parallel MOS fingers merged by `make
+extract`; the matching networks, coils and the 2 fF port-to-coil wires stay
+schematic) in the bench environment (benches/env.inc: VCC through 1 nH and
+0.2 ohm, each port on its own pad ground), typical corner, 2.5 V, 27 C, from
+`signoff sim signoff/shurra.toml BENCH --corner tt` for the sparam,
+compression, idle and stress benches on 2026-12-22.
 
-| row | specification | Shurra, schematic, typical |
+| row | specification | Shurra, extracted, typical |
 |---|---|---|
-| abs(S21) at 60 GHz | 15 dB at least | 27.84 dB |
-| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 27.57 dB |
-| -3 dB band | covers 58 to 63 GHz | 50.5 to 70.4 GHz |
-| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.96 dB |
-| highest abs(S12), 30 to 70 GHz | -40 dB at most | -91.7 dB |
-| lowest Rollett K, 1 to 110 GHz | above 1 | 141.9 |
-| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9801 |
-| gain from the lowest compression step | 15 dB at least | 27.81 dB |
-| output P1dB at 60 GHz | +4 dBm at least | +9.85 dBm |
-| saturated output power (stretch) | +9 dBm at least | +12.43 dBm |
-| peak PAE (stretch) | 10 % at least | 10.8 % |
-| DC power, no drive | 130 mW at most | 112.1 mW |
-| peak Vcb of any HBT at -5 dBm in | 3.8 V at most (BVCBO) | 2.50 V |
-| current per emitter at -5 dBm in | 3.5 mA at most (ICMAX) | 3.02 mA |
+| abs(S21) at 60 GHz | 15 dB at least | 28.48 dB |
+| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 28.24 dB |
+| -3 dB band | covers 58 to 63 GHz | 51.4 to 70.2 GHz |
+| highest abs(S11), 58 to 63 GHz | -7 dB at most | -12.29 dB |
+| highest abs(S12), 30 to 70 GHz | -40 dB at most | -87.8 dB |
+| lowest Rollett K, 1 to 110 GHz | above 1 | 93.8 |
+| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9795 |
+| gain from the lowest compression step | 15 dB at least | 28.44 dB |
+| output P1dB at 60 GHz | +4 dBm at least | +10.35 dBm |
+| saturated output power (stretch) | +9 dBm at least | +12.69 dBm |
+| peak PAE (stretch) | 10 % at least | 11.6 % |
+| DC power, no drive | 130 mW at most | 113.7 mW |
+| peak Vcb of any HBT at -5 dBm in | 3.8 V at most (BVCBO) | STRESS_TT_VCB |
+| current per emitter at -5 dBm in | 3.5 mA at most (ICMAX) | STRESS_TT_IC |
 
-Every row holds at all five corners except the current per emitter at the
-rated input, which reaches 5.13 mA at fast_cold and 4.46 mA at fast_hot and is
-listed in signoff/pending. The corner figures, the gain spread, the mismatch,
-the shared-return sweep and the stress records are in doc/design_notes.md;
-the load-pull is in doc/loadpull.md. No figure here comes from the drawn core
-or from the behavioural model, neither of which is built yet.
+Every row holds at all five corners on the extracted core except the current
+per emitter at the rated input, which reaches 4.75 mA at fast_cold and
+3.98 mA at fast_hot and is listed in signoff/pending. The corner figures,
+schematic beside extracted, the gain spread, the mismatch, the shared-return
+sweep and the stress records are in doc/design_notes.md, and the load-pull is
+in doc/loadpull.md. No figure here comes from the behavioural model, which is
+not built yet.
+
+## Drawn core
+
+![pa_core layout](doc/layout.png)
+
+pa_core is drawn by layout/pa_core.tcl (`make layout`) from KLayout PCells of
+the kit, and signed off alone by signoff/pa_core.toml (DRC, LVS and the idle
+power of the core with its coils). The three stages sit along the top edge in
+signal order, each with its bias, b, c and vccd lines leaving on TopMetal2 at
+that edge toward the coils. Stage 1 is nearest the input's ground pads and
+stage 3 nearest the output's. The tiled decoupling (Cdamp, Cvcc and stage 3's
+vccd caps) fills the middle, and the reference mirror runs along the bottom
+edge with the VCC and IREF pins.
+
+| figure | value | run |
+|---|---|---|
+| core area (pa_core.area_um2) | CORE_AREA um2 | `signoff run signoff/pa_core.toml` |
+| wiring capacitance (pa_core.wiring_fF) | CORE_WIRING fF | same |
+| core DC power at typical (core_pdc) | CORE_PDC mW | same, benches/core_idle.sp |
 
 ## Commands
 
-    make sim      netlist the cells, run S-parameters and compression at typical, print the results table
+    make sim      netlist the cells, draw and extract the core, run S-parameters and compression at typical, print the results table
     make check    what CI runs: the Tcl tests, then signoff run on every configuration in signoff/
 
 Longer records, run outside CI:
@@ -93,12 +114,15 @@ Longer records, run outside CI:
 | `make crossings` | sparam and idle at the crossings of the ranges (sweeps/corners.toml) |
 | `make kick` | a 40 mA step drawn from VCC at fast_cold |
 | `make loadpull` | stage 3 load-pull at slow_cold |
+| `make layout` | draw pa_core into build/layout/pa_core.gds |
+| `make extract` | Magic's extraction of pa_core through signoff, with its parallel MOS fingers merged |
+| `make plots` | redraw doc/layout.png from the drawn core |
 | `make test` | the Tcl tests alone; the last line is `N passed, N failed` |
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, tclsh
-with tcltest, make, and `signoff`, the sign-off command that judges every
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic,
+KLayout, tclsh with tcltest, make, and `signoff`, the sign-off command that judges every
 row of the specification at every corner. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that all that failed is on
 the pending list, which is not a sign-off.
@@ -108,9 +132,10 @@ the pending list, which is not a sign-off.
 | folder | holds |
 |---|---|
 | cells/ | xschem leaf cells: cascode, bias_mirror, cascode_bias, ref_mirror |
+| layout/ | Magic Tcl floorplan of pa_core, the KLayout device generator and the layout plot |
 | netlist/ | SPICE levels: coil model, pa_stage, pa_core, matching networks, top level, network values |
-| benches/ | ngspice decks: sparam, compression, idle, stress, kick, loadpull, and the bench environment |
-| scripts/ | Tcl: rawfile reader, compression, load-pull, network search, mismatch and shared-return records |
+| benches/ | ngspice decks: sparam, compression, idle, stress, kick, loadpull, core_idle, and the bench environment |
+| scripts/ | Tcl: rawfile reader, compression, load-pull, network search, mismatch and shared-return records, MOS finger merge |
 | sweeps/ | corners outside the sign-off: crossings and one-factor runs |
 | tests/ | tcltest suites; their decks and stand-ins in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits, pending list |

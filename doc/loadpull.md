@@ -1,35 +1,35 @@
 # Stage 3 load-pull at slow_cold
 
 Made by `make loadpull` (benches/loadpull.sp with scripts/loadpull.tcl, run by
-`signoff sim signoff/shurra.toml loadpull --corner slow_cold`), schematic,
-2026-12-22, with the revised stage (Vbe multiplier on Q2's base, 2 pF local
-base capacitor, eight Nx = 2 Q1 instances) and IREF at its slow_cold value of
-77 uA, so stage 3 idles near 17 mA.
+`signoff sim signoff/shurra.toml loadpull --corner slow_cold`) on the
+extracted core, 2026-12-22, with IREF at its slow_cold value of 77 uA, so
+stage 3 idles near 17 mA.
 
 Stage 3 of pa_core is driven from an EMF behind 10 ohm through an ideal 40 pH
-coil; its collector sees an ideal 135 pH coil to vccd3 in parallel with the
-load resistor; stages 1 and 2 idle on ideal feeds. The figures are at Q2's
-collector, before the output network's loss. Input steps as in the compression
-bench, placed around each load's own probed input P1dB.
+coil. Its collector sees an ideal 118 pH coil to vccd3 in parallel with the
+load resistor, which resonates the extracted collector node (57.8 fF at idle
+and typical, Q2's output capacitance and the drawn wiring) with the 2 fF wire
+to the coil. Stages 1 and 2 idle on ideal feeds. The figures are at Q2's
+collector, before the output network's loss, with the input steps placed as in
+the compression bench around each load's own probed input P1dB.
 
 | load (ohm) | output P1dB (dBm) | saturated output (dBm) | small-signal gain (dB) |
 |---|---|---|---|
-| 30 | 9.177 | 13.170 | 14.697 |
-| 38 | 9.665 | 13.056 | 15.643 |
-| 46 | 9.772 | 12.819 | 16.393 |
-| 54 | 9.695 | 12.526 | 17.009 |
-| 62 | 9.509 | 12.194 | 17.529 |
-| 70 | 9.258 | 11.857 | 17.978 |
-| 80 | 8.899 | 11.445 | 18.461 |
+| 30 | 9.466 | 13.084 | 13.830 |
+| 38 | 9.785 | 12.881 | 14.794 |
+| 46 | 9.776 | 12.567 | 15.555 |
+| 54 | 9.593 | 12.187 | 16.182 |
+| 62 | 9.317 | 11.797 | 16.708 |
+| 70 | 8.987 | 11.408 | 17.161 |
+| 80 | 8.544 | 10.954 | 17.643 |
 
-P1dB peaks near 46 ohm and saturated power falls as the load rises. The first
-design peaked near 62 ohm; the raised held base leaves Q2 about 0.35 V less
-headroom at slow_cold, which moves the optimum down. The output network (65 pH
-choke, 90 fF collector shunt, 130 pH series coil, 1 pF block, pad and 50 ohm)
-presents 47.2 ohm in parallel form at 60 GHz (an AC run of netlist/match_out.spice
-alone at typical, outside the project's benches), within 0.1 dB of the best
-P1dB.
+P1dB is flat between 38 and 46 ohm and falls on either side, and saturated
+power falls as the load rises. On the schematic the peak sat at 46 ohm
+(9.77 dBm); the drawn core moves it little. The output network (50 pH choke,
+90 fF collector shunt, 127 pH series coil, 1 pF block, pad and 50 ohm)
+presents 47.05 ohm in parallel form at 60 GHz at typical (the load deck of
+`make tune` on the extracted core), 0.01 dB from the best P1dB.
 
-The whole amplifier at slow_cold gives an output P1dB of +6.55 dBm at the pad
-(compression bench, `signoff sim signoff/shurra.toml compression --corner
-slow_cold`).
+The whole amplifier at slow_cold gives an output P1dB of +7.51 dBm at the pad
+on the extracted core (compression bench, `signoff sim signoff/shurra.toml
+compression --corner slow_cold`).
