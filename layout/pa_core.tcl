@@ -174,6 +174,7 @@ proc cascode {} {
     rect metal1 70.02 35.3 79.98 36.87
     stack 1 6 71.0 35.3 79.0 36.3
     rect metal6 70.5 33.0 79.5 36.8
+    rect metal6 70.5 8.96 72.5 36.8
     rect metal1 70.02 38.02 79.98 39.5
 }
 

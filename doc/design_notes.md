@@ -1,15 +1,18 @@
 # Shurra design notes
 
 Design failures met on the way, each with its cause and fix, and the records
-that the review asked for. Every figure is from the schematic (pa_core from
-its xschem cells, estimated 8 fF wire loads) in the bench environment of
-benches/env.inc, run on 2026-12-22 with the command that each section names;
-`signoff sim signoff/shurra.toml BENCH --corner CORNER` unless it says
-otherwise. Figures marked "scratch" come from ngspice decks kept outside the
-project while designing, on the same netlists and kit models; those decks are
-not committed, so those figures cannot be rerun from the project as it stands.
-The drawn core and the model are not built, so no figure here is extracted or
-from the model.
+that the review asked for. The current figures are from the extracted core
+(pa_core as drawn by layout/pa_core.tcl, extracted by Magic through signoff
+with coupling capacitance) inside the schematic networks and coils, in the
+bench environment of benches/env.inc, run on 2026-12-22 with
+`signoff sim signoff/shurra.toml BENCH --corner CORNER` unless a section says
+otherwise. The records of the schematic stage are kept below them, marked as
+schematic (pa_core from its xschem cells, estimated 8 fF wire loads at its RF
+ports, the networks of that time). Figures marked "scratch" come from ngspice
+decks kept outside the project while designing, on the same netlists and kit
+models; those decks are not committed, so those figures cannot be rerun from
+the project as it stands. The behavioural model is not built, so no figure
+here is from the model.
 
 ## Failures of the first design
 
@@ -117,7 +120,194 @@ signoff sim exits non-zero once a swept row fails, which the shared-return
 sweep is meant to provoke. The target now removes values.csv before each
 corner and lets scripts/ground.tcl insist on every step of that corner.
 
-## Records
+## Drawing the core
+
+The floorplan in layout/pa_core.tcl places the three stages along the top edge
+in signal order, so that each stage's bias, b, c and vccd lines leave on
+TopMetal2 at that edge toward their coils, with stage 1 nearest the input's
+ground pads and stage 3 nearest the output's. In each stage the replica pair
+sits in the middle of Q1's row with the two Q1 halves mirrored about it, Q2's
+halves are mirrored above, and each half of Q2's 2 pF base capacitor sits
+4.5 um from the end of its base strip, beside it. Metal3 over each Q1 row and
+Metal5 under every capacitor form the ground plane, joined between stages by
+Metal5 bridges over a substrate via wall. The tiled 7.5 pF capacitors (Cdamp,
+Cvcc and stage 3's vccd) fill the middle and the hv PMOS mirror runs along the
+bottom edge in three mirrored rows with dummies, its outputs climbing to the
+stages on Metal4.
+
+### Unconnected top vias
+The first stage passed DRC but not LVS: vccd and vcc ended on TopMetal2 with
+nothing under them. Magic cuts a TopVia2 only in a box of 1.9 um or more on
+each side, and the stacks at the supply feed were 1.5 um tall. Fix: every
+stack that reaches TopMetal2 is 2 um or more on each side.
+
+### Via enclosures at the Nx = 1 collector
+A via placed on QM's collector strip failed V1.c: the Nx = 1 device's strip is
+0.24 um tall, not the 0.44 um of the Nx = 2 device. Fix: the collector is
+carried up on Metal1 and the via sits above the device. Narrow 0.2 um via
+pads at the replica feed failed the endcap rules (V1.c1, V2.c1) in the same
+way and were widened.
+
+### TopMetal1 spacing around the decoupling
+The cas line up the stage's right side and stage 3's vccd strap came 1.48
+and 1.50 um from a capacitor plate and a via stack on TopMetal1, under the
+1.64 um of TM1.b. Fix: both moved out by 0.5 to 1 um.
+
+### Every PMOS finger a model instance
+The first compression run on the extracted core took 351 s of CPU against
+19 s on the schematic. Magic extracts the reference mirror's 477 fingers as
+477 PSP instances, at about 0.7 s each in that run, where the schematic has
+seven multi-finger devices. The dummies' shared source area played no part
+(the run without them took 345 s). Fix: `make extract` merges each set of
+parallel fingers (same gate, bulk and pair of diffusion nets) into one device
+with ng fingers, summing width and junction areas, and the whole amplifier's
+benches simulate that netlist (signoff's `extracted` key, which signoff
+compares with the schematic). At typical the merged netlist gave an output
+P1dB of +9.6644 dBm against +9.6633 dBm finger by finger, and psat of 12.036
+against 12.037 dBm (compression bench, same networks).
+
+### The ports' wiring is three times the estimate
+The extraction puts 24 fF on each c port and 25 to 26 fF on each b port,
+against the 8 fF estimated on the schematic: each b collects the bar under its
+two base resistors and 54 um of line under the ground plane, and each c its
+collector bus and stacks. On the first extracted run at typical S21 fell to
+26.67 dB, the band to 47.4 to 65.0 GHz and S11 to -9.75 dB. Fix: `make tune`
+re-centred every network on the extracted core (below), and only the wire from
+each port at the core's edge to its coil stays estimated, at 2 fF
+(netlist/shurra.spice).
+
+### Device currents in the stress bench
+The extracted netlist joins each Q1 half into one nx = 8 device and each
+replica pair into one nx = 2, and names them by number, so the stress bench
+can no longer read each HBT's current by its schematic name. Fix: Q2's
+current comes from its collector coil, Q1's from that plus Q2's base current
+(read across Rdamp, whose resistance at the corner a twin resistor in the
+bench gives), and the replica's and QM's from the mirror's share of the
+supply current. The idle bench reads Q2's base current the same way.
+
+### Mismatch of the joined HBTs
+Because each joined device gets one mismatch draw, where the drawn layout has
+four Nx = 2 devices in each Q1 half and two replica devices, the DC power
+spreads more on signoff's extracted netlist than on the layout it stands for:
+20 seeds at typical gave 108.33 to 138.00 mW (sigma 6.83 mW) and the
+pdc_mismatch row fails. With the same extraction and seeds and the joined
+devices split back as drawn (`make extract` writes that netlist too, and
+`-D extraction=drawn` selects it), the 20 seeds gave 103.54 to 121.20 mW
+(sigma 4.31 mW). The row stays open in signoff/pending with a 'tool:' reason,
+and `make mismatch` on the drawn netlist stands in (record below). The joined
+devices also move the nominal point a little: 113.69 mW at typical against
+112.14 mW split as drawn, because the device model does not scale exactly
+with Nx.
+
+## Records on the extracted core
+
+### The drawn core
+`signoff run signoff/pa_core.toml`: DRC clean in the kit's deck, LVS matched,
+an area of 134,248 um2 (pa_core.area_um2, 0.134 mm2 against the 0.15 mm2
+budget), 2,636 fF of extracted wiring capacitance (pa_core.wiring_fF, every
+capacitor of the extraction, coupling included), and 113.69 mW of DC power at
+typical for the core alone with its coils (benches/core_idle.sp, row
+core_pdc).
+
+### Every corner
+| corner | S21 at 60 GHz | -3 dB band | S11 max | K min | output P1dB | psat | PAE | DC power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 28.48 dB | 51.4 to 70.2 GHz | -12.28 dB | 93.8 | +10.35 dBm | +12.69 dBm | 11.6 % | 113.7 mW |
+| slow_cold | 23.42 dB | 50.5 to 68.2 GHz | -12.07 dB | 165.0 | +7.51 dBm | +10.34 dBm | 9.2 % | 80.4 mW |
+| slow_hot | 21.64 dB | 49.0 to 67.7 GHz | -10.81 dB | 190.2 | +8.36 dBm | +11.12 dBm | 8.4 % | 126.0 mW |
+| fast_cold | 34.31 dB | 53.7 to 73.0 GHz | -13.89 dB | 50.8 | +11.89 dBm | +13.96 dBm | 14.9 % | 99.8 mW |
+| fast_hot | 33.20 dB | 51.9 to 72.6 GHz | -12.25 dB | 52.5 | +12.57 dBm | +14.50 dBm | 13.0 % | 161.8 mW |
+
+S-parameters from the sparam bench, P1dB, psat and PAE from the compression
+bench (top step 5.81 to 5.90 dB into compression), DC power from the idle
+bench. S12 stays at -84.2 dB or below from 30 to 70 GHz and abs(Delta) at
+0.9806 or below. The lowest S21 from 58 to 63 GHz is 20.93 dB, at slow_hot,
+and S21 at 60 GHz spreads 12.67 dB. The compression run, probe included, took
+27.9 to 33.9 s of user time a corner on the extracted core, four benches
+running at once (`/usr/bin/time` around signoff sim), against the 45 s budget.
+
+### Each row at its worst corner, schematic beside extracted
+The schematic column is the schematic stage's closing record (below, with the
+networks of that time and 8 fF port estimates); the extracted column is this
+one, with the networks re-centred on the extraction.
+
+| row | limit | worst corner | schematic | extracted |
+|---|---|---|---|---|
+| s21_60g | 15 dB at least | slow_hot | 20.49 dB | 21.64 dB |
+| s21_band | 15 dB at least | slow_hot | 19.60 dB | 20.93 dB |
+| bw_low | 58 GHz at most | fast_cold | 54.7 GHz | 53.7 GHz |
+| bw_high | 63 GHz at least | slow_hot | 66.9 GHz | 67.7 GHz |
+| s11 | -7 dB at most | slow_hot | -12.70 dB | -10.81 dB |
+| s12 | -40 dB at most | fast_cold | -88 dB or below | -84.2 dB |
+| rollett_k | above 1 | fast_cold | 70.0 | 50.8 |
+| delta | below 1 | fast_cold | 0.981 | 0.9806 |
+| op1db | +4 dBm at least | slow_cold | +6.55 dBm | +7.51 dBm |
+| function_tt | 15 dB at least | tt | 27.81 dB | 28.44 dB |
+| psat (stretch) | +9 dBm at least | tt | +12.43 dBm | +12.69 dBm |
+| pae (stretch) | 10 % at least | tt | 10.8 % | 11.6 % |
+| pdc | 130 mW at most | tt | 112.14 mW | 113.69 mW |
+| pdc_mismatch, 20 seeds | 130 mW at most | tt | 126.49 mW (highest of 200 seeds) | 138.00 mW (joined HBTs), 121.20 mW (as drawn) |
+| q1_vcb_idle | 0 V at least | slow_hot | 0.103 V | 0.102 V |
+| hbt_vcb | 3.8 V at most | fast_hot | 3.50 V | 3.39 V |
+| hbt_current | 3.5 mA at most | fast_cold | 5.13 mA | 4.75 mA |
+| core_pdc | 130 mW at most | tt | not run | 113.69 mW |
+
+### Idle at every corner
+| corner | DC power | stage currents | Q1 Vcb (stage 1, 2, 3) | Q2 base current (stage 1, 2, 3) |
+|---|---|---|---|---|
+| tt | 113.69 mW | 7.07, 10.16, 22.41 mA | 0.230, 0.217, 0.167 V | 9.3, 14.8, 43.5 uA |
+| slow_cold | 80.36 mW | 5.43, 7.80, 17.21 mA | 0.250, 0.239, 0.189 V | 8.5, 12.8, 34.9 uA |
+| slow_hot | 125.97 mW | 8.71, 12.36, 26.13 mA | 0.199, 0.179, 0.102 V | 31.4, 48.2, 136.3 uA |
+| fast_cold | 99.83 mW | 5.64, 8.18, 18.60 mA | 0.253, 0.248, 0.218 V | 1.1, 2.6, 9.8 uA |
+| fast_hot | 161.78 mW | 9.31, 13.39, 29.58 mA | 0.206, 0.192, 0.144 V | 3.4, 11.1, 44.1 uA |
+
+### HBT stress at the rated input
+The stress bench at -5 dBm in, held 8.07 ns:
+
+| corner | peak Vcb | current per emitter | Q1 peak Vce | DC power | CPU |
+|---|---|---|---|---|---|
+| tt | 2.50 V (stage 3 Q2) | 2.82 mA (stage 3 Q1) | 1.46 V | 203.3 mW | 24.9 s |
+| slow_cold | 1.72 V | 2.05 mA | 1.41 V | 136.6 mW | 22.9 s |
+| slow_hot | 1.84 V | 1.98 mA | 1.26 V | 149.5 mW | 24.3 s |
+| fast_cold | 3.12 V | 4.75 mA (stage 3 Q2) | 1.73 V | 341.7 mW | 35.4 s |
+| fast_hot | 3.39 V | 3.98 mA (stage 3 Q1) | 1.49 V | 308.9 mW | 28.8 s |
+
+Every peak Vcb is under BVCBO's 3.8 V minimum. The current per emitter stays
+over 3.5 mA at the fast corners, lower than on the schematic (5.13 and
+4.46 mA) but still over; the three attempts of the schematic stage are
+recorded below, and the row stays in signoff/pending with these figures.
+
+### DC power over mismatch
+MISMATCH_RECORD
+
+### Shared ground return
+`make ground` on the extracted core:
+
+| corner | K first at or below 1 | S12 first above -40 dB |
+|---|---|---|
+| tt | 1 pH (held at 0.7 pH) | 1 pH (held at 0.7 pH) |
+| slow_cold | 1.5 pH (held at 1 pH) | 1 pH (held at 0.7 pH) |
+| slow_hot | 1.5 pH (held at 1 pH) | 1 pH (held at 0.7 pH) |
+| fast_cold | 0.5 pH (held at 0.4 pH) | 1.5 pH (held at 1 pH) |
+| fast_hot | 0.5 pH (held at 0.4 pH) | 1.5 pH (held at 1 pH) |
+
+The integration rule stays at 0.4 pH shared between the two ports' grounds.
+
+### Network search
+`make tune` on the extracted core, 600 evaluations: S21 of 28.48 dB at
+60 GHz, 28.03 to 28.48 dB from 57 to 64 GHz, a -3 dB band of 51.4 to
+70.2 GHz, S11 of -12.28 dB (the search's -14 dB goal was not reached), K of
+93.8 and 47.05 ohm at stage 3's collector. This time the search also set the
+output match (50 pH choke, 127 pH series coil, the 90 fF shunt fixed). The
+compression bench at every corner then showed no driver compressing first:
+the output P1dB at slow_cold rose to +7.51 dBm from +6.55 dBm on the
+schematic.
+
+## Records on the schematic
+
+These are the closing records of the schematic stage, before the core was
+drawn: pa_core from its xschem cells with 8 fF estimated at each RF port, and
+the networks of that time.
 
 ### Every corner
 | corner | S21 at 60 GHz | -3 dB band | S11 max | K min | output P1dB | psat | PAE | DC power |
