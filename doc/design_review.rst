@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had no part in it,
 working concrete cases by hand (R1 to R12). A second reading of the plan and
 the specification added two cases (S1, S2). Each row gives the failing case,
 its severity, the fix, and the test, bench or record that covers it. Figures
-named here come from the schematic runs listed in doc/design_notes.md.
+named here come from the runs listed in doc/design_notes.md, schematic unless
+a row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +49,8 @@ named here come from the schematic runs listed in doc/design_notes.md.
      - serious
      - core_idle closes each b to bias and each c to vccd with its coil and
        prints each stage's current.
-     - not built yet: listed in signoff/pending (core_idle)
+     - benches/core_idle.sp, row core_pdc on the extracted core
+       (``signoff run signoff/pa_core.toml``)
    * - R5
      - Interpolating compression in dB across 4 dB steps reads P1dB 0.6 to
        0.8 dB low; fixed levels cannot bracket P1dB at every corner.
@@ -150,7 +152,9 @@ faults below lie outside what the benches of that design exercised.
      - serious
      - Each port returns to its own pad ground; the shared-return tolerance
        is recorded as an integration rule rather than budgeted.
-     - ``make ground`` (record in doc/design_notes.md)
+     - ``make ground`` on the extracted core (record in doc/design_notes.md);
+       the floorplan puts stage 1 by the input's ground pads and stage 3 by
+       the output's
    * - T3
      - S21 at 60 GHz spread 20 dB over the corners (17.7 dB at slow_hot).
      - serious
@@ -199,10 +203,12 @@ faults below lie outside what the benches of that design exercised.
        by hierarchical name.
      - moderate
      - ``make tune`` (scripts/tune.tcl) runs the search as a command bench on
-       the core netlist that signoff hands it. Labelling probed nets comes
-       with the drawn core.
-     - tests/tune.test; probed nets listed in signoff/pending
-       (extracted-rf-rows)
+       the core netlist that signoff hands it, and re-centred the networks on
+       the extracted core. The probed nets (each Q1 collector, base group and
+       held Q2 base) are labelled in the drawn core's top cell, and only the
+       wires from the core's ports to the coils stay estimated.
+     - tests/tune.test; every bench of the whole amplifier on the extracted
+       core
 
 Review of the revised plan
 --------------------------

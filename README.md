@@ -68,8 +68,8 @@ compression, idle and stress benches on 2026-12-22.
 | saturated output power (stretch) | +9 dBm at least | +12.69 dBm |
 | peak PAE (stretch) | 10 % at least | 11.6 % |
 | DC power, no drive | 130 mW at most | 113.7 mW |
-| peak Vcb of any HBT at -5 dBm in | 3.8 V at most (BVCBO) | STRESS_TT_VCB |
-| current per emitter at -5 dBm in | 3.5 mA at most (ICMAX) | STRESS_TT_IC |
+| peak Vcb of any HBT at -5 dBm in | 3.8 V at most (BVCBO) | 2.50 V |
+| current per emitter at -5 dBm in | 3.5 mA at most (ICMAX) | 2.82 mA |
 
 Every row holds at all five corners on the extracted core except the current
 per emitter at the rated input, which reaches 4.75 mA at fast_cold and
@@ -94,9 +94,9 @@ edge with the VCC and IREF pins.
 
 | figure | value | run |
 |---|---|---|
-| core area (pa_core.area_um2) | CORE_AREA um2 | `signoff run signoff/pa_core.toml` |
-| wiring capacitance (pa_core.wiring_fF) | CORE_WIRING fF | same |
-| core DC power at typical (core_pdc) | CORE_PDC mW | same, benches/core_idle.sp |
+| core area (pa_core.area_um2) | 134,248 um2 (0.134 mm2) | `signoff run signoff/pa_core.toml` |
+| wiring capacitance (pa_core.wiring_fF) | 2,636 fF | same |
+| core DC power at typical (core_pdc) | 113.69 mW | same, benches/core_idle.sp |
 
 ## Commands
 

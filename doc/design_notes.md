@@ -223,8 +223,9 @@ bench (top step 5.81 to 5.90 dB into compression), DC power from the idle
 bench. S12 stays at -84.2 dB or below from 30 to 70 GHz and abs(Delta) at
 0.9806 or below. The lowest S21 from 58 to 63 GHz is 20.93 dB, at slow_hot,
 and S21 at 60 GHz spreads 12.67 dB. The compression run, probe included, took
-27.9 to 33.9 s of user time a corner on the extracted core, four benches
-running at once (`/usr/bin/time` around signoff sim), against the 45 s budget.
+22.7 to 30.6 s of user time a corner on the extracted core (26.4 s at tt,
+30.6 s at fast_hot), with four benches running at once (`/usr/bin/time` around
+signoff sim), against the 45 s budget.
 
 ### Each row at its worst corner, schematic beside extracted
 The schematic column is the schematic stage's closing record (below, with the
@@ -266,11 +267,11 @@ The stress bench at -5 dBm in, held 8.07 ns:
 
 | corner | peak Vcb | current per emitter | Q1 peak Vce | DC power | CPU |
 |---|---|---|---|---|---|
-| tt | 2.50 V (stage 3 Q2) | 2.82 mA (stage 3 Q1) | 1.46 V | 203.3 mW | 24.9 s |
-| slow_cold | 1.72 V | 2.05 mA | 1.41 V | 136.6 mW | 22.9 s |
-| slow_hot | 1.84 V | 1.98 mA | 1.26 V | 149.5 mW | 24.3 s |
-| fast_cold | 3.12 V | 4.75 mA (stage 3 Q2) | 1.73 V | 341.7 mW | 35.4 s |
-| fast_hot | 3.39 V | 3.98 mA (stage 3 Q1) | 1.49 V | 308.9 mW | 28.8 s |
+| tt | 2.50 V (stage 3 Q2) | 2.82 mA (stage 3 Q1) | 1.46 V | 203.3 mW | 23.9 s |
+| slow_cold | 1.72 V | 2.05 mA | 1.41 V | 136.6 mW | 20.9 s |
+| slow_hot | 1.84 V | 1.98 mA | 1.26 V | 149.5 mW | 18.3 s |
+| fast_cold | 3.12 V | 4.75 mA (stage 3 Q2) | 1.73 V | 341.7 mW | 29.0 s |
+| fast_hot | 3.39 V | 3.98 mA (stage 3 Q1) | 1.49 V | 308.9 mW | 24.2 s |
 
 Every peak Vcb is under BVCBO's 3.8 V minimum. The current per emitter stays
 over 3.5 mA at the fast corners, lower than on the schematic (5.13 and
@@ -278,7 +279,12 @@ over 3.5 mA at the fast corners, lower than on the schematic (5.13 and
 recorded below, and the row stays in signoff/pending with these figures.
 
 ### DC power over mismatch
-MISMATCH_RECORD
+`make mismatch` (idle bench, 200 fixed seeds at typical, on the extracted core
+with the joined HBTs split as drawn, `-D extraction=drawn`): mean 112.63 mW,
+sigma 4.33 mW, lowest 101.57 mW, highest 124.91 mW, mean plus 4.5 sigma
+132.13 mW. No seed is over the 130 mW row, and the 4.5-sigma figure is. On
+signoff's netlist with the joined devices, 20 seeds gave a sigma of 6.83 mW
+(see Mismatch of the joined HBTs above).
 
 ### Shared ground return
 `make ground` on the extracted core:
