@@ -29,3 +29,11 @@ Xiref iref iref_source ramp={ramp}
 Biref iref 0 I = 100u*pow((temper+273.15)/300.15, 1.5)*(ramp > 0 ? min(time/ramp, 1) : 1)
 Rref iref 0 10meg
 .ends iref_source
+
+* Twin of Rdamp (cells/cascode.sch, cas to casb), held at 1 mA so that a bench
+* reads this corner's resistance at node r: the extracted core joins Q2's
+* halves and drops their names, so Q2's base current is read across Rdamp
+.subckt rdamp_twin r
+Xtwin r 0 0 rppd w=10u l=0.89u b=0
+Itwin 0 r 1m
+.ends rdamp_twin

@@ -13,10 +13,8 @@ Vsupply supply 0 pwl(0 0 100n {vdd})
 Rsource rfin gin 50
 Rload rfout gout 50
 
-* Rdamp's twin, held at 1 mA, gives this corner's resistance for Q2's base
-* current (cas to casb); the extracted core merges Q2's halves and drops their names
-Xrdamp_twin rtwin 0 0 rppd w=10u l=0.89u b=0
-Itwin 0 rtwin 1m
+* Rdamp's resistance at this corner, for Q2's base current
+Xrdamp_twin rtwin rdamp_twin
 
 .control
 set numdgt=10

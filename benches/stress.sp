@@ -36,9 +36,8 @@ Venv env 0 pwl(0 0 {ton} 0 {ton+tramp} {emf_pk} {tstop} {emf_pk})
 Bemf emf gin V = v(env)*sin(2*3.141592653589793*freq*(time-ton))
 Rsource emf rfin {rsource}
 
-* Rdamp's twin, held at 1 mA, gives this corner's resistance for Q2's base current
-Xrdamp_twin rtwin 0 0 rppd w=10u l=0.89u b=0
-Itwin 0 rtwin 1m
+* Rdamp's resistance at this corner, for Q2's base current
+Xrdamp_twin rtwin rdamp_twin
 
 * KLU and trtol 20 keep the run under 45 s of CPU; against the defaults they
 * moved Vcb by 0.15 %, the current by 0.46 % and the power by 0.27 % at fast_cold
@@ -58,7 +57,8 @@ set numdgt=10
 * read across Rdamp (cas to casb). QR carries its mirror output less Q1's base
 * current (the base coil's), and QM at most its mirror output; the mirror's
 * outputs share the supply current left after the collector coils in
-* proportion to their fingers (ob 69, 99, 221 and oc 16, 20, 32 of 465).
+* proportion to their fingers in cells/ref_mirror.sch (ob 69, 99, 221 and oc
+* 16, 20, 32 of 465).
 set hbts = ( )
 set q1s = ( )
 foreach s 1 2 3

@@ -154,11 +154,12 @@ and 1.50 um from a capacitor plate and a via stack on TopMetal1, under the
 1.64 um of TM1.b. Fix: both moved out by 0.5 to 1 um.
 
 ### Every PMOS finger a model instance
-The first compression run on the extracted core took 351 s of CPU against
-19 s on the schematic. Magic extracts the reference mirror's 477 fingers as
-477 PSP instances, at about 0.7 s each in that run, where the schematic has
-seven multi-finger devices. The dummies' shared source area played no part
-(the run without them took 345 s). Fix: `make extract` merges each set of
+The first compression run on the extracted core took 351 s of CPU, and the
+same deck with the mirror written as the schematic's seven multi-finger
+devices took 19 s (scratch reruns of signoff's run deck at typical). Magic
+extracts the reference mirror's 477 fingers as 477 PSP instances, at about
+0.7 s each in that run. The dummies' shared source area played no part (the
+run without them took 345 s, scratch). Fix: `make extract` merges each set of
 parallel fingers (same gate, bulk and pair of diffusion nets) into one device
 with ng fingers, summing width and junction areas, and the whole amplifier's
 benches simulate that netlist (signoff's `extracted` key, which signoff

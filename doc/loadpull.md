@@ -8,8 +8,8 @@ stage 3 idles near 17 mA.
 Stage 3 of pa_core is driven from an EMF behind 10 ohm through an ideal 40 pH
 coil. Its collector sees an ideal 118 pH coil to vccd3 in parallel with the
 load resistor, which resonates the extracted collector node (57.8 fF at idle
-and typical, Q2's output capacitance and the drawn wiring) with the 2 fF wire
-to the coil. Stages 1 and 2 idle on ideal feeds. The figures are at Q2's
+and typical, Q2's output capacitance and the drawn wiring, from a scratch AC
+deck on the extracted core) with the 2 fF wire to the coil. Stages 1 and 2 idle on ideal feeds. The figures are at Q2's
 collector, before the output network's loss, with the input steps placed as in
 the compression bench around each load's own probed input P1dB.
 
