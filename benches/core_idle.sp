@@ -14,8 +14,7 @@ Xcollector3 c3 vccd3 coil ind={lchoke}
 
 * supply through the bond wire, IREF drawn by the bench's source; both
 * ramped over 100 ns so the bias is seen to come up
-Lbond supply bond 1n
-Rbond bond vcc 0.2
+Xfeed supply vcc supply_feed
 Vsupply supply 0 pwl(0 0 100n {vdd})
 Xiref iref iref_source ramp=100n
 

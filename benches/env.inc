@@ -5,9 +5,7 @@
 
 .subckt bench_env supply vcc rfin rfout gin gout gret iref ramp=0
 
-* bond wire from the ideal supply, no closer off-chip decoupling
-Lbond supply bond 1n
-Rbond bond vcc 0.2
+Xfeed supply vcc supply_feed
 
 * each RF port's pad ground, joined to the core's plane through the pad vias;
 * gret is 0 except where a bench inserts a shared return
@@ -22,6 +20,12 @@ Xpadout rfout gout cparasitic c=30f
 
 Xiref iref iref_source ramp={ramp}
 .ends bench_env
+
+* VCC's bond wire from the ideal supply, no closer off-chip decoupling
+.subckt supply_feed supply vcc
+Lbond supply bond 1n
+Rbond bond vcc 0.2
+.ends supply_feed
 
 * IREF: 100 uA drawn out at 27 C, rising as absolute temperature to the 1.5;
 * ramp > 0 brings it up from zero with the supply
