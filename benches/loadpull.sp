@@ -4,7 +4,7 @@
 * ideal feeds; stage 3 is driven from an EMF behind rsource through an ideal
 * 40 pH coil that cancels most of its input reactance. Its collector sees an
 * ideal 118 pH coil, which resonates the extracted collector node (57.8 fF at
-* idle, tt) and the port-to-coil wire (cwire, netlist/shurra.spice) at 60 GHz,
+* idle, tt, from a scratch AC deck) and the port-to-coil wire (cwire, netlist/shurra.spice) at 60 GHz,
 * in parallel with the swept load resistor.
 * Ideal elements keep the coils' loss out of the device's load-pull; the
 * output network's loss comes on top. For each load in the foreach below the
