@@ -6,13 +6,21 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist layout extract plots sim test check loadpull tune factors crossings mismatch ground kick clean
+.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick fit clean
 
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	mkdir -p $(HOME)/.xschem build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N $*.spice $<
+	test -s $@
+
+# behavioural model, loaded by every simulation through [spice] osdi
+model: build/model/shurra.osdi
+
+build/model/shurra.osdi: model/shurra.va
+	mkdir -p build/model
+	openvaf $< -o $@
 	test -s $@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -36,25 +44,25 @@ build/extracted/pa_core.merged.spice: build/layout/pa_core.gds scripts/merge_fin
 plots: build/layout/pa_core.gds
 	klayout -zz -rd gds=build/layout/pa_core.gds -rd png=doc/layout.png -r layout/plot.py
 
-sim: netlist extract
+sim: netlist model extract
 	signoff sim signoff/shurra.toml sparam --corner tt --samples 0
 	signoff sim signoff/shurra.toml compression --corner tt
 	@echo
 	@echo "Shurra at typical, extracted core (make sim)"
 	@cat build/signoff/shurra.sim.sparam/spec/table.md build/signoff/shurra.sim.compression/spec/table.md | grep -v '^|---' | awk 'NR == 1 || !/^\| Row/'
 
-loadpull: netlist extract
+loadpull: netlist model extract
 	signoff sim signoff/shurra.toml loadpull --corner slow_cold
 	tclsh scripts/loadpull.tcl build/signoff/shurra.sim.loadpull/spec/loadpull/slow_cold > build/loadpull.txt
 	cat build/loadpull.txt
 
-mismatch: netlist extract
+mismatch: netlist model extract
 	mkdir -p build
 	signoff sim signoff/shurra.toml idle --corner tt --samples 200 -D extraction=drawn > build/mismatch.log
 	tclsh scripts/mismatch.tcl build/signoff/shurra.sim.idle/spec/values.csv pdc_mismatch > build/mismatch.txt
 	cat build/mismatch.txt
 
-kick: netlist extract
+kick: netlist model extract
 	signoff sim signoff/shurra.toml kick --corner fast_cold --samples 0
 
 # shared return of both ports' pad grounds, swept at every corner
@@ -62,7 +70,7 @@ CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 comma := ,
 GROUND_STEPS := 0,0.1p,0.2p,0.3p,0.4p,0.5p,0.7p,1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,40p,50p
 
-ground: netlist extract
+ground: netlist model extract
 	mkdir -p build
 	# signoff sim exits 1 once a shared return breaks a row, which is the point
 	# of the sweep; the script then insists on every step of this corner
@@ -77,14 +85,14 @@ ground: netlist extract
 SWEEPS := sweeps/corners.toml
 sweep_corners = $(shell sed -n 's/^name = "\($(1)[a-z0-9_]*\)"/\1/p' $(SWEEPS))
 
-factors: netlist extract
+factors: netlist model extract
 	mkdir -p build
 	for corner in tt $(call sweep_corners,f_); do \
 	    signoff sim $(SWEEPS) sparam --corner $$corner --samples 0 | grep "^sparam $$corner:" || exit 1; \
 	done > build/factors.txt
 	cat build/factors.txt
 
-crossings: netlist extract
+crossings: netlist model extract
 	mkdir -p build
 	for corner in $(call sweep_corners,x_); do \
 	    for bench in sparam idle; do \
@@ -95,17 +103,27 @@ crossings: netlist extract
 
 # scripts/tune.tcl runs as the tune bench on the pa_core netlist signoff hands
 # it, and writes the whole networks file into its run folder
-tune: netlist extract
+tune: netlist model extract
 	signoff sim signoff/shurra.toml tune --corner tt --samples 0
 	cp build/signoff/shurra.sim.tune/spec/tune/tt/networks.spice netlist/networks.spice
 
-test:
+test: model
 	tclsh tests/all.tcl
 
-check: netlist extract test
+check: netlist model extract test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# the model fitted at every corner, gathered for system simulation
+fit: netlist model extract
+	mkdir -p build/fit
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/shurra.toml model --corner $$corner --samples 0 | grep "^model $$corner:" || exit 1; \
+	    cp build/signoff/shurra.sim.model/spec/model/$$corner/shurra_$$corner.spice build/fit/ || exit 1; \
+	done > build/fit.txt
+	cat build/fit.txt
+	tclsh scripts/corners.tcl $(CORNERS:%=build/fit/shurra_%.spice) > model/corners.spice
 
 clean:
 	rm -rf build

@@ -36,8 +36,7 @@ proc compression::parseArguments {arguments} {
     if {[llength $arguments] != 2} {
         fail [usage]
     }
-    lassign $arguments schedulePath rawfile
-    return [dict create schedule [readSchedule $schedulePath] rawfile $rawfile]
+    return $arguments
 }
 
 # The step schedule the deck wrote: one "key value" line for each of
@@ -241,8 +240,9 @@ proc compression::resample {times columns start period cycles} {
     return $results
 }
 
-# Peak amplitude of the fundamental from a uniform grid of whole cycles
-proc compression::fundamental {samples} {
+# Fundamental from a uniform grid of whole cycles, as the peak amplitude and
+# the phase (rad) of its cosine against the grid's first sample
+proc compression::phasor {samples} {
     variable samplesPerCycle
     set step [expr {2.0 * acos(-1) / $samplesPerCycle}]
     set real 0.0
@@ -251,10 +251,27 @@ proc compression::fundamental {samples} {
     foreach value $samples {
         set angle [expr {$step * ($index % $samplesPerCycle)}]
         set real [expr {$real + $value * cos($angle)}]
-        set imaginary [expr {$imaginary - $value * sin($angle)}]
+        set imaginary [expr {$imaginary + $value * sin($angle)}]
         incr index
     }
-    return [expr {2.0 * hypot($real, $imaginary) / [llength $samples]}]
+    return [list [expr {2.0 * hypot($real, $imaginary) / [llength $samples]}] \
+        [expr {-atan2($imaginary, $real)}]]
+}
+
+proc compression::fundamental {samples} {
+    return [lindex [phasor $samples] 0]
+}
+
+# Phase difference wrapped into (-pi, pi]
+proc compression::wrap {angle} {
+    set turn [expr {2.0 * acos(-1)}]
+    set angle [expr {fmod($angle, $turn)}]
+    if {$angle > $turn / 2} {
+        set angle [expr {$angle - $turn}]
+    } elseif {$angle <= -$turn / 2} {
+        set angle [expr {$angle + $turn}]
+    }
+    return $angle
 }
 
 proc compression::average {samples} {
@@ -306,8 +323,8 @@ proc compression::measureSteps {schedule vectors} {
         set windowStart [expr {$stepEnd - $window * $period}]
         lassign [resample $times $columns $windowStart $period $window] emf load power
 
-        set emfAmplitude [fundamental $emf]
-        set outputAmplitude [fundamental $load]
+        lassign [phasor $emf] emfAmplitude emfPhase
+        lassign [phasor $load] outputAmplitude outputPhase
         lappend results [dict create \
             step $step \
             scheduled $level \
@@ -315,6 +332,7 @@ proc compression::measureSteps {schedule vectors} {
             end $stepEnd \
             pin [expr {$emfAmplitude ** 2 / (8.0 * [dict get $schedule rsource])}] \
             pout [expr {$outputAmplitude ** 2 / (2.0 * [dict get $schedule rload])}] \
+            phase [wrap [expr {$outputPhase - $emfPhase}]] \
             pdc [average $power]]
     }
     return $results
@@ -382,15 +400,14 @@ proc compression::figure {name value} {
     return [format "%s = %#.8g" $name $value]
 }
 
-# The step log is printed first, because it helps most when no compression
-# point is found. Figures are all worked out before any is printed, so a run
-# that fails part way never leaves figures behind.
-proc compression::main {arguments} {
+# Steps, sorted by input power, and figures (name value ...) of one run. The
+# step log goes to channel first, because it helps most when no compression
+# point is found.
+proc compression::analyse {schedulePath rawfile {channel stdout}} {
     variable compressionLimit
     variable saturationDepth
-    set options [parseArguments $arguments]
-    set schedule [dict get $options schedule]
-    lassign [loadVectors [dict get $options rawfile]] vectors stress
+    set schedule [readSchedule $schedulePath]
+    lassign [loadVectors $rawfile] vectors stress
     set vectors [increasingTime $vectors [concat vemf vout supply i(vsupply) $stress]]
     set measured [measureSteps $schedule $vectors]
     set steps [lsort -command compression::comparePower $measured]
@@ -417,12 +434,11 @@ proc compression::main {arguments} {
             [expr {10.0 * log10($pout / $pin)}] $efficiency [expr {$pdc * 1e3}]]
     }
 
-    puts [join $lines \n]
-    flush stdout
+    puts $channel [join $lines \n]
+    flush $channel
     checkLevels $measured
 
     # Compression figures
-    set lines {}
     set lowest [lindex $steps 0]
     set smallSignalGain [expr {[dict get $lowest pout] / [dict get $lowest pin]}]
     set inputPoint [inputCompressionPoint $steps $smallSignalGain]
@@ -440,21 +456,21 @@ proc compression::main {arguments} {
             $topCompression $saturationDepth]
     }
 
-    lappend lines \
-        [figure gain_db [expr {10.0 * log10($smallSignalGain)}]] \
-        [figure op1db_dbm [dbm $outputPoint "output power at 1 dB compression"]] \
-        [figure ip1db_dbm [dbm $inputPoint "input power at 1 dB compression"]] \
-        [figure psat_dbm [dbm $saturatedPower "saturated output power"]] \
-        [figure top_compression_db $topCompression] \
-        [figure pae_pct $bestEfficiency] \
-        [figure pdc_mw [expr {[dict get $lowest pdc] * 1e3}]]
+    set figures [list \
+        gain_db [expr {10.0 * log10($smallSignalGain)}] \
+        op1db_dbm [dbm $outputPoint "output power at 1 dB compression"] \
+        ip1db_dbm [dbm $inputPoint "input power at 1 dB compression"] \
+        psat_dbm [dbm $saturatedPower "saturated output power"] \
+        top_compression_db $topCompression \
+        pae_pct $bestEfficiency \
+        pdc_mw [expr {[dict get $lowest pdc] * 1e3}]]
 
     # Voltage peaks over the whole top step
     set worst [dict create]
     foreach name $stress {
         set value [peak [dict get $vectors time] [dict get $vectors $name] \
             [dict get $top start] [dict get $top end]]
-        lappend lines [figure ${name}_peak_v $value]
+        lappend figures ${name}_peak_v $value
         set group [string range $name 0 2]
         if {![dict exists $worst $group] || $value > [dict get $worst $group]} {
             dict set worst $group $value
@@ -462,10 +478,22 @@ proc compression::main {arguments} {
     }
     foreach group {vce vcb} {
         if {[dict exists $worst $group]} {
-            lappend lines [figure ${group}_peak_v [dict get $worst $group]]
+            lappend figures ${group}_peak_v [dict get $worst $group]
         }
     }
 
+    return [dict create steps $steps figures $figures]
+}
+
+# Figures are all worked out before any is printed, so a run that fails part
+# way never leaves figures behind
+proc compression::main {arguments} {
+    set options [parseArguments $arguments]
+    set result [analyse {*}$options]
+    set lines {}
+    foreach {name value} [dict get $result figures] {
+        lappend lines [figure $name $value]
+    }
     puts [join $lines \n]
 }
 

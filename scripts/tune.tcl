@@ -83,208 +83,8 @@ namespace eval tune {
     variable step 0.08
 }
 
-# ---------------------------------------------------------------------------
-# Nelder-Mead
-# ---------------------------------------------------------------------------
-
-namespace eval neldermead {}
-
-# Minimise the command prefix function, called with a list of n numbers and
-# returning a finite number, from the point start. Options:
-#   -step S            first simplex: start plus S (a number or a list) along
-#                      each axis, or minus S where plus leaves the bounds
-#   -lower L -upper U  bounds (lists); every trial point is clamped into them
-#   -maxEvaluations N  evaluation budget (default 200 n)
-#   -tolerance T       stop early once every vertex lies within T of the best
-#                      in each coordinate (default 0: run the whole budget)
-#   -log CMD           called with count, x, f and the best f after each
-# Adaptive coefficients (Gao and Han 2012), standard ones in two dimensions.
-# An evaluation that raises an error, or returns anything but a finite
-# number, is refused: the search stops with an error (errorcode NELDERMEAD
-# FAILED) and scores nothing. Returns a dict with x, f, evaluations,
-# iterations and stopped (budget or tolerance).
-proc neldermead::minimize {function start args} {
-    set n [llength $start]
-    if {$n < 1} {
-        error "neldermead: empty start point"
-    }
-    set options [dict merge [dict create -step 0.1 -lower {} -upper {} \
-        -maxEvaluations [expr {200 * $n}] -tolerance 0 -log {}] $args]
-    foreach key [dict keys $options] {
-        if {$key ni {-step -lower -upper -maxEvaluations -tolerance -log}} {
-            error "neldermead: unknown option $key"
-        }
-    }
-    set step [dict get $options -step]
-    if {[llength $step] == 1} {
-        set step [lrepeat $n $step]
-    }
-    set lower [dict get $options -lower]
-    set upper [dict get $options -upper]
-    if {$lower eq {}} {
-        set lower [lrepeat $n -Inf]
-    }
-    if {$upper eq {}} {
-        set upper [lrepeat $n Inf]
-    }
-    foreach list {step lower upper} {
-        if {[llength [set $list]] != $n} {
-            error "neldermead: -$list needs $n values"
-        }
-    }
-
-    variable state
-    set state [dict create function $function count 0 \
-        budget [dict get $options -maxEvaluations] log [dict get $options -log] \
-        bestX {} bestF {} lower $lower upper $upper]
-
-    set alpha 1.0
-    set beta [expr {1.0 + 2.0 / $n}]
-    set gamma [expr {0.75 - 1.0 / (2.0 * $n)}]
-    set delta [expr {1.0 - 1.0 / $n}]
-    set tolerance [dict get $options -tolerance]
-
-    set stopped budget
-    set iterations 0
-    try {
-        # first simplex
-        set x0 [clamp $start]
-        set simplex [list [list $x0 [evaluate $x0]]]
-        for {set i 0} {$i < $n} {incr i} {
-            set xi $x0
-            set value [expr {[lindex $x0 $i] + [lindex $step $i]}]
-            if {$value > [lindex $upper $i]} {
-                set value [expr {[lindex $x0 $i] - [lindex $step $i]}]
-            }
-            lset xi $i $value
-            set xi [clamp $xi]
-            lappend simplex [list $xi [evaluate $xi]]
-        }
-
-        while 1 {
-            # lsort is a stable merge sort: ties keep their order, so runs repeat exactly
-            set simplex [lsort -real -index 1 $simplex]
-            lassign [lindex $simplex 0] xBest fBest
-            lassign [lindex $simplex end] xWorst fWorst
-            set fSecond [lindex $simplex end-1 1]
-
-            if {$tolerance > 0 && [spread $simplex] <= $tolerance} {
-                set stopped tolerance
-                break
-            }
-            incr iterations
-
-            # centroid of all but the worst
-            set centroid [lrepeat $n 0.0]
-            foreach vertex [lrange $simplex 0 end-1] {
-                set centroid [combine 1.0 $centroid 1.0 [lindex $vertex 0]]
-            }
-            set centroid [combine [expr {1.0 / $n}] $centroid 0.0 $centroid]
-
-            set xr [clamp [combine [expr {1 + $alpha}] $centroid [expr {-$alpha}] $xWorst]]
-            set fr [evaluate $xr]
-            if {$fr < $fBest} {
-                set xe [clamp [combine [expr {1 + $alpha * $beta}] $centroid [expr {-$alpha * $beta}] $xWorst]]
-                set fe [evaluate $xe]
-                if {$fe < $fr} {
-                    lset simplex end [list $xe $fe]
-                } else {
-                    lset simplex end [list $xr $fr]
-                }
-                continue
-            }
-            if {$fr < $fSecond} {
-                lset simplex end [list $xr $fr]
-                continue
-            }
-            if {$fr < $fWorst} {
-                # outside contraction
-                set xc [clamp [combine [expr {1 + $alpha * $gamma}] $centroid [expr {-$alpha * $gamma}] $xWorst]]
-                set fc [evaluate $xc]
-                if {$fc <= $fr} {
-                    lset simplex end [list $xc $fc]
-                    continue
-                }
-            } else {
-                # inside contraction
-                set xc [clamp [combine [expr {1 - $gamma}] $centroid $gamma $xWorst]]
-                set fc [evaluate $xc]
-                if {$fc < $fWorst} {
-                    lset simplex end [list $xc $fc]
-                    continue
-                }
-            }
-            # shrink towards the best
-            for {set i 1} {$i <= $n} {incr i} {
-                set xi [combine [expr {1 - $delta}] $xBest $delta [lindex $simplex $i 0]]
-                lset simplex $i [list $xi [evaluate $xi]]
-            }
-        }
-    } trap {NELDERMEAD BUDGET} {} {
-        set stopped budget
-    }
-
-    return [dict create x [dict get $state bestX] f [dict get $state bestF] \
-        evaluations [dict get $state count] iterations $iterations stopped $stopped]
-}
-
-# One evaluation, counted against the budget; refused when it fails
-proc neldermead::evaluate {x} {
-    variable state
-    set count [dict get $state count]
-    if {$count >= [dict get $state budget]} {
-        return -code error -errorcode {NELDERMEAD BUDGET} "evaluation budget spent"
-    }
-    incr count
-    dict set state count $count
-    if {[catch {{*}[dict get $state function] $x} value]} {
-        return -code error -errorcode [list NELDERMEAD FAILED $count] \
-            "evaluation $count at {$x} failed: $value"
-    }
-    if {![string is double -strict $value] || $value != $value
-            || abs($value) == Inf} {
-        return -code error -errorcode [list NELDERMEAD FAILED $count] \
-            "evaluation $count at {$x} returned \"$value\", not a finite number"
-    }
-    if {[dict get $state bestF] eq {} || $value < [dict get $state bestF]} {
-        dict set state bestX $x
-        dict set state bestF $value
-    }
-    if {[dict get $state log] ne {}} {
-        {*}[dict get $state log] $count $x $value [dict get $state bestF]
-    }
-    return $value
-}
-
-# a*p + b*q, element by element
-proc neldermead::combine {a p b q} {
-    set result {}
-    foreach pi $p qi $q {
-        lappend result [expr {$a * $pi + $b * $qi}]
-    }
-    return $result
-}
-
-proc neldermead::clamp {x} {
-    variable state
-    set result {}
-    foreach value $x low [dict get $state lower] high [dict get $state upper] {
-        lappend result [expr {min(max($value, $low), $high)}]
-    }
-    return $result
-}
-
-# Largest distance of a vertex from the best, over the coordinates
-proc neldermead::spread {simplex} {
-    set best [lindex $simplex 0 0]
-    set largest 0.0
-    foreach vertex [lrange $simplex 1 end] {
-        foreach value [lindex $vertex 0] reference $best {
-            set largest [expr {max($largest, abs($value - $reference))}]
-        }
-    }
-    return $largest
-}
+source [file join [file dirname [file normalize [info script]]] neldermead.tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 # ---------------------------------------------------------------------------
 # Decks and figures
@@ -292,19 +92,6 @@ proc neldermead::spread {simplex} {
 
 proc tune::fail {message} {
     return -code error -errorcode {TUNE} $message
-}
-
-proc tune::readFile {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc tune::writeFile {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # SPICE number with an optional scale suffix
@@ -324,7 +111,7 @@ proc tune::number {text} {
 # .param values of a networks file, as a dict
 proc tune::readNetworks {path} {
     set values [dict create]
-    foreach line [split [readFile $path] \n] {
+    foreach line [split [deck::readFile $path] \n] {
         if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} {
             continue
         }
@@ -376,27 +163,10 @@ proc tune::networksText {values comments} {
     return "[join $lines \n]\n"
 }
 
-# The circuit part of benches/sparam.sp, its includes made absolute
-proc tune::sparamCircuit {root} {
-    set benches [file join $root benches]
-    set lines [lrange [split [readFile [file join $benches sparam.sp]] \n] 1 end]
-    set circuit {}
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.control} $line]} {
-            break
-        }
-        if {[regexp -nocase {^\s*\.include\s+"?([^"]+?)"?\s*$} $line -> path]} {
-            set line ".include \"[file normalize [file join $benches $path]]\""
-        }
-        lappend circuit $line
-    }
-    return [join $circuit \n]
-}
-
 # The output network's parameters from its instance in netlist/shurra.spice,
 # and the node order of bench_env in benches/env.inc
 proc tune::outputInstance {root} {
-    foreach line [split [readFile [file join $root netlist shurra.spice]] \n] {
+    foreach line [split [deck::readFile [file join $root netlist shurra.spice]] \n] {
         if {[regexp -nocase {^\s*x\S*\s+.*\smatch_out\s+(.*)$} $line -> assignments]} {
             return $assignments
         }
@@ -405,7 +175,7 @@ proc tune::outputInstance {root} {
 }
 
 proc tune::envNodes {root} {
-    foreach line [split [readFile [file join $root benches env.inc]] \n] {
+    foreach line [split [deck::readFile [file join $root benches env.inc]] \n] {
         if {[regexp -nocase {^\s*\.subckt\s+bench_env\s+(.*)$} $line -> rest]} {
             set nodes {}
             foreach word $rest {
@@ -430,10 +200,10 @@ proc tune::writeDecks {root dir} {
         ".include \"[file join $dir candidate.spice]\"" \
         ".include \"$env(SIGNOFF_NETLIST)\""]
 
-    writeFile [file join $dir tune_sp.sp] [join [list \
+    deck::writeFile [file join $dir tune_sp.sp] [join [list \
         "* Shurra network search: the S-parameter bench's circuit" \
         {*}$header \
-        [sparamCircuit $root] \
+        [deck::body [file join $root benches sparam.sp] circuit] \
         .control \
         "set num_threads=1" \
         "sp lin $points ${start}g ${stop}g" \
@@ -457,7 +227,7 @@ proc tune::writeDecks {root dir} {
     if {"rfout" ni $nodes || "gout" ni $nodes} {
         fail "bench_env in benches/env.inc has no rfout or gout node"
     }
-    writeFile [file join $dir tune_load.sp] [join [list \
+    deck::writeFile [file join $dir tune_load.sp] [join [list \
         "* Shurra network search: stage 3's collector load, the output network alone" \
         {*}$header \
         ".include \"[file join $root netlist match_out.spice]\"" \
@@ -476,61 +246,17 @@ proc tune::writeDecks {root dir} {
         .end] \n]\n
 }
 
-# Run one deck in dir; refuse a non-zero exit and any ngspice error line
-proc tune::ngspice {dir deck} {
-    set here [pwd]
-    cd $dir
-    try {
-        set code [catch {exec ngspice -b $deck 2>@1} output]
-    } finally {
-        cd $here
-    }
-    set lines [split $output \n]
-    set errors [lsearch -all -inline -regexp $lines {^\s*(Error|Fatal|ERROR)\y}]
-    if {$code || [llength $errors]} {
-        writeFile [file join $dir [file rootname $deck].log] $output
-        fail "ngspice $deck failed[expr {$code ? "" : " (error lines)"}]:\n[join [lrange $lines end-15 end] \n]"
-    }
-    writeFile [file join $dir [file rootname $deck].log] $output
-    return $output
-}
-
-# Columns of the wrdata file as a dict of lists
-proc tune::readColumns {path} {
-    if {![file isfile $path]} {
-        fail "ngspice wrote no $path"
-    }
-    set rows [split [string trim [readFile $path]] \n]
-    set names [lindex $rows 0]
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    foreach row [lrange $rows 1 end] {
-        if {[llength $row] != [llength $names]} {
-            fail "$path: row of [llength $row] values under [llength $names] names"
-        }
-        foreach name $names value $row {
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                fail "$path: $name is \"$value\""
-            }
-            dict lappend columns $name $value
-        }
-    }
-    return $columns
-}
-
 # Figures of one candidate (a dict of values)
 proc tune::simulate {root dir values} {
     variable sweep
     variable gainBand
     variable s11Band
     variable centre
-    writeFile [file join $dir candidate.spice] [networksText $values {"candidate of the search"}]
+    deck::writeFile [file join $dir candidate.spice] [networksText $values {"candidate of the search"}]
     file delete [file join $dir tune_sp.txt]
 
-    ngspice $dir tune_sp.sp
-    set columns [readColumns [file join $dir tune_sp.txt]]
+    deck::run $dir tune_sp.sp
+    set columns [deck::columns [file join $dir tune_sp.txt]]
     foreach name {ghz s21 s11 rollett} {
         if {![dict exists $columns $name]} {
             fail "tune_sp.txt has no $name column"
@@ -543,7 +269,7 @@ proc tune::simulate {root dir values} {
         fail "tune_sp.txt holds [llength $ghz] points, not [lindex $sweep 0]"
     }
 
-    set output [ngspice $dir tune_load.sp]
+    set output [deck::run $dir tune_load.sp]
     if {![regexp -line {^rload3_ohm\s*=\s*(\S+)\s*$} $output -> rload]
             || ![string is double -strict $rload] || $rload != $rload} {
         fail "tune_load.sp printed no rload3_ohm"
@@ -727,7 +453,7 @@ proc tune::main {} {
     set figures [simulate $root $dir $values]
     lassign [cost $figures] finalCost terms
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
-    writeFile [file join $dir networks.spice] [networksText $values [list \
+    deck::writeFile [file join $dir networks.spice] [networksText $values [list \
         "At $corner: [describe $figures]"]]
     puts "final: [describe $figures]"
     puts "final cost terms: [join [lmap {name term} $terms {format "%s %.4g" $name $term}] ", "]"

@@ -1,0 +1,75 @@
+// Shurra behavioural model: 60 GHz power amplifier, RFIN to RFOUT, with the
+// small-signal supply current drawn from VCC
+//
+// The band shape is two equal resonators around one memoryless compression.
+// Both resonators are written in the states of a parallel tank, normalised
+// to w0: x is the tank voltage and y the inductor's current times its
+// reactance, so at the centre y lags x by a quarter cycle with equal
+// amplitude and sqrt(x^2 + y^2) is the carrier's envelope. Compressing that
+// envelope gives AM-AM and AM-PM without harmonics at the centre; the
+// second resonator removes what the envelope's ripple leaves off centre.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module shurra(rfin, rfout, vcc, gnd);
+    inout rfin, rfout, vcc, gnd;
+    electrical rfin, rfout, vcc, gnd;
+    electrical x1, y1, x2, y2;
+
+    // ports
+    (* type="instance" *) parameter real rin = 50 from (0:inf);
+    (* type="instance" *) parameter real rout = 50 from (0:inf);
+
+    // small-signal |S21| at the centre, centre and -3 dB bandwidth of the pair
+    (* type="instance" *) parameter real gain_db = 28 from [-20:60];
+    (* type="instance" *) parameter real fc = 60e9 from (0:inf);
+    (* type="instance" *) parameter real bw = 19e9 from (0:inf);
+
+    // saturated output power into rout at the centre, knee (Rapp's p),
+    // phase shift at full saturation
+    (* type="instance" *) parameter real psat_dbm = 13 from [-30:40];
+    (* type="instance" *) parameter real knee = 2 from [0.2:50];
+    (* type="instance" *) parameter real ampm_deg = 0 from [-180:180];
+
+    // supply current without drive
+    (* type="instance" *) parameter real idc = 45e-3 from [0:inf);
+
+    real w0, q, gain, asat, ampm;
+    real vin, drive, r2, compression, phase, compressed;
+
+    analog begin
+        w0 = 2 * `M_PI * fc;
+
+        // two equal resonators are 3 dB down where Q |f/fc - fc/f| = sqrt(sqrt(2) - 1)
+        q = sqrt(sqrt(2) - 1) * fc / bw;
+
+        gain = pow(10, gain_db / 20);
+        asat = sqrt(2 * rout * pow(10, psat_dbm / 10) * 1e-3);
+        ampm = ampm_deg * `M_PI / 180;
+
+        // 50 ohm input
+        vin = V(rfin, gnd);
+        I(rfin, gnd) <+ vin / rin;
+
+        // first resonator, driven by the linear gain
+        drive = gain * vin;
+        I(x1) <+ ddt(V(x1)) / w0 + (V(x1) - drive) / q + V(y1);
+        I(y1) <+ ddt(V(y1)) / w0 - V(x1);
+
+        // envelope compression (Rapp), phase turning with the compression;
+        // the floor keeps the derivative of r2^knee finite at rest
+        r2 = (V(x1) * V(x1) + V(y1) * V(y1)) / (asat * asat) + 1e-20;
+        compression = pow(1 + pow(r2, knee), -0.5 / knee);
+        phase = ampm * (1 - compression);
+        compressed = compression * (V(x1) * cos(phase) - V(y1) * sin(phase));
+
+        // second resonator, then the output's Thevenin source: 2 x2 behind
+        // rout gives x2 across a matched load
+        I(x2) <+ ddt(V(x2)) / w0 + (V(x2) - compressed) / q + V(y2);
+        I(y2) <+ ddt(V(y2)) / w0 - V(x2);
+        I(rfout, gnd) <+ (V(rfout, gnd) - 2 * V(x2)) / rout;
+
+        I(vcc, gnd) <+ idc;
+    end
+endmodule

@@ -1,0 +1,385 @@
+#!/usr/bin/env tclsh
+# Behavioural model against the transistors at one corner (the model bench)
+#
+# Runs in $SIGNOFF_DIR: the S-parameter and compression benches on the
+# corner's pa_core netlist, the fit of model/shurra.va to them, and the model
+# through the same steps. Sourced by tests/model.test for the fit alone.
+
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+source [file join [file dirname [file normalize [info script]]] neldermead.tcl]
+source [file join [file dirname [file normalize [info script]]] compression.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    variable carrier 60e9
+    variable sweep {437 1 110}
+
+    # the model's ports, as the bench writes them into every instance
+    variable rin 50.0
+    variable rout 50.0
+
+    # compression fit: search bounds, first simplex, budget and tolerance
+    variable psatBounds {-30 40}
+    variable kneeBounds {0.2 50}
+    variable evaluations 2000
+    variable tolerance 1e-7
+}
+
+proc model::fail {message} {
+    return -code error -errorcode {MODEL} $message
+}
+
+# ---------------------------------------------------------------------------
+# Band shape
+# ---------------------------------------------------------------------------
+
+# Two equal resonators are 3 dB down where Q |f/fc - fc/f| = sqrt(sqrt(2) - 1)
+proc model::quality {fc bw} {
+    return [expr {sqrt(sqrt(2.0) - 1.0) * $fc / $bw}]
+}
+
+# |H| of one resonator at frequency f
+proc model::resonator {fc bw f} {
+    set detuning [expr {[quality $fc $bw] * ($f / $fc - $fc / $f)}]
+    return [expr {1.0 / sqrt(1.0 + $detuning ** 2)}]
+}
+
+# Linear interpolation of y at x on an increasing grid
+proc model::interpolate {xs ys x} {
+    set index [lsearch -sorted -real -bisect $xs $x]
+    if {$index < 0 || $index >= [llength $xs] - 1} {
+        if {$x == [lindex $xs end]} {
+            return [lindex $ys end]
+        }
+        fail "$x lies outside the sweep ([lindex $xs 0] to [lindex $xs end])"
+    }
+    set x0 [lindex $xs $index]
+    set x1 [lindex $xs $index+1]
+    set y0 [lindex $ys $index]
+    set y1 [lindex $ys $index+1]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Gain, centre and bandwidth from |S21| in dB against frequency in GHz: the
+# -3 dB edges below the peak, found outward from the carrier, give the centre
+# (their geometric mean) and the bandwidth, and the peak gain is set so the
+# model's |S21| at the carrier is the transistors'
+proc model::bandFit {ghz s21 {carrierGhz 60.0}} {
+    if {[llength $ghz] != [llength $s21]} {
+        fail "[llength $ghz] frequencies and [llength $s21] gains"
+    }
+    if {[llength $ghz] < 3} {
+        fail "only [llength $ghz] points of |S21|"
+    }
+    foreach f $ghz gain $s21 {
+        foreach value [list $f $gain] {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                fail "|S21| data holds \"$value\", not a number"
+            }
+        }
+    }
+    set previous -Inf
+    foreach f $ghz {
+        if {$f <= $previous} {
+            fail "frequencies do not increase at $f GHz"
+        }
+        set previous $f
+    }
+    if {[lindex $ghz 0] <= 0} {
+        fail "frequencies must be positive"
+    }
+
+    set level [expr {[tcl::mathfunc::max {*}$s21] - 3.0}]
+    set atCarrier [interpolate $ghz $s21 $carrierGhz]
+    if {$atCarrier < $level} {
+        fail [format "the carrier (%g GHz, %.2f dB) lies outside the -3 dB band of\
+            the peak (%.2f dB)" $carrierGhz $atCarrier [expr {$level + 3}]]
+    }
+
+    # nearest grid point at or below the carrier, then outward
+    set index [expr {max([lsearch -sorted -real -bisect $ghz $carrierGhz], 0)}]
+    set low {}
+    for {set i $index} {$i > 0} {incr i -1} {
+        if {[lindex $s21 $i-1] < $level} {
+            set low [interpolate [list [lindex $s21 $i-1] [lindex $s21 $i]] \
+                [list [lindex $ghz $i-1] [lindex $ghz $i]] $level]
+            break
+        }
+    }
+    set high {}
+    for {set i [expr {$index + 1}]} {$i < [llength $ghz]} {incr i} {
+        if {[lindex $s21 $i] < $level} {
+            set high [interpolate [list [lindex $s21 $i] [lindex $s21 $i-1]] \
+                [list [lindex $ghz $i] [lindex $ghz $i-1]] $level]
+            break
+        }
+    }
+    if {$low eq {} || $high eq {}} {
+        fail "the -3 dB band is not closed within the sweep\
+            ([lindex $ghz 0] to [lindex $ghz end] GHz)"
+    }
+
+    set fc [expr {sqrt($low * $high) * 1e9}]
+    set bw [expr {($high - $low) * 1e9}]
+    set h [resonator $fc $bw [expr {$carrierGhz * 1e9}]]
+    return [dict create gain_db [expr {$atCarrier - 20.0 * log10($h * $h)}] \
+        fc $fc bw $bw carrier_db $atCarrier low_ghz $low high_ghz $high]
+}
+
+# ---------------------------------------------------------------------------
+# Compression
+# ---------------------------------------------------------------------------
+
+# Output power (W) and phase turn (rad) of the model at the carrier for an
+# available input power pin (W) from rsource into rload
+proc model::response {parameters pin rsource rload} {
+    variable carrier
+    variable rin
+    variable rout
+    dict with parameters {}
+    set h [resonator $fc $bw $carrier]
+    set gain [expr {10.0 ** ($gain_db / 20.0)}]
+    set asat [expr {sqrt(2.0 * $rout * 1e-3 * 10.0 ** ($psat_dbm / 10.0))}]
+
+    set vin [expr {sqrt(8.0 * $rsource * $pin) * $rin / ($rsource + $rin)}]
+    set envelope [expr {$gain * $h * $vin}]
+    set compression [expr {(1.0 + ($envelope / $asat) ** (2.0 * $knee)) ** (-0.5 / $knee)}]
+    set x2 [expr {$h * $compression * $envelope}]
+    set vload [expr {2.0 * $x2 * $rload / ($rout + $rload)}]
+    set turn [expr {$ampm_deg * acos(-1) / 180.0 * (1.0 - $compression)}]
+    return [list [expr {$vload ** 2 / (2.0 * $rload)}] $turn $compression]
+}
+
+proc model::checkSteps {steps} {
+    if {[llength $steps] < 3} {
+        fail "[llength $steps] compression steps, the fit needs three at least"
+    }
+    foreach step $steps {
+        foreach key {pin pout phase} {
+            if {![dict exists $step $key]} {
+                fail "a compression step has no $key"
+            }
+            set value [dict get $step $key]
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                fail "a compression step's $key is \"$value\""
+            }
+        }
+        if {[dict get $step pin] <= 0 || [dict get $step pout] <= 0} {
+            fail "a compression step has no power (pin [dict get $step pin] W,\
+                pout [dict get $step pout] W)"
+        }
+    }
+    set sorted [lsort -real -index 1 [lmap step $steps {list $step [dict get $step pin]}]]
+    set previous -Inf
+    foreach entry $sorted {
+        if {[lindex $entry 1] == $previous} {
+            fail "two compression steps have the same input power"
+        }
+        set previous [lindex $entry 1]
+    }
+    return [lmap entry $sorted {lindex $entry 0}]
+}
+
+# Squared dB distance of the model's output power from every step
+proc model::cost {band rsource rload steps coordinates} {
+    lassign $coordinates psat logKnee
+    set parameters [dict merge $band [dict create psat_dbm $psat \
+        knee [expr {exp($logKnee)}] ampm_deg 0.0]]
+    set sum 0.0
+    foreach step $steps {
+        set pout [lindex [response $parameters [dict get $step pin] $rsource $rload] 0]
+        set sum [expr {$sum + (10.0 * log10($pout / [dict get $step pout])) ** 2}]
+    }
+    return $sum
+}
+
+# Saturation and knee by least squares over every step's output power in dB,
+# then the AM-PM coefficient by linear least squares over the steps' phase
+# turns from the lowest step
+proc model::compressionFit {band steps rsource rload} {
+    variable psatBounds
+    variable kneeBounds
+    variable evaluations
+    variable tolerance
+    set steps [checkSteps $steps]
+    set band [dict filter $band key gain_db fc bw]
+
+    set highest [tcl::mathfunc::max {*}[lmap step $steps {dict get $step pout}]]
+    set start [list [expr {10.0 * log10($highest / 1e-3) + 1.0}] [expr {log(2.0)}]]
+    set lower [list [lindex $psatBounds 0] [expr {log([lindex $kneeBounds 0])}]]
+    set upper [list [lindex $psatBounds 1] [expr {log([lindex $kneeBounds 1])}]]
+    set result [neldermead::minimize [list model::cost $band $rsource $rload $steps] $start \
+        -step {1.0 0.3} -lower $lower -upper $upper \
+        -maxEvaluations $evaluations -tolerance $tolerance]
+    lassign [dict get $result x] psat logKnee
+    set parameters [dict merge $band [dict create psat_dbm $psat \
+        knee [expr {exp($logKnee)}] ampm_deg 0.0]]
+
+    set lowest [lindex $steps 0]
+    set lowestCompression [lindex [response $parameters [dict get $lowest pin] $rsource $rload] 2]
+    set numerator 0.0
+    set denominator 0.0
+    foreach step $steps {
+        set compression [lindex [response $parameters [dict get $step pin] $rsource $rload] 2]
+        set weight [expr {$lowestCompression - $compression}]
+        set turn [compression::wrap [expr {[dict get $step phase] - [dict get $lowest phase]}]]
+        set numerator [expr {$numerator + $weight * $turn}]
+        set denominator [expr {$denominator + $weight ** 2}]
+    }
+    set ampm [expr {$denominator > 0 ? $numerator / $denominator * 180.0 / acos(-1) : 0.0}]
+    dict set parameters ampm_deg $ampm
+    dict set parameters rms_db [expr {sqrt([dict get $result f] / [llength $steps])}]
+    return $parameters
+}
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+proc model::header {} {
+    global env
+    return [list ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+}
+
+proc model::writeTransistorDecks {dir} {
+    variable root
+    variable sweep
+    lassign $sweep points start stop
+    set benches [file join $root benches]
+
+    deck::writeFile [file join $dir transistor_sp.sp] [join [list \
+        "* Shurra model bench: the S-parameter bench's circuit" \
+        {*}[header] \
+        [deck::body [file join $benches sparam.sp] circuit] \
+        .control \
+        "set num_threads=1" \
+        "sp lin $points ${start}g ${stop}g" \
+        "let ghz = real(frequency)/1e9" \
+        "let s21 = db(s_2_1)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "set numdgt=12" \
+        "wrdata transistor_sp.txt ghz s21" \
+        .endc \
+        .end] \n]\n
+
+    deck::writeFile [file join $dir transistor_steps.sp] [join [list \
+        "* Shurra model bench: the compression bench" \
+        {*}[header] \
+        [deck::body [file join $benches compression.sp]]] \n]\n
+}
+
+# The fitted instance parameters in the order of model/shurra.va
+proc model::instanceParameters {parameters} {
+    variable rin
+    variable rout
+    dict with parameters {}
+    return [list rin $rin rout $rout gain_db $gain_db fc $fc bw $bw \
+        psat_dbm $psat_dbm knee $knee ampm_deg $ampm_deg idc $idc]
+}
+
+proc model::writeModelDeck {dir parameters schedule} {
+    variable root
+    set lines [list "* fitted parameters and the transistor run's step levels"]
+    foreach {name value} [instanceParameters $parameters] {
+        lappend lines [format ".param model_%s=%.9g" $name $value]
+    }
+    set step 0
+    foreach level [dict get $schedule levels] {
+        lappend lines [format ".param p%d=%s" [incr step] $level]
+    }
+    deck::writeFile [file join $dir model.params] [join $lines \n]\n
+
+    set bench [file join $root benches model.sp]
+    deck::writeFile [file join $dir model_steps.sp] [join [list \
+        "* Shurra model bench: the model through the transistor run's steps" \
+        {*}[header] \
+        [deck::body $bench circuit] \
+        ".include \"[file join $dir model.params]\"" \
+        [deck::body $bench control]] \n]\n
+}
+
+# The corner's model as a subcircuit for model/corners.spice (make fit)
+proc model::writeCard {path corner parameters} {
+    set assignments [lmap {name value} [instanceParameters $parameters] {
+        format "%s=%.6g" $name $value
+    }]
+    deck::writeFile $path [join [list \
+        "* $corner" \
+        ".subckt shurra_$corner rfin rfout vcc gnd" \
+        "N1 rfin rfout vcc gnd shurra_va [join [lrange $assignments 0 4]]" \
+        "+ [join [lrange $assignments 5 end]]" \
+        ".ends shurra_$corner"] \n]\n
+}
+
+proc model::figure {name value} {
+    return [format "%s = %#.8g" $name $value]
+}
+
+proc model::main {} {
+    variable carrier
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            fail "$name is not set; signoff runs this script as the model bench"
+        }
+    }
+    set dir $env(SIGNOFF_DIR)
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "corner"}]
+
+    # transistors
+    writeTransistorDecks $dir
+    deck::run $dir transistor_sp.sp
+    set columns [deck::columns [file join $dir transistor_sp.txt]]
+    foreach name {ghz s21} {
+        if {![dict exists $columns $name]} {
+            fail "transistor_sp.txt has no $name column"
+        }
+    }
+    set band [bandFit [dict get $columns ghz] [dict get $columns s21] [expr {$carrier / 1e9}]]
+
+    deck::run $dir transistor_steps.sp
+    set schedulePath [file join $dir compression.schedule]
+    puts "transistor steps"
+    set transistor [compression::analyse $schedulePath [file join $dir compression.raw]]
+    set schedule [compression::readSchedule $schedulePath]
+    if {[dict get $schedule freq] != $carrier} {
+        fail "the compression bench ran at [dict get $schedule freq] Hz, the model's carrier is $carrier Hz"
+    }
+
+    # fit
+    set parameters [compressionFit $band [dict get $transistor steps] \
+        [dict get $schedule rsource] [dict get $schedule rload]]
+    set lowest [lindex [dict get $transistor steps] 0]
+    dict set parameters idc [expr {[dict get $lowest pdc] / $env(SIGNOFF_VDD)}]
+
+    # model through the same steps
+    writeModelDeck $dir $parameters $schedule
+    deck::run $dir model_steps.sp
+    puts "model steps"
+    set model [compression::analyse $schedulePath [file join $dir model.raw]]
+    writeCard [file join $dir shurra_$corner.spice] $corner $parameters
+
+    set transistorPoint [dict get [dict get $transistor figures] op1db_dbm]
+    set modelPoint [dict get [dict get $model figures] op1db_dbm]
+    puts [join [list \
+        [figure fit_gain_db [dict get $parameters gain_db]] \
+        [figure fit_fc_ghz [expr {[dict get $parameters fc] / 1e9}]] \
+        [figure fit_bw_ghz [expr {[dict get $parameters bw] / 1e9}]] \
+        [figure fit_psat_dbm [dict get $parameters psat_dbm]] \
+        [figure fit_knee [dict get $parameters knee]] \
+        [figure fit_ampm_deg [dict get $parameters ampm_deg]] \
+        [figure fit_rms_db [dict get $parameters rms_db]] \
+        [figure fit_idc_ma [expr {[dict get $parameters idc] * 1e3}]] \
+        [figure transistor_op1db_dbm $transistorPoint] \
+        [figure model_op1db_dbm $modelPoint] \
+        [figure op1db_error_db [expr {abs($modelPoint - $transistorPoint)}]]] \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model bench: $message"
+        exit 1
+    }
+}
