@@ -110,7 +110,7 @@ test networks-round-trip {the networks file the search writes reads back to the 
     }
     dict set values cblock_in 2e-12
     set path [fixture::path networks.spice]
-    tune::writeFile $path [tune::networksText $values {"test"}]
+    deck::writeFile $path [tune::networksText $values {"test"}]
     set back [tune::readNetworks $path]
     set differences {}
     dict for {name value} $values {
