@@ -11,8 +11,8 @@ schematic (pa_core from its xschem cells, estimated 8 fF wire loads at its RF
 ports, the networks of that time). Figures marked "scratch" come from ngspice
 decks kept outside the project while designing, on the same netlists and kit
 models; those decks are not committed, so those figures cannot be rerun from
-the project as it stands. The behavioural model is not built, so no figure
-here is from the model.
+the project as it stands. Figures of the behavioural model (model/shurra.va)
+are marked as model figures where they appear.
 
 ## Failures of the first design
 
@@ -200,6 +200,28 @@ devices also move the nominal point a little: 113.69 mW at typical against
 112.14 mW split as drawn, because the device model does not scale exactly
 with Nx.
 
+## Building the behavioural model
+
+### AM-PM of the transistors
+The first plan of the model had a compression of the instantaneous waveform,
+which gives AM-AM alone. The compression steps of the extracted core at fast_hot
+turn the output's phase by about 13 degrees at the 1 dB point and by 38
+degrees at 5.9 dB of compression, so the model compresses the carrier's
+envelope instead. The first resonator's two states are in quadrature at the
+centre, their root sum of squares is the envelope, and the phase turns with
+the compression (ampm_deg times one less the compression ratio). The AM-PM
+coefficient is fitted by linear least squares over the steps' phase.
+
+### Envelope ripple off centre
+Off the resonator's centre the quadrature state is larger than the tank
+voltage by fc/f, so a steady carrier's envelope ripples at twice its
+frequency. The test that runs the compiled model through its own steps with
+a centre 1.5 GHz above the carrier fitted an AM-PM 1.4 degrees larger than
+the 40 degrees it was given, while saturation and knee came back within
+0.05 dB and 5 %. The fitted centres lie 0.1 to 2.6 GHz from 60 GHz, and the
+model's P1dB, the figure it is held to, stays within 0.33 dB of the
+transistors', so the form was kept and the test holds AM-PM to 2 degrees.
+
 ## Records on the extracted core
 
 ### The drawn core
@@ -311,6 +333,28 @@ output match (50 pH choke, 127 pH series coil, the 90 fF shunt fixed). The
 compression bench at every corner then showed no driver compressing first:
 the output P1dB at slow_cold rose to +7.51 dBm from +6.55 dBm on the
 schematic.
+
+### Behavioural model against the transistors
+The model bench (`signoff sim signoff/shurra.toml model --corner CORNER
+--samples 0`, one corner a run) fits model/shurra.va to the corner's
+extracted core and runs it through the transistor run's own steps:
+
+| corner | gain | centre | bandwidth | psat | knee | AM-PM | fit rms | transistor P1dB | model P1dB | error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 28.48 dB | 60.08 GHz | 18.81 GHz | +12.91 dBm | 1.74 | -58.3 deg | 0.072 dB | +10.35 dBm | +10.18 dBm | 0.17 dB |
+| slow_cold | 23.49 dB | 58.73 GHz | 17.71 GHz | +10.76 dBm | 1.50 | -26.9 deg | 0.083 dB | +7.51 dBm | +7.22 dBm | 0.29 dB |
+| slow_hot | 21.86 dB | 57.62 GHz | 18.70 GHz | +11.56 dBm | 1.55 | -40.8 deg | 0.054 dB | +8.36 dBm | +8.19 dBm | 0.17 dB |
+| fast_cold | 34.58 dB | 62.62 GHz | 19.22 GHz | +14.40 dBm | 1.76 | -81.9 deg | 0.151 dB | +11.89 dBm | +11.56 dBm | 0.33 dB |
+| fast_hot | 33.26 dB | 61.41 GHz | 20.70 GHz | +14.69 dBm | 1.96 | -86.4 deg | 0.087 dB | +12.57 dBm | +12.42 dBm | 0.14 dB |
+
+Gain is the peak of the model's band shape, set so that its |S21| at 60 GHz
+is the transistors'. Transistor P1dB is the extracted core's, model P1dB the
+model's, both read by scripts/compression.tcl from the same eight steps. The
+model reads 0.14 to 0.33 dB low at every corner, because the transistors
+compress more gradually below their 1 dB point (0.36 dB at 4 dB below it at
+typical, against 0.22 dB for the model) than a Rapp curve whose knee also
+fits the top steps. Each run took about 27 s of wall time, most of it the
+transistor transient. These parameters are the ones in model/corners.spice.
 
 ## Records on the schematic
 
