@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist layout extract plots sim test check loadpull tune factors crossings mismatch ground kick clean
+.PHONY: netlist layout extract plots sim test check loadpull tune factors crossings mismatch ground kick stress clean
 
 netlist: $(NETLISTS)
 
@@ -72,6 +72,24 @@ ground: netlist extract
 	    tclsh scripts/ground.tcl build/signoff/shurra.sim.sparam/spec/values.csv $$corner $(words $(subst $(comma), ,$(GROUND_STEPS))) || exit 1; \
 	done > build/ground.txt
 	cat build/ground.txt
+
+# HBT stress over a long hold at every corner. Each corner runs in its own
+# run folder (--out), so the five can run side by side.
+STRESS_HOLD_NS := 30
+
+stress: netlist extract
+	mkdir -p build
+	rm -rf $(CORNERS:%=build/signoff/stress.%)
+	# signoff sim exits 1 at the fast corners, where the current row is over
+	# and pending, so the script is what insists on every corner's figures
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/shurra.toml stress --corner $$corner --samples 0 --at hold=$(STRESS_HOLD_NS)n \
+	        --out build/signoff/stress.$$corner > build/stress.$$corner.log 2>&1 & \
+	done; \
+	wait
+	tclsh scripts/stress.tcl $(STRESS_HOLD_NS) $(foreach corner,$(CORNERS),$(corner) build/signoff/stress.$(corner)/spec/stress/*/run.log) > build/stress.part
+	mv build/stress.part build/stress.txt
+	cat build/stress.txt
 
 # corners outside the sign-off, named in sweeps/corners.toml
 SWEEPS := sweeps/corners.toml

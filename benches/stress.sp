@@ -12,10 +12,13 @@
 
 .param freq=60g
 .param period={1/freq}
-* switch-on, two-cycle ramp, hold of 8.07 ns
+* switch-on, two-cycle ramp, then the hold at full drive. The default hold
+* ends the run at 8.3 ns, where the rows were signed off, and make stress sets
+* hold=30n.
 .param ton=0.2n
 .param tramp={2*period}
-.param tstop=8.3n
+.param hold={8.1n - tramp}
+.param tstop={ton + tramp + hold}
 * averages over the last 60 cycles
 .param tavg={tstop - 60*period}
 
@@ -25,6 +28,7 @@
 .csparam tstop={tstop}
 .csparam tavg={tavg}
 .csparam period={period}
+.csparam hold={hold}
 
 Xdut rfin rfout vcc iref 0 gin shurra
 Xenv supply vcc rfin rfout gin gout 0 iref bench_env
@@ -44,6 +48,7 @@ Xrdamp_twin rtwin rdamp_twin
 .option klu trtol=20
 
 .control
+set num_threads=1
 set numdgt=10
 
 * The core is simulated as extracted, where parallel HBTs are merged and lose
@@ -98,8 +103,9 @@ let n_ok = length(i_supply_a) + length(ic_coil_s1) + length(ic_coil_s2) + length
 let n_ok = n_ok + length(ib_q1_s1) + length(ib_q1_s2) + length(ib_q1_s3)
 let i_mirror = i_mirror - ic_coil_s1 - ic_coil_s2 - ic_coil_s3
 
-* waveforms: vcb_<hbt> (V), vce_<q1> (V); ic_<hbt>_ma, the mean collector
-* current per emitter over the window (mA)
+* waveforms: vcb_<hbt> and vce_<hbt> (V); ic_<hbt>_ma, the mean collector
+* current per emitter over the window (mA). Every emitter but Q2's is on the
+* core's ground, node 0 here.
 foreach s 1 2 3
   let nb = 69
   let nc = 16
@@ -124,6 +130,9 @@ foreach s 1 2 3
   let vcb_s$s[0]_qm = v(xdut.xcore.ic$s) - v(xdut.xcore.xstage$s[0]_xcasbias_mb)
   let vce_s$s[0]_q1a = mid
   let vce_s$s[0]_q1e = mid
+  let vce_s$s[0]_q2 = v(xdut.c$s) - mid
+  let vce_s$s[0]_qr = v(xdut.xcore.ib$s)
+  let vce_s$s[0]_qm = v(xdut.xcore.ic$s)
 
   let ic_s$s[0]_q2_ma = ic_coil_s$s[0]/16
   let ic_s$s[0]_q1a_ma = (ic_coil_s$s[0] + ib_q2_s$s[0])/16
@@ -143,7 +152,8 @@ set ie_top_at = none
 set vce_top_at = none
 foreach d $hbts
   meas tran vcb_$d[0]_v max vcb_$d from=$&ton to=$&tstop
-  let n_ok = n_ok + length(vcb_$d[0]_v)
+  meas tran vce_$d[0]_v max vce_$d from=$&ton to=$&tstop
+  let n_ok = n_ok + length(vcb_$d[0]_v) + length(vce_$d[0]_v)
   if vcb_$d[0]_v > vcb_top
     let vcb_top = vcb_$d[0]_v
     set vcb_top_at = $d
@@ -153,9 +163,9 @@ foreach d $hbts
     set ie_top_at = $d
   end
 end
+
+* Q1's Vce row stays Q1's alone
 foreach d $q1s
-  meas tran vce_$d[0]_v max vce_$d from=$&ton to=$&tstop
-  let n_ok = n_ok + length(vce_$d[0]_v)
   if vce_$d[0]_v > vce_top
     let vce_top = vce_$d[0]_v
     set vce_top_at = $d
@@ -170,12 +180,16 @@ let n_ok = n_ok + length(pdc_mw)
 * the transient must reach the end of the hold, or the windows above were cut;
 * of HBTs with equal figures, the line below names the first
 let t_end = time[length(time)-1]
-let n_expected = 7 + 3 + $#hbts + $#q1s + 1
+let n_expected = 7 + 3 + 2*$#hbts + 1
 if n_ok = n_expected and t_end > tstop - period/100
+  foreach d $hbts
+    print ic_$d[0]_ma
+  end
+  let hold_ns = hold*1e9
   let vcb_peak_v = vcb_top
   let ic_emitter_max_ma = ie_top
   let q1_vce_peak_v = vce_top
-  print vcb_peak_v ic_emitter_max_ma q1_vce_peak_v pdc_mw
+  print hold_ns vcb_peak_v ic_emitter_max_ma q1_vce_peak_v pdc_mw
   echo "highest Vcb: $vcb_top_at; highest current per emitter: $ie_top_at; highest Q1 Vce: $vce_top_at"
 else
   echo "error: $&n_ok of $&n_expected measures made, transient ended at $&t_end s; no worst figures"

@@ -116,6 +116,7 @@ Longer records, run outside CI:
 | `make loadpull` | stage 3 load-pull at slow_cold |
 | `make layout` | draw pa_core into build/layout/pa_core.gds |
 | `make extract` | Magic's extraction of pa_core through signoff, with its parallel MOS fingers merged |
+| `make stress` | the stress bench held 30 ns at every corner, five runs side by side, into the per-HBT table build/stress.txt |
 | `make plots` | redraw doc/layout.png from the drawn core |
 | `make test` | the Tcl tests alone; the last line is `N passed, N failed` |
 
@@ -135,7 +136,7 @@ the pending list, which is not a sign-off.
 | layout/ | Magic Tcl floorplan of pa_core, the KLayout device generator and the layout plot |
 | netlist/ | SPICE levels: coil model, pa_stage, pa_core, matching networks, top level, network values |
 | benches/ | ngspice decks: sparam, compression, idle, stress, kick, loadpull, core_idle, and the bench environment |
-| scripts/ | Tcl: rawfile reader, compression, load-pull, network search, mismatch and shared-return records, MOS finger merge |
+| scripts/ | Tcl: rawfile reader, compression, load-pull, network search, mismatch, shared-return and stress records, MOS finger merge |
 | sweeps/ | corners outside the sign-off: crossings and one-factor runs |
 | tests/ | tcltest suites; their decks and stand-ins in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits, pending list |
