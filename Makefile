@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist layout extract plots sim test check loadpull tune factors crossings mismatch ground kick stress clean
+.PHONY: netlist layout extract plots sim test check loadpull tune factors crossings mismatch ground kick stress touchstone clean
 
 netlist: $(NETLISTS)
 
@@ -90,6 +90,23 @@ stress: netlist extract
 	tclsh scripts/stress.tcl $(STRESS_HOLD_NS) $(foreach corner,$(CORNERS),$(corner) build/signoff/stress.$(corner)/spec/stress/*/run.log) > build/stress.part
 	mv build/stress.part build/stress.txt
 	cat build/stress.txt
+
+# S-parameters at every corner as Touchstone files (build/touchstone), from
+# the wrs2p in benches/sparam.sp
+empty :=
+space := $(empty) $(empty)
+
+touchstone: netlist extract
+	rm -rf build/touchstone
+	signoff sim signoff/shurra.toml sparam --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 5 --out build/signoff/touchstone
+	mkdir -p build/touchstone
+	for corner in $(CORNERS); do \
+	    file=build/signoff/touchstone/spec/sparam/$$corner/shurra.s2p; \
+	    grep -qx '# Hz S RI R 50' $$file || { echo "$$file: no '# Hz S RI R 50' option line"; exit 1; }; \
+	    test `grep -c '^ *[0-9]' $$file` -eq 437 || { echo "$$file: not 437 frequencies"; exit 1; }; \
+	    cp $$file build/touchstone/shurra_$$corner.s2p; \
+	done
+	ls -l build/touchstone
 
 # corners outside the sign-off, named in sweeps/corners.toml
 SWEEPS := sweeps/corners.toml

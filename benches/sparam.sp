@@ -15,11 +15,18 @@ Vsupply supply 0 {vdd}
 V1 rfin gin dc 0 ac 1 portnum 1 z0 50
 V2 rfout gout dc 0 ac 1 portnum 2 z0 50
 
+* reference impedance that wrs2p writes into the Touchstone file
+.csparam Rbase=50
+
 .control
 set num_threads=1
 set numdgt=10
 * 0.25 GHz steps put 30, 58, 60, 63 and 70 GHz on the grid
 sp lin 437 1g 110g
+
+* Touchstone file in the run folder, for make touchstone
+wrs2p shurra.s2p
+
 let ghz = real(frequency)/1e9
 let s21 = db(s_2_1)
 let s11 = db(s_1_1)

@@ -117,6 +117,7 @@ Longer records, run outside CI:
 | `make layout` | draw pa_core into build/layout/pa_core.gds |
 | `make extract` | Magic's extraction of pa_core through signoff, with its parallel MOS fingers merged |
 | `make stress` | the stress bench held 30 ns at every corner, five runs side by side, into the per-HBT table build/stress.txt |
+| `make touchstone` | S-parameters at every corner as build/touchstone/shurra_CORNER.s2p |
 | `make plots` | redraw doc/layout.png from the drawn core |
 | `make test` | the Tcl tests alone; the last line is `N passed, N failed` |
 
