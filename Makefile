@@ -33,8 +33,12 @@ build/extracted/pa_core.merged.spice: build/layout/pa_core.gds scripts/merge_fin
 	tclsh scripts/merge_fingers.tcl build/extracted/pa_core.spice $@
 	tclsh scripts/merge_fingers.tcl --drawn build/extracted/pa_core.spice build/extracted/pa_core.drawn.spice
 
+# doc/s21.png needs make touchstone first, and doc/amam.png the AM-AM
+# records in build/amam
 plots: build/layout/pa_core.gds
 	klayout -zz -rd gds=build/layout/pa_core.gds -rd png=doc/layout.png -r layout/plot.py
+	gnuplot -c scripts/s21.gp build/touchstone doc/s21.png
+	gnuplot -c scripts/amam.gp build/amam doc/amam.png
 
 sim: netlist extract
 	signoff sim signoff/shurra.toml sparam --corner tt --samples 0

@@ -79,6 +79,8 @@ sweep and the stress records are in doc/design_notes.md, and the load-pull is
 in doc/loadpull.md. No figure here comes from the behavioural model, which is
 not built yet.
 
+![S21 of the extracted layout at five corners](doc/s21.png)
+
 ## Drawn core
 
 ![pa_core layout](doc/layout.png)
@@ -118,14 +120,15 @@ Longer records, run outside CI:
 | `make extract` | Magic's extraction of pa_core through signoff, with its parallel MOS fingers merged |
 | `make stress` | the stress bench held 30 ns at every corner, five runs side by side, into the per-HBT table build/stress.txt |
 | `make touchstone` | S-parameters at every corner as build/touchstone/shurra_CORNER.s2p |
-| `make plots` | redraw doc/layout.png from the drawn core |
+| `make plots` | redraw doc/layout.png from the drawn core, doc/s21.png from the Touchstone files and doc/amam.png from build/amam |
 | `make test` | the Tcl tests alone; the last line is `N passed, N failed` |
 
 ## Tools
 
 The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic,
-KLayout, tclsh with tcltest, make, and `signoff`, the sign-off command that judges every
-row of the specification at every corner. Only a last line of SIGNOFF PASS
+KLayout, tclsh with tcltest, gnuplot (Debian's gnuplot-nox), make, and
+`signoff`, the sign-off command that judges every row of the specification at
+every corner. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that all that failed is on
 the pending list, which is not a sign-off.
 
@@ -137,7 +140,7 @@ the pending list, which is not a sign-off.
 | layout/ | Magic Tcl floorplan of pa_core, the KLayout device generator and the layout plot |
 | netlist/ | SPICE levels: coil model, pa_stage, pa_core, matching networks, top level, network values |
 | benches/ | ngspice decks: sparam, compression, idle, stress, kick, loadpull, core_idle, and the bench environment |
-| scripts/ | Tcl: rawfile reader, compression, load-pull, network search, mismatch, shared-return and stress records, MOS finger merge |
+| scripts/ | Tcl: rawfile reader, compression, load-pull, network search, mismatch, shared-return and stress records, MOS finger merge, and gnuplot scripts for the S21 and AM-AM plots |
 | sweeps/ | corners outside the sign-off: crossings and one-factor runs |
 | tests/ | tcltest suites; their decks and stand-ins in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits, pending list |
