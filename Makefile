@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick fit clean
+.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick stress touchstone fit clean
 
 netlist: $(NETLISTS)
 
@@ -41,8 +41,12 @@ build/extracted/pa_core.merged.spice: build/layout/pa_core.gds scripts/merge_fin
 	tclsh scripts/merge_fingers.tcl build/extracted/pa_core.spice $@
 	tclsh scripts/merge_fingers.tcl --drawn build/extracted/pa_core.spice build/extracted/pa_core.drawn.spice
 
+# doc/s21.png needs make touchstone first, and doc/amam.png the AM-AM
+# records in build/amam
 plots: build/layout/pa_core.gds
 	klayout -zz -rd gds=build/layout/pa_core.gds -rd png=doc/layout.png -r layout/plot.py
+	gnuplot -c scripts/s21.gp build/touchstone doc/s21.png
+	gnuplot -c scripts/amam.gp build/amam doc/amam.png
 
 sim: netlist model extract
 	signoff sim signoff/shurra.toml sparam --corner tt --samples 0
@@ -81,6 +85,41 @@ ground: netlist model extract
 	done > build/ground.txt
 	cat build/ground.txt
 
+# HBT stress over a long hold at every corner. Each corner runs in its own
+# run folder (--out), so the five can run side by side.
+STRESS_HOLD_NS := 30
+
+stress: netlist model extract
+	mkdir -p build
+	rm -rf $(CORNERS:%=build/signoff/stress.%)
+	# signoff sim exits 1 at the fast corners, where the current row is over
+	# and pending, so the script is what insists on every corner's figures
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/shurra.toml stress --corner $$corner --samples 0 --at hold=$(STRESS_HOLD_NS)n \
+	        --out build/signoff/stress.$$corner > build/stress.$$corner.log 2>&1 & \
+	done; \
+	wait
+	tclsh scripts/stress.tcl $(STRESS_HOLD_NS) $(foreach corner,$(CORNERS),$(corner) build/signoff/stress.$(corner)/spec/stress/*/run.log) > build/stress.part
+	mv build/stress.part build/stress.txt
+	cat build/stress.txt
+
+# S-parameters at every corner as Touchstone files (build/touchstone), from
+# the wrs2p in benches/sparam.sp
+empty :=
+space := $(empty) $(empty)
+
+touchstone: netlist model extract
+	rm -rf build/touchstone
+	signoff sim signoff/shurra.toml sparam --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 5 --out build/signoff/touchstone
+	mkdir -p build/touchstone
+	for corner in $(CORNERS); do \
+	    file=build/signoff/touchstone/spec/sparam/$$corner/shurra.s2p; \
+	    grep -qx '# Hz S RI R 50' $$file || { echo "$$file: no '# Hz S RI R 50' option line"; exit 1; }; \
+	    test `grep -c '^ *[0-9]' $$file` -eq 437 || { echo "$$file: not 437 frequencies"; exit 1; }; \
+	    cp $$file build/touchstone/shurra_$$corner.s2p; \
+	done
+	ls -l build/touchstone
+
 # corners outside the sign-off, named in sweeps/corners.toml
 SWEEPS := sweeps/corners.toml
 sweep_corners = $(shell sed -n 's/^name = "\($(1)[a-z0-9_]*\)"/\1/p' $(SWEEPS))
@@ -117,13 +156,11 @@ check: netlist model extract test
 
 # the model fitted at every corner, gathered for system simulation
 fit: netlist model extract
-	mkdir -p build/fit
-	for corner in $(CORNERS); do \
-	    signoff sim signoff/shurra.toml model --corner $$corner --samples 0 | grep "^model $$corner:" || exit 1; \
-	    cp build/signoff/shurra.sim.model/spec/model/$$corner/shurra_$$corner.spice build/fit/ || exit 1; \
-	done > build/fit.txt
+	rm -rf build/signoff/fit
+	signoff sim signoff/shurra.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 5 --out build/signoff/fit > build/fit.txt
 	cat build/fit.txt
-	tclsh scripts/corners.tcl $(CORNERS:%=build/fit/shurra_%.spice) > model/corners.spice
+	tclsh scripts/corners.tcl $(CORNERS:%=build/signoff/fit/spec/model/%/shurra_%.spice) > build/corners.part
+	mv build/corners.part model/corners.spice
 
 clean:
 	rm -rf build
