@@ -157,9 +157,9 @@ check: netlist model extract test
 # the model fitted at every corner, gathered for system simulation
 fit: netlist model extract
 	rm -rf build/signoff/fit
-	signoff sim signoff/shurra.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 5 --out build/signoff/fit > build/fit.txt
+	signoff sim signoff/shurra.toml model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 5 --out build/signoff/fit > build/fit.txt || { cat build/fit.txt; exit 1; }
 	cat build/fit.txt
-	tclsh scripts/corners.tcl $(CORNERS:%=build/signoff/fit/spec/model/%/shurra_%.spice) > build/corners.part
+	tclsh scripts/corners.tcl $(foreach corner,$(CORNERS),build/signoff/fit/spec/model/$(corner)/shurra_$(corner).spice) > build/corners.part
 	mv build/corners.part model/corners.spice
 
 clean:
