@@ -73,7 +73,8 @@ a row says extracted.
      - serious
      - Gain, centre and bandwidth from each corner's S-parameters, saturation
        and knee from a fit over that corner's eight transistor steps.
-     - not built yet: listed in signoff/pending (model, model_p1db)
+     - model bench (scripts/model_bench.tcl), row model_p1db at every
+       corner on the extracted core (0.14 to 0.33 dB); tests/model.test
    * - R8
      - Stage 2 at 7 mA tops out near 2.4 mW and compresses before stage 3.
      - minor
@@ -100,7 +101,8 @@ a row says extracted.
        the top step's peak Vcb is not a steady-state value.
      - minor
      - Datasheet stress figures from a hold of 30 ns or more at the top level.
-     - not built yet: listed in signoff/pending (datasheet)
+     - ``make stress`` (30 ns hold at every corner, extracted core), in
+       doc/datasheet.md; tests/stress.test
    * - S1
      - The RF rows run on the schematic with estimated wire loads even after
        the core is drawn: 10 fF more on an 80 fF collector moves its
@@ -109,7 +111,8 @@ a row says extracted.
      - Once pa_core is drawn, sparam, compression, idle and model simulate
        the pa_core netlist extracted in the same CI run, fail when it is
        missing, and the corners are closed on it.
-     - not built yet: listed in signoff/pending (extracted-rf-rows)
+     - signoff/shurra.toml (layout and extracted keys), every row at every
+       corner on the extracted core
    * - S2
      - With no stated reference or search direction, a stagger-tuned response
        with a 4 dB dip at 60 GHz can report edges at 52 and 70 GHz.
