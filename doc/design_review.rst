@@ -298,4 +298,5 @@ on the kit's models; the whole amplifier was not simulated.
      - minor
      - Counted again with the 2 pF base caps that came later: about 99 pF,
        66,000 um2, which the drawn core must floorplan.
-     - the drawn core (listed in signoff/pending)
+     - the drawn core, 134,248 um2 in all (pa_core.area_um2,
+       ``signoff run signoff/pa_core.toml``)
