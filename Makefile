@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick fit clean
+.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick fit amam clean
 
 netlist: $(NETLISTS)
 
@@ -124,6 +124,12 @@ fit: netlist model extract
 	done > build/fit.txt
 	cat build/fit.txt
 	tclsh scripts/corners.tcl $(CORNERS:%=build/fit/shurra_%.spice) > model/corners.spice
+
+# the fitted model alone, from model/corners.spice, at every corner
+amam: model
+	mkdir -p build
+	tclsh scripts/amam.tcl > build/amam.txt
+	cat build/amam.txt
 
 clean:
 	rm -rf build
