@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick fit amam clean
+.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick fit amam twotone clean
 
 netlist: $(NETLISTS)
 
@@ -130,6 +130,11 @@ amam: model
 	mkdir -p build
 	tclsh scripts/amam.tcl > build/amam.txt
 	cat build/amam.txt
+
+twotone: model
+	mkdir -p build
+	tclsh scripts/twotone.tcl > build/twotone.txt
+	cat build/twotone.txt
 
 clean:
 	rm -rf build
