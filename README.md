@@ -114,6 +114,8 @@ Longer records, run outside CI:
 | `make crossings` | sparam and idle at the crossings of the ranges (sweeps/corners.toml) |
 | `make kick` | a 40 mA step drawn from VCC at fast_cold |
 | `make loadpull` | stage 3 load-pull at slow_cold |
+| `make amam` | AM-AM and AM-PM of the behavioural model at every corner, 1 dB steps up to -5 dBm (doc/model_records.md) |
+| `make twotone` | two tones 100 MHz apart through the behavioural model at every corner, IM3 and OIP3 (doc/model_records.md) |
 | `make layout` | draw pa_core into build/layout/pa_core.gds |
 | `make extract` | Magic's extraction of pa_core through signoff, with its parallel MOS fingers merged |
 | `make plots` | redraw doc/layout.png from the drawn core |
