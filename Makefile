@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick stress touchstone fit clean
+.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick stress touchstone fit amam twotone clean
 
 netlist: $(NETLISTS)
 
@@ -161,6 +161,17 @@ fit: netlist model extract
 	cat build/fit.txt
 	tclsh scripts/corners.tcl $(foreach corner,$(CORNERS),build/signoff/fit/spec/model/$(corner)/shurra_$(corner).spice) > build/corners.part
 	mv build/corners.part model/corners.spice
+
+# the fitted model alone, from model/corners.spice, at every corner
+amam: model
+	mkdir -p build
+	tclsh scripts/amam.tcl > build/amam.txt
+	cat build/amam.txt
+
+twotone: model
+	mkdir -p build
+	tclsh scripts/twotone.tcl > build/twotone.txt
+	cat build/twotone.txt
 
 clean:
 	rm -rf build
