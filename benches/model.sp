@@ -10,7 +10,7 @@
 .param rload=50
 .param model_rin=50 model_rout=50
 .param model_gain_db=28 model_fc=60g model_bw=19g
-.param model_psat_dbm=13 model_knee=2 model_ampm_deg=0 model_idc=45m
+.param model_psat_dbm=13 model_knee=0.5 model_ampm_deg=0 model_idc=45m
 
 .model shurra_va shurra
 Nshurra rfin rfout supply 0 shurra_va rin={model_rin} rout={model_rout}

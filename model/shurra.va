@@ -8,6 +8,8 @@
 // amplitude and sqrt(x^2 + y^2) is the carrier's envelope. Compressing that
 // envelope gives AM-AM and AM-PM without harmonics at the centre; the
 // second resonator removes what the envelope's ripple leaves off centre.
+// The compression is analytic in the envelope's square, so two tones give
+// third-order products that rise 3 dB per dB at low drive.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -26,10 +28,10 @@ module shurra(rfin, rfout, vcc, gnd);
     (* type="instance" *) parameter real fc = 60e9 from (0:inf);
     (* type="instance" *) parameter real bw = 19e9 from (0:inf);
 
-    // saturated output power into rout at the centre, knee (Rapp's p),
-    // phase shift at full saturation
+    // saturated output power into rout at the centre, knee (0 is the
+    // sharpest, 2 gives 1/sqrt(1 + r)), phase shift at full saturation
     (* type="instance" *) parameter real psat_dbm = 13 from [-30:40];
-    (* type="instance" *) parameter real knee = 2 from [0.2:50];
+    (* type="instance" *) parameter real knee = 0.5 from [0:20];
     (* type="instance" *) parameter real ampm_deg = 0 from [-180:180];
 
     // supply current without drive
@@ -57,10 +59,9 @@ module shurra(rfin, rfout, vcc, gnd);
         I(x1) <+ ddt(V(x1)) / w0 + (V(x1) - drive) / q + V(y1);
         I(y1) <+ ddt(V(y1)) / w0 - V(x1);
 
-        // envelope compression (Rapp), phase turning with the compression;
-        // the floor keeps the derivative of r2^knee finite at rest
-        r2 = (V(x1) * V(x1) + V(y1) * V(y1)) / (asat * asat) + 1e-20;
-        compression = pow(1 + pow(r2, knee), -0.5 / knee);
+        // envelope compression, phase turning with the compression
+        r2 = (V(x1) * V(x1) + V(y1) * V(y1)) / (asat * asat);
+        compression = pow(1 + knee * r2 + r2 * r2, -0.25);
         phase = ampm * (1 - compression);
         compressed = compression * (V(x1) * cos(phase) - V(y1) * sin(phase));
 

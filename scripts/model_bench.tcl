@@ -21,7 +21,7 @@ namespace eval model {
 
     # compression fit: search bounds, first simplex, budget and tolerance
     variable psatBounds {-30 40}
-    variable kneeBounds {0.2 50}
+    variable kneeBounds {0 20}
     variable evaluations 2000
     variable tolerance 1e-7
 }
@@ -144,7 +144,8 @@ proc model::response {parameters pin rsource rload} {
 
     set vin [expr {sqrt(8.0 * $rsource * $pin) * $rin / ($rsource + $rin)}]
     set envelope [expr {$gain * $h * $vin}]
-    set compression [expr {(1.0 + ($envelope / $asat) ** (2.0 * $knee)) ** (-0.5 / $knee)}]
+    set r2 [expr {($envelope / $asat) ** 2}]
+    set compression [expr {(1.0 + $knee * $r2 + $r2 ** 2) ** -0.25}]
     set x2 [expr {$h * $compression * $envelope}]
     set vload [expr {2.0 * $x2 * $rload / ($rout + $rload)}]
     set turn [expr {$ampm_deg * acos(-1) / 180.0 * (1.0 - $compression)}]
@@ -183,9 +184,8 @@ proc model::checkSteps {steps} {
 
 # Squared dB distance of the model's output power from every step
 proc model::cost {band rsource rload steps coordinates} {
-    lassign $coordinates psat logKnee
-    set parameters [dict merge $band [dict create psat_dbm $psat \
-        knee [expr {exp($logKnee)}] ampm_deg 0.0]]
+    lassign $coordinates psat knee
+    set parameters [dict merge $band [dict create psat_dbm $psat knee $knee ampm_deg 0.0]]
     set sum 0.0
     foreach step $steps {
         set pout [lindex [response $parameters [dict get $step pin] $rsource $rload] 0]
@@ -206,15 +206,14 @@ proc model::compressionFit {band steps rsource rload} {
     set band [dict filter $band key gain_db fc bw]
 
     set highest [tcl::mathfunc::max {*}[lmap step $steps {dict get $step pout}]]
-    set start [list [expr {10.0 * log10($highest / 1e-3) + 1.0}] [expr {log(2.0)}]]
-    set lower [list [lindex $psatBounds 0] [expr {log([lindex $kneeBounds 0])}]]
-    set upper [list [lindex $psatBounds 1] [expr {log([lindex $kneeBounds 1])}]]
+    set start [list [expr {10.0 * log10($highest / 1e-3) + 1.0}] 0.5]
+    set lower [list [lindex $psatBounds 0] [lindex $kneeBounds 0]]
+    set upper [list [lindex $psatBounds 1] [lindex $kneeBounds 1]]
     set result [neldermead::minimize [list model::cost $band $rsource $rload $steps] $start \
-        -step {1.0 0.3} -lower $lower -upper $upper \
+        -step {1.0 0.2} -lower $lower -upper $upper \
         -maxEvaluations $evaluations -tolerance $tolerance]
-    lassign [dict get $result x] psat logKnee
-    set parameters [dict merge $band [dict create psat_dbm $psat \
-        knee [expr {exp($logKnee)}] ampm_deg 0.0]]
+    lassign [dict get $result x] psat knee
+    set parameters [dict merge $band [dict create psat_dbm $psat knee $knee ampm_deg 0.0]]
 
     set lowest [lindex $steps 0]
     set lowestCompression [lindex [response $parameters [dict get $lowest pin] $rsource $rload] 2]

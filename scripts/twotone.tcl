@@ -319,10 +319,7 @@ proc twotone::runCorner {folder corner parameters} {
     deck::run $folder twotone.sp
     set rows [rows [measure $schedule [file join $folder twotone.raw]]]
 
-    # Rapp's envelope compression starts at the power 2 knee of the envelope,
-    # so the products rise at 1 + 2 knee dB per dB, not 3
     set figures [intercept $rows [expr {$inputPoint - $readBelow}]]
-    dict set figures rapp_slope [expr {1.0 + 2.0 * [dict get $parameters knee]}]
     set near [intercept $rows [expr {$inputPoint - $nearBelow}]]
     dict set figures near_pin_dbm [dict get $near pin_dbm]
     dict set figures near_oip3_dbm [dict get $near oip3_dbm]
@@ -362,7 +359,7 @@ proc twotone::main {arguments} {
     }
 
     # A corner that fails is reported and the rest still run
-    set names {pin_dbm tone_dbm im3_dbc slope rapp_slope oip3_dbm near_pin_dbm near_oip3_dbm}
+    set names {pin_dbm tone_dbm im3_dbc slope oip3_dbm near_pin_dbm near_oip3_dbm}
     set rows {}
     set failed 0
     foreach corner $chosen {

@@ -152,10 +152,13 @@ proc knownParameters {} {
     return [dict create gain_db 28.0 fc 60e9 bw 19e9 psat_dbm 13.0 knee 2.0 ampm_deg -40.0]
 }
 
-test closed-form {the closed-form input P1dB solves Rapp's compression for 1 dB} -body {
+# At 1 dB the envelope compression is 10^-0.05, so 1 + knee r + r^2 = 10^0.2
+# with r the envelope's square over the saturated one's
+test closed-form {the closed-form input P1dB solves the compression law for 1 dB} -body {
     set parameters [knownParameters]
     set knee 2.0
-    set envelope [expr {sqrt(2.0 * 50 * 1e-3 * 10.0 ** 1.3) * (10.0 ** (0.1 * $knee) - 1.0) ** (0.5 / $knee)}]
+    set r [expr {(-$knee + sqrt($knee ** 2 + 4.0 * (10.0 ** 0.2 - 1.0))) / 2.0}]
+    set envelope [expr {sqrt(2.0 * 50 * 1e-3 * 10.0 ** 1.3 * $r)}]
     set gain [expr {10.0 ** 1.4}]
     set vin [expr {$envelope / $gain}]
     set expected [expr {10.0 * log10($vin ** 2 / (2.0 * 50) / 1e-3)}]
@@ -175,10 +178,13 @@ proc writeLibrary {name text} {
     return $path
 }
 
+# make fit rewrites the values, so they are checked against the file's text
 test corners-committed {every corner of model/corners.spice is read, in file order} -body {
-    set corners [amam::readCorners [file join $fixture::root model corners.spice]]
-    list [dict keys $corners] [dict get $corners tt gain_db] [dict get $corners fast_hot knee]
-} -result {{tt slow_cold slow_hot fast_cold fast_hot} 28.4795 1.95777}
+    set path [file join $fixture::root model corners.spice]
+    set corners [amam::readCorners $path]
+    regexp {\.subckt shurra_fast_hot .*?knee=(\S+)\s} [deck::readFile $path] -> knee
+    list [dict keys $corners] [expr {[dict get $corners fast_hot knee] == $knee}]
+} -result {{tt slow_cold slow_hot fast_cold fast_hot} 1}
 
 set card {.subckt shurra_tt rfin rfout vcc gnd
 N1 rfin rfout vcc gnd shurra_va rin=50 rout=50 gain_db=28 fc=6e+10 bw=1.9e+10

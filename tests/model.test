@@ -35,7 +35,7 @@ proc modelSteps {levels parameters} {
 }
 
 proc knownCompression {} {
-    return [dict merge [knownBand] [dict create psat_dbm 12.5 knee 1.6 ampm_deg -40.0]]
+    return [dict merge [knownBand] [dict create psat_dbm 12.5 knee 0.3 ampm_deg -40.0]]
 }
 
 set levels {-40 -22 -19.5 -18.5 -17.5 -16.5 -13 -10}
@@ -81,19 +81,19 @@ test band-garbled {a gain that is not a number, or a missing point, is refused} 
 test compression-known {steps of known saturation, knee and AM-PM are recovered} -body {
     set fit [model::compressionFit [knownBand] [modelSteps $levels [knownCompression]] 50.0 50.0]
     list [fixture::near [dict get $fit psat_dbm] 12.5 0.01] \
-        [fixture::near [dict get $fit knee] 1.6 0.016] \
+        [fixture::near [dict get $fit knee] 0.3 0.01] \
         [fixture::near [dict get $fit ampm_deg] -40.0 0.2] \
         [expr {[dict get $fit rms_db] < 1e-3}]
 } -result {ok ok ok 1}
 
-test compression-knee-factor {a knee twice as sharp is told apart} -body {
-    set sharp [dict merge [knownCompression] {knee 3.2}]
-    set fit [model::compressionFit [knownBand] [modelSteps $levels $sharp] 50.0 50.0]
-    fixture::near [dict get $fit knee] 3.2 0.032
+test compression-knee-factor {a knee twice as soft is told apart} -body {
+    set soft [dict merge [knownCompression] {knee 0.6}]
+    set fit [model::compressionFit [knownBand] [modelSteps $levels $soft] 50.0 50.0]
+    fixture::near [dict get $fit knee] 0.6 0.01
 } -result ok
 
 test compression-orders {steps in both orders give the same fit} -body {
-    set steps [modelSteps $levels [dict merge [knownCompression] {psat_dbm 9.0 knee 2.4 ampm_deg 15}]]
+    set steps [modelSteps $levels [dict merge [knownCompression] {psat_dbm 9.0 knee 1.2 ampm_deg 15}]]
     set forward [model::compressionFit [knownBand] $steps 50.0 50.0]
     set reverse [model::compressionFit [knownBand] [lreverse $steps] 50.0 50.0]
     expr {$forward eq $reverse}
@@ -152,7 +152,7 @@ test model-recovered {the model's own steps, run in ngspice, give back its param
     set expected [lindex [model::response $parameters [dict get $lowest pin] 50.0 50.0] 0]
     list [fixture::near [expr {10 * log10([dict get $lowest pout] / $expected)}] 0 0.02] \
         [fixture::near [dict get $fit psat_dbm] 12.5 0.05] \
-        [fixture::near [dict get $fit knee] 1.6 0.08] \
+        [fixture::near [dict get $fit knee] 0.3 0.05] \
         [fixture::near [dict get $fit ampm_deg] -40.0 2.0] \
         [fixture::near [expr {[dict get $lowest pdc] / 2.5}] 0.045 1e-6]
 } -result {ok ok ok ok ok}

@@ -249,8 +249,9 @@ test levels-span {2 dB steps through the rounded P1dB, from 30 dB under it to 2 
 } -result {18 -49.0 -15.0 2.0}
 
 # The compiled model at tt, well below compression: the tones follow the
-# closed form and the products rise at 1 + 2 knee dB per dB
-test model-tt {the model at tt gives the closed-form gain and Rapp's slope} -body {
+# closed form and the products rise 3 dB per dB, plus a few hundredths from
+# the fifth-order term 26 dB under P1dB
+test model-tt {the model at tt gives the closed-form gain and a third-order slope} -body {
     set parameters [dict get [amam::readCorners $amam::corners] tt]
     set folder [fixture::path modelTt]
     amam::prepare $folder
@@ -260,7 +261,7 @@ test model-tt {the model at tt gives the closed-form gain and Rapp's slope} -bod
     set rows [twotone::rows [twotone::measure $schedule [file join $folder twotone.raw]]]
     set expected [lindex [model::response $parameters [watts [expr {-43.0 - $half}]] 50.0 50.0] 0]
     list [fixture::near [lindex $rows 1 1] [expr {10.0 * log10($expected / 1e-3)}] 0.01] \
-        [fixture::near [lindex $rows 1 6] [expr {1.0 + 2.0 * [dict get $parameters knee]}] 0.02]
+        [fixture::near [lindex $rows 1 6] 3.0 0.06]
 } -result {ok ok}
 
 fixture::cleanup

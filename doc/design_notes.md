@@ -222,6 +222,19 @@ the 40 degrees it was given, while saturation and knee came back within
 model's P1dB, the figure it is held to, stays within 0.33 dB of the
 transistors', so the form was kept and the test holds AM-PM to 2 degrees.
 
+### Third-order products of Rapp's curve
+The first model compressed the envelope by Rapp's curve,
+1/(1 + r^p)^(1/2p) with r the envelope's square over the saturated one's,
+and its fitted p of 1.50 to 1.96 gave P1dB within 0.14 to 0.33 dB. But
+`make twotone` showed its third-order products rising 4.0 to 4.9 dB per dB
+at low drive (1 + 2p), because the curve is not analytic in r, so its
+third-order intercept grew by p - 1 dB for each dB the level fell and had no
+meaning. The law is now (1 + knee r + r^2)^(-1/4), analytic in r, with the
+same saturation and a knee from 0 (the sharpest) up. It fits the same steps
+slightly better (rms 0.050 to 0.141 dB against 0.054 to 0.151 dB), moves no
+model P1dB by more than 0.03 dB, and its products rise 3 dB per dB at low
+drive.
+
 ## Records on the extracted core
 
 ### The drawn core
@@ -335,26 +348,27 @@ the output P1dB at slow_cold rose to +7.51 dBm from +6.55 dBm on the
 schematic.
 
 ### Behavioural model against the transistors
-The model bench (`signoff sim signoff/shurra.toml model --corner CORNER
---samples 0`, one corner a run) fits model/shurra.va to the corner's
-extracted core and runs it through the transistor run's own steps:
+`make fit` runs the model bench (`signoff sim signoff/shurra.toml model
+--corner CORNER --samples 0`) at the five corners at once. The bench fits
+model/shurra.va to the corner's extracted core and runs it through the
+transistor run's own steps:
 
 | corner | gain | centre | bandwidth | psat | knee | AM-PM | fit rms | transistor P1dB | model P1dB | error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 28.48 dB | 60.08 GHz | 18.81 GHz | +12.91 dBm | 1.74 | -58.3 deg | 0.072 dB | +10.35 dBm | +10.18 dBm | 0.17 dB |
-| slow_cold | 23.49 dB | 58.73 GHz | 17.71 GHz | +10.76 dBm | 1.50 | -26.9 deg | 0.083 dB | +7.51 dBm | +7.22 dBm | 0.29 dB |
-| slow_hot | 21.86 dB | 57.62 GHz | 18.70 GHz | +11.56 dBm | 1.55 | -40.8 deg | 0.054 dB | +8.36 dBm | +8.19 dBm | 0.17 dB |
-| fast_cold | 34.58 dB | 62.62 GHz | 19.22 GHz | +14.40 dBm | 1.76 | -81.9 deg | 0.151 dB | +11.89 dBm | +11.56 dBm | 0.33 dB |
-| fast_hot | 33.26 dB | 61.41 GHz | 20.70 GHz | +14.69 dBm | 1.96 | -86.4 deg | 0.087 dB | +12.57 dBm | +12.42 dBm | 0.14 dB |
+| tt | 28.48 dB | 60.08 GHz | 18.81 GHz | +12.93 dBm | 0.220 | -58.4 deg | 0.066 dB | +10.35 dBm | +10.19 dBm | 0.17 dB |
+| slow_cold | 23.49 dB | 58.73 GHz | 17.71 GHz | +10.78 dBm | 0.509 | -27.0 deg | 0.074 dB | +7.51 dBm | +7.24 dBm | 0.27 dB |
+| slow_hot | 21.86 dB | 57.62 GHz | 18.70 GHz | +11.58 dBm | 0.429 | -40.8 deg | 0.050 dB | +8.36 dBm | +8.21 dBm | 0.15 dB |
+| fast_cold | 34.58 dB | 62.62 GHz | 19.22 GHz | +14.44 dBm | 0.219 | -81.8 deg | 0.141 dB | +11.89 dBm | +11.55 dBm | 0.35 dB |
+| fast_hot | 33.26 dB | 61.41 GHz | 20.70 GHz | +14.71 dBm | 0.048 | -86.5 deg | 0.085 dB | +12.57 dBm | +12.40 dBm | 0.17 dB |
 
 Gain is the peak of the model's band shape, set so that its |S21| at 60 GHz
 is the transistors'. Transistor P1dB is the extracted core's, model P1dB the
 model's, both read by scripts/compression.tcl from the same eight steps. The
-model reads 0.14 to 0.33 dB low at every corner, because the transistors
+model reads 0.15 to 0.35 dB low at every corner, because the transistors
 compress more gradually below their 1 dB point (0.36 dB at 4 dB below it at
-typical, against 0.22 dB for the model) than a Rapp curve whose knee also
-fits the top steps. Each run took about 27 s of wall time, most of it the
-transistor transient. These parameters are the ones in model/corners.spice.
+typical, against 0.22 dB for the model) than a curve whose knee also fits
+the top steps. `make fit` took 33 s of wall time, most of it the transistor
+transients. These parameters are the ones in model/corners.spice.
 
 ## Records on the schematic
 
