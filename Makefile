@@ -29,8 +29,10 @@ layout: build/layout/pa_core.gds
 
 build/layout/pa_core.gds: layout/pa_core.tcl layout/device.py
 	mkdir -p build/layout
+	# a Magic run that stops part way must not leave the last layout behind
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
-	test -s $@
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 # Magic's extraction through signoff, then its parallel MOS fingers merged
 # into multi-finger devices, which the whole amplifier's benches simulate
@@ -48,12 +50,15 @@ plots: build/layout/pa_core.gds
 	gnuplot -c scripts/s21.gp build/touchstone doc/s21.png
 	gnuplot -c scripts/amam.gp build/amam doc/amam.png
 
+SIM_BENCHES := sparam compression idle model
+
 sim: netlist model extract
-	signoff sim signoff/shurra.toml sparam --corner tt --samples 0
-	signoff sim signoff/shurra.toml compression --corner tt
+	for bench in $(SIM_BENCHES); do \
+	    signoff sim signoff/shurra.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
 	@echo
-	@echo "Shurra at typical, extracted core (make sim)"
-	@cat build/signoff/shurra.sim.sparam/spec/table.md build/signoff/shurra.sim.compression/spec/table.md | grep -v '^|---' | awk 'NR == 1 || !/^\| Row/'
+	@echo "Shurra at typical, extracted core; model_p1db compares the behavioural model with it (make sim)"
+	@cat $(SIM_BENCHES:%=build/signoff/shurra.sim.%/spec/table.md) | grep -v '^|---' | awk 'NR == 1 || !/^\| Row/'
 
 loadpull: netlist model extract
 	signoff sim signoff/shurra.toml loadpull --corner slow_cold

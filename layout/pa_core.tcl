@@ -15,9 +15,15 @@ proc origin {x y} {set ::ox $x; set ::oy $y}
 
 proc device {name pcell params} {
     if {[lsearch [cellname list allcells] $name] >= 0} return
-    exec klayout -zz -rd pcell=$pcell -rd name=$name -rd params=$params \
+    # a warning on KLayout's stderr is no failure; a missing device is
+    set gds [file join $::build devices $name.gds]
+    file delete $gds
+    exec -ignorestderr klayout -zz -rd pcell=$pcell -rd name=$name -rd params=$params \
         -rd out=[file join $::build devices] -r [file join $::root layout device.py]
-    gds read [file join $::build devices $name.gds]
+    if {![file isfile $gds]} {
+        error "KLayout wrote no $gds"
+    }
+    gds read $gds
 }
 
 proc at {x y} {return "[expr {$x + $::ox}]um [expr {$y + $::oy}]um"}
