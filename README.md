@@ -12,54 +12,34 @@ low-impedance bias, so the top device's swing is bounded by its common-base
 rating.
 
 ```
-                   IREF (100 uA out at 27 C)      VCC 2.3 to 2.7 V
-                     |                              |
-                ref_mirror (hv PMOS) -- replica and Vbe multiplier of each stage, VCC decoupling and damper
-                     |
-RFIN -+- Cblock - Lseries -+- [stage 1] - inter 1 - [stage 2] - inter 2 - [stage 3] -+- Lseries - Cblock -+- RFOUT
-      |                    |   7 mA                  10 mA                 22 mA    |                    |
-   Lstub1               Lstub2                                                 Lchoke, Cshunt      50 ohm antenna
-      |                    |                                                        |
-  input pad ground       bias1                                                    vccd3
-                           |<------------------------ pa_core ----------------------->|
+RFIN --[ input match ]--[ stage 1 ]--[ inter 1 ]--[ stage 2 ]--[ inter 2 ]--[ stage 3 ]--[ output match ]-- RFOUT
+                            |                         |                         |
+                            +------------ replica and cascode bias <-- IREF ----+      VCC 2.3 to 2.7 V
+                            |<----------------- pa_core (drawn) ------------------>|
 ```
 
-Each stage is the cascode cell (cells/cascode.sch): Q1 of 16 emitters as eight
-Nx = 2 npn13G2 against a replica of two emitters, Q2 of 16 emitters as two
-Nx = 8, an 8 ohm base resistor per stage that sets the stage gain and the
-input Q, and Q2's base held by a local 2 pF cap_cmim behind a 30 ohm rppd from
-a Vbe multiplier. The drivers are fed from VCC through 10 ohm into 3 pF and
-stage 3 through 1.6 ohm into 30 pF; the core's VCC carries 15 pF and a 30 pF,
-4 ohm damper. A 90 fF shunt at stage 3's collector shorts the harmonics. Coils
-are lumped models with Q = 12 at 60 GHz (netlist/coil.spice) and sit outside
-the core.
-
-## Pins
-
-| pin | direction | range |
-|---|---|---|
-| RFIN | input | 50 ohm, DC grounded through Lstub1; rated maximum -5 dBm available |
-| RFOUT | output | 50 ohm load, DC grounded through the load |
-| VCC | supply | 2.3 to 2.7 V, fed through a bond wire of up to 1 nH |
-| IREF | bias, current drawn out | 100 uA at 27 C, rising as absolute temperature to the 1.5 (77 uA at -20 C, 130 uA at 85 C) |
-| GND | ground | core plane; the input and output pads keep their own grounds, which may share at most 0.4 pH |
+The stages, their bias and the decoupling form the drawn core, pa_core; the
+matching networks are lumped coils (Q = 12) and cap_cmim capacitors around it.
+The datasheet, doc/datasheet.md, gives the full block diagram, the pins and
+IREF's law, the corner table, the HBT stress at the rated input, the model's
+parameters and the integration rules.
 
 ## Results at typical
 
-Extracted core (pa_core drawn in layout/pa_core.tcl, extracted by Magic through
-signoff with coupling capacitance, parallel MOS fingers merged by `make
-extract`; the matching networks, coils and the 2 fF port-to-coil wires stay
-schematic) in the bench environment (benches/env.inc: VCC through 1 nH and
-0.2 ohm, each port on its own pad ground), typical corner, 2.5 V, 27 C, from
-`signoff sim signoff/shurra.toml BENCH --corner tt` for the sparam,
-compression, idle and stress benches on 2026-12-22.
+From `make sim` (the sparam, compression, idle and model benches at typical,
+2.5 V and 27 C), run on 2026-12-22. Every figure but the last is the
+extracted core (pa_core drawn in layout/pa_core.tcl and extracted by Magic
+through signoff with coupling capacitance) inside the schematic networks and
+coils, in the bench environment of benches/env.inc (VCC through 1 nH and
+0.2 ohm, each RF port on its own pad ground). The last compares the
+behavioural model with it.
 
-| row | specification | Shurra, extracted, typical |
+| row | specification | Shurra at typical |
 |---|---|---|
 | abs(S21) at 60 GHz | 15 dB at least | 28.48 dB |
 | lowest abs(S21), 58 to 63 GHz | 15 dB at least | 28.24 dB |
 | -3 dB band | covers 58 to 63 GHz | 51.4 to 70.2 GHz |
-| highest abs(S11), 58 to 63 GHz | -7 dB at most | -12.29 dB |
+| highest abs(S11), 58 to 63 GHz | -7 dB at most | -12.28 dB |
 | highest abs(S12), 30 to 70 GHz | -40 dB at most | -87.8 dB |
 | lowest Rollett K, 1 to 110 GHz | above 1 | 93.8 |
 | highest abs(Delta), 1 to 110 GHz | below 1 | 0.9795 |
@@ -68,47 +48,39 @@ compression, idle and stress benches on 2026-12-22.
 | saturated output power (stretch) | +9 dBm at least | +12.69 dBm |
 | peak PAE (stretch) | 10 % at least | 11.6 % |
 | DC power, no drive | 130 mW at most | 113.7 mW |
-| peak Vcb of any HBT at -5 dBm in | 3.8 V at most (BVCBO) | 2.50 V |
-| current per emitter at -5 dBm in | 3.5 mA at most (ICMAX) | 2.82 mA |
+| model's output P1dB against the transistors' | within 1 dB | 0.17 dB (+10.19 against +10.35 dBm) |
 
 Every row holds at all five corners on the extracted core except the current
-per emitter at the rated input, which reaches 4.75 mA at fast_cold and
-3.98 mA at fast_hot and is listed in signoff/pending. The corner figures,
-schematic beside extracted, the gain spread, the mismatch, the shared-return
-sweep and the stress records are in doc/design_notes.md, and the load-pull is
-in doc/loadpull.md. No figure here comes from the behavioural model, which is
-not built yet.
+per emitter at the rated input of -5 dBm, which reaches 4.75 mA at fast_cold
+and 3.98 mA at fast_hot against the kit's 3.5 mA and is listed in
+signoff/pending. The datasheet has the table at every corner.
 
 ![S21 of the extracted layout at five corners](doc/s21.png)
 
-## Drawn core
+## Documents
 
-![pa_core layout](doc/layout.png)
+| document | what it holds |
+|---|---|
+| doc/datasheet.md | the IP for an integrator: block diagram, functions, pins, bench environment, corner table, behavioural model, HBT stress, area, integration rules, what changed from the CMOS original |
+| doc/design_notes.md | design failures with their causes and fixes, and the records of every run |
+| doc/design_review.rst | the review's findings and what covers each |
+| doc/model_records.md | AM-AM, AM-PM and two-tone records of the behavioural model |
+| doc/loadpull.md | stage 3's load-pull |
 
-pa_core is drawn by layout/pa_core.tcl (`make layout`) from KLayout PCells of
-the kit, and signed off alone by signoff/pa_core.toml (DRC, LVS and the idle
-power of the core with its coils). The three stages sit along the top edge in
-signal order, each with its bias, b, c and vccd lines leaving on TopMetal2 at
-that edge toward the coils. Stage 1 is nearest the input's ground pads and
-stage 3 nearest the output's. The tiled decoupling (Cdamp, Cvcc and stage 3's
-vccd caps) fills the middle, and the reference mirror runs along the bottom
-edge with the VCC and IREF pins.
-
-| figure | value | run |
-|---|---|---|
-| core area (pa_core.area_um2) | 134,248 um2 (0.134 mm2) | `signoff run signoff/pa_core.toml` |
-| wiring capacitance (pa_core.wiring_fF) | 2,636 fF | same |
-| core DC power at typical (core_pdc) | 113.69 mW | same, benches/core_idle.sp |
+The PNG plots in doc/ are drawn by `make plots` (layout/plot.py, scripts/s21.gp,
+scripts/amam.gp), and model/corners.spice is written by `make fit`.
 
 ## Commands
 
-    make sim      netlist the cells, draw and extract the core, run S-parameters and compression at typical, print the results table
-    make check    what CI runs: the Tcl tests, then signoff run on every configuration in signoff/
+    make sim      netlist the cells, compile the model, draw and extract the core, run the sparam, compression, idle and model benches at typical, print the results table
+    make check    what CI runs (.ci/run): the Tcl tests, then signoff run on every configuration in signoff/
 
 Longer records, run outside CI:
 
 | target | what it runs |
 |---|---|
+| `make fit` | the model bench at every corner, gathered into model/corners.spice |
+| `make model` | compile model/shurra.va with OpenVAF into build/model/shurra.osdi |
 | `make tune` | Nelder-Mead search of the matching networks at typical, into netlist/networks.spice |
 | `make ground` | S-parameters with a return shared by both ports, 0 to 50 pH, at every corner |
 | `make mismatch` | idle bench over 200 fixed seeds at typical, mean and sigma of the DC power |
@@ -127,8 +99,9 @@ Longer records, run outside CI:
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic,
-KLayout, tclsh with tcltest, gnuplot (Debian's gnuplot-nox), make, and
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, OpenVAF,
+xschem, Magic, KLayout, tclsh with tcltest, make, gnuplot (Debian's
+gnuplot-nox, for `make plots` alone), and
 `signoff`, the sign-off command that judges every row of the specification at
 every corner. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off; SIGNOFF OPEN means that all that failed is on
@@ -141,9 +114,10 @@ the pending list, which is not a sign-off.
 | cells/ | xschem leaf cells: cascode, bias_mirror, cascode_bias, ref_mirror |
 | layout/ | Magic Tcl floorplan of pa_core, the KLayout device generator and the layout plot |
 | netlist/ | SPICE levels: coil model, pa_stage, pa_core, matching networks, top level, network values |
-| benches/ | ngspice decks: sparam, compression, idle, stress, kick, loadpull, core_idle, and the bench environment |
-| scripts/ | Tcl: rawfile reader, compression, load-pull, network search, mismatch, shared-return and stress records, MOS finger merge, and gnuplot scripts for the S21 and AM-AM plots |
+| model/ | the behavioural model (Verilog-A) and its fitted parameters at every corner |
+| benches/ | ngspice decks: sparam, compression, idle, stress, kick, loadpull, core_idle, the model's steps, AM-AM and two-tone decks, and the bench environment |
+| scripts/ | Tcl: rawfile reader, compression, the model bench and its fit, AM-AM and two-tone sweeps, load-pull, network search, mismatch, shared-return and stress records, MOS finger merge, and gnuplot scripts for the S21 and AM-AM plots |
 | sweeps/ | corners outside the sign-off: crossings and one-factor runs |
 | tests/ | tcltest suites; their decks and stand-ins in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review table, design notes, load-pull record |
+| doc/ | datasheet, design review table, design notes, model records, load-pull record, plots |

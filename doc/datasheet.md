@@ -79,14 +79,61 @@ Q = 12 at 60 GHz and 1 mohm of DC resistance per pH.
 
 ## Electrical characteristics
 
-@@CORNERS@@
+Every row of the specification's sign-off, from one
+`signoff run signoff/shurra.toml --only spec` on 2026-12-22: the extracted
+core inside the schematic networks and coils, in the bench environment
+above, at each corner. The last row compares the model with the
+transistors.
+
+| corner | process | res, cap, hbt | VCC | temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 2.5 V | 27 C |
+| slow_cold | ss | wcs | 2.3 V | -20 C |
+| slow_hot | ss | wcs | 2.3 V | 85 C |
+| fast_cold | ff | bcs | 2.7 V | -20 C |
+| fast_hot | ff | bcs | 2.7 V | 85 C |
+
+| figure (extracted) | unit | specification | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| abs(S21) at 60 GHz | dB | 15 at least | 28.48 | 23.42 | 21.64 | 34.31 | 33.20 |
+| lowest abs(S21), 58 to 63 GHz | dB | 15 at least | 28.24 | 22.82 | 20.93 | 33.79 | 32.88 |
+| lower -3 dB edge | GHz | 58 or below | 51.4 | 50.5 | 49.0 | 53.7 | 51.9 |
+| upper -3 dB edge | GHz | 63 or above | 70.2 | 68.2 | 67.7 | 73.0 | 72.6 |
+| highest abs(S11), 58 to 63 GHz | dB | -7 at most | -12.28 | -12.07 | -10.81 | -13.89 | -12.25 |
+| highest abs(S12), 30 to 70 GHz | dB | -40 at most | -87.8 | -89.1 | -91.5 | -84.2 | -86.5 |
+| lowest Rollett K, 1 to 110 GHz | | above 1 | 93.8 | 165.0 | 190.2 | 50.8 | 52.5 |
+| highest abs(Delta), 1 to 110 GHz | | below 1 | 0.9795 | 0.9789 | 0.9786 | 0.9806 | 0.9801 |
+| gain from the lowest compression step | dB | 15 at least | 28.44 | 23.36 | 21.57 | 34.31 | 33.17 |
+| output P1dB at 60 GHz | dBm | +4 at least | +10.35 | +7.51 | +8.36 | +11.89 | +12.57 |
+| saturated output power | dBm | +9 at least at tt (stretch) | +12.69 | | | | |
+| peak PAE | % | 10 at least at tt (stretch) | 11.6 | | | | |
+| DC power without drive | mW | 130 at most at tt | 113.7 | | | | |
+| lowest Q1 collector-base voltage at idle | V | 0 at least | 0.167 | 0.189 | 0.102 | 0.218 | 0.144 |
+| highest Vcb of any HBT at -5 dBm in, 8 ns hold | V | 3.8 at most | 2.50 | 1.72 | 1.84 | 3.12 | 3.39 |
+| highest current per emitter at -5 dBm in, 8 ns hold | mA | 3.5 at most | 2.82 | 2.05 | 1.98 | **4.75** | **3.98** |
+| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.17 | 0.27 | 0.15 | 0.35 | 0.17 |
+
+Over 20 fixed mismatch seeds at typical, abs(S21) at 60 GHz stays between
+27.04 and 29.66 dB. The DC power over the same seeds reads 108.3 to
+138.0 mW in the sign-off's netlist, whose joined HBTs get one mismatch draw
+each; with the HBTs split as drawn, 200 seeds of `make mismatch` give a mean
+of 112.6 mW and a sigma of 4.3 mW, and 20 seeds read 103.5 to 121.2 mW
+(doc/design_notes.md, DC power over mismatch).
+
+![abs(S21) of the extracted core at the five corners](s21.png)
+
+The plot is drawn by `make plots` from the Touchstone files of
+`make touchstone`, which writes build/touchstone/shurra_CORNER.s2p for each
+corner from 1 to 110 GHz in 0.25 GHz steps (real and imaginary parts,
+50 ohm) for system simulators.
 
 ## Behavioural model
 
 model/shurra.va is a Verilog-A model compiled by OpenVAF (`make model`) with
-four pins, RFIN, RFOUT, VCC and GND. It has a 50 ohm input, a linear gain
+four pins, RFIN, RFOUT, VCC and GND, and every parameter is an instance
+parameter. It has a 50 ohm input, a linear gain
 through two equal resonators, a smooth compression of the carrier's envelope
-between them (Rapp's curve, with a phase turn that grows with compression)
+between them, with a phase turn that grows with the compression
 and a 50 ohm output. It draws the small-signal supply current from VCC and
 has no events. Its parameters at each corner come from the model bench
 (`signoff sim signoff/shurra.toml model --corner CORNER`), which fits them
@@ -106,9 +153,9 @@ X1 rfin rfout vcc 0 shurra_tt
 | gain_db | peak small-signal gain of the band shape (dB) | 28.48 | 23.49 | 21.86 | 34.58 | 33.26 |
 | fc | centre (GHz) | 60.08 | 58.73 | 57.62 | 62.62 | 61.41 |
 | bw | -3 dB bandwidth (GHz) | 18.81 | 17.71 | 18.70 | 19.22 | 20.70 |
-| psat_dbm | saturated output power at the centre (dBm) | 12.91 | 10.76 | 11.56 | 14.40 | 14.69 |
-| knee | Rapp's smoothness | 1.74 | 1.50 | 1.55 | 1.76 | 1.96 |
-| ampm_deg | phase turn at full saturation (degrees) | -58.3 | -26.9 | -40.8 | -81.9 | -86.4 |
+| psat_dbm | saturated output power at the centre (dBm) | 12.93 | 10.78 | 11.58 | 14.44 | 14.71 |
+| knee | bend of the compression, 0 the sharpest | 0.220 | 0.509 | 0.429 | 0.219 | 0.048 |
+| ampm_deg | phase turn at full saturation (degrees) | -58.4 | -27.0 | -40.8 | -81.8 | -86.5 |
 | idc | supply current without drive (mA) | 45.5 | 35.0 | 54.8 | 37.0 | 60.0 |
 
 The model leaves out the rise of the supply current under drive (see DC
@@ -116,15 +163,102 @@ power under drive below), the output match (its output is 50 ohm) and any
 response outside the band beyond its two resonators. For S-parameters from 1
 to 110 GHz, `make touchstone` writes the extracted core's files.
 
-@@MODELRECORDS@@
+The envelope is compressed by (1 + knee r + r^2)^(-1/4), with r the
+envelope's square over the saturated one's, so the output saturates at
+psat_dbm and the third-order products rise 3 dB per dB at low drive. Its
+output P1dB agrees with the transistors' within 0.35 dB at every corner
+(model bench, row model_p1db, against the extracted core):
+
+| corner | transistors' output P1dB (extracted) | model's output P1dB (model) | difference |
+|---|---|---|---|
+| tt | +10.35 dBm | +10.19 dBm | 0.17 dB |
+| slow_cold | +7.51 dBm | +7.24 dBm | 0.27 dB |
+| slow_hot | +8.36 dBm | +8.21 dBm | 0.15 dB |
+| fast_cold | +11.89 dBm | +11.55 dBm | 0.35 dB |
+| fast_hot | +12.57 dBm | +12.40 dBm | 0.17 dB |
+
+AM-AM and AM-PM of the model from `make amam`, and its two-tone figures from
+`make twotone` (two tones 100 MHz apart at 60 GHz), all model figures; the
+full curves and their method are in doc/model_records.md.
+
+| corner | output at -5 dBm in | compression at -5 dBm in | AM-PM at P1dB | AM-PM at -5 dBm in | OIP3 (lowest step) |
+|---|---|---|---|---|---|
+| tt | +12.88 dBm | 10.60 dB | -6.4 deg | -41.2 deg | +24.0 dBm |
+| slow_cold | +10.53 dBm | 7.88 dB | -2.8 deg | -15.8 deg | +19.3 dBm |
+| slow_hot | +11.06 dBm | 5.57 dB | -4.1 deg | -18.5 deg | +20.5 dBm |
+| fast_cold | +14.37 dBm | 14.94 dB | -10.0 deg | -67.9 deg | +24.1 dBm |
+| fast_hot | +14.72 dBm | 13.48 dB | -10.1 deg | -68.6 deg | +31.0 dBm, not settled |
+
+![AM-AM of the model at five corners](amam.png)
+
+The intercepts are not checked against the transistors, which were not run
+through two tones. At fast_hot the fitted knee is so sharp that the
+fifth-order products still add half a dB per dB 20 dB below P1dB, so its
+intercept is not settled at the lowest step.
 
 ## HBT stress at the rated input
 
-@@STRESS@@
+The stress bench (benches/stress.sp) switches the rated input of -5 dBm on
+within two carrier cycles, with the supply feed in place, and `make stress`
+holds it for 30 ns at every corner, six thermal time constants, on the
+extracted core. Each cell gives the peak collector-emitter and the peak
+collector-base voltage in volts, over the whole run from the switch-on. The
+extracted core joins Q1's eight devices per stage into two halves on the
+same nets, so one line stands for all of them.
+
+| HBT | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| stage 1 Q1 | 1.15 / 0.41 | 1.20 / 0.41 | 1.09 / 0.36 | 1.19 / 0.44 | 1.09 / 0.40 |
+| stage 1 Q2 | 1.50 / 0.68 | 1.23 / 0.37 | 1.25 / 0.47 | 1.79 / 0.94 | 1.78 / 1.01 |
+| stage 1 QR (replica, diode) | 0.84 / 0.00 | 0.88 / 0.00 | 0.81 / 0.00 | 0.86 / 0.00 | 0.79 / 0.00 |
+| stage 1 QM (cascode bias) | 1.91 / 1.11 | 2.00 / 1.17 | 1.82 / 1.06 | 1.97 / 1.15 | 1.78 / 1.03 |
+| stage 2 Q1 | 1.18 / 0.47 | 1.22 / 0.43 | 1.11 / 0.37 | 1.24 / 0.55 | 1.14 / 0.51 |
+| stage 2 Q2 | 1.66 / 0.87 | 1.34 / 0.49 | 1.28 / 0.53 | 2.15 / 1.35 | 2.03 / 1.30 |
+| stage 2 QR (replica, diode) | 0.86 / 0.00 | 0.90 / 0.00 | 0.83 / 0.00 | 0.88 / 0.00 | 0.81 / 0.00 |
+| stage 2 QM (cascode bias) | 1.92 / 1.11 | 2.02 / 1.17 | 1.84 / 1.07 | 1.99 / 1.16 | 1.80 / 1.04 |
+| stage 3 Q1 | 1.46 / 0.91 | 1.41 / 0.73 | 1.26 / 0.57 | 1.75 / 1.37 | 1.50 / 1.09 |
+| stage 3 Q2 | 3.09 / 2.52 | 2.43 / 1.75 | 2.49 / 1.84 | 4.03 / 3.12 | 3.85 / 3.39 |
+| stage 3 QR (replica, diode) | 0.90 / 0.00 | 0.93 / 0.00 | 0.89 / 0.00 | 0.91 / 0.00 | 0.85 / 0.00 |
+| stage 3 QM (cascode bias) | 1.95 / 1.13 | 2.05 / 1.19 | 1.87 / 1.09 | 2.02 / 1.17 | 1.83 / 1.06 |
+| highest mean current per emitter | 2.81 mA | 2.05 mA | 1.98 mA | 4.85 mA | 4.02 mA |
+
+The kit rates npn13G2 at a BVCEO (open base) of 1.4 V minimum and 1.6 V
+typical, a BVCBO of 3.8 V minimum and 4.8 V typical, and an ICMAX of 3.5 mA
+an emitter.
+
+- **Collector-base.** Every peak Vcb stays under BVCBO's 3.8 V minimum, the
+  highest being 3.39 V at stage 3's Q2 at fast_hot (row hbt_vcb, judged at
+  every corner on the bench's 8 ns hold).
+- **Collector-emitter.** No HBT here has an open base. Q2's base is held by
+  2 pF and the cascode bias, so its swing is bounded by the collector-base
+  junction, and its Vce passes BVCEO at every corner by design. Stage 3's Q2
+  also passes 3.8 V collector-emitter at fast_cold (4.03 V) and fast_hot
+  (3.85 V), while its Vcb stays at 3.12 and 3.39 V. Q1's base is fed from the
+  replica through its base coil; stage 3's Q1 reaches 1.41 to 1.75 V, above
+  BVCEO's 1.4 V minimum at every corner but slow_hot and above its 1.6 V
+  typical at fast_cold. QM sits at 1.78 to 2.05 V, the DC level of its Vbe
+  multiplier, above BVCEO at every corner, with its base fed through
+  9.1 kohm from its divider (cells/cascode_bias.sch).
+- **Current.** The mean current per emitter over the last 60 cycles passes
+  ICMAX at fast_cold (4.85 mA, stage 3's Q2) and fast_hot (4.02 mA, stage 3's
+  Q1). This row (hbt_current) is unmet and stays on the pending list.
 
 ## DC power under drive
 
-@@DCDRIVE@@
+At the rated input the supply current rises with the drivers and stage 3
+in class-AB, so the DC power from VCC (reference included) is well above its
+idle figure. From `make stress` at the end of the 30 ns hold (extracted):
+
+| corner | no drive | at -5 dBm in |
+|---|---|---|
+| tt | 113.7 mW | 204.0 mW |
+| slow_cold | 80.4 mW | 137.0 mW |
+| slow_hot | 126.0 mW | 149.7 mW |
+| fast_cold | 99.8 mW | 350.6 mW |
+| fast_hot | 161.8 mW | 312.8 mW |
+
+The idle figures are the idle bench's (`signoff sim signoff/shurra.toml idle`).
+A supply for Shurra must deliver 130 mA at 2.7 V (fast_cold at the rated input).
 
 ## Area
 
