@@ -57,9 +57,11 @@ There is no enable, trim or digital control.
 | IREF | bias, current drawn out | 100 uA at 27 C drawn out of the pin, rising as absolute temperature to the power 1.5: I = 100 uA x ((T + 273.15) / 300.15)^1.5, so 77 uA at -20 C and 130 uA at 85 C |
 | GND | ground | the core's plane; the RF ports keep their own pad grounds (integration rules below) |
 
-IREF's law keeps the stage currents and gains close over temperature: with a
-constant reference the stages lose current where the replica's Vbe falls.
-Every bench draws IREF from the law above through benches/env.inc.
+The reference rises with temperature so that the stages' current rises
+too and holds their gain, which would otherwise fall as the HBTs' gm and
+current gain fall when hot. With this law S21 at 60 GHz moves 1.1 dB from
+-20 to 85 C at typical process (schematic, doc/design_notes.md, Gain
+spread). Every bench draws IREF by this law through benches/env.inc.
 
 ## Operating conditions and bench environment
 
@@ -277,9 +279,11 @@ shunt sit outside it.
   Keep stage 3's emitters and the output network's shunt returns beside the
   output's ground pads, as the core does, and the input's beside its own.
 - **Coils and networks.** The matching networks are part of the IP but lie
-  outside the drawn core. Their values are in netlist/networks.spice and the
-  coils must have a Q of 12 or more at 60 GHz. Wires from the core's ports to
-  the coils were estimated at 2 fF each (20 um of TopMetal2).
+  outside the drawn core. Their values are in netlist/networks.spice, and
+  every figure here is for coils of Q = 12 at 60 GHz (netlist/coil.spice);
+  coils of another Q, which move both gain and stability, must be run
+  through the benches again. Wires from the core's ports to the coils were
+  estimated at 2 fF each (20 um of TopMetal2).
 - **Supply.** The figures hold with VCC through 1 nH of bond wire and no
   decoupling off chip; the on-chip damper keeps the wire's ring down.
 - **Reference.** IREF must be drawn out at the law above, ramped with VCC.
@@ -300,8 +304,8 @@ scaled replica bias for each stage.
 | cascode base (gate) | decoupled with 5 pF | held by a Vbe multiplier behind 30 ohm, with a local 2 pF cap_cmim at each Q2 base | Q2's swing is then bounded by BVCBO (3.8 V minimum) rather than BVCEO (1.4 V minimum); a resistive base alone made every stage oscillate |
 | lines and stubs | coplanar waveguides | lumped coils with Q = 12, outside the core | the kit has no line or inductor model; the coils are the project's own model |
 | capacitors | metal-metal fingers | cap_cmim | the kit's MIM capacitor |
-| output stage | same device as the drivers | 32-emitter cascode with a harmonic short | more current for P1dB, and a lower harmonic voltage at Q2's collector for its Vcb rating |
-| supply | 2 V | 2.3 to 2.7 V | headroom of two stacked HBTs |
+| stage bias | three identical stages | three identical cascode cells at 7, 10 and 22 mA, and a 90 fF harmonic short at stage 3's collector | stage 3 carries the current the output P1dB needs, and the short lowers the harmonic voltage at its Q2's collector for the Vcb rating |
+| supply | 2 V | 2.3 to 2.7 V | the specification's range; Q2's base is held near 1.9 V |
 | bias reference | a current | a current rising as absolute temperature to the 1.5 | keeps gain and P1dB within the limits at both temperature ends |
 
 ## Open items
