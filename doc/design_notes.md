@@ -384,6 +384,24 @@ typical, against 0.22 dB for the model) than a curve whose knee also fits
 the top steps. `make fit` took 33 s of wall time, most of it the transistor
 transients. These parameters are the ones in model/corners.spice.
 
+### Planted faults
+`signoff run signoff/shurra.toml --only faults` caught both circuit faults:
+no_q2_base_cap on rollett_k, and ob3_stage2_size on op1db at slow_cold
+(+3.84 dBm against +4 dBm). `signoff run signoff/pa_core.toml` catches the
+layout fault no_base_cap_via on LVS. The second circuit fault had to move a
+figure the model is fitted to, so it sits in stage 3's bias. Halving Mob3,
+stage 3's feed in the reference mirror (111 of 221 fingers, schematic and
+layout alike), failed no row: stage 3 idled at 11.45 mA, and the output P1dB
+read +4.20, +6.94, +9.61, +13.02 and +12.77 dBm at slow_cold, slow_hot, tt,
+fast_cold and fast_hot, higher than unfaulted at the fast corners. The
+planted slip gives Mob3 the 99 fingers of Mob2 beside it, a copy-paste
+slip; stage 3 then idles at 10.22 mA and op1db fails at slow_cold by
+0.16 dB, a narrow catch. Stage 1's 69 fingers gave +5.40 dBm at slow_cold
+and were not caught, and edits of the built netlist alone at slow_cold (170,
+140 and 85 fingers: +6.29, +5.26 and +3.92 dBm) put the bottom of the curve
+near 85 to 99 fingers. Each fault's build takes about 70 s, and the op1db
+rerun at five corners about 127 s.
+
 ## Records on the schematic
 
 These are the closing records of the schematic stage, before the core was
