@@ -398,9 +398,12 @@ proc amam::table {title names rows} {
     return [join $lines \n]
 }
 
-proc amam::main {arguments} {
+# Run a sweep (the namespace whose runCorner and writeRecord do the work and
+# whose output names the folder) at the chosen corners, every corner of the
+# library by default, and print the table of figures; returns the number of
+# corners that failed
+proc amam::sweepCorners {sweep names title arguments} {
     variable corners
-    variable output
     set library [readCorners $corners]
     set chosen [expr {[llength $arguments] ? $arguments : [dict keys $library]}]
     foreach corner $chosen {
@@ -410,27 +413,34 @@ proc amam::main {arguments} {
     }
 
     # A corner that fails is reported and the rest still run
-    set names {gain_db ip1db_dbm op1db_dbm pout_rated_dbm compression_rated_db ampm_p1db_deg ampm_rated_deg}
+    set output [set ${sweep}::output]
     set rows {}
     set failed 0
     foreach corner $chosen {
         if {[catch {
-            set result [runCorner [file join $output $corner] $corner [dict get $library $corner]]
-            writeRecord [file join $output $corner.txt] $corner $result
+            set result [${sweep}::runCorner [file join $output $corner] $corner \
+                [dict get $library $corner]]
+            ${sweep}::writeRecord [file join $output $corner.txt] $corner $result
             set row [list $corner]
             foreach name $names {
                 lappend row [dict get $result figures $name]
             }
             lappend rows $row
         } message]} {
-            puts stderr "amam $corner: $message"
+            puts stderr "$sweep $corner: $message"
             lappend rows [list $corner failed]
             incr failed
         }
     }
-    puts [table "Shurra behavioural model, AM-AM and AM-PM at 60 GHz, rated input $amam::rated dBm" \
-        $names $rows]
+    puts [table $title $names $rows]
     return $failed
+}
+
+proc amam::main {arguments} {
+    variable rated
+    return [sweepCorners amam \
+        {gain_db ip1db_dbm op1db_dbm pout_rated_dbm compression_rated_db ampm_p1db_deg ampm_rated_deg} \
+        "Shurra behavioural model, AM-AM and AM-PM at 60 GHz, rated input $rated dBm" $arguments]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -349,37 +349,10 @@ proc twotone::writeRecord {path corner result} {
 }
 
 proc twotone::main {arguments} {
-    variable output
-    set library [amam::readCorners $amam::corners]
-    set chosen [expr {[llength $arguments] ? $arguments : [dict keys $library]}]
-    foreach corner $chosen {
-        if {![dict exists $library $corner]} {
-            fail "no corner $corner in $amam::corners (has [dict keys $library])"
-        }
-    }
-
-    # A corner that fails is reported and the rest still run
-    set names {pin_dbm tone_dbm im3_dbc slope oip3_dbm near_pin_dbm near_oip3_dbm}
-    set rows {}
-    set failed 0
-    foreach corner $chosen {
-        if {[catch {
-            set result [runCorner [file join $output $corner] $corner [dict get $library $corner]]
-            writeRecord [file join $output $corner.txt] $corner $result
-            set row [list $corner]
-            foreach name $names {
-                lappend row [dict get $result figures $name]
-            }
-            lappend rows $row
-        } message]} {
-            puts stderr "twotone $corner: $message"
-            lappend rows [list $corner failed]
-            incr failed
-        }
-    }
-    puts [amam::table "Shurra behavioural model, two tones at 59.95 and 60.05 GHz,\
-        read 20 dB (near_ 10 dB) below the input P1dB, pin_dbm both tones together" $names $rows]
-    return $failed
+    return [amam::sweepCorners twotone \
+        {pin_dbm tone_dbm im3_dbc slope oip3_dbm near_pin_dbm near_oip3_dbm} \
+        "Shurra behavioural model, two tones at 59.95 and 60.05 GHz, read 20 dB\
+        (near_ 10 dB) below the input P1dB, pin_dbm both tones together" $arguments]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
