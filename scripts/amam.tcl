@@ -128,10 +128,16 @@ proc amam::levels {inputPoint} {
         fail [format "an input P1dB of %.2f dBm leaves no room for steps below the\
             rated %.1f dBm" $inputPoint $rated]
     }
-    set count [expr {int(ceil(($rated - $lowest) / $spacing - 1e-9))}]
+    return [ladder $rated $lowest $spacing]
+}
+
+# Levels spacing apart from top down to the first at or below bottom,
+# lowest first
+proc amam::ladder {top bottom spacing} {
+    set count [expr {int(ceil(($top - $bottom) / $spacing - 1e-9))}]
     set levels {}
     for {set index $count} {$index >= 0} {incr index -1} {
-        lappend levels [expr {$rated - $index * $spacing}]
+        lappend levels [expr {$top - $index * $spacing}]
     }
     return $levels
 }

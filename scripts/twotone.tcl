@@ -277,13 +277,7 @@ proc twotone::levels {inputPoint} {
     variable spacing
     variable span
     variable above
-    set top [expr {round($inputPoint) + $above}]
-    set count [expr {int(ceil(($top - ($inputPoint - $span)) / $spacing - 1e-9))}]
-    set levels {}
-    for {set index $count} {$index >= 0} {incr index -1} {
-        lappend levels [expr {$top - $index * $spacing}]
-    }
-    return $levels
+    return [amam::ladder [expr {round($inputPoint) + $above}] [expr {$inputPoint - $span}] $spacing]
 }
 
 proc twotone::schedule {levels} {
