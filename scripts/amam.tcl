@@ -284,20 +284,7 @@ proc amam::curve {steps} {
 # rated input
 proc amam::figures {steps} {
     variable rated
-    if {[llength $steps] < 3} {
-        fail "[llength $steps] steps, a curve needs three at least"
-    }
-    foreach step $steps {
-        foreach key {step scheduled pin pout phase} {
-            if {![dict exists $step $key]} {
-                fail "a step has no $key"
-            }
-            set value [dict get $step $key]
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                fail "a step's $key is \"$value\""
-            }
-        }
-    }
+    compression::checkFields $steps {step scheduled pin pout phase} "a curve"
     set steps [lsort -command compression::comparePower $steps]
     set rows [curve $steps]
     set pins [lmap row $rows {lindex $row 0}]

@@ -377,6 +377,25 @@ proc compression::inputCompressionPoint {steps smallSignalGain} {
         the lowest step over the [llength $steps] steps"
 }
 
+# Refuse fewer than three steps, or a step whose keys are not all finite
+# numbers; what names the user of the steps in the message
+proc compression::checkFields {steps keys what} {
+    if {[llength $steps] < 3} {
+        fail "[llength $steps] steps, $what needs three at least"
+    }
+    foreach step $steps {
+        foreach key $keys {
+            if {![dict exists $step $key]} {
+                fail "a step has no $key"
+            }
+            set value [dict get $step $key]
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                fail "a step's $key is \"$value\""
+            }
+        }
+    }
+}
+
 # Largest value of a vector between two times, end points included
 proc compression::peak {times values start end} {
     set peak -Inf

@@ -153,19 +153,8 @@ proc model::response {parameters pin rsource rload} {
 }
 
 proc model::checkSteps {steps} {
-    if {[llength $steps] < 3} {
-        fail "[llength $steps] compression steps, the fit needs three at least"
-    }
+    compression::checkFields $steps {pin pout phase} "the fit"
     foreach step $steps {
-        foreach key {pin pout phase} {
-            if {![dict exists $step $key]} {
-                fail "a compression step has no $key"
-            }
-            set value [dict get $step $key]
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                fail "a compression step's $key is \"$value\""
-            }
-        }
         if {[dict get $step pin] <= 0 || [dict get $step pout] <= 0} {
             fail "a compression step has no power (pin [dict get $step pin] W,\
                 pout [dict get $step pout] W)"

@@ -200,20 +200,7 @@ proc twotone::measure {schedule rawPath} {
 # steps either side (one side at the ends), and oip3_dbm is that tone plus
 # half its distance above the product.
 proc twotone::rows {steps} {
-    if {[llength $steps] < 3} {
-        fail "[llength $steps] steps, a sweep needs three at least"
-    }
-    foreach step $steps {
-        foreach key {step pin tone_low tone_high im3_low im3_high} {
-            if {![dict exists $step $key]} {
-                fail "a step has no $key"
-            }
-            set value [dict get $step $key]
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                fail "a step's $key is \"$value\""
-            }
-        }
-    }
+    compression::checkFields $steps {step pin tone_low tone_high im3_low im3_high} "a sweep"
     set steps [lsort -command compression::comparePower $steps]
 
     set table {}
