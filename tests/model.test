@@ -157,5 +157,15 @@ test model-recovered {the model's own steps, run in ngspice, give back its param
         [fixture::near [expr {[dict get $lowest pdc] / 2.5}] 0.045 1e-6]
 } -result {ok ok ok ok ok}
 
+test bench-outside-signoff {the bench run without signoff's settings exits non-zero} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set code [catch {exec [info nameofexecutable] [file join $fixture::root scripts model_bench.tcl] 2>@1} output]
+    array set ::env $saved
+    list $code [string match "*SIGNOFF_HEADER is not set*" $output]
+} -result {1 1}
+
 fixture::cleanup
 cleanupTests
