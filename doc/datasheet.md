@@ -305,7 +305,7 @@ scaled replica bias for each stage.
 | lines and stubs | coplanar waveguides | lumped coils with Q = 12, outside the core | the kit has no line or inductor model; the coils are the project's own model |
 | capacitors | metal-metal fingers | cap_cmim | the kit's MIM capacitor |
 | stage bias | three identical stages | three identical cascode cells at 7, 10 and 22 mA, and a 90 fF harmonic short at stage 3's collector | stage 3 carries the current the output P1dB needs, and the short lowers the harmonic voltage at its Q2's collector for the Vcb rating |
-| supply | 2 V | 2.3 to 2.7 V | the specification's range; Q2's base is held near 1.9 V |
+| supply | 2 V | 2.3 to 2.7 V | the specification's range; Q2's base is held at 1.8 to 2.05 V (the stress table's QM) |
 | bias reference | a current | a current rising as absolute temperature to the 1.5 | keeps gain and P1dB within the limits at both temperature ends |
 
 ## Open items
