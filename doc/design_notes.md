@@ -331,6 +331,20 @@ over 3.5 mA at the fast corners, lower than on the schematic (5.13 and
 4.46 mA) but still over; the three attempts of the schematic stage are
 recorded below, and the row stays in signoff/pending with these figures.
 
+`make stress` holds the same input for 30 ns at every corner (extracted, the
+per-HBT table is in the datasheet). Vcb moves by at most 0.02 V against the
+8 ns hold, the current per emitter rises to 4.85 mA at fast_cold and
+4.02 mA at fast_hot, and the DC power to 350.6 and 312.8 mW. The long hold
+also prints every HBT's Vce, which no row holds. Stage 3's Q2 reaches 4.03 V
+collector-emitter at fast_cold and 3.85 V at fast_hot while its Vcb stays at
+3.12 and 3.39 V, stage 3's Q1 passes BVCEO's 1.4 V minimum at four corners
+(1.75 V at fast_cold), and QM, whose base sees 9.1 kohm from its divider,
+sits at 1.78 to 2.05 V at every corner. None of these bases is open, so we
+judge them on Vcb against BVCBO, as the rows do; the datasheet prints each
+against both ratings and says so. A lower QM voltage would need a second
+diode in the cascode bias and a new drawing of the core, which was not
+attempted.
+
 ### DC power over mismatch
 `make mismatch` (idle bench, 200 fixed seeds at typical, on the extracted core
 with the joined HBTs split as drawn, `-D extraction=drawn`): mean 112.63 mW,
