@@ -332,7 +332,7 @@ over 3.5 mA at the fast corners, lower than on the schematic (5.13 and
 recorded below, and the row stays in signoff/pending with these figures.
 
 `make stress` holds the same input for 30 ns at every corner (extracted, the
-per-HBT table is in the datasheet). Vcb moves by at most 0.02 V against the
+per-HBT table is in the datasheet). Vcb moves by at most 0.03 V against the
 8 ns hold, the current per emitter rises to 4.85 mA at fast_cold and
 4.02 mA at fast_hot, and the DC power to 350.6 and 312.8 mW. The long hold
 also prints every HBT's Vce, which no row holds. Stage 3's Q2 reaches 4.03 V
