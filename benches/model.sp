@@ -20,6 +20,11 @@ Xsource emf rfin 0 stepped_source
 Vsupply supply 0 {vdd}
 Rload rfout 0 {rload}
 
+* The sign-off's reltol of 1e-4 leaves the model's compressed output about
+* 0.03 dB high (P1dB at slow_cold), so the model alone runs tighter, as the
+* AM-AM and two-tone decks do.
+.options reltol=1e-6 trtol=1e3
+
 .control
 set num_threads=1
 save v(emf) v(rfout) v(supply) i(vsupply)

@@ -74,7 +74,7 @@ a row says extracted.
      - Gain, centre and bandwidth from each corner's S-parameters, saturation
        and knee from a fit over that corner's eight transistor steps.
      - model bench (scripts/model_bench.tcl), row model_p1db at every
-       corner on the extracted core (0.14 to 0.33 dB); tests/model.test
+       corner on the extracted core (0.19 to 0.38 dB); tests/model.test
    * - R8
      - Stage 2 at 7 mA tops out near 2.4 mW and compresses before stage 3.
      - minor

@@ -48,7 +48,7 @@ behavioural model with it.
 | saturated output power (stretch) | +9 dBm at least | +12.69 dBm |
 | peak PAE (stretch) | 10 % at least | 11.6 % |
 | DC power, no drive | 130 mW at most | 113.7 mW |
-| model's output P1dB against the transistors' | within 1 dB | 0.17 dB (+10.19 against +10.35 dBm) |
+| model's output P1dB against the transistors' | within 1 dB | 0.20 dB (+10.15 against +10.35 dBm) |
 
 Every row holds at all five corners on the extracted core except the current
 per emitter at the rated input of -5 dBm, which reaches 4.75 mA at fast_cold

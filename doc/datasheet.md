@@ -113,7 +113,7 @@ transistors.
 | lowest Q1 collector-base voltage at idle | V | 0 at least | 0.167 | 0.189 | 0.102 | 0.218 | 0.144 |
 | highest Vcb of any HBT at -5 dBm in, 8 ns hold | V | 3.8 at most | 2.50 | 1.72 | 1.84 | 3.12 | 3.39 |
 | highest current per emitter at -5 dBm in, 8 ns hold | mA | 3.5 at most | 2.82 | 2.05 | 1.98 | **4.75** | **3.98** |
-| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.17 | 0.27 | 0.15 | 0.35 | 0.17 |
+| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.20 | 0.31 | 0.19 | 0.38 | 0.19 |
 
 Over 20 fixed mismatch seeds at typical, abs(S21) at 60 GHz stays between
 27.04 and 29.66 dB. The DC power over the same seeds reads 108.3 to
@@ -168,16 +168,16 @@ to 110 GHz, `make touchstone` writes the extracted core's files.
 The envelope is compressed by (1 + knee r + r^2)^(-1/4), with r the
 envelope's square over the saturated one's, so the output saturates at
 psat_dbm and the third-order products rise 3 dB per dB at low drive. Its
-output P1dB agrees with the transistors' within 0.35 dB at every corner
+output P1dB agrees with the transistors' within 0.38 dB at every corner
 (model bench, row model_p1db, against the extracted core):
 
 | corner | transistors' output P1dB (extracted) | model's output P1dB (model) | difference |
 |---|---|---|---|
-| tt | +10.35 dBm | +10.19 dBm | 0.17 dB |
-| slow_cold | +7.51 dBm | +7.24 dBm | 0.27 dB |
-| slow_hot | +8.36 dBm | +8.21 dBm | 0.15 dB |
-| fast_cold | +11.89 dBm | +11.55 dBm | 0.35 dB |
-| fast_hot | +12.57 dBm | +12.40 dBm | 0.17 dB |
+| tt | +10.35 dBm | +10.15 dBm | 0.20 dB |
+| slow_cold | +7.51 dBm | +7.20 dBm | 0.31 dB |
+| slow_hot | +8.36 dBm | +8.17 dBm | 0.19 dB |
+| fast_cold | +11.89 dBm | +11.52 dBm | 0.38 dB |
+| fast_hot | +12.57 dBm | +12.37 dBm | 0.19 dB |
 
 AM-AM and AM-PM of the model from `make amam`, and its two-tone figures from
 `make twotone` (two tones 100 MHz apart at 60 GHz), all model figures; the

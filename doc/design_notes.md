@@ -219,7 +219,7 @@ frequency. The test that runs the compiled model through its own steps with
 a centre 1.5 GHz above the carrier fitted an AM-PM 1.4 degrees larger than
 the 40 degrees it was given, while saturation and knee came back within
 0.05 dB and 5 %. The fitted centres lie 0.1 to 2.6 GHz from 60 GHz, and the
-model's P1dB, the figure it is held to, stays within 0.33 dB of the
+model's P1dB, the figure it is held to, stays within 0.38 dB of the
 transistors', so the form was kept and the test holds AM-PM to 2 degrees.
 
 ### Third-order products of Rapp's curve
@@ -384,18 +384,18 @@ transistor run's own steps:
 
 | corner | gain | centre | bandwidth | psat | knee | AM-PM | fit rms | transistor P1dB | model P1dB | error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 28.48 dB | 60.08 GHz | 18.81 GHz | +12.93 dBm | 0.220 | -58.4 deg | 0.066 dB | +10.35 dBm | +10.19 dBm | 0.17 dB |
-| slow_cold | 23.49 dB | 58.73 GHz | 17.71 GHz | +10.78 dBm | 0.509 | -27.0 deg | 0.074 dB | +7.51 dBm | +7.24 dBm | 0.27 dB |
-| slow_hot | 21.86 dB | 57.62 GHz | 18.70 GHz | +11.58 dBm | 0.429 | -40.8 deg | 0.050 dB | +8.36 dBm | +8.21 dBm | 0.15 dB |
-| fast_cold | 34.58 dB | 62.62 GHz | 19.22 GHz | +14.44 dBm | 0.219 | -81.8 deg | 0.141 dB | +11.89 dBm | +11.55 dBm | 0.35 dB |
-| fast_hot | 33.26 dB | 61.41 GHz | 20.70 GHz | +14.71 dBm | 0.048 | -86.5 deg | 0.085 dB | +12.57 dBm | +12.40 dBm | 0.17 dB |
+| tt | 28.48 dB | 60.08 GHz | 18.81 GHz | +12.93 dBm | 0.220 | -58.4 deg | 0.066 dB | +10.35 dBm | +10.15 dBm | 0.20 dB |
+| slow_cold | 23.49 dB | 58.73 GHz | 17.71 GHz | +10.78 dBm | 0.509 | -27.0 deg | 0.074 dB | +7.51 dBm | +7.20 dBm | 0.31 dB |
+| slow_hot | 21.86 dB | 57.62 GHz | 18.70 GHz | +11.58 dBm | 0.429 | -40.8 deg | 0.050 dB | +8.36 dBm | +8.17 dBm | 0.19 dB |
+| fast_cold | 34.58 dB | 62.62 GHz | 19.22 GHz | +14.44 dBm | 0.219 | -81.8 deg | 0.141 dB | +11.89 dBm | +11.52 dBm | 0.38 dB |
+| fast_hot | 33.26 dB | 61.41 GHz | 20.70 GHz | +14.71 dBm | 0.048 | -86.5 deg | 0.085 dB | +12.57 dBm | +12.37 dBm | 0.19 dB |
 
 Gain is the peak of the model's band shape, set so that its |S21| at 60 GHz
 is the transistors'. Transistor P1dB is the extracted core's, model P1dB the
 model's, both read by scripts/compression.tcl from the same eight steps. The
-model reads 0.15 to 0.35 dB low at every corner, because the transistors
+model reads 0.19 to 0.38 dB low at every corner, because the transistors
 compress more gradually below their 1 dB point (0.36 dB at 4 dB below it at
-typical, against 0.22 dB for the model) than a curve whose knee also fits
+typical, against 0.25 dB for the model) than a curve whose knee also fits
 the top steps. `make fit` took 33 s of wall time, most of it the transistor
 transients. These parameters are the ones in model/corners.spice.
 
