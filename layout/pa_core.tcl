@@ -4,6 +4,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists build]} {set build [file join $root build layout]}
 set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
 file mkdir [file join $build devices]
+
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temp folder, so two builds side by side (the fault copies) clashed
+# there; each build keeps its own.
+set env(TMPDIR) [file join $build tmp]
+file mkdir $env(TMPDIR)
 gds readonly true
 gds rescale false
 snap internal

@@ -235,19 +235,20 @@ slightly better (rms 0.050 to 0.141 dB against 0.054 to 0.151 dB), moves no
 model P1dB by more than 0.03 dB, and its products rise 3 dB per dB at low
 drive.
 
-### A fault build with the last layout in it
+### Fault builds side by side
 One `signoff run signoff/shurra.toml` with both circuit faults built side by
 side failed the build of no_q2_base_cap: its LVS found Q2's base
-capacitors in the layout but not in the patched schematic. The same build
-alone in a copy, two builds side by side by hand, and a second run of the
-faults group each passed, so the cause was not caught in the act. The
-layout rule left the previous GDS in place and only tested that a GDS
-existed, so a Magic run that stopped before `gds write` (for example on a
-line that KLayout wrote to stderr, which Tcl's exec takes as an error)
-would have passed the old, unpatched layout on. Fix: the rule removes the
-GDS before Magic runs and prints Magic's log when none is written, and the
-device generator ignores KLayout's stderr but fails when KLayout writes no
-device.
+capacitors in the layout but not in the patched schematic. The layout rule
+left the previous GDS in place and only tested that a GDS existed, so a
+Magic run that stopped before `gds write` passed the old, unpatched layout
+on. With the rule changed to remove the GDS before Magic runs and to fail
+when none is written, a later CI run showed the cause: the kit's KLayout
+PCell library writes each preprocessed module to a fixed name in the temp
+folder (via_stack_code_pre.py) and removes it after use, so the device
+generation of two builds at once read and removed each other's file. Fix:
+layout/pa_core.tcl gives its KLayout runs their own temp folder under the
+build folder, and the device generator ignores KLayout's stderr but fails
+when KLayout writes no device.
 
 ## Records on the extracted core
 
