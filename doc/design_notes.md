@@ -260,7 +260,7 @@ capacitor of the extraction, coupling included), and 113.69 mW of DC power at
 typical for the core alone with its coils (benches/core_idle.sp, row
 core_pdc). `.ci/run` in a fresh clone with an empty HOME, which draws and
 extracts the core, runs the 148 Tcl tests and both configurations with
-their three faults and the model bench at every corner, took 347 s of wall
+their three faults and the model bench at every corner, took 377 s of wall
 time on this machine (8 cores) on 2026-12-22.
 
 ### Every corner
