@@ -2,7 +2,9 @@
 
 .include env.inc
 
-Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref 0 pa_core
+Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref
++ vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub pa_core
+Xreturns vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub core_returns
 
 * the coils that carry DC, as the matching networks place them
 Xbase1 b1 bias1 coil ind={lstub2}

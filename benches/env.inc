@@ -1,18 +1,26 @@
-* Shurra bench environment: the chip's supply feed, port grounds, pads and reference
+* Shurra bench environment: the die's supply feed, grounds, lines, pads and reference
 *
-* Every bench of the whole amplifier instantiates this once. Node 0 is the
-* core's ground plane; supply is the ideal source the bench provides.
+* Every bench of the whole amplifier instantiates bench_env once, and the
+* top level takes its core as pa_core_wired. Node 0 is the die's ground
+* plane; supply is the ideal source the bench provides.
 
-.subckt bench_env supply vcc rfin rfout gin gout gret iref ramp=0
+* Returns of the core's grounds to the plane: each ground is its own net and
+* pin, on its own vias. make ground sweeps ldevice and ldecap.
+.param ldevice=5p ldecap=5p lreturn=5p rreturn=20m
+
+.subckt bench_env supply vcc rfin rfout gin gout gret iref
++ vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub ramp=0
 
 Xfeed supply vcc supply_feed
 
-* each RF port's pad ground, joined to the core's plane through the pad vias;
+* each RF port's pad ground, joined to the plane through the pad vias;
 * gret is 0 except where a bench inserts a shared return
 Lgin gin gin_via 10p
 Rgin gin_via gret 20m
 Lgout gout gout_via 10p
 Rgout gout_via gret 20m
+
+Xreturns vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub core_returns
 
 * pad capacitance at both RF pads
 Xpadin rfin gin cparasitic c=30f
@@ -20,6 +28,58 @@ Xpadout rfout gout cparasitic c=30f
 
 Xiref iref iref_source ramp={ramp}
 .ends bench_env
+
+* device grounds (emitters, held bases, bias), decoupling grounds (vccd
+* decaps), the VCC decoupling and damper, and the substrate
+.subckt core_returns vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub
+Xvss1 vss1 ground_return ind={ldevice}
+Xvss2 vss2 ground_return ind={ldevice}
+Xvss3 vss3 ground_return ind={ldevice}
+Xvssdec1 vssdec1 ground_return ind={ldecap}
+Xvssdec2 vssdec2 ground_return ind={ldecap}
+Xvssdec3 vssdec3 ground_return ind={ldecap}
+Xvssb vssb ground_return ind={lreturn}
+Xvsub vsub ground_return ind={lreturn}
+.ends core_returns
+
+.subckt ground_return net ind=5p
+Lreturn net via {ind}
+Rreturn via 0 {rreturn}
+.ends ground_return
+
+* Lines inside the drawn core from each pin to what it feeds, which Magic's
+* extraction leaves out: the partial self-inductance of a strap of length
+* l, width w and thickness t (um), mutual terms left out. Every line is
+* TopMetal2, 3 um thick. The vccd and bias pins hold their decoupling, so
+* their lines are the few um from the coil's landing to the decap; the
+* DC run beyond it, to the feed resistor, carries little RF and is not
+* modelled. iref carries DC alone.
+.func lstrap(l, w, t) {0.2e-12*l*(ln(2*l/(w + t)) + 0.5 + 0.2235*(w + t)/l)}
+.param lline_b={lstrap(54, 4.5, 3)}
+.param lline_c={lstrap(26, 8, 3)}
+.param lline_bias={lstrap(15, 4, 3)}
+.param lline_vccd={lstrap(15, 5, 3)}
+.param lline_vcc={lstrap(190, 8, 3)}
+
+.subckt pa_core_wired b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref
++ vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub
+Lb1 b1 b1_line {lline_b}
+Lc1 c1 c1_line {lline_c}
+Lbias1 bias1 bias1_line {lline_bias}
+Lvccd1 vccd1 vccd1_line {lline_vccd}
+Lb2 b2 b2_line {lline_b}
+Lc2 c2 c2_line {lline_c}
+Lbias2 bias2 bias2_line {lline_bias}
+Lvccd2 vccd2 vccd2_line {lline_vccd}
+Lb3 b3 b3_line {lline_b}
+Lc3 c3 c3_line {lline_c}
+Lbias3 bias3 bias3_line {lline_bias}
+Lvccd3 vccd3 vccd3_line {lline_vccd}
+Lvcc vcc vcc_line {lline_vcc}
+Xcore b1_line c1_line bias1_line vccd1_line b2_line c2_line bias2_line vccd2_line
++ b3_line c3_line bias3_line vccd3_line vcc_line iref
++ vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub pa_core
+.ends pa_core_wired
 
 * VCC's bond wire from the ideal supply, no closer off-chip decoupling
 .subckt supply_feed supply vcc
@@ -41,3 +101,9 @@ Rref iref 0 10meg
 Xtwin r 0 0 rppd w=10u l=0.89u b=0
 Itwin 0 r 1m
 .ends rdamp_twin
+
+* Rated maximum input, dBm available from 50 ohm, for the stress and
+* ruggedness benches: 10 dB or more above the typical input P1dB (row
+* rated_margin), low enough that stage 3 stays within ICMAX at the fast
+* corners
+.param prated=-6

@@ -6,8 +6,8 @@
 .include ../netlist/shurra.spice
 .include env.inc
 
-Xdut rfin rfout vcc iref 0 gin shurra
-Xenv supply vcc rfin rfout gin gout 0 iref bench_env ramp=100n
+Xdut rfin rfout vcc iref gin vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub shurra
+Xenv supply vcc rfin rfout gin gout 0 iref vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub bench_env ramp=100n
 Vsupply supply 0 pwl(0 0 100n {vdd})
 Rsource rfin gin 50
 Rload rfout gout 50

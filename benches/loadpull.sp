@@ -18,7 +18,9 @@
 .include steps.inc
 .include env.inc
 
-Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 supply iref 0 pa_core
+Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 supply iref
++ vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub pa_core_wired
+Xreturns vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub core_returns
 Vsupply supply 0 {vdd}
 Xiref iref iref_source
 

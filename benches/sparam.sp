@@ -6,8 +6,8 @@
 .include ../netlist/shurra.spice
 .include env.inc
 
-Xdut rfin rfout vcc iref 0 gin shurra
-Xenv supply vcc rfin rfout gin gout gret iref bench_env
+Xdut rfin rfout vcc iref gin vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub shurra
+Xenv supply vcc rfin rfout gin gout gret iref vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub bench_env
 * return shared by both ports' pad grounds: none, except in make ground
 .param lshared=0
 Lshared gret 0 {lshared}
@@ -33,6 +33,8 @@ let s11 = db(s_1_1)
 let s12 = db(s_1_2)
 let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
 let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
+* Edwards-Sinsky mu of the load side: above 1 alone is enough for stability
+let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - (s_1_1*s_2_2 - s_1_2*s_2_1)*conj(s_1_1)) + mag(s_1_2*s_2_1))
 
 * indices on the sweep: 60 GHz is the point within tol of it (none leaves
 * the index at -1, which voids the run); each band runs from its first point
@@ -74,7 +76,19 @@ let s21_min_db = vecmin(s21[i58,i63])
 let s11_max_db = vecmax(s11[i58,i63])
 let s12_max_db = vecmax(s12[i30,i70])
 let k_min = vecmin(rollett)
+let mu_min = vecmin(mu)
 let delta_max = vecmax(delta)
+
+* where K is lowest, the first point if several tie
+let k_min_ghz = -1
+let i = 0
+while i le last
+  if rollett[i] le k_min
+    let k_min_ghz = ghz[i]
+    break
+  end
+  let i = i + 1
+end
 
 * -3 dB edges: first crossings of the peak less 3 dB, searched outward from 60 GHz
 let level = vecmax(s21) - 3
@@ -105,6 +119,6 @@ if s21[i60] >= level
   end
 end
 
-print s21_60g_db s21_min_db bw_low_ghz bw_high_ghz s11_max_db s12_max_db k_min delta_max
+print s21_60g_db s21_min_db bw_low_ghz bw_high_ghz s11_max_db s12_max_db k_min k_min_ghz mu_min delta_max
 .endc
 .end

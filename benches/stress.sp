@@ -6,9 +6,12 @@
 .include ../netlist/shurra.spice
 .include env.inc
 
-* rated maximum input, dBm available from 50 ohm: 12 dB above the typical input P1dB
-.param prated=-5
 .param rsource=50
+
+* load at 60 GHz: 50 ohm, or for the ruggedness record (make rugged) the
+* single-frequency equivalent of a reflection of magnitude load_gamma at
+* load_phase degrees, a resistor in series with a coil or a capacitor
+.param load_gamma=0 load_phase=0
 
 .param freq=60g
 .param period={1/freq}
@@ -30,10 +33,10 @@
 .csparam period={period}
 .csparam hold={hold}
 
-Xdut rfin rfout vcc iref 0 gin shurra
-Xenv supply vcc rfin rfout gin gout 0 iref bench_env
+Xdut rfin rfout vcc iref gin vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub shurra
+Xenv supply vcc rfin rfout gin gout 0 iref vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub bench_env
 Vsupply supply 0 {vdd}
-Rload rfout gout 50
+Xload rfout gout load_equivalent gamma={load_gamma} phase={load_phase} freq={freq}
 
 * source, returned to the input pad ground
 Venv env 0 pwl(0 0 {ton} 0 {ton+tramp} {emf_pk} {tstop} {emf_pk})
@@ -47,32 +50,48 @@ Xrdamp_twin rtwin rdamp_twin
 * moved Vcb by 0.15 %, the current by 0.46 % and the power by 0.27 % at fast_cold
 .option klu trtol=20
 
+.subckt load_equivalent a b gamma=0 phase=0 freq=60g
+.param gr={gamma*cos(phase*3.141592653589793/180)}
+.param gi={gamma*sin(phase*3.141592653589793/180)}
+.param den={(1 - gr)*(1 - gr) + gi*gi}
+.param rl={50*(1 - gr*gr - gi*gi)/den}
+.param xl={50*2*gi/den}
+.param omega={2*3.141592653589793*freq}
+* a reactance under a milliohm counts as none: 1 fH, or 1 uF in series
+Rload a m1 {rl}
+Lload m1 m2 {max(xl, 1e-3)/omega}
+Cload m2 b {xl < -1e-3 ? 1/(omega*(-xl)) : 1u}
+.ends load_equivalent
+
 .control
 set num_threads=1
 set numdgt=10
 
 * The core is simulated as extracted, where parallel HBTs are merged and lose
 * their names, so currents come from the coils around it. Per stage, from
-* cells/*.sch:
-*   Q1 (q1a to q1h, Nx = 2, 16 emitters): collector mid, base ba (a to d) or bb
+* cells/*.sch, every emitter but Q2's and QMa's on the stage's device ground:
+*   Q1 (q1a to q1h, Nx = 2, 16 emitters): collector mid, bases ba to bh
 *   Q2 (q2a and q2b, Nx = 8, 16 emitters): collector c<stage>, base casb, emitter mid
-*   QR (qra and qrb, Nx = 1): diode connected at ib<stage>
-*   QM (Nx = 1): collector ic<stage>, base mb
+*   QR (qra and qrb, Nx = 1): collector ib<stage>, bases bra and brb
+*   QMa (Nx = 1): collector ic<stage>, base mba, emitter mm
+*   QMb (Nx = 1): collector mm, base mbb
 * Q2 carries the collector coil's current and Q1 that plus Q2's base current,
 * read across Rdamp (cas to casb). QR carries its mirror output less Q1's base
-* current (the base coil's), and QM at most its mirror output; the mirror's
-* outputs share the supply current left after the collector coils in
+* current (the base coil's), and each QM at most its mirror output; the
+* mirror's outputs share the supply current left after the collector coils in
 * proportion to their fingers in cells/ref_mirror.sch (ob 69, 99, 221 and oc
-* 16, 20, 32 of 465).
+* 16, 20, 32 of 465). Q1's end devices, a and h, stand for the row.
 set hbts = ( )
 set q1s = ( )
+set biased = ( )
 foreach s 1 2 3
-  save v(xdut.c$s) v(xdut.xcore.ib$s) v(xdut.xcore.ic$s)
-  save v(xdut.xcore.xstage$s[0]_xcascode_mid) v(xdut.xcore.xstage$s[0]_xcascode_ba)
-  save v(xdut.xcore.xstage$s[0]_xcascode_bb) v(xdut.xcore.xstage$s[0]_xcascode_casb)
-  save v(xdut.xcore.xstage$s[0]_cas) v(xdut.xcore.xstage$s[0]_xcasbias_mb)
-  set hbts = ( $hbts s$s[0]_q1a s$s[0]_q1e s$s[0]_q2 s$s[0]_qr s$s[0]_qm )
-  set q1s = ( $q1s s$s[0]_q1a s$s[0]_q1e )
+  set stage = xdut.xcore.xcore.xstage$s[0]
+  save v($stage[0]_xcascode_mid) v($stage[0]_xcascode_ba) v($stage[0]_xcascode_bh)
+  save v($stage[0]_xcascode_casb) v($stage[0]_cas) v($stage[0]_xbias_bra)
+  save v($stage[0]_xcasbias_mm) v($stage[0]_xcasbias_mba) v($stage[0]_xcasbias_mbb)
+  set hbts = ( $hbts s$s[0]_q1a s$s[0]_q1h s$s[0]_q2 s$s[0]_qr s$s[0]_qma s$s[0]_qmb )
+  set q1s = ( $q1s s$s[0]_q1a s$s[0]_q1h )
+  set biased = ( $biased s$s[0]_qma s$s[0]_qmb )
 end
 save l.xdut.xinter1.xcollector.lcoil#branch l.xdut.xinter2.xcollector.lcoil#branch l.xdut.xout.xchoke.lcoil#branch
 save l.xdut.xin.xstub2.lcoil#branch l.xdut.xinter1.xbase.lcoil#branch l.xdut.xinter2.xbase.lcoil#branch
@@ -104,8 +123,7 @@ let n_ok = n_ok + length(ib_q1_s1) + length(ib_q1_s2) + length(ib_q1_s3)
 let i_mirror = i_mirror - ic_coil_s1 - ic_coil_s2 - ic_coil_s3
 
 * waveforms: vcb_<hbt> and vce_<hbt> (V); ic_<hbt>_ma, the mean collector
-* current per emitter over the window (mA). Every emitter but Q2's is on the
-* core's ground, node 0 here.
+* current per emitter over the window (mA)
 foreach s 1 2 3
   let nb = 69
   let nc = 16
@@ -117,28 +135,34 @@ foreach s 1 2 3
     let nb = 221
     let nc = 32
   end
-  let mid = v(xdut.xcore.xstage$s[0]_xcascode_mid)
-  let casb = v(xdut.xcore.xstage$s[0]_xcascode_casb)
-  let ib2 = (v(xdut.xcore.xstage$s[0]_cas) - casb)/rdamp*1000
+  set stage = xdut.xcore.xcore.xstage$s[0]
+  let vss = v(vss$s)
+  let mid = v($stage[0]_xcascode_mid)
+  let casb = v($stage[0]_xcascode_casb)
+  let mm = v($stage[0]_xcasbias_mm)
+  let ib2 = (v($stage[0]_cas) - casb)/rdamp*1000
   meas tran ib_q2_s$s[0] avg ib2 from=$&tavg to=$&tstop
   let n_ok = n_ok + length(ib_q2_s$s[0])
 
-  let vcb_s$s[0]_q1a = mid - v(xdut.xcore.xstage$s[0]_xcascode_ba)
-  let vcb_s$s[0]_q1e = mid - v(xdut.xcore.xstage$s[0]_xcascode_bb)
+  let vcb_s$s[0]_q1a = mid - v($stage[0]_xcascode_ba)
+  let vcb_s$s[0]_q1h = mid - v($stage[0]_xcascode_bh)
   let vcb_s$s[0]_q2 = v(xdut.c$s) - casb
-  let vcb_s$s[0]_qr = v(xdut.xcore.ib$s) - v(xdut.xcore.ib$s)
-  let vcb_s$s[0]_qm = v(xdut.xcore.ic$s) - v(xdut.xcore.xstage$s[0]_xcasbias_mb)
-  let vce_s$s[0]_q1a = mid
-  let vce_s$s[0]_q1e = mid
+  let vcb_s$s[0]_qr = v(xdut.xcore.xcore.ib$s) - v($stage[0]_xbias_bra)
+  let vcb_s$s[0]_qma = v(xdut.xcore.xcore.ic$s) - v($stage[0]_xcasbias_mba)
+  let vcb_s$s[0]_qmb = mm - v($stage[0]_xcasbias_mbb)
+  let vce_s$s[0]_q1a = mid - vss
+  let vce_s$s[0]_q1h = mid - vss
   let vce_s$s[0]_q2 = v(xdut.c$s) - mid
-  let vce_s$s[0]_qr = v(xdut.xcore.ib$s)
-  let vce_s$s[0]_qm = v(xdut.xcore.ic$s)
+  let vce_s$s[0]_qr = v(xdut.xcore.xcore.ib$s) - vss
+  let vce_s$s[0]_qma = v(xdut.xcore.xcore.ic$s) - mm
+  let vce_s$s[0]_qmb = mm - vss
 
   let ic_s$s[0]_q2_ma = ic_coil_s$s[0]/16
   let ic_s$s[0]_q1a_ma = (ic_coil_s$s[0] + ib_q2_s$s[0])/16
-  let ic_s$s[0]_q1e_ma = ic_s$s[0]_q1a_ma
+  let ic_s$s[0]_q1h_ma = ic_s$s[0]_q1a_ma
   let ic_s$s[0]_qr_ma = (i_mirror*nb/465 - ib_q1_s$s[0])/2
-  let ic_s$s[0]_qm_ma = i_mirror*nc/465
+  let ic_s$s[0]_qma_ma = i_mirror*nc/465
+  let ic_s$s[0]_qmb_ma = i_mirror*nc/465
 end
 
 * Each measure that succeeds adds one to n_ok; one that fails leaves no
@@ -172,6 +196,20 @@ foreach d $q1s
   end
 end
 
+* HBTs whose base sees more than 1 kohm (the Vbe multipliers), judged on
+* Vce from the operating point before the switch-on, which is idle, to the
+* end of the hold
+let vbias_top = -1e3
+set vbias_top_at = none
+foreach d $biased
+  meas tran vce_idle_$d[0]_v max vce_$d from=0 to=$&tstop
+  let n_ok = n_ok + length(vce_idle_$d[0]_v)
+  if vce_idle_$d[0]_v > vbias_top
+    let vbias_top = vce_idle_$d[0]_v
+    set vbias_top_at = $d
+  end
+end
+
 * DC power from the ideal supply, reference included
 let p_supply = -v(supply)*i(vsupply)*1000
 meas tran pdc_mw avg p_supply from=$&tavg to=$&tstop
@@ -180,7 +218,7 @@ let n_ok = n_ok + length(pdc_mw)
 * the transient must reach the end of the hold, or the windows above were cut;
 * of HBTs with equal figures, the line below names the first
 let t_end = time[length(time)-1]
-let n_expected = 7 + 3 + 2*$#hbts + 1
+let n_expected = 7 + 3 + 2*$#hbts + $#biased + 1
 if n_ok = n_expected and t_end > tstop - period/100
   foreach d $hbts
     print ic_$d[0]_ma
@@ -189,8 +227,9 @@ if n_ok = n_expected and t_end > tstop - period/100
   let vcb_peak_v = vcb_top
   let ic_emitter_max_ma = ie_top
   let q1_vce_peak_v = vce_top
-  print hold_ns vcb_peak_v ic_emitter_max_ma q1_vce_peak_v pdc_mw
-  echo "highest Vcb: $vcb_top_at; highest current per emitter: $ie_top_at; highest Q1 Vce: $vce_top_at"
+  let vce_bias_max_v = vbias_top
+  print hold_ns vcb_peak_v ic_emitter_max_ma q1_vce_peak_v vce_bias_max_v pdc_mw
+  echo "highest Vcb: $vcb_top_at; highest current per emitter: $ie_top_at; highest Q1 Vce: $vce_top_at; highest resistively biased Vce: $vbias_top_at"
 else
   echo "error: $&n_ok of $&n_expected measures made, transient ended at $&t_end s; no worst figures"
 end

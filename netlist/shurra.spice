@@ -1,23 +1,29 @@
 * Shurra top level: matching networks around the core, with estimated wire loads
 *
-* Network values come from netlist/networks.spice (make tune)
+* Network values come from netlist/networks.spice (make tune). Node 0 is the
+* die's ground plane, where the networks' own vias land; the core's grounds
+* and the input pad's ground (gin) are pins, each joined to the plane by its
+* own return in the bench environment. The core is pa_core_wired, pa_core
+* with the inductance of its lines, which the bench environment gives
+* because the extraction holds capacitance only.
 
 * Wire from each RF port at the core's edge to its coil: 20 um of TopMetal2,
 * about 0.1 fF/um. The core's own wiring comes from its extraction.
 .param cwire={20*0.1f}
 
-.subckt shurra rfin rfout vcc iref gnd gin
+.subckt shurra rfin rfout vcc iref gin vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub
 Xin rfin b1 bias1 gin match_in lstub1={lstub1} cblock={cblock_in} lseries={lseries_in} lstub2={lstub2}
-Xinter1 c1 vccd1 b2 bias2 gnd match_inter lcollector={lcollector1} cseries={cseries1} lbase={lbase2}
-Xinter2 c2 vccd2 b3 bias3 gnd match_inter lcollector={lcollector2} cseries={cseries2} lbase={lbase3}
-Xout c3 vccd3 rfout gnd match_out lchoke={lchoke} cshunt={cshunt_out} lseries={lseries_out} cblock={cblock_out}
-Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref gnd pa_core
+Xinter1 c1 vccd1 b2 bias2 match_inter lcollector={lcollector1} cseries={cseries1} lbase={lbase2}
+Xinter2 c2 vccd2 b3 bias3 match_inter lcollector={lcollector2} cseries={cseries2} lbase={lbase3}
+Xout c3 vccd3 rfout 0 match_out lchoke={lchoke} cshunt={cshunt_out} lseries={lseries_out} cblock={cblock_out}
+Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref
++ vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub pa_core_wired
 
 * port-to-coil wires
-Xwb1 b1 gnd cparasitic c={cwire}
-Xwc1 c1 gnd cparasitic c={cwire}
-Xwb2 b2 gnd cparasitic c={cwire}
-Xwc2 c2 gnd cparasitic c={cwire}
-Xwb3 b3 gnd cparasitic c={cwire}
-Xwc3 c3 gnd cparasitic c={cwire}
+Xwb1 b1 0 cparasitic c={cwire}
+Xwc1 c1 0 cparasitic c={cwire}
+Xwb2 b2 0 cparasitic c={cwire}
+Xwc2 c2 0 cparasitic c={cwire}
+Xwb3 b3 0 cparasitic c={cwire}
+Xwc3 c3 0 cparasitic c={cwire}
 .ends shurra

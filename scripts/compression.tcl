@@ -6,8 +6,11 @@
 source [file join [file dirname [file normalize [info script]]] rawfile.tcl]
 
 namespace eval compression {
-    # Schedule keys, each given once, and the step lines (step N dBm)
+    # Schedule keys, each given once, and the step lines (step N dBm).
+    # A compression deck may add the amplifier's rated maximum input
+    # (rated, dBm available), which the 1 dB point is held against.
     variable scheduleKeys {freq cycles window steps start rsource rload}
+    variable optionalKeys {rated}
 
     # How far a step's available input power, read from the EMF, may lie
     # from its scheduled level (dB)
@@ -43,9 +46,11 @@ proc compression::parseArguments {arguments} {
 # scheduleKeys (carrier frequency in Hz, cycles a step, DFT window in cycles,
 # number of steps, time of the first step in s, source and load resistance in
 # ohm) and one "step N dBm" line for each step's available input power, in
-# the order the steps run. Blank lines and # comments are passed over.
+# the order the steps run; optionalKeys may follow. Blank lines and #
+# comments are passed over.
 proc compression::readSchedule {path} {
     variable scheduleKeys
+    variable optionalKeys
     if {![file isfile $path]} {
         fail "$path: no such schedule file"
     }
@@ -85,8 +90,8 @@ proc compression::readSchedule {path} {
             fail "$where: expected \"key value\", got \"$line\""
         }
         lassign $words key value
-        if {$key ni $scheduleKeys} {
-            fail "$where: unknown schedule key \"$key\" (known: $scheduleKeys step)"
+        if {$key ni $scheduleKeys && $key ni $optionalKeys} {
+            fail "$where: unknown schedule key \"$key\" (known: $scheduleKeys $optionalKeys step)"
         }
         if {[dict exists $schedule $key]} {
             fail "$where: $key is given twice"
@@ -483,6 +488,12 @@ proc compression::analyse {schedulePath rawfile {channel stdout}} {
         top_compression_db $topCompression \
         pae_pct $bestEfficiency \
         pdc_mw [expr {[dict get $lowest pdc] * 1e3}]]
+
+    # how far the rated maximum input lies above the input P1dB
+    if {[dict exists $schedule rated]} {
+        lappend figures rated_margin_db \
+            [expr {[dict get $schedule rated] - [dbm $inputPoint "input power at 1 dB compression"]}]
+    }
 
     # Voltage peaks over the whole top step
     set worst [dict create]
