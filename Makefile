@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick stress touchstone fit amam twotone clean
+.PHONY: netlist model layout extract plots sim test check loadpull tune factors crossings mismatch ground kick stress rugged touchstone fit amam twotone clean
 
 netlist: $(NETLISTS)
 
@@ -74,20 +74,32 @@ mismatch: netlist model extract
 kick: netlist model extract
 	signoff sim signoff/shurra.toml kick --corner fast_cold --samples 0
 
-# shared return of both ports' pad grounds, swept at every corner
+# Ground returns swept on the sparam bench: the return both ports' pad
+# grounds share at every corner, then each stage's device and decoupling
+# returns (the other at its 5 pH) at typical and fast_cold
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 comma := ,
 GROUND_STEPS := 0,0.1p,0.2p,0.3p,0.4p,0.5p,0.7p,1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,40p,50p
+RETURN_STEPS := 0,1p,2p,3p,4p,5p,6p,7p,8p,10p,12p,15p,20p
+RETURN_CORNERS := tt fast_cold
 
 ground: netlist model extract
 	mkdir -p build
-	# signoff sim exits 1 once a shared return breaks a row, which is the point
-	# of the sweep; the script then insists on every step of this corner
+	# signoff sim exits 1 once a swept return breaks a row, which is the
+	# point of the sweep; the script then insists on every step of the sweep
 	for corner in $(CORNERS); do \
-	    rm -f build/signoff/shurra.sim.sparam/spec/values.csv; \
-	    signoff sim signoff/shurra.toml sparam --corner $$corner --samples 0 --at lshared=$(GROUND_STEPS) > build/ground.$$corner.log; \
-	    tclsh scripts/ground.tcl build/signoff/shurra.sim.sparam/spec/values.csv $$corner $(words $(subst $(comma), ,$(GROUND_STEPS))) || exit 1; \
-	done > build/ground.txt
+	    signoff sim signoff/shurra.toml sparam --corner $$corner --samples 0 -j 4 --at lshared=$(GROUND_STEPS) \
+	        --out build/signoff/ground > build/ground.$$corner.log; \
+	    tclsh scripts/ground.tcl build/signoff/ground/spec/values.csv $$corner $(words $(subst $(comma), ,$(GROUND_STEPS))) || exit 1; \
+	done > build/ground.part
+	for corner in $(RETURN_CORNERS); do \
+	    for return in ldevice ldecap; do \
+	        signoff sim signoff/shurra.toml sparam --corner $$corner --samples 0 -j 4 --at $$return=$(RETURN_STEPS) \
+	            --out build/signoff/ground > build/ground.$$corner.$$return.log; \
+	        tclsh scripts/ground.tcl build/signoff/ground/spec/values.csv $$corner $(words $(subst $(comma), ,$(RETURN_STEPS))) $$return || exit 1; \
+	    done; \
+	done >> build/ground.part
+	mv build/ground.part build/ground.txt
 	cat build/ground.txt
 
 # HBT stress over a long hold at every corner. Each corner runs in its own
@@ -107,6 +119,22 @@ stress: netlist model extract
 	tclsh scripts/stress.tcl $(STRESS_HOLD_NS) $(foreach corner,$(CORNERS),$(corner) build/signoff/stress.$(corner)/spec/stress/*/run.log) > build/stress.part
 	mv build/stress.part build/stress.txt
 	cat build/stress.txt
+
+# The rated input into a 3:1 load (reflection 0.5) at eight phases at the
+# fast corners, held 8 ns as the stress rows are; into such a load Q2 may
+# pass its ratings, which is what the record is for, so signoff sim's exit
+# code is not read and the script insists on all sixteen runs
+RUGGED_PHASES := 0,45,90,135,180,225,270,315
+
+rugged: netlist model extract
+	mkdir -p build
+	rm -rf build/signoff/rugged
+	-signoff sim signoff/shurra.toml stress --corner fast_cold,fast_hot --samples 0 -j 8 \
+	    --at load_gamma=0.5 --at load_phase=$(RUGGED_PHASES) --out build/signoff/rugged > build/rugged.log 2>&1
+	test `ls build/signoff/rugged/spec/stress/*/run.log | wc -l` -eq 16 || { echo "not 16 ruggedness runs"; exit 1; }
+	tclsh scripts/rugged.tcl build/signoff/rugged/spec/stress/*/run.log > build/rugged.part
+	mv build/rugged.part build/rugged.txt
+	cat build/rugged.txt
 
 # S-parameters at every corner as Touchstone files (build/touchstone), from
 # the wrs2p in benches/sparam.sp

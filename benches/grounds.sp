@@ -9,6 +9,7 @@
 * where the devices and decaps on a real ground are tens of ohm.
 
 .param rprobe=1k
+.csparam rprobe=rprobe
 
 Xcore 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub pa_core
 
@@ -38,8 +39,8 @@ let to_plane = 1e9
 let open = -1
 let runs = 0
 foreach driven $grounds
-  alter @i$driven[dc] = 1u
-  alter @i$driven[acmag] = 1u
+  alter @i{$driven}[dc] = 1u
+  alter @i{$driven}[acmag] = 1u
   op
   let lifted = v($driven)/(1u*rprobe)
   let to_plane = min(to_plane, lifted)
@@ -50,8 +51,8 @@ foreach driven $grounds
   end
   ac lin 1 10g 10g
   let open = max(open, mag(v($driven))/(1u*rprobe))
-  alter @i$driven[dc] = 0
-  alter @i$driven[acmag] = 0
+  alter @i{$driven}[dc] = 0
+  alter @i{$driven}[acmag] = 0
   let runs = runs + 1
 end
 

@@ -82,17 +82,20 @@ proc devices {} {
     device ptap ptap1 "w=1u;l=6u"
     device cap_base cmim "w=25.81u;l=25.81u"
     device cap_dec cmim "w=36.5u;l=36.5u"
-    device res_base rppd "w=12.5u;l=0.5u;b=0"
+    device cap_vccd cmim "w=44.7u;l=44.7u"
+    device tile cmim "w=70.71u;l=70.71u"
+    device res_base rppd "w=3.1u;l=0.5u;b=0"
+    device res_replica rppd "w=1.56u;l=0.5u;b=0"
     device res_damp rppd "w=10u;l=0.89u;b=0"
     device res_iso rppd "w=5u;l=0.7u;b=0"
-    device res_r1 rppd "w=0.5u;l=42u;b=0"
+    device res_r1 rppd "w=0.5u;l=5u;b=0"
     device res_r2 rppd "w=0.5u;l=30u;b=0"
+    device res_vdamp rppd "w=60u;l=0.65u;b=0"
     device res_feed_13 rsil "w=10u;l=13u"
     device res_feed_1 rsil "w=10u;l=1u"
-    device cap_vccd cmim "w=44.7u;l=44.7u"
 }
 
-# Q1 row: eight Nx=2 halves mirrored about the replicas QRa and QRb, which
+# Q1 row: eight Nx=2 devices mirrored about the replicas QRa and QRb, which
 # sit at the row's centroid. Each entry is cell, origin x, mirror.
 set q1_row {
     npn_2  3.35 ""  npn_2 12.90 ""  npn_2 22.45 ""  npn_2 32.00 ""
@@ -106,9 +109,9 @@ proc strip_x {cell x flip} {
     return [expr {$flip eq "h" ? $x - 0.925 : $x + 0.925}]
 }
 
-# cascode: Q1 row at y = 0, Q2 pair at y = 11.1, base caps beside Q2
+# cascode: Q1 row at y = 0 over its base resistors, Q2 pair at y = 11.1,
+# base caps beside Q2
 proc cascode {} {
-    set index 0
     foreach {cell x flip} $::q1_row {
         place $cell $x 0 $flip
         set xc [strip_x $cell $x $flip]
@@ -116,32 +119,43 @@ proc cascode {} {
             # collector up to the mid bus
             rect via1 [expr {$xc - 1.4}] 1.14 [expr {$xc + 1.4}] 1.34
             rect metal2 [expr {$xc - 1.5}] 1.08 [expr {$xc + 1.5}] 7.0
-            # base down to its half's bar
-            rect metal1 [expr {$xc - 1.5}] -6.5 [expr {$xc + 1.5}] -1.02
-            rect via1 [expr {$xc - 1.4}] -6.3 [expr {$xc + 1.4}] -5.2
+
+            # base down to its own resistor, whose foot sits on the b bar
+            place res_base [expr {$xc - 1.55}] -9.0
+            rect metal1 [expr {$xc - 1.5}] -8.37 [expr {$xc + 1.5}] -1.02
+            rect via1 [expr {$xc - 1.4}] -9.38 [expr {$xc + 1.4}] -9.18
+            set half 1.6
         } else {
-            # replica: diode-connected, base down to the iin bar
+            # replica: base down to its resistor, collector down the inner
+            # side to the resistor's foot and on to the iin bar
             set side [expr {$flip eq "h" ? -1 : 1}]
-            rect metal1 [expr {$xc + $side * 0.6}] -1.26 [expr {$xc + $side * 0.925}] 1.46
-            rect metal1 [expr {$xc - 0.9}] -6.5 [expr {$xc + 0.9}] -1.02
-            rect via1 [expr {$xc - 0.8}] -6.3 [expr {$xc + 0.8}] -5.2
+            set jumper [expr {$xc + $side * 1.5}]
+            set outer [expr {$xc + $side * 1.9}]
+            place res_replica [expr {$xc - 0.78}] -9.0
+            rect metal1 [expr {$xc - 0.7}] -8.37 [expr {$xc + 0.7}] -1.02
+            rect metal1 [expr {$xc + $side * 0.5}] 1.01 $outer 1.46
+            rect metal1 $jumper -12.6 $outer 1.46
+            rect metal1 $xc -9.43 $outer -9.13
+            set half 0.7
         }
-        # emitters to the ground plane
-        rect via2 [expr {$xc - ($cell eq "npn_2" ? 1.6 : 0.7)}] -0.6 [expr {$xc + ($cell eq "npn_2" ? 1.6 : 0.7)}] 0.6
-        incr index
+
+        # emitters straight up to the ground plane
+        stack 2 5 [expr {$xc - $half}] -0.6 [expr {$xc + $half}] 0.6
     }
 
-    # mid bus and base bars
+    # mid bus and b bar
     rect metal2 0.5 4.5 90.3 7.0
-    rect metal2 1.4 -6.5 35.5 -5.0
-    rect metal2 55.3 -6.5 89.4 -5.0
-    rect metal2 40.5 -6.5 50.3 -5.0
+    rect metal2 -9.5 -10.5 91.0 -9.0
 
-    # ground plane over the Q1 row, tied to the substrate at both ends
-    rect metal3 -3.0 -4.0 93.8 3.9
+    # Emitter sheet over the row. The substrate ties at its ends belong to
+    # vsub alone, so they drop on metal4 to the vsub line under the stage.
+    rect metal3 -0.5 -4.0 91.3 3.9
+    set line [expr {$::vsub_y - $::stage_y}]
     foreach x {-2.4 92.2} {
         place ptap $x -3.0
-        stack 1 5 $x -3.0 [expr {$x + 1.0}] 3.0
+        stack 1 4 $x -3.0 [expr {$x + 1.0}] 3.0
+        rect metal4 $x $line [expr {$x + 1.0}] -3.0
+        stack 2 4 $x $line [expr {$x + 1.0}] [expr {$line + 2.0}]
     }
 
     # Q2 pair, mirrored
@@ -165,17 +179,7 @@ proc cascode {} {
     rect metal6 20.0 8.96 25.5 10.96
     rect metal6 65.3 8.96 70.8 10.96
 
-    # base resistors under each half, fed from the b bar
-    place res_base 9.5 -9.0
-    place res_base 68.8 -9.0
-    foreach x {9.5 68.8} {
-        rect via1 [expr {$x + 0.3}] -8.32 [expr {$x + 12.2}] -8.12
-        rect metal2 [expr {$x + 0.2}] -8.4 [expr {$x + 12.3}] -6.0
-        rect via1 [expr {$x + 0.3}] -9.38 [expr {$x + 12.2}] -9.18
-    }
-    rect metal2 -7.0 -9.9 81.6 -9.0
-
-    # metal5 ground under the caps and over the Q1 row, clear of the
+    # metal5 device ground under the caps and over the Q1 row, clear of the
     # casb and c stacks
     rect metal5 -3.26 -10.5 23.75 34.91
     rect metal5 67.05 -10.5 94.06 34.91
@@ -190,139 +194,214 @@ proc cascode {} {
     rect metal1 70.02 38.02 79.98 39.5
 }
 
-# replica bias, cascode bias and supply filter below the cascode, with the
-# port lines (bias, b, c, vccd) running up to the stage's top edge at y = 43
-proc stage {index lfeed decaps} {
+# One stage: the cascode, its bias decap at the top edge on the left, the
+# replica bias and cascode bias below, each stage's pins at y = 43
+proc stage {index} {
     cascode
     set prefix xstage${index}
     tag ${prefix}_xcascode_mid metal2 45.0 5.5 46.0 6.0
     tag ${prefix}_xcascode_casb metal1 45.0 9.9 46.0 10.0
-    tag ${prefix}_xcascode_ba metal2 10.0 -6.0 11.0 -5.5
-    tag ${prefix}_xcascode_bb metal2 80.0 -6.0 81.0 -5.5
-    tag ${prefix}_xcasbias_mb metal1 42.0 -25.9 43.0 -25.6
+    tag ${prefix}_xcascode_ba metal1 3.8 -5.0 4.8 -4.0
+    tag ${prefix}_xcascode_bh metal1 86.0 -5.0 87.0 -4.0
+    tag ${prefix}_xbias_bra metal1 41.3 -5.0 41.8 -4.0
+    tag ${prefix}_cas metal6 96.5 0.0 97.5 1.0
+    tag ${prefix}_xcasbias_mba metal1 22.0 -28.0 23.0 -27.76
+    tag ${prefix}_xcasbias_mm metal3 19.5 -40.0 20.5 -39.0
+    tag ${prefix}_xcasbias_mbb metal1 22.0 -64.12 23.0 -63.88
 
     # b: from the resistor bar up to the top edge
-    rect metal2 -9.5 -9.9 -7.0 -9.0
-    stack 2 7 -9.5 -11.0 -6.0 -8.5
-    rect metal7 -10.0 -11.5 -5.5 43.0
+    stack 2 7 -9.5 -10.45 -6.0 -8.45
+    rect metal7 -10.0 -10.95 -5.5 43.0
 
-    # replica feed and bias isolation
-    place res_iso 36.0 -14.0
-    rect via1 37.0 -13.12 40.9 -12.92
-    rect metal2 36.9 -13.4 41.5 -12.6
-    rect via2 40.6 -13.3 41.4 -12.7
-    rect metal3 40.5 -13.2 41.5 -5.1
-    rect via2 40.6 -6.4 41.4 -5.1
-    rect metal1 36.02 -16.5 40.98 -14.13
-    stack 1 6 36.5 -16.5 40.5 -15.5
-    rect metal6 30.0 -17.0 41.0 -15.0
+    # c: from the collector bus straight up to the top edge
+    rect metal7 41.4 17.5 49.4 43.0
 
-    # bias decoupling, and its line to the top edge
-    place cap_dec -3.0 -52.0
-    rect metal6 -17.0 -35.0 -2.0 -31.0
-    stack 6 7 -16.5 -34.5 -13.5 -31.5
-    rect metal7 -17.0 -35.0 -13.0 43.0
+    # bias decap with its pin line just above it
+    place cap_dec -49.1 1.4
+    stack 6 7 -32.5 39.5 -28.5 41.5
+    rect metal6 -33.0 37.5 -28.0 39.5
+    rect metal7 -33.0 39.0 -28.0 43.0
 
-    # cascode bias: Vbe multiplier QM with R1 (iin to base) and R2 (base to ground)
-    place npn_1 45.4 -21.0
-    place res_iso 50.5 -14.0
-    place res_r1 52.0 -66.0
-    place res_r2 39.0 -56.0
+    # iin: replica collectors, the mirror's lane and the top of Riso
+    rect metal1 34.6 -12.6 47.75 -11.9
+    stack 1 4 34.6 -12.6 35.6 -11.6
+    rect metal4 34.6 -70.0 35.4 -11.6
+    place res_iso 36.0 -15.0
+    rect metal1 36.02 -14.17 40.98 -11.9
 
-    # iin_c: Riso_c, QM collector, R1 top
-    rect via1 50.6 -13.12 52.0 -12.92
-    rect metal2 49.0 -13.2 52.0 -12.85
-    rect metal2 49.0 -23.9 50.0 -12.85
-    rect metal1 44.5 -19.99 46.3 -18.5
-    rect via1 44.6 -19.3 46.2 -18.7
-    rect metal2 44.5 -19.4 50.0 -18.6
-    rect metal2 49.0 -23.9 52.5 -23.5
-    rect via1 52.05 -23.82 52.45 -23.62
+    # bias: Riso's foot along under the stage and up to the bias decap
+    rect metal1 36.02 -17.0 40.98 -15.13
+    stack 1 6 36.5 -17.0 40.5 -16.0
+    rect metal6 -35.0 -17.5 41.0 -15.5
+    rect metal6 -35.0 -17.5 -31.0 3.0
 
-    # mb: QM base, R2 top, R1 bottom
-    rect metal1 44.5 -26.0 46.3 -22.02
-    rect metal1 39.0 -26.0 46.3 -25.5
-    rect metal1 45.3 -66.43 46.3 -26.0
-    rect metal1 45.3 -66.43 52.48 -66.13
+    # iin_c: the mirror's lane, Riso_c top, QMa collector and R1a top
+    place res_iso 50.5 -15.0
+    rect via1 50.6 -14.12 52.0 -13.92
+    rect metal2 49.0 -14.2 52.0 -13.85
+    rect metal2 49.0 -20.0 50.0 -13.85
+    rect metal2 19.1 -20.0 50.0 -19.2
+    stack 2 4 44.0 -20.1 44.8 -19.1
+    rect metal4 44.0 -70.0 44.8 -19.1
 
-    # QM emitter and R2 foot to ground
-    rect via2 44.7 -21.6 46.1 -20.4
-    rect metal3 42.0 -21.7 49.0 -20.3
-    stack 3 5 42.5 -21.7 44.0 -20.3
-    rect metal1 39.02 -59.0 39.48 -56.13
-    stack 1 5 38.5 -59.0 40.0 -57.5
-
-    # cas: Riso_c foot to its decoupling, and up the right side to Rdamp
-    rect metal1 50.52 -16.5 55.48 -14.13
-    stack 1 6 51.0 -16.5 55.0 -15.5
-    rect metal6 50.5 -17.0 60.0 -15.0
-    place cap_dec 57.5 -52.0
+    # cas: Riso_c foot to its decap, and up the right side to Rdamp
+    rect metal1 50.52 -17.0 55.48 -15.13
+    stack 1 6 51.0 -17.0 55.0 -16.0
+    rect metal6 50.5 -17.5 60.0 -15.5
+    place cap_dec 57.5 -52.5
     rect metal6 93.0 -30.0 98.0 -26.0
     rect metal6 96.0 -30.0 98.0 41.0
     rect metal1 70.02 38.02 79.98 40.5
     stack 1 6 71.0 39.5 79.0 40.5
     rect metal6 70.5 39.0 98.0 41.0
 
-    # c: from the collector bus straight up to the top edge
-    rect metal7 41.4 17.5 49.4 43.0
+    # cascode bias: QMa over QMb, each with its R1 beside it and its R2
+    # running down the column to the right
+    place npn_1 20.0 -24.0
+    place npn_1 20.0 -60.5
+    place res_r1 25.0 -27.6
+    place res_r1 25.0 -63.72
+    place res_r2 27.5 -58.16
+    place res_r2 30.0 -63.72
 
-    # ground plane under the decoupling and around the Vbe multiplier
-    rect metal5 -3.6 -52.6 34.1 -10.5
-    rect metal5 56.9 -52.6 94.6 -10.5
-    rect metal5 34.1 -70.0 56.9 -28.0
-    rect metal5 42.0 -28.0 49.0 -20.3
+    # QMa collector to iin_c and R1a
+    rect metal1 19.1 -22.99 20.9 -21.0
+    rect via1 19.2 -21.8 20.8 -21.2
+    rect metal2 19.1 -21.9 20.9 -19.2
+    rect metal1 19.1 -22.47 25.48 -22.17
 
-    # supply filter: rsil feed from the vcc bus, then the vccd decoupling
-    set foot [expr {-91.0 - $lfeed}]
-    place res_feed_$lfeed 40.0 $foot
-    rect metal1 40.02 -108.0 49.98 [expr {$foot - 0.07}]
-    stack 1 7 41.0 -108.0 49.0 -106.0
-    rect metal1 40.02 -90.93 49.98 -88.5
-    stack 1 7 41.0 -90.5 49.0 -88.5
-    rect metal6 40.5 -91.0 56.0 -88.0
-    rect metal7 40.5 -91.0 105.0 -88.0
-    rect metal7 100.0 -91.0 105.0 43.0
-    foreach {cell x y} $decaps {
-        place $cell $x $y
-    }
+    # mba: QMa base, R1a foot, R2a top
+    rect metal1 19.1 -28.03 20.9 -25.02
+    rect metal1 19.1 -28.03 27.98 -27.73
 
-    # metal4 lanes from the mirror's outputs, below the frame, to iin_b and iin_c
-    rect metal3 34.6 -12.5 41.5 -11.5
-    rect via3 34.6 -12.5 35.4 -11.5
-    rect metal4 34.6 -116.0 35.4 -11.5
-    rect via3 56.0 -23.5 56.8 -22.5
-    rect metal3 49.0 -23.5 56.8 -22.5
-    rect via2 49.1 -23.4 49.9 -22.6
-    rect metal4 56.0 -116.0 56.8 -22.5
+    # mm: QMa emitter down to QMb collector, R1b top, R2a foot and Cmm
+    stack 2 3 19.3 -24.6 20.7 -23.4
+    rect metal3 19.1 -58.0 20.9 -23.3
+    rect metal1 19.1 -59.49 20.9 -57.2
+    stack 1 3 19.1 -58.0 20.9 -57.3
+    rect metal1 19.1 -58.59 27.98 -58.29
+
+    # mbb: QMb base, R1b foot, R2b foot
+    rect metal1 19.1 -64.15 20.9 -61.52
+    rect metal1 19.1 -64.15 30.48 -63.85
+
+    # QMb emitter and R2b top to ground
+    stack 2 5 19.3 -61.2 20.7 -59.8
+    stack 1 5 30.0 -33.8 31.5 -32.6
+
+    # Cmm, on the ground plane left of the multipliers
+    place cap_base -12.0 -62.0
+
+    # Device ground: metal5 straps from Cmm, QMb and R2b and from the cas
+    # decap to the cascode's plane. Metal5 wider than 30 um outside a MIM
+    # needs slits, so there is no sheet here.
+    rect metal5 14.0 -62.0 33.0 -59.0
+    rect metal5 29.5 -62.0 33.0 -10.5
+    rect metal5 -3.26 -12.0 33.0 -10.5
+    rect metal5 56.9 -15.4 94.06 -10.5
+
+    # Device ground out to the top edge on both sides of Q2, the left tab
+    # running past the bias decap's plate: stage 3's emitters return up to
+    # 80 mA at the rated input, which needs 40 um of metal5. The strip up
+    # the left keeps a slot to Cba's plate, so the bare metal5 stays under
+    # the 30 um slit width even without the cap over it.
+    rect metal5 -12.6 0.8 -3.26 8.0
+    rect metal5 -12.6 0.8 -5.0 43.0
+    rect metal5 -49.7 38.0 23.75 43.0
+    rect metal5 81.0 34.91 94.06 43.0
+
+    # mm up beside Cmm to its top plate
+    rect metal3 15.5 -46.0 20.9 -44.0
+    stack 3 6 15.5 -46.0 17.5 -44.0
+    rect metal6 13.0 -46.5 18.0 -43.5
 }
 
-# core: stages in signal order along the top edge, the tiled caps below them,
-# the reference mirror along the bottom edge
-set stage_x {30 155 280}
-set stage_y 303
-set core_w 390
-set core_h 346
+# vccd decap of stages 1 and 2 at the vccd pin, fed by the rsil below it
+proc decap {} {
+    place cap_vccd 101.0 -10.8
+    stack 6 7 118.5 35.5 125.5 41.5
+    rect metal6 118.0 33.0 126.0 35.5
+    rect metal7 118.0 35.0 126.0 43.0
+    rect metal5 130.0 34.0 142.0 43.0
 
-# 70.71 um tiles: 5000 um2, 7.5 pF each, columns by x and rows by y
-set tile_x {9 82.5 161 234.5 308}
-set tile_y {44 117.5}
+    # 10 ohm rsil feed, vccd at its head and the vcc bus at its foot
+    place res_feed_13 110.0 -34.0
+    rect metal1 110.02 -20.93 119.98 -14.3
+    stack 1 6 111.0 -20.5 119.0 -14.3
+    rect metal6 110.5 -21.0 119.5 -9.0
+    rect metal1 110.02 -41.1 119.98 -34.07
+    stack 1 7 111.0 -41.1 119.0 -34.9
+    rect metal7 110.5 [expr {$::bus_y - $::stage_y}] 119.5 -34.9
+}
 
-proc tiles {} {
-    device tile cmim "w=70.71u;l=70.71u"
-    foreach x $::tile_x {
-        foreach y $::tile_y {
+# Stage 3's 30 pF vccd decap, four 70.71 um tiles of 7.5 pF in a block at
+# its vccd pin, fed by a 1.6 ohm rsil to the block's left
+proc output_decap {} {
+    foreach x {101.5 175.0} {
+        foreach y {-36.81 -110.31} {
             place tile $x $y
         }
     }
+    rect metal6 101.5 -110.31 245.71 33.9
+    rect metal5 100.9 -110.91 246.31 34.5
+    stack 6 7 150.5 35.5 157.5 41.5
+    rect metal6 150.0 33.0 158.0 35.5
+    rect metal7 150.0 35.0 158.0 43.0
+    rect metal5 200.0 34.0 215.0 43.0
 
-    # Cdamp (columns 0 and 1): one top plate on vcc, bottoms joined as vdamp
-    rect metal6 9 44 153.21 188.21
-    rect metal5 8.4 40 153.81 188.81
+    place res_feed_1 80.0 -64.0
+    rect metal1 80.02 -62.93 89.98 -56.3
+    stack 1 6 81.0 -62.5 89.0 -56.3
+    rect metal6 80.5 -63.0 103.0 -55.8
+    rect metal1 80.02 -71.4 89.98 -64.07
+    stack 1 7 81.0 -71.4 89.0 -65.2
+    rect metal7 80.5 [expr {$::bus_y - $::stage_y}] 89.5 -65.2
+}
 
-    # Cvcc (column 2) and stage 3's vccd (columns 3 and 4): grounded bottoms
-    rect metal6 161 44 231.71 188.21
-    rect metal6 234.5 44 378.71 188.21
-    rect metal5 160.4 36 379.31 188.81
+# core: stages in signal order along the top edge, the VCC decoupling and
+# the reference mirror along the bottom edge
+set stage_x {51 255 459}
+set stage_y 167
+set core_h 210
+
+# heights of the vcc bus and the vsub line under the stages
+set bus_y 77
+set vsub_y 89
+
+# one row of 70.71 um tiles of 7.5 pF, Cvcc in columns 0 and 1 and Cdamp in the rest
+set tile_x {10 83.5 157 230.5 304 377.5}
+set tile_y 2.6
+
+proc supply {} {
+    foreach x $::tile_x {
+        place tile $x $::tile_y
+    }
+    set right [expr {[lindex $::tile_x end] + 70.71}]
+    set top [expr {$::tile_y + 70.71}]
+
+    # top plates joined on vcc, bottoms split between vssb (Cvcc) and vdamp (Cdamp)
+    rect metal6 10 $::tile_y $right $top
+    rect metal5 9.4 2.0 155.41 73.91
+    rect metal5 156.4 2.0 [expr {$right + 0.6}] 73.91
+
+    # vcc: trunk up the left edge from the pin, a tab onto Cvcc at its foot,
+    # and the bus under the stages to their feed resistors
+    rect metal7 1 0 10 [expr {$::bus_y + 9}]
+    rect metal6 2 1.5 10.5 14.5
+    rect metal7 1 $::bus_y [expr {[lindex $::stage_x 2] + 89.5}] [expr {$::bus_y + 9}]
+
+    # vcc damper: 60 x 0.65 um rppd (about 4 ohm) from vdamp to vssb
+    place res_vdamp 20 76.5
+    rect metal1 20.02 74.0 79.98 76.37
+    stack 1 5 21 74.0 79 75.4
+    rect metal5 21 73.5 79 75.4
+    rect metal1 20.02 77.28 79.98 79.6
+    stack 1 5 21 78.4 79 79.6
+    rect metal5 21 78.4 160 79.6
+    rect metal5 157 73.5 160 79.6
+
+    # vsub line, which every stage's substrate ties drop to
+    rect metal2 0 $::vsub_y [expr {[lindex $::stage_x 2] + 93.2}] [expr {$::vsub_y + 2}]
 }
 
 # Rows from the bottom. Each row gives its left half as {net fingers} segments from
@@ -494,14 +573,18 @@ proc ref_mirror_block {x0 y0} {
     return $terminals
 }
 
-# reference mirror along the bottom edge; each output climbs on metal4 to its
-# own metal3 track, which runs over to its stage's lane
-set mirror_x 30
+# Reference mirror along the bottom edge, right of the VCC decoupling. Each
+# output climbs on metal4 to its own metal3 track, which runs over to its
+# stage's lane.
+set mirror_x 450
 set mirror_y 2
 proc mirror {} {
     set terminals [ref_mirror_block $::mirror_x $::mirror_y]
     set top [lindex [dict get $terminals iref] 4]
-    set lanes {ob1 64.6 oc1 86.0 ob2 189.6 oc2 211.0 ob3 314.6 oc3 336.0}
+    set lanes {}
+    foreach x $::stage_x k {1 2 3} {
+        lappend lanes ob$k [expr {$x + 34.6}] oc$k [expr {$x + 44.0}]
+    }
     set track [expr {$top + 1.1}]
     foreach {net lane} $lanes {
         lassign [dict get $terminals $net] layer x1 y1 x2 y2
@@ -510,7 +593,7 @@ proc mirror {} {
         rect via3 $x1 $track $x2 [expr {$track + 0.6}]
         rect metal3 [expr {min($x1, $lane)}] $track [expr {max($x2, $lane + 0.8)}] [expr {$track + 0.6}]
         rect via3 $lane $track [expr {$lane + 0.8}] [expr {$track + 0.6}]
-        rect metal4 $lane $track [expr {$lane + 0.8}] [expr {$::stage_y - 115}]
+        rect metal4 $lane $track [expr {$lane + 0.8}] [expr {$::stage_y - 70}]
         set track [expr {$track + 1.2}]
     }
 
@@ -520,85 +603,43 @@ proc mirror {} {
     rect metal4 $x1 0 $x2 $top
     pin iref metal4 $x1 0 $x2 1
 
-    # vcc strap over to the trunk
-    rect metal3 2 $::mirror_y $::mirror_x [expr {$::mirror_y + 3}]
-    stack 3 7 2.5 $::mirror_y 9.5 [expr {$::mirror_y + 3}]
+    # vcc strap under the decoupling over to the trunk
+    rect metal3 2 $::mirror_y $::mirror_x [expr {$::mirror_y + 6}]
+    stack 3 7 2.5 $::mirror_y 8.5 [expr {$::mirror_y + 3}]
 }
 
-proc supply {} {
-    set top [expr {$::stage_y - 112}]
-
-    # vcc: trunk from the pad edge, bus under the stages' feeds, straps to
-    # the Cdamp and Cvcc plates
-    rect metal7 2 0 10 [expr {$top + 5}]
-    rect metal7 2 $top [expr {[lindex $::stage_x 2] + 49.5}] [expr {$top + 5}]
-    foreach x {20 170} {
-        rect metal6 $x 188 [expr {$x + 20}] [expr {$top + 4}]
-        stack 6 7 [expr {$x + 1}] [expr {$top + 0.5}] [expr {$x + 19}] [expr {$top + 3.5}]
-    }
-
-    # stage 3's vccd: its rsil head down to the tiles of columns 3 and 4
-    set x3 [lindex $::stage_x 2]
-    rect metal6 [expr {$x3 + 52}] 188 [expr {$x3 + 56}] [expr {$::stage_y - 88}]
-
-    # vcc damper: 60 x 0.65 um rppd (about 4 ohm) from vdamp to ground
-    device res_vdamp rppd "w=60u;l=0.65u;b=0"
-    place res_vdamp 10 38.5
-    rect metal1 10.02 39.28 69.98 41.5
-    stack 1 5 11 40.3 60 41.5
-    rect metal1 10.02 36.4 69.98 38.37
-    rect via1 11 36.6 60 37.6
-    rect metal2 11 36.4 170 37.8
-    stack 2 5 162 36.4 170 37.8
-}
-
-# ground: metal5 bridges between the stages' planes with a substrate via
-# wall in each gap, a ring down the right side to the tiles, tabs at both edges
-proc ground {} {
-    device ptap_wall ptap1 "w=1u;l=80u"
-    set low [expr {$::stage_y - 50}]
-    set high [expr {$::stage_y + 30}]
-    foreach {left right} [list [lindex $::stage_x 0] [lindex $::stage_x 1] [lindex $::stage_x 1] [lindex $::stage_x 2]] {
-        foreach {y1 y2} {-50 -13 -7 30} {
-            rect metal5 [expr {$left + 94.6}] [expr {$::stage_y + $y1}] [expr {$right - 3.6}] [expr {$::stage_y + $y2}]
-        }
-        set wall [expr {$left + 105.5}]
-        place ptap_wall $wall $low
-        stack 1 5 $wall $low [expr {$wall + 1}] $high
-    }
-    set x3 [lindex $::stage_x 2]
-    foreach {y1 y2} {-50 -13 -7 30} {
-        rect metal5 [expr {$x3 + 94.6}] [expr {$::stage_y + $y1}] 388 [expr {$::stage_y + $y2}]
-    }
-    rect metal5 379 36 388 [expr {$::stage_y + 30}]
-    set x1 [lindex $::stage_x 0]
-    rect metal5 0 $low [expr {$x1 - 3.6}] [expr {$::stage_y - 13}]
-}
-
+# Every pin of a stage sits on the top edge over its own line. The eight
+# grounds come out on metal5 (vsub on metal2), each at its own place.
 proc ports {} {
-    set edge [expr {$::stage_y + 43}]
+    set edge $::core_h
+    set low [expr {$edge - 1}]
     foreach x $::stage_x k {1 2 3} {
-        pin bias$k metal7 [expr {$x - 17}] [expr {$edge - 1}] [expr {$x - 13}] $edge
-        pin b$k metal7 [expr {$x - 10}] [expr {$edge - 1}] [expr {$x - 5.5}] $edge
-        pin c$k metal7 [expr {$x + 41.4}] [expr {$edge - 1}] [expr {$x + 49.4}] $edge
-        pin vccd$k metal7 [expr {$x + 100}] [expr {$edge - 1}] [expr {$x + 105}] $edge
+        pin bias$k metal7 [expr {$x - 33}] $low [expr {$x - 28}] $edge
+        pin b$k metal7 [expr {$x - 10}] $low [expr {$x - 5.5}] $edge
+        pin vss$k metal5 [expr {$x - 49.7}] $low [expr {$x + 23.75}] $edge
+        pin c$k metal7 [expr {$x + 41.4}] $low [expr {$x + 49.4}] $edge
     }
-    pin vcc metal7 2 0 10 1
-    pin gnd metal5 0 [expr {$::stage_y - 50}] 1 [expr {$::stage_y - 13}]
-    rect metal5 387 [expr {$::stage_y - 50}] 388 [expr {$::stage_y - 13}]
-    label gnd center metal5
+    foreach x [lrange $::stage_x 0 1] k {1 2} {
+        pin vccd$k metal7 [expr {$x + 118}] $low [expr {$x + 126}] $edge
+        pin vssdec$k metal5 [expr {$x + 130}] $low [expr {$x + 142}] $edge
+    }
+    set x [lindex $::stage_x 2]
+    pin vccd3 metal7 [expr {$x + 150}] $low [expr {$x + 158}] $edge
+    pin vssdec3 metal5 [expr {$x + 200}] $low [expr {$x + 215}] $edge
+    pin vcc metal7 1 0 10 1
+    pin vssb metal5 60 0 80 2.0
+    pin vsub metal2 0 $::vsub_y 1 [expr {$::vsub_y + 2}]
 }
 
 proc pa_core {} {
     devices
-    foreach x $::stage_x index {1 2 3} lfeed {13 13 1} decaps {{cap_vccd 55.0 -104.0} {cap_vccd 55.0 -104.0} {}} {
+    foreach x $::stage_x index {1 2 3} {
         origin $x $::stage_y
-        stage $index $lfeed $decaps
+        stage $index
+        if {$index < 3} decap else output_decap
     }
     origin 0 0
-    tiles
     supply
-    ground
     mirror
     ports
 }

@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# Shared ground return: the smallest inductance at which K reaches 1 and at
-# which S12 passes -40 dB, from a values.csv of the sparam bench swept over
-# lshared (signoff sim ... sparam --at lshared=...)
-# usage: tclsh scripts/ground.tcl VALUES.CSV CORNER STEPS
-# (STEPS: the number of lshared values the sweep ran, each of which must be there)
+# Ground returns: the smallest inductance at which K reaches 1 and at which
+# S12 passes -40 dB, from a values.csv of the sparam bench swept over one
+# return (signoff sim ... sparam --at PARAMETER=...): lshared, the return
+# both ports' pad grounds share, or ldevice or ldecap, the core's returns
+# usage: tclsh scripts/ground.tcl VALUES.CSV CORNER STEPS [PARAMETER]
+# (STEPS: the number of values the sweep ran, each of which must be there;
+# PARAMETER is lshared unless given)
 
 namespace eval ground {
     variable limits {rollett_k {<= 1} s12 {> -40}}
@@ -19,7 +21,7 @@ proc ground::henry {text} {
     variable suffixes
     if {![regexp {^([-+0-9.eE]+?)([fpnum]?)$} $text -> number suffix]
             || ![string is double -strict $number]} {
-        fail "lshared value \"$text\" is not a SPICE number"
+        fail "swept value \"$text\" is not a SPICE number"
     }
     if {$suffix eq {}} {
         return [expr {double($number)}]
@@ -28,7 +30,7 @@ proc ground::henry {text} {
 }
 
 # corner -> row -> list of {henry value}
-proc ground::read {path} {
+proc ground::read {path {parameter lshared}} {
     variable limits
     if {![file readable $path]} {
         fail "$path cannot be read"
@@ -47,8 +49,8 @@ proc ground::read {path} {
         if {![dict exists $limits $row]} {
             continue
         }
-        if {![regexp {^(\S+) lshared=(\S+)$} $where -> corner inductance]} {
-            fail "$path line $number: \"$where\" names no lshared value"
+        if {![regexp "^(\\S+) $parameter=(\\S+)\$" $where -> corner inductance]} {
+            fail "$path line $number: \"$where\" names no $parameter value"
         }
         if {![string is double -strict $value]} {
             fail "$path line $number: value \"$value\" is not a number"
@@ -85,11 +87,14 @@ proc ground::picohenry {value} {
 
 proc ground::main {arguments} {
     variable limits
-    if {[llength $arguments] != 3} {
-        fail "usage: tclsh ground.tcl VALUES.CSV CORNER STEPS"
+    if {[llength $arguments] ni {3 4}} {
+        fail "usage: tclsh ground.tcl VALUES.CSV CORNER STEPS \[PARAMETER\]"
     }
-    lassign $arguments path expected steps
-    set table [read $path]
+    lassign $arguments path expected steps parameter
+    if {$parameter eq {}} {
+        set parameter lshared
+    }
+    set table [read $path $parameter]
     if {[dict keys $table] ne [list $expected]} {
         fail "$path holds corners [dict keys $table], not $expected"
     }
@@ -99,7 +104,7 @@ proc ground::main {arguments} {
                 fail "corner $corner has [llength [dict get $rows $row]] $row values, the sweep ran $steps"
             }
         }
-        set words [list $corner]
+        set words [list "$corner $parameter"]
         dict for {row limit} $limits {
             if {![dict exists $rows $row]} {
                 fail "corner $corner has no $row values"

@@ -5,7 +5,7 @@
 namespace eval stress {
     variable hbts {}
     foreach stage {1 2 3} {
-        foreach device {q1a q1e q2 qr qm} {
+        foreach device {q1a q1h q2 qr qma qmb} {
             lappend hbts s${stage}_$device
         }
     }

@@ -50,12 +50,12 @@ namespace eval tune {
 
     # Every value of netlist/networks.spice: name, group, the bounds of the
     # search (searched on a log scale) or fixed, role. Caps: cap_cmim of
-    # 8 to 37 um square.
+    # 5.8 to 37 um square.
     variable coil {20e-12 300e-12}
-    variable cap {100e-15 2e-12}
+    variable cap {50e-15 2e-12}
     variable parameters [subst {
         lstub1      input        {$coil}  "shunt at RFIN, grounds the pad"
-        cblock_in   input        fixed    "DC block"
+        cblock_in   input        {$cap}   "DC block, series arm"
         lseries_in  input        {$coil}  "series arm"
         lstub2      input        {$coil}  "shunt at stage 1's base, feeds bias1"
         lcollector1 inter1       {$coil}  "stage 1 collector"
@@ -175,19 +175,29 @@ proc tune::outputInstance {root} {
 }
 
 proc tune::envNodes {root} {
+    # the .subckt line with its continuation lines
+    set header {}
     foreach line [split [deck::readFile [file join $root benches env.inc]] \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+bench_env\s+(.*)$} $line -> rest]} {
-            set nodes {}
-            foreach word $rest {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend nodes $word
+        if {$header ne {}} {
+            if {![regexp {^\+(.*)$} $line -> more]} {
+                break
             }
-            return $nodes
+            append header " $more"
+        } elseif {[regexp -nocase {^\s*\.subckt\s+bench_env\s+(.*)$} $line -> rest]} {
+            set header $rest
         }
     }
-    fail "no bench_env subcircuit in benches/env.inc"
+    if {$header eq {}} {
+        fail "no bench_env subcircuit in benches/env.inc"
+    }
+    set nodes {}
+    foreach word $header {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend nodes $word
+    }
+    return $nodes
 }
 
 proc tune::writeDecks {root dir} {

@@ -1,4 +1,4 @@
-# Shared-return crossings of scripts/ground.tcl, on small values.csv files
+# Return crossings of scripts/ground.tcl, on small values.csv files
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -28,8 +28,8 @@ set sweep {
     "s21_60g,tt lshared=2p,20,dB,schematic"
 }
 
-proc report {lines} {
-    set channel [open |[list [info nameofexecutable] [file join $fixture::root scripts ground.tcl] [valuesFile $lines] tt 4] r]
+proc report {lines args} {
+    set channel [open |[list [info nameofexecutable] [file join $fixture::root scripts ground.tcl] [valuesFile $lines] tt 4 {*}$args] r]
     set text [string trim [read $channel]]
     close $channel
     return $text
@@ -37,15 +37,23 @@ proc report {lines} {
 
 test known-crossings {K reaches 1 at 2 pH and S12 passes -40 dB at 1 pH} -body {
     report $sweep
-} -result {tt, rollett_k: 2 pH (held at 1 pH), s12: 1 pH (held at 0.5 pH)}
+} -result {tt lshared, rollett_k: 2 pH (held at 1 pH), s12: 1 pH (held at 0.5 pH)}
 
 test both-orders {the same sweep written backwards gives the same crossings} -body {
     report [lreverse $sweep]
-} -result {tt, rollett_k: 2 pH (held at 1 pH), s12: 1 pH (held at 0.5 pH)}
+} -result {tt lshared, rollett_k: 2 pH (held at 1 pH), s12: 1 pH (held at 0.5 pH)}
 
 test no-crossing {a sweep that holds both rows reports none up to its largest step} -body {
     report [lmap line $sweep {string map {,0.4, ,1.1, ,-39, ,-41, ,-35, ,-42,} $line}]
-} -result {tt, rollett_k: none up to 2 pH, s12: none up to 2 pH}
+} -result {tt lshared, rollett_k: none up to 2 pH, s12: none up to 2 pH}
+
+test device-return {the same sweep over ldevice, named as such, gives the same crossings} -body {
+    report [lmap line $sweep {string map {lshared= ldevice=} $line}] ldevice
+} -result {tt ldevice, rollett_k: 2 pH (held at 1 pH), s12: 1 pH (held at 0.5 pH)}
+
+test other-parameter {a sweep over lshared read as one over ldecap is an error} -body {
+    ground::main [list [valuesFile $sweep] tt 4 ldecap]
+} -returnCodes error -match glob -result {*names no ldecap value}
 
 test missing-file {a values.csv that is not there is an error} -body {
     ground::read [fixture::path absent.csv]

@@ -7,11 +7,12 @@ source [file join [file dirname [file normalize [info script]]] cases fixture.tc
 
 set pi 3.141592653589793
 
-# Bench deck with the amplifier and its models swapped for the stand-in of
-# tests/cases/sparam_dut.sp, and the bench environment for the one of
-# tests/cases/sparam_env.sp: the pads and pad grounds go, since they would
-# tilt the tank's response, and the bench's own Xenv line stays
-proc benchDeck {tanks} {
+# Bench deck with the amplifier and its models swapped for a stand-in (the
+# tanks of tests/cases/sparam_dut.sp unless another file is named), and the
+# bench environment for the one of tests/cases/sparam_env.sp: the pads and
+# pad grounds go, since they would tilt the stand-in's response, and the
+# bench's own Xenv line stays
+proc benchDeck {tanks {standIn sparam_dut.sp}} {
     set channel [open [file join $fixture::root benches sparam.sp]]
     set text [read $channel]
     close $channel
@@ -33,7 +34,7 @@ proc benchDeck {tanks} {
     if {$environments != 1} {
         error "benches/sparam.sp has $environments Xenv lines, the stand-in expects one"
     }
-    set channel [open [file join $fixture::cases sparam_dut.sp]]
+    set channel [open [file join $fixture::cases $standIn]]
     set dut [read $channel]
     close $channel
     set channel [open [fixture::path dut.sp] w]
@@ -51,7 +52,7 @@ proc benchDeck {tanks} {
         cd $here
     }
     set figures [dict create]
-    foreach name {bw_low_ghz bw_high_ghz s21_60g_db s21_min_db} {
+    foreach name {bw_low_ghz bw_high_ghz s21_60g_db s21_min_db k_min k_min_ghz mu_min} {
         if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
             error "no $name in the ngspice output:\n$output"
         }
@@ -153,6 +154,104 @@ test band-min-high-end {a tank at 59 GHz: the lowest S21 from 58 to 63 GHz is th
 test s21-60g {a tank at 62 GHz: S21 at 60 GHz is its analytic value} -body {
     set figures [benchDeck [concat [tank A 62e9 6] $shortTank]]
     fixture::near [dict get $figures s21_60g_db] [standInS21 60e9 62e9 6.0] 0.01
+} -result ok
+
+# S-parameters at f (Hz) of the L-pad of tests/cases/sparam_pad.sp, or with
+# notch set of tests/cases/sparam_notch.sp, from its ABCD matrix with 50 ohm
+# ports, as a dict of {real imaginary} pairs
+proc complexMultiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc complexAdd {args} {
+    set real 0.0
+    set imaginary 0.0
+    foreach value $args {
+        set real [expr {$real + [lindex $value 0]}]
+        set imaginary [expr {$imaginary + [lindex $value 1]}]
+    }
+    list $real $imaginary
+}
+proc complexScale {a k} {
+    list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]
+}
+proc complexMagnitude {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+proc complexConjugate {a} {
+    list [lindex $a 0] [expr {-[lindex $a 1]}]
+}
+proc padSparameters {f {notch 0}} {
+    set z0 50.0
+    set omega [expr {2 * $::pi * $f}]
+    # shunt arm: 100 ohm, in series with the tank (100 pH, 157.5257 fF) if notched
+    set arm {100.0 0}
+    if {$notch} {
+        set tank [complexDivide {1 0} [list 0 [expr {$omega * 157.5257e-15 - 1 / ($omega * 100e-12)}]]]
+        set arm [complexAdd $arm $tank]
+    }
+    set y [complexDivide {1 0} $arm]
+    set xl [expr {$omega * 100e-12}]
+    # series 20 ohm, shunt arm y, series j xl
+    set a [complexAdd {1 0} [complexScale $y 20]]
+    set b [complexAdd {20 0} [complexMultiply $a [list 0 $xl]]]
+    set c $y
+    set d [complexAdd {1 0} [complexMultiply $y [list 0 $xl]]]
+    set bz [complexScale $b [expr {1 / $z0}]]
+    set cz [complexScale $c $z0]
+    set den [complexAdd $a $bz $cz $d]
+    set det [complexAdd [complexMultiply $a $d] [complexScale [complexMultiply $b $c] -1]]
+    dict create \
+        s11 [complexDivide [complexAdd $a $bz [complexScale $cz -1] [complexScale $d -1]] $den] \
+        s12 [complexDivide [complexScale $det 2] $den] \
+        s21 [complexDivide {2 0} $den] \
+        s22 [complexDivide [complexAdd [complexScale $a -1] $bz [complexScale $cz -1] $d] $den]
+}
+
+# Rollett K, mu and the source side's mu' at every point of the bench's grid
+proc padStability {notch} {
+    set rows {}
+    for {set k 0} {$k < 437} {incr k} {
+        set f [expr {(1 + 0.25 * $k) * 1e9}]
+        set parameters [padSparameters $f $notch]
+        dict with parameters {}
+        set delta [complexAdd [complexMultiply $s11 $s22] [complexScale [complexMultiply $s12 $s21] -1]]
+        set m11 [complexMagnitude $s11]
+        set m22 [complexMagnitude $s22]
+        set loop [complexMagnitude [complexMultiply $s12 $s21]]
+        set rollett [expr {(1 - $m11 ** 2 - $m22 ** 2 + [complexMagnitude $delta] ** 2) / (2 * $loop)}]
+        set mu [expr {(1 - $m11 ** 2) / ([complexMagnitude [complexAdd $s22 \
+            [complexScale [complexMultiply $delta [complexConjugate $s11]] -1]]] + $loop)}]
+        set muSource [expr {(1 - $m22 ** 2) / ([complexMagnitude [complexAdd $s11 \
+            [complexScale [complexMultiply $delta [complexConjugate $s22]] -1]]] + $loop)}]
+        lappend rows [list [expr {$f / 1e9}] $rollett $mu $muSource]
+    }
+    return $rows
+}
+
+test stability-notch {a pad whose loss dips at 40 GHz: the lowest K, its frequency and the lowest mu are the analytic values} -body {
+    set rows [padStability 1]
+    set lowest [lindex [lsort -real -index 1 $rows] 0]
+    if {[lindex $lowest 0] != 40.0} {
+        error "the case needs K lowest at 40 GHz, not [lindex $lowest 0] GHz"
+    }
+    set lowestMu [lindex [lsort -real -index 2 $rows] 0 2]
+    set figures [benchDeck {} sparam_notch.sp]
+    list [fixture::near [dict get $figures k_min] [lindex $lowest 1] 1e-5] \
+        [fixture::near [dict get $figures k_min_ghz] 40.0 1e-6] \
+        [fixture::near [dict get $figures mu_min] $lowestMu 1e-5]
+} -result {ok ok ok}
+
+test stability-mu-side {a pad whose ports differ: mu is the load side's, not the source side's} -body {
+    set rows [padStability 0]
+    set lowestMu [lindex [lsort -real -index 2 $rows] 0 2]
+    set lowestSource [lindex [lsort -real -index 3 $rows] 0 3]
+    if {abs($lowestSource - $lowestMu) < 0.5} {
+        error "the case needs mu and mu' well apart"
+    }
+    set figures [benchDeck {} sparam_pad.sp]
+    fixture::near [dict get $figures mu_min] $lowestMu 1e-4
 } -result ok
 
 fixture::cleanup

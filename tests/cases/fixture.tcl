@@ -282,3 +282,43 @@ proc fixture::writeBytes {path contents} {
 proc fixture::refused {result pattern} {
     list [dict get $result status] [string match -nocase $pattern [dict get $result output]]
 }
+
+# A run log as the stress deck prints it, in a run folder named as signoff
+# names them: every HBT's peaks as meas lines, then the currents and the worst
+# figures. Entries of changes replace a figure's value, and those of drop
+# leave its lines out. Needs scripts/stress.tcl sourced.
+proc fixture::stressLog {folder {changes {}} {drop {}}} {
+    set lines [list "Circuit: * run at tt, 2.5 v, 27 c" ""]
+    set index 0
+    foreach hbt $stress::hbts {
+        incr index
+        dict set values vce_${hbt}_v [expr {1.0 + $index / 100.0}]
+        dict set values vcb_${hbt}_v [expr {0.5 + $index / 100.0}]
+        dict set values ic_${hbt}_ma [expr {$index / 10.0}]
+    }
+    dict set values pdc_mw 203.27
+    dict set values hold_ns 30
+    dict set values vcb_peak_v 0.65
+    set values [dict merge $values $changes]
+
+    foreach {figure value} $values {
+        if {$figure in $drop} {
+            continue
+        }
+        if {[string match vc* $figure] && $figure ne "vcb_peak_v"} {
+            lappend lines [format "%-20s=  %s at=  2.5e-10" $figure $value]
+        } elseif {$figure eq "pdc_mw"} {
+            lappend lines "pdc_mw              =  $value from=  2.923e-08 to=  3.023e-08"
+            lappend lines "pdc_mw = $value"
+        } else {
+            lappend lines "$figure = $value"
+        }
+    }
+    lappend lines "Note: Simulation executed from .control section"
+    file mkdir [fixture::path $folder]
+    set path [fixture::path [file join $folder run.log]]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
