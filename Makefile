@@ -34,14 +34,16 @@ build/layout/pa_core.gds: layout/pa_core.tcl layout/device.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-# Magic's extraction through signoff, then its parallel MOS fingers merged
-# into multi-finger devices, which the whole amplifier's benches simulate
-extract: build/extracted/pa_core.merged.spice
+# Magic's extraction through signoff, its parallel MOS fingers merged into
+# multi-finger devices and the substrate's spreading resistance put under
+# each net's substrate capacitance: the netlist the whole amplifier's
+# benches simulate
+extract: build/extracted/pa_core.bench.spice
 
-build/extracted/pa_core.merged.spice: build/layout/pa_core.gds scripts/merge_fingers.tcl $(NETLISTS)
+build/extracted/pa_core.bench.spice: build/layout/pa_core.gds scripts/merge_fingers.tcl scripts/substrate.tcl $(NETLISTS)
 	signoff extract signoff/pa_core.toml pa_core
-	tclsh scripts/merge_fingers.tcl build/extracted/pa_core.spice $@
-	tclsh scripts/merge_fingers.tcl --drawn build/extracted/pa_core.spice build/extracted/pa_core.drawn.spice
+	tclsh scripts/merge_fingers.tcl build/extracted/pa_core.spice build/extracted/pa_core.merged.spice
+	tclsh scripts/substrate.tcl vsub build/extracted/pa_core.merged.spice $@
 
 # doc/s21.png needs make touchstone first, and doc/amam.png the AM-AM
 # records in build/amam
@@ -67,7 +69,7 @@ loadpull: netlist model extract
 
 mismatch: netlist model extract
 	mkdir -p build
-	signoff sim signoff/shurra.toml idle --corner tt --samples 200 -D extraction=drawn > build/mismatch.log
+	signoff sim signoff/shurra.toml idle --corner tt --samples 200 > build/mismatch.log
 	tclsh scripts/mismatch.tcl build/signoff/shurra.sim.idle/spec/values.csv pdc_mismatch > build/mismatch.txt
 	cat build/mismatch.txt
 
@@ -179,7 +181,7 @@ tune: netlist model extract
 	signoff sim signoff/shurra.toml tune --corner tt --samples 0
 	cp build/signoff/shurra.sim.tune/spec/tune/tt/networks.spice netlist/networks.spice
 
-test: model
+test: netlist model
 	tclsh tests/all.tcl
 
 check: netlist model extract test

@@ -7,6 +7,7 @@
 * Returns of the core's grounds to the plane: each ground is its own net and
 * pin, on its own vias. make ground sweeps ldevice and ldecap.
 .param ldevice=5p ldecap=5p lreturn=5p rreturn=20m
+.param lvssb={lreturn} lvsub={lreturn}
 
 .subckt bench_env supply vcc rfin rfout gin gout gret iref
 + vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub ramp=0
@@ -38,8 +39,8 @@ Xvss3 vss3 ground_return ind={ldevice}
 Xvssdec1 vssdec1 ground_return ind={ldecap}
 Xvssdec2 vssdec2 ground_return ind={ldecap}
 Xvssdec3 vssdec3 ground_return ind={ldecap}
-Xvssb vssb ground_return ind={lreturn}
-Xvsub vsub ground_return ind={lreturn}
+Xvssb vssb ground_return ind={lvssb}
+Xvsub vsub ground_return ind={lvsub}
 .ends core_returns
 
 .subckt ground_return net ind=5p
@@ -48,18 +49,19 @@ Rreturn via 0 {rreturn}
 .ends ground_return
 
 * Lines inside the drawn core from each pin to what it feeds, which Magic's
-* extraction leaves out: the partial self-inductance of a strap of length
-* l, width w and thickness t (um), mutual terms left out. Every line is
-* TopMetal2, 3 um thick. The vccd and bias pins hold their decoupling, so
-* their lines are the few um from the coil's landing to the decap; the
-* DC run beyond it, to the feed resistor, carries little RF and is not
-* modelled. iref carries DC alone.
+* extraction leaves out, as layout/pa_core.tcl draws them: the partial
+* self-inductance of a strap of length l, width w and thickness t (um),
+* mutual terms left out, taken as TopMetal2 (3 um thick) throughout. The
+* bias, vccd and vcc pins hold their decoupling, so their lines run from
+* the pin to the decap's plate; the DC runs beyond it (to the replica's
+* feed, the rsil feeds and, on vcc, the bus along the stages) carry little
+* RF and are not modelled. iref carries DC alone.
 .func lstrap(l, w, t) {0.2e-12*l*(ln(2*l/(w + t)) + 0.5 + 0.2235*(w + t)/l)}
 .param lline_b={lstrap(54, 4.5, 3)}
 .param lline_c={lstrap(26, 8, 3)}
-.param lline_bias={lstrap(15, 4, 3)}
-.param lline_vccd={lstrap(15, 5, 3)}
-.param lline_vcc={lstrap(190, 8, 3)}
+.param lline_bias={lstrap(10, 5, 3)}
+.param lline_vccd={lstrap(18, 8, 3)}
+.param lline_vcc={lstrap(7, 9, 3)}
 
 .subckt pa_core_wired b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref
 + vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub
@@ -104,6 +106,5 @@ Itwin 0 r 1m
 
 * Rated maximum input, dBm available from 50 ohm, for the stress and
 * ruggedness benches: 10 dB or more above the typical input P1dB (row
-* rated_margin), low enough that stage 3 stays within ICMAX at the fast
-* corners
-.param prated=-6
+* rated_margin)
+.param prated=-5

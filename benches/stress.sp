@@ -57,7 +57,9 @@ Xrdamp_twin rtwin rdamp_twin
 .param rl={50*(1 - gr*gr - gi*gi)/den}
 .param xl={50*2*gi/den}
 .param omega={2*3.141592653589793*freq}
-* a reactance under a milliohm counts as none: 1 fH, or 1 uF in series
+* a reactance under a milliohm counts as none: 1 fH, or 1 uF in series.
+* Rdc gives the pad, DC blocked inside the amplifier, its DC level.
+Rdc a b 1meg
 Rload a m1 {rl}
 Lload m1 m2 {max(xl, 1e-3)/omega}
 Cload m2 b {xl < -1e-3 ? 1/(omega*(-xl)) : 1u}
@@ -86,6 +88,7 @@ set q1s = ( )
 set biased = ( )
 foreach s 1 2 3
   set stage = xdut.xcore.xcore.xstage$s[0]
+  save v(xdut.c$s) v(xdut.xcore.xcore.ib$s) v(xdut.xcore.xcore.ic$s) v(vss$s)
   save v($stage[0]_xcascode_mid) v($stage[0]_xcascode_ba) v($stage[0]_xcascode_bh)
   save v($stage[0]_xcascode_casb) v($stage[0]_cas) v($stage[0]_xbias_bra)
   save v($stage[0]_xcasbias_mm) v($stage[0]_xcasbias_mba) v($stage[0]_xcasbias_mbb)

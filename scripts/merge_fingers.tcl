@@ -1,16 +1,11 @@
 # Merge the extracted MOS fingers that are in parallel into one multi-finger
-# device each. Usage: tclsh scripts/merge_fingers.tcl [--drawn] EXTRACTED.spice MERGED.spice
+# device each. Usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice
 #
 # Magic extracts every gate stripe as its own device, and the PSP model costs
 # about 0.7 s of CPU per instance in a compression run, so the 477 fingers of
 # the reference mirror took a run from 19 s to 351 s. PSP takes a multi-finger
 # device as one instance with ng fingers, which is how the schematic has it.
 # Every other line, the coupling capacitors included, is copied as it is.
-#
-# With --drawn, the npn13G2 that the extraction joined are also split back into
-# the devices drawn in layout/pa_core.tcl (each Q1 half of four Nx = 2, each
-# replica pair of two Nx = 1), so that each drawn device gets its own mismatch
-# draw (make mismatch).
 
 proc number {text} {
     set scale {T 1e12 G 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
@@ -88,42 +83,9 @@ proc merge {lines} {
     return $result
 }
 
-# npn13G2 joined by the extraction, split into the drawn devices: a Q1 half
-# (collector on a cascode's mid) into Nx = 2 devices, a replica pair (collector
-# on its base) into Nx = 1
-proc split_drawn {lines} {
-    set result {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 7 || [string tolower [lindex $words 5]] ne "npn13g2"} {
-            lappend result $line
-            continue
-        }
-        lassign $words name collector base emitter substrate model size
-        if {![regexp {^nx=(\d+)$} [string tolower $size] -> count]} {
-            error "no nx in: $line"
-        }
-        if {[string match *_xcascode_mid $collector]} {
-            set unit 2
-        } elseif {$collector eq $base} {
-            set unit 1
-        } else {
-            lappend result $line
-            continue
-        }
-        if {$count % $unit} {error "nx=$count is not a whole number of Nx = $unit devices: $line"}
-        for {set index 1} {$index <= $count / $unit} {incr index} {
-            lappend result "${name}_$index $collector $base $emitter $substrate $model nx=$unit"
-        }
-    }
-    return $result
-}
-
 if {[info exists argv0] && [file tail $argv0] eq "merge_fingers.tcl"} {
-    set drawn [expr {[lindex $argv 0] eq "--drawn"}]
-    if {$drawn} {set argv [lrange $argv 1 end]}
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/merge_fingers.tcl [--drawn] EXTRACTED.spice MERGED.spice"
+        puts stderr "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice"
         exit 2
     }
     lassign $argv source target
@@ -136,7 +98,6 @@ if {[info exists argv0] && [file tail $argv0] eq "merge_fingers.tcl"} {
     }
     if {[catch {
         set lines [merge [split [string map {"\n+" " "} $text] "\n"]]
-        if {$drawn} {set lines [split_drawn $lines]}
     } message]} {
         puts stderr "error: $message"
         exit 1

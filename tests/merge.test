@@ -1,5 +1,4 @@
-# Parallel MOS fingers of an extraction merged into multi-finger devices, and
-# joined HBTs split back into the drawn devices
+# Parallel MOS fingers of an extraction merged into multi-finger devices
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -55,17 +54,5 @@ test merge-missing "a missing extraction fails the script" -body {
     set status [catch {exec tclsh $script [file join $root tests cases absent.spice] [file join [temporaryDirectory] out.spice]} message]
     list $status [string match "*no such file*" $message]
 } -result {1 1}
-
-test split-q1 "a joined Q1 half is split into Nx = 2 devices" -body {
-    split_drawn {{X7 xstage2_xcascode_mid xstage2_xcascode_ba gnd gnd npn13g2 nx=8}}
-} -result {{X7_1 xstage2_xcascode_mid xstage2_xcascode_ba gnd gnd npn13g2 nx=2} {X7_2 xstage2_xcascode_mid xstage2_xcascode_ba gnd gnd npn13g2 nx=2} {X7_3 xstage2_xcascode_mid xstage2_xcascode_ba gnd gnd npn13g2 nx=2} {X7_4 xstage2_xcascode_mid xstage2_xcascode_ba gnd gnd npn13g2 nx=2}}
-
-test split-replica "a joined replica pair is split into Nx = 1 devices, Q2 is left alone" -body {
-    split_drawn {{X9 ib1 ib1 gnd gnd npn13g2 nx=2} {X8 c1 casb mid gnd npn13g2 nx=8}}
-} -result {{X9_1 ib1 ib1 gnd gnd npn13g2 nx=1} {X9_2 ib1 ib1 gnd gnd npn13g2 nx=1} {X8 c1 casb mid gnd npn13g2 nx=8}}
-
-test split-odd "a Q1 half that is not whole Nx = 2 devices is refused" -body {
-    split_drawn {{X7 xstage1_xcascode_mid ba gnd gnd npn13g2 nx=7}}
-} -returnCodes error -result {nx=7 is not a whole number of Nx = 2 devices: X7 xstage1_xcascode_mid ba gnd gnd npn13g2 nx=7}
 
 cleanupTests
