@@ -78,7 +78,15 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 160 30 0 0 {name=l17 sig_type=std_logic lab=mm}
 C {devices/lab_pin.sym} 160 90 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {1 pF holds the middle node: without it the RF on cas at the\nrated input swung QMa to 1.5 V collector-emitter} 220 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 160 -120 0 0 {name=Ctop
+model=cap_cmim
+w=25.81u
+l=25.81u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 160 -150 0 0 {name=l19 sig_type=std_logic lab=iin}
+C {devices/lab_pin.sym} 160 -90 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {1 pF at the middle node and at the top hold the stack: without\nthem the RF on cas at the rated input swung QMa to 1.5 V\ncollector-emitter, and with the middle one alone to 1.31 V} 220 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 520 -60 0 0 {name=Riso
 w=5u
 l=0.7u
@@ -88,8 +96,8 @@ body=sub
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 520 -90 0 0 {name=l19 sig_type=std_logic lab=iin}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l20 sig_type=std_logic lab=cas}
+C {devices/lab_pin.sym} 520 -90 0 0 {name=l21 sig_type=std_logic lab=iin}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l22 sig_type=std_logic lab=cas}
 T {50 ohm with Cdec keeps RF out of the multipliers\n5/0.7 um, heads included} 440 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 520 60 0 0 {name=Cdec
 model=cap_cmim
@@ -97,6 +105,6 @@ w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l21 sig_type=std_logic lab=cas}
-C {devices/lab_pin.sym} 520 90 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l23 sig_type=std_logic lab=cas}
+C {devices/lab_pin.sym} 520 90 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {2 pF, 1.3 ohm at 60 GHz} 600 40 0 0 0.25 0.25 {}

@@ -300,3 +300,219 @@ on the kit's models; the whole amplifier was not simulated.
        66,000 um2, which the drawn core must floorplan.
      - the drawn core, 134,248 um2 in all (pa_core.area_um2,
        ``signoff run signoff/pa_core.toml``)
+
+Review of the drawn core
+------------------------
+
+The drawn core, with every row then met on its extraction but two, was
+measured by independent decks and read as a tape-out review would read it.
+The faults below lay in what one ideal ground node and a capacitance-only
+extraction cannot show, and in conditions the benches did not exercise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - ngspice joins every node named gnd to node 0, a subcircuit pin
+       included, so the input's first stub returned to the core's plane
+       and no bench could lift a stage's ground.
+     - serious
+     - No net, pin or node is named gnd anywhere; the input stub returns to
+       the input pad's ground (match_in's ret pin on gin).
+     - tests/netlist.test (every netlist, bench and cell netlist);
+       grounds_off_plane on the extracted core
+   * - D2
+     - Each stage's ground on its own 2 pH return gave K of -503 at
+       fast_cold: the extraction joined the stages through metal it counts
+       as zero.
+     - serious
+     - Eight ground pins and nets (device and decoupling ground of each
+       stage, VSSB, VSUB), each joined to the plane through 5 pH and
+       20 mohm in benches/env.inc in every bench of the whole amplifier.
+     - rollett_k and mu at every corner; ``make ground`` (device and
+       decoupling returns swept to 20 pH, doc/design_notes.md)
+   * - D3
+     - 80 to 100 pH of line from the vccd pins and 40 pH from the bias pins
+       to their far decoupling took K to 0.10 at typical.
+     - serious
+     - Each bias and vccd decap sits at its pin, 10 and 18 um of
+       TopMetal2 from it; every line from a core pin to what it feeds is in
+       series with that pin in the benches (pa_core_wired in
+       benches/env.inc, 1.5 to 35 pH).
+     - rollett_k, mu, s11 and the band rows at every corner
+   * - D4
+     - S21 at 60 GHz ran from 21.6 to 34.3 dB, and stage 3 averaged
+       4.75 mA an emitter at fast_cold at the rated input.
+     - serious
+     - The returns and the re-centred networks bring fast_cold to
+       32.5 dB; stage 3 reaches 2.94 mA an emitter at the rated -5 dBm
+       (fast_hot). A floor row at 20 dB; no ceiling (E3).
+     - hbt_current at every corner (extracted); s21_60g_floor
+   * - D5
+     - The cascode bias's Vbe multiplier idled at 1.84 to 2.06 V
+       collector-emitter with 9.1 kohm at its base.
+     - serious
+     - Two stacked multipliers of about 1.15 Vbe each (E4), with a 1 pF
+       decap at their middle node.
+     - hbt_vce_bias, from idle through the hold at the rated input, every
+       corner
+   * - D6
+     - DC power over 20 seeds read 138.0 mW on the sign-off's netlist,
+       which joined Q1's devices and the replica pair into one draw each.
+     - serious
+     - Each Q1 device and each replica device has its own base resistor,
+       so the extraction keeps them apart.
+     - pdc_mismatch on the sign-off's netlist (123.0 mW, 20 seeds);
+       ``make mismatch``
+   * - D7
+     - The README and datasheet named one open row of two, and did not say
+       what "extracted" holds.
+     - moderate
+     - Both list every open item of signoff/pending and define extracted
+       as a capacitance-only extraction inside the modelled returns, line
+       inductance and substrate resistance.
+     - read at review
+   * - D8
+     - Stage 3's wiring carries up to 7.7 times the kit's current density
+       at the rated input.
+     - serious
+     - Not in this revision: the current table and the drawing sized from
+       it are listed in signoff/pending (current_table).
+     - the pending list
+   * - D9
+     - Stage 3's Q1 row returned to its plane through via rows at its ends
+       only, about 14 pH the extraction does not see.
+     - serious
+     - The device ground's return is modelled at 5 pH in every bench; the
+       returns computed from the drawing are listed in signoff/pending
+       (drawn_inductance).
+     - ``make ground``; the pending list
+   * - D10
+     - Into a 3:1 load at fast_hot stage 3's Q2 reached 3.88 V
+       collector-base.
+     - serious
+     - Recorded, as the specification asks for no ruggedness: ``make
+       rugged`` drives the rated input into 3:1 at eight phases at the fast
+       corners.
+     - ``make rugged`` (doc/design_notes.md, datasheet)
+   * - D11
+     - After a supply ramp the bias lagged the supply by tens of ns at
+       fast_cold.
+     - moderate
+     - The idle bench prints the turn-on time, from the end of the ramps
+       to every stage current within 2 % of its settled value; the
+       datasheet states it.
+     - idle bench (turnon_ns) at every corner
+
+Review of the plan revised for the drawn core
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - One ground per stage holding both its emitters and its decoupling
+       repeats D2's loop at 5 pH.
+     - serious
+     - A device and a decoupling ground per stage, each on its own return.
+       The bias decap was moved from the decoupling ground to the device
+       ground (G1 below).
+     - rollett_k and mu at every corner; ``make ground``
+   * - E2
+     - The extraction counts every ptap as the substrate, so grounds that
+       each carry ptaps become one node while LVS stays clean.
+     - serious
+     - VSUB alone carries ptaps and every HBT's, rppd's and rsil's
+       substrate terminal.
+     - grounds_apart, grounds_off_plane and grounds_connected
+       (benches/grounds.sp on the extracted core, ``signoff run
+       signoff/pa_core.toml``)
+   * - E3
+     - A 20 to 30 dB gain window cannot be met.
+     - serious
+     - A floor row alone; the spread is recorded.
+     - s21_60g_floor; doc/design_notes.md
+   * - E4
+     - A follower cannot hold Q2's base within 2.3 V or sink its reversed
+       base current.
+     - serious
+     - Two stacked Vbe multipliers.
+     - hbt_vce_bias; q1_vcb_idle
+   * - E5
+     - The high-power variant's budget and its model's gain expansion.
+     - serious
+     - Not in this revision; listed in signoff/pending (variant_hp).
+     - the pending list
+
+Review of the ground revision
+-----------------------------
+
+Before the ground revision was built, its changes to the plan (the bias
+decap on the device ground, the stage-3 current held by the rated input
+rather than a base feed, the stacked multipliers with their middle decap,
+each device on its own base resistor, the new rows) were given with the
+specification and the plan to one reviewer who had no part in them and read
+no project file. The reviewer built a stage-3 model of their own on the
+kit's models; the whole amplifier was not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - (raised in the change itself) With the bias decap on the decoupling
+       ground, the stage's input and output loops shared its 5 pH: K of
+       -183 at 18.5 GHz at typical (schematic).
+     - serious
+     - Bias decap on the device ground. The reviewer found the change
+       sound and asked for the returns to be swept below 5 pH too.
+     - rollett_k and mu; ``make ground`` from 0 pH
+   * - F1
+     - With each Q1 device on its own 10% area draw, the reviewer's model
+       put the hottest device 12% over the stage mean, past 3.5 mA at the
+       fast corners.
+     - serious
+     - Not taken: the rating is a density, and in the amplifier a Q1 device
+       of stage 3 drawn 10% smaller ran 2.2% denser at fast_cold (one
+       device's Nx set to 1.8, schematic). At -5 dBm the worst stage mean
+       is 2.94 mA, so three sigma reaches about 3.13 mA.
+     - hbt_current; doc/design_notes.md
+   * - F2
+     - The trial that closed the base-feed route lacked the feed's current
+       and the bias pin's voltage.
+     - moderate
+     - The trial is recorded with the bias pin's mean voltage (feed of
+       900 ohm: 0.784 V against 0.810 V, current 3.37 against 3.36 mA an
+       emitter at fast_cold, schematic); the route stays closed because the
+       returns alone brought the current within the rating.
+     - doc/design_notes.md
+   * - F3
+     - A lower rated input would not by itself keep Q2 within BVCBO into a
+       3:1 load at fast_hot.
+     - moderate
+     - The rated input stays -5 dBm; the 3:1 case is recorded.
+     - ``make rugged``
+   * - F4
+     - The stacked multipliers leave about 0.26 V for the PMOS feeds at
+       slow_cold.
+     - minor
+     - Checked: stage 3's feed gives 1.97 times stage 1's at slow_cold
+       against 2.00 (schematic), so the feeds stay in saturation.
+     - idle bench at slow_cold (q1_vcb_idle)

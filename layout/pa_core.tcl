@@ -289,8 +289,11 @@ proc stage {index} {
     stack 2 5 19.3 -61.2 20.7 -59.8
     stack 1 5 30.0 -33.8 31.5 -32.6
 
-    # Cmm, on the ground plane left of the multipliers
+    # Cmm, on the ground plane left of the multipliers, and Ctop beside it
+    # with the two bottom plates joined
     place cap_base -12.0 -62.0
+    place cap_base -40.0 -62.0
+    rect metal5 -14.0 -62.0 -12.0 -36.2
 
     # Device ground: metal5 straps from Cmm, QMb and R2b and from the cas
     # decap to the cascode's plane. Metal5 wider than 30 um outside a MIM
@@ -314,6 +317,13 @@ proc stage {index} {
     rect metal3 15.5 -46.0 20.9 -44.0
     stack 3 6 15.5 -46.0 17.5 -44.0
     rect metal6 13.0 -46.5 18.0 -43.5
+
+    # iin_c over to Ctop's top plate. The stack sits below the iin_c strip
+    # to keep its metal6 2 um from the bias line, where TM1.b asks 1.64 um.
+    rect metal2 22.0 -22.0 24.0 -19.2
+    stack 2 6 22.0 -22.0 24.0 -20.0
+    rect metal6 -20.0 -22.5 24.5 -19.5
+    rect metal6 -20.0 -38.0 -16.0 -19.5
 }
 
 # vccd decap of stages 1 and 2 at the vccd pin, fed by the rsil below it
