@@ -111,8 +111,8 @@ STRESS_HOLD_NS := 30
 stress: netlist model extract
 	mkdir -p build
 	rm -rf $(CORNERS:%=build/signoff/stress.%)
-	# signoff sim exits 1 at the fast corners, where the current row is over
-	# and pending, so the script is what insists on every corner's figures
+	# the runs go side by side in the background, where their exit codes
+	# are not read, so the script is what insists on every corner's figures
 	for corner in $(CORNERS); do \
 	    signoff sim signoff/shurra.toml stress --corner $$corner --samples 0 --at hold=$(STRESS_HOLD_NS)n \
 	        --out build/signoff/stress.$$corner > build/stress.$$corner.log 2>&1 & \

@@ -79,7 +79,7 @@ set numdgt=10
 *   QMb (Nx = 1): collector mm, base mbb
 * Q2 carries the collector coil's current and Q1 that plus Q2's base current,
 * read across Rdamp (cas to casb). QR carries its mirror output less Q1's base
-* current (the base coil's), and each QM at most its mirror output; the
+* current (the base coil's), and each multiplier at most its mirror output; the
 * mirror's outputs share the supply current left after the collector coils in
 * proportion to their fingers in cells/ref_mirror.sch (ob 69, 99, 221 and oc
 * 16, 20, 32 of 465). Q1's end devices, a and h, stand for the row.

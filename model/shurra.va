@@ -14,9 +14,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module shurra(rfin, rfout, vcc, gnd);
-    inout rfin, rfout, vcc, gnd;
-    electrical rfin, rfout, vcc, gnd;
+module shurra(rfin, rfout, vcc, ref);
+    inout rfin, rfout, vcc, ref;
+    electrical rfin, rfout, vcc, ref;
     electrical x1, y1, x2, y2;
 
     // ports
@@ -51,8 +51,8 @@ module shurra(rfin, rfout, vcc, gnd);
         ampm = ampm_deg * `M_PI / 180;
 
         // 50 ohm input
-        vin = V(rfin, gnd);
-        I(rfin, gnd) <+ vin / rin;
+        vin = V(rfin, ref);
+        I(rfin, ref) <+ vin / rin;
 
         // first resonator, driven by the linear gain
         drive = gain * vin;
@@ -69,8 +69,8 @@ module shurra(rfin, rfout, vcc, gnd);
         // rout gives x2 across a matched load
         I(x2) <+ ddt(V(x2)) / w0 + (V(x2) - compressed) / q + V(y2);
         I(y2) <+ ddt(V(y2)) / w0 - V(x2);
-        I(rfout, gnd) <+ (V(rfout, gnd) - 2 * V(x2)) / rout;
+        I(rfout, ref) <+ (V(rfout, ref) - 2 * V(x2)) / rout;
 
-        I(vcc, gnd) <+ idc;
+        I(vcc, ref) <+ idc;
     end
 endmodule

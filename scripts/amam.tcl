@@ -47,7 +47,7 @@ proc amam::readCorners {path} {
     set corner {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp {^\.subckt\s+shurra_(\w+)\s+rfin\s+rfout\s+vcc\s+gnd$} $line -> name]} {
+        if {[regexp {^\.subckt\s+shurra_(\w+)\s+rfin\s+rfout\s+vcc\s+ref$} $line -> name]} {
             set corner $name
             set parameters {}
             continue
@@ -55,7 +55,7 @@ proc amam::readCorners {path} {
         if {$corner eq {}} {
             continue
         }
-        if {[regexp {^N\w*\s+rfin\s+rfout\s+vcc\s+gnd\s+shurra_va\s+(.*)$} $line -> assignments]} {
+        if {[regexp {^N\w*\s+rfin\s+rfout\s+vcc\s+ref\s+shurra_va\s+(.*)$} $line -> assignments]} {
             foreach assignment [regexp -all -inline {\S+} $assignments] {
                 if {![regexp {^(\w+)=(\S+)$} $assignment -> key value]
                         || ![string is double -strict $value]} {

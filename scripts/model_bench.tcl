@@ -295,8 +295,8 @@ proc model::writeCard {path corner parameters} {
     }]
     deck::writeFile $path [join [list \
         "* $corner" \
-        ".subckt shurra_$corner rfin rfout vcc gnd" \
-        "N1 rfin rfout vcc gnd shurra_va [join [lrange $assignments 0 4]]" \
+        ".subckt shurra_$corner rfin rfout vcc ref" \
+        "N1 rfin rfout vcc ref shurra_va [join [lrange $assignments 0 4]]" \
         "+ [join [lrange $assignments 5 end]]" \
         ".ends shurra_$corner"] \n]\n
 }

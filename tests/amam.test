@@ -186,8 +186,8 @@ test corners-committed {every corner of model/corners.spice is read, in file ord
     list [dict keys $corners] [expr {[dict get $corners fast_hot knee] == $knee}]
 } -result {{tt slow_cold slow_hot fast_cold fast_hot} 1}
 
-set card {.subckt shurra_tt rfin rfout vcc gnd
-N1 rfin rfout vcc gnd shurra_va rin=50 rout=50 gain_db=28 fc=6e+10 bw=1.9e+10
+set card {.subckt shurra_tt rfin rfout vcc ref
+N1 rfin rfout vcc ref shurra_va rin=50 rout=50 gain_db=28 fc=6e+10 bw=1.9e+10
 + psat_dbm=13 knee=2 ampm_deg=-40 idc=0.045
 .ends shurra_tt
 }
@@ -245,7 +245,8 @@ test measure-missing {a missing rawfile or one without vout is refused} -body {
 } -result {{1 1} 1}
 
 # The compiled model through benches/amam.sp at tt, against its closed form.
-# tt sits 0.08 GHz off the carrier, so the envelope form adds almost nothing.
+# tt sits 0.27 GHz off the carrier, so the envelope form adds almost nothing.
+# The phase turn at the rated input has the sign of the fitted ampm_deg.
 test model-tt {the model at tt gives the closed form's gain, P1dB and phase turn} -body {
     set corners [amam::readCorners $amam::corners]
     set parameters [dict get $corners tt]
@@ -256,7 +257,7 @@ test model-tt {the model at tt gives the closed form's gain, P1dB and phase turn
     list [fixture::near [dict get $figures ip1db_dbm] [dict get $result closed_ip1db_dbm] 0.02] \
         [fixture::near [dict get $figures pout_rated_dbm] [expr {10 * log10($pout / 1e-3)}] 0.01] \
         [fixture::near [dict get $figures ampm_rated_deg] [expr {$turn * 180 / acos(-1)}] 0.1] \
-        [expr {[dict get $figures ampm_rated_deg] < -30}]
+        [expr {[dict get $figures ampm_rated_deg] * [dict get $parameters ampm_deg] > 0}]
 } -result {ok ok ok 1}
 
 fixture::cleanup

@@ -33,7 +33,7 @@ proc gndNodes {path} {
 
 proc projectFiles {} {
     set files {}
-    foreach pattern {netlist/*.spice benches/*.sp benches/*.inc build/netlist/*.spice} {
+    foreach pattern {netlist/*.spice benches/*.sp benches/*.inc build/netlist/*.spice model/*.spice} {
         lappend files {*}[glob -nocomplain -directory $fixture::root $pattern]
     }
     return [lsort $files]

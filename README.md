@@ -27,33 +27,39 @@ parameters and the integration rules.
 ## Results at typical
 
 From `make sim` (the sparam, compression, idle and model benches at typical,
-2.5 V and 27 C), run on 2026-12-22. Every figure but the last is the
-extracted core (pa_core drawn in layout/pa_core.tcl and extracted by Magic
-through signoff with coupling capacitance) inside the schematic networks and
-coils, in the bench environment of benches/env.inc (VCC through 1 nH and
-0.2 ohm, each RF port on its own pad ground). The last compares the
-behavioural model with it.
+2.5 V and 27 C), run on 2026-12-23. Every figure but the last is
+**extracted**: pa_core drawn in layout/pa_core.tcl and extracted by Magic
+through signoff with coupling capacitance, which is a capacitance-only
+extraction, inside the schematic networks and coils and the modelled die
+around it (benches/env.inc): VCC through 1 nH and 0.2 ohm, each RF port on its
+own pad ground, each of the core's eight grounds joined to the plane through
+5 pH and 20 mohm, each line from a core pin to what it feeds as an estimated
+series inductance, and the substrate's spreading resistance under every
+net's substrate capacitance (scripts/substrate.tcl). The last row compares
+the behavioural model with the transistors.
 
 | row | specification | Shurra at typical |
 |---|---|---|
-| abs(S21) at 60 GHz | 15 dB at least | 28.48 dB |
-| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 28.24 dB |
-| -3 dB band | covers 58 to 63 GHz | 51.4 to 70.2 GHz |
-| highest abs(S11), 58 to 63 GHz | -7 dB at most | -12.28 dB |
-| highest abs(S12), 30 to 70 GHz | -40 dB at most | -87.8 dB |
-| lowest Rollett K, 1 to 110 GHz | above 1 | 93.8 |
-| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9795 |
-| gain from the lowest compression step | 15 dB at least | 28.44 dB |
-| output P1dB at 60 GHz | +4 dBm at least | +10.35 dBm |
-| saturated output power (stretch) | +9 dBm at least | +12.69 dBm |
-| peak PAE (stretch) | 10 % at least | 11.6 % |
-| DC power, no drive | 130 mW at most | 113.7 mW |
-| model's output P1dB against the transistors' | within 1 dB | 0.20 dB (+10.15 against +10.35 dBm) |
+| abs(S21) at 60 GHz | 15 dB at least | 28.07 dB |
+| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 27.82 dB |
+| -3 dB band | covers 58 to 63 GHz | 50.7 to 70.4 GHz |
+| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.59 dB |
+| highest abs(S12), 30 to 70 GHz | -40 dB at most | -51.75 dB |
+| lowest Rollett K, 1 to 110 GHz | above 1 | 3.85 |
+| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9900 |
+| gain from the lowest compression step | 15 dB at least | 28.04 dB |
+| output P1dB at 60 GHz | +4 dBm at least | +9.64 dBm |
+| saturated output power (stretch) | +9 dBm at least | +12.39 dBm |
+| peak PAE (stretch) | 10 % at least | 10.8 % |
+| DC power, no drive | 130 mW at most | 112.2 mW |
+| model's output P1dB against the transistors' | within 1 dB | 0.18 dB (+9.46 against +9.64 dBm) |
 
-Every row holds at all five corners on the extracted core except the current
-per emitter at the rated input of -5 dBm, which reaches 4.75 mA at fast_cold
-and 3.98 mA at fast_hot against the kit's 3.5 mA and is listed in
-signoff/pending. The datasheet has the table at every corner.
+Every row of the specification and every row of the project's own holds at
+all five corners on the extracted core, and `signoff run` ends SIGNOFF PASS
+on both configurations. signoff/pending lists what is not built yet: the
+drawing's current-density table, line and return inductances computed from
+the drawing (the benches hold estimates), and the high-power variant. The
+datasheet has the table at every corner.
 
 ![S21 of the extracted layout at five corners](doc/s21.png)
 
@@ -82,8 +88,8 @@ Longer records, run outside CI:
 | `make fit` | the model bench at every corner, gathered into model/corners.spice |
 | `make model` | compile model/shurra.va with OpenVAF into build/model/shurra.osdi |
 | `make tune` | Nelder-Mead search of the matching networks at typical, into netlist/networks.spice |
-| `make ground` | S-parameters with a return shared by both ports, 0 to 50 pH, at every corner |
-| `make mismatch` | idle bench over 200 fixed seeds at typical, mean and sigma of the DC power |
+| `make ground` | S-parameters with a return shared by both ports swept from 0 to 50 pH at every corner, and each stage's device and decoupling returns from 0 to 20 pH at typical and fast_cold |
+| `make mismatch` | idle bench over 200 fixed seeds at typical on the sign-off's netlist, mean and sigma of the DC power |
 | `make factors` | S-parameters one corner factor at a time (sweeps/corners.toml) |
 | `make crossings` | sparam and idle at the crossings of the ranges (sweeps/corners.toml) |
 | `make kick` | a 40 mA step drawn from VCC at fast_cold |
@@ -91,7 +97,8 @@ Longer records, run outside CI:
 | `make amam` | AM-AM and AM-PM of the behavioural model at every corner, 1 dB steps up to -5 dBm (doc/model_records.md) |
 | `make twotone` | two tones 100 MHz apart through the behavioural model at every corner, IM3 and OIP3 (doc/model_records.md) |
 | `make layout` | draw pa_core into build/layout/pa_core.gds |
-| `make extract` | Magic's extraction of pa_core through signoff, with its parallel MOS fingers merged |
+| `make extract` | Magic's extraction of pa_core through signoff, with its parallel MOS fingers merged and the substrate's spreading resistance added |
+| `make rugged` | the rated input into a 3:1 load at eight phases at fast_cold and fast_hot, the stress bench's 8 ns hold, into build/rugged.txt |
 | `make stress` | the stress bench held 30 ns at every corner, five runs side by side, into the per-HBT table build/stress.txt |
 | `make touchstone` | S-parameters at every corner as build/touchstone/shurra_CORNER.s2p |
 | `make plots` | redraw doc/layout.png from the drawn core, doc/s21.png from the Touchstone files and doc/amam.png from build/amam |
@@ -115,8 +122,8 @@ the pending list, which is not a sign-off.
 | layout/ | Magic Tcl floorplan of pa_core, the KLayout device generator and the layout plot |
 | netlist/ | SPICE levels: coil model, pa_stage, pa_core, matching networks, top level, network values |
 | model/ | the behavioural model (Verilog-A) and its fitted parameters at every corner |
-| benches/ | ngspice decks: sparam, compression, idle, stress, kick, loadpull, core_idle, the model's steps, AM-AM and two-tone decks, and the bench environment |
-| scripts/ | Tcl: rawfile reader, compression, the model bench and its fit, AM-AM and two-tone sweeps, load-pull, network search, mismatch, shared-return and stress records, MOS finger merge, and gnuplot scripts for the S21 and AM-AM plots |
+| benches/ | ngspice decks: sparam, compression, idle, stress (and the 3:1 loads of make rugged), kick, loadpull, core_idle, grounds, the model's steps, AM-AM and two-tone decks, and the bench environment (supply feed, pad grounds, the core's ground returns, line inductance, rated input) |
+| scripts/ | Tcl: rawfile reader, compression, the model bench and its fit, AM-AM and two-tone sweeps, load-pull, network search, mismatch, ground-return, stress and ruggedness records, MOS finger merge, substrate resistance, and gnuplot scripts for the S21 and AM-AM plots |
 | sweeps/ | corners outside the sign-off: crossings and one-factor runs |
 | tests/ | tcltest suites; their decks and stand-ins in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits, pending list |

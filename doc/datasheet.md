@@ -3,15 +3,19 @@
 Shurra is a single-ended 60 GHz transmit power amplifier IP on IHP SG13G2 for
 a short-range gigabit radio. It takes a 50 ohm source at RFIN and drives a
 50 ohm antenna port at RFOUT with about 28 dB of small-signal gain across 58
-to 63 GHz and +10 dBm of output P1dB at typical. Three npn13G2 cascode stages
+to 63 GHz and +9.6 dBm of output P1dB at typical. Three npn13G2 cascode stages
 are biased as replicas of a reference current drawn out of IREF. The drawn
 core holds the transistors, their bias and the decoupling; the matching
 networks are lumped coils and cap_cmim capacitors placed around it.
 
-Every figure below says where it comes from: **extracted** (pa_core as drawn
-and extracted with coupling capacitance, inside the schematic networks and
-coils, in the bench environment), **schematic** or **model** (the behavioural
-model, model/shurra.va, with the parameters of model/corners.spice).
+Every figure below says where it comes from: **extracted**, **schematic** or
+**model**. Extracted means pa_core as drawn, extracted by Magic with
+coupling capacitance, which is a capacitance-only extraction, inside the
+schematic networks and coils and the modelled die of the bench environment
+below: the ground returns, the line inductance and the substrate's
+spreading resistance are modelled, not extracted. Model means the
+behavioural model, model/shurra.va, with the parameters of
+model/corners.spice.
 
 ## Block diagram
 
@@ -29,10 +33,13 @@ RFIN -+- Cblock - Lseries -+- stage 1 - inter-stage 1 - stage 2 - inter-stage 2 
                            |<--------------------------- pa_core --------------------------->|
 ```
 
-Each stage is a cascode: Q1 of 16 emitters (eight Nx = 2 npn13G2) with its
-base fed from a two-emitter replica, and Q2 of 16 emitters (two Nx = 8) whose
-base is held by a Vbe multiplier behind 30 ohm and a local 2 pF cap_cmim.
-Stage 3's collector carries a 90 fF shunt that shorts the harmonics.
+Each stage is a cascode: Q1 of 16 emitters (eight Nx = 2 npn13G2, each on
+its own 64 ohm base resistor) with its base fed from a two-emitter replica,
+and Q2 of 16 emitters (two Nx = 8) whose base is held by two stacked Vbe
+multipliers behind 30 ohm and a local 2 pF cap_cmim. Stage 3's collector
+carries a 90 fF shunt that shorts the harmonics. Each stage has a device
+ground and a decoupling ground of its own, and each bias and vccd decap
+sits at its pin, where its coil returns.
 
 ## Functions
 
@@ -41,7 +48,8 @@ Stage 3's collector carries a 90 fF shunt that shorts the harmonics.
   each stage's replica, so every stage current follows IREF and tracks the
   replica's temperature.
 - Holds each Q2 base at low impedance, so Q2's swing is bounded by its
-  collector-base rating instead of its open-base breakdown.
+  collector-base rating instead of its open-base breakdown; each multiplier
+  that holds it stays under BVCEO.
 - Filters VCC on chip: 10 ohm into 3 pF for each driver, 1.6 ohm into 30 pF
   for stage 3, 15 pF on VCC and a 30 pF, 4 ohm damper for the bond wire.
 
@@ -55,7 +63,11 @@ There is no enable, trim or digital control.
 | RFOUT | output | into a 50 ohm load; DC blocked on chip |
 | VCC | supply | 2.3 to 2.7 V, fed through a bond wire of up to 1 nH with no closer decoupling off chip |
 | IREF | bias, current drawn out | 100 uA at 27 C drawn out of the pin, rising as absolute temperature to the power 1.5: I = 100 uA x ((T + 273.15) / 300.15)^1.5, so 77 uA at -20 C and 130 uA at 85 C |
-| GND | ground | the core's plane; the RF ports keep their own pad grounds (integration rules below) |
+| VSS1, VSS2, VSS3 | ground | each stage's device ground: emitters, held base, replica, held-base generator and bias decap; joined to the die's plane by its own vias |
+| VSSDEC1, VSSDEC2, VSSDEC3 | ground | each stage's decoupling ground, the vccd decap's plate, where the stage's collector coil returns; its own vias to the plane |
+| VSSB | ground | the VCC decoupling and the damper; its own vias to the plane |
+| VSUB | substrate | the substrate, which alone carries the ptaps; its own vias to the plane |
+| GIN | ground | the input pad's ground, where Lstub1 returns; the RF ports keep their own pad grounds (integration rules below) |
 
 The reference rises with temperature so that the stages' current rises
 too and holds their gain, which would otherwise fall as the HBTs' gm and
@@ -69,22 +81,28 @@ spread). Every bench draws IREF by this law through benches/env.inc.
 |---|---|
 | supply | 2.3 to 2.7 V |
 | temperature | -20 to 85 C |
-| rated maximum input | -5 dBm available from 50 ohm at 60 GHz, 12 dB above the typical input P1dB |
+| rated maximum input | -5 dBm available from 50 ohm at 60 GHz, 12.4 dB above the typical input P1dB of -17.4 dBm (extracted) |
 | source and load | 50 ohm, each with a 30 fF pad (the kit's cparasitic) |
 
 Every RF figure was judged in the bench environment of benches/env.inc, never
-against an ideal supply or ground. VCC comes through 1 nH and 0.2 ohm of bond
-wire from an ideal source. Each RF port returns through its own pad ground,
-joined to the core's plane by 10 pH and 20 mohm. The coils are the project's
-model (netlist/coil.spice): an inductance with a parallel resistance for
-Q = 12 at 60 GHz and 1 mohm of DC resistance per pH.
+against an ideal supply or ground:
+
+| element | model |
+|---|---|
+| VCC feed | 1 nH and 0.2 ohm of bond wire from an ideal source |
+| RF pad grounds | each port's own, 10 pH and 20 mohm to the die's plane |
+| core grounds | each of the eight (VSS1 to VSS3, VSSDEC1 to VSSDEC3, VSSB, VSUB), 5 pH and 20 mohm to the plane |
+| lines inside the core | a series inductance at each pin by the strap formula of the drawn length, mutual terms left out: 34.5 pH at each b, 11.2 pH at each c, 3.2 pH at each bias pin, 6.6 pH at each vccd pin, 1.5 pH at VCC |
+| substrate | each net's capacitance to the substrate on its own node, joined to VSUB by the spreading resistance of its area at 20 ohm cm (0.59 kohm under the largest plates to 23 kohm under the smallest nets) |
+| coils | the project's model (netlist/coil.spice): an inductance with a parallel resistance for Q = 12 at 60 GHz and 1 mohm of DC resistance per pH |
+| IREF | drawn by the law of the pin table, ramped with VCC where a bench starts from zero |
 
 ## Electrical characteristics
 
-Every row of the specification's sign-off, from one
-`signoff run signoff/shurra.toml --only spec` on 2026-12-22: the extracted
-core inside the schematic networks and coils, in the bench environment
-above, at each corner. The last row compares the model with the
+Every row of the specification's sign-off and of the project's own, from one
+`signoff run signoff/shurra.toml` on 2026-12-23 that ended SIGNOFF PASS: the
+extracted core inside the schematic networks and coils, in the bench
+environment above, at each corner. The last row compares the model with the
 transistors.
 
 | corner | process | res, cap, hbt | VCC | temperature |
@@ -95,32 +113,41 @@ transistors.
 | fast_cold | ff | bcs | 2.7 V | -20 C |
 | fast_hot | ff | bcs | 2.7 V | 85 C |
 
-| figure (extracted) | unit | specification | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+| figure (extracted) | unit | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| abs(S21) at 60 GHz | dB | 15 at least | 28.48 | 23.42 | 21.64 | 34.31 | 33.20 |
-| lowest abs(S21), 58 to 63 GHz | dB | 15 at least | 28.24 | 22.82 | 20.93 | 33.79 | 32.88 |
-| lower -3 dB edge | GHz | 58 or below | 51.4 | 50.5 | 49.0 | 53.7 | 51.9 |
-| upper -3 dB edge | GHz | 63 or above | 70.2 | 68.2 | 67.7 | 73.0 | 72.6 |
-| highest abs(S11), 58 to 63 GHz | dB | -7 at most | -12.28 | -12.07 | -10.81 | -13.89 | -12.25 |
-| highest abs(S12), 30 to 70 GHz | dB | -40 at most | -87.8 | -89.1 | -91.5 | -84.2 | -86.5 |
-| lowest Rollett K, 1 to 110 GHz | | above 1 | 93.8 | 165.0 | 190.2 | 50.8 | 52.5 |
-| highest abs(Delta), 1 to 110 GHz | | below 1 | 0.9795 | 0.9789 | 0.9786 | 0.9806 | 0.9801 |
-| gain from the lowest compression step | dB | 15 at least | 28.44 | 23.36 | 21.57 | 34.31 | 33.17 |
-| output P1dB at 60 GHz | dBm | +4 at least | +10.35 | +7.51 | +8.36 | +11.89 | +12.57 |
-| saturated output power | dBm | +9 at least at tt (stretch) | +12.69 | | | | |
-| peak PAE | % | 10 at least at tt (stretch) | 11.6 | | | | |
-| DC power without drive | mW | 130 at most at tt | 113.7 | | | | |
-| lowest Q1 collector-base voltage at idle | V | 0 at least | 0.167 | 0.189 | 0.102 | 0.218 | 0.144 |
-| highest Vcb of any HBT at -5 dBm in, 8 ns hold | V | 3.8 at most | 2.50 | 1.72 | 1.84 | 3.12 | 3.39 |
-| highest current per emitter at -5 dBm in, 8 ns hold | mA | 3.5 at most | 2.82 | 2.05 | 1.98 | **4.75** | **3.98** |
-| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.20 | 0.31 | 0.19 | 0.38 | 0.19 |
+| abs(S21) at 60 GHz | dB | 15 at least (20, the project's floor) | 28.07 | 24.13 | 22.73 | 32.16 | 31.33 |
+| lowest abs(S21), 58 to 63 GHz | dB | 15 at least | 27.82 | 23.59 | 21.91 | 31.59 | 30.81 |
+| lower -3 dB edge | GHz | 58 or below | 50.7 | 48.8 | 47.7 | 53.5 | 52.9 |
+| upper -3 dB edge | GHz | 63 or above | 70.4 | 68.1 | 66.7 | 74.1 | 73.2 |
+| highest abs(S11), 58 to 63 GHz | dB | -7 at most | -14.59 | -11.97 | -11.00 | -11.38 | -13.14 |
+| highest abs(S12), 30 to 70 GHz | dB | -40 at most | -51.75 | -52.79 | -53.02 | -50.81 | -50.47 |
+| lowest Rollett K, 1 to 110 GHz | | above 1 | 3.85 | 6.69 | 7.44 | 2.40 | 2.21 |
+| frequency of the lowest K | GHz | | 66.25 | 63.5 | 62.5 | 69.25 | 69.0 |
+| lowest mu, 1 to 110 GHz | | above 1 | 1.0072 | 1.0078 | 1.0081 | 1.0061 | 1.0065 |
+| highest abs(Delta), 1 to 110 GHz | | below 1 | 0.9900 | 0.9894 | 0.9891 | 0.9910 | 0.9907 |
+| gain from the lowest compression step | dB | 15 at least | 28.04 | 24.07 | 22.66 | 32.16 | 31.33 |
+| output P1dB at 60 GHz | dBm | +4 at least | +9.64 | +6.03 | +8.24 | +9.67 | +11.73 |
+| saturated output power | dBm | +9 at least at tt (stretch) | +12.39 | +10.37 | +10.85 | +13.18 | +14.08 |
+| peak PAE | % | 10 at least at tt (stretch) | 10.8 | 8.7 | 7.6 | 13.5 | 12.3 |
+| DC power without drive | mW | 130 at most at tt | 112.2 | 79.4 | 125.5 | 97.7 | 159.4 |
+| rated input above the input P1dB | dB | 10 at least at tt | 12.40 | | | | |
+| lowest Q1 collector-base voltage at idle | V | 0 at least | 0.155 | 0.170 | 0.081 | 0.204 | 0.139 |
+| highest Vcb of any HBT at -5 dBm in, 8 ns hold | V | 3.8 at most | 2.19 | 1.50 | 1.67 | 3.16 | 3.09 |
+| highest current per emitter at -5 dBm in, 8 ns hold | mA | 3.5 at most | 2.41 | 2.08 | 2.18 | 2.21 | 2.60 |
+| highest Vce of a resistively biased HBT, idle to the end of the hold | V | 1.4 at most | 0.99 | 1.03 | 0.94 | 1.04 | 0.94 |
+| turn-on time after the supply and IREF ramps | ns | | 63.5 | 103.6 | 51.5 | 80.6 | 43.6 |
+| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.18 | 0.11 | 0.15 | 0.07 | 0.14 |
 
-Over 20 fixed mismatch seeds at typical, abs(S21) at 60 GHz stays between
-27.04 and 29.66 dB. The DC power over the same seeds reads 108.3 to
-138.0 mW in the sign-off's netlist, whose joined HBTs get one mismatch draw
-each; with the HBTs split as drawn, 200 seeds of `make mismatch` give a mean
-of 112.6 mW and a sigma of 4.3 mW, and 20 seeds read 103.5 to 121.2 mW
-(doc/design_notes.md, DC power over mismatch).
+The rows at tt alone are the specification's or the project's, and the other
+corners' figures there are printed for reference. Over 20 fixed mismatch
+seeds at typical, on the sign-off's own netlist, abs(S21) at 60 GHz stays
+between 27.36 and 29.57 dB and the DC power between 107.1 and 122.7 mW;
+`make mismatch` over 200 seeds gives a mean of 113.7 mW and a sigma of
+4.9 mW, with no seed over 130 mW (128.5 mW the highest). The turn-on time
+runs from the end of the 100 ns ramps of VCC and IREF to the last time a
+stage current lies more than 2 % from its settled value, which moves the
+gain by about 0.5 dB (idle bench). S21 at 60 GHz spreads 9.4 dB over the
+corners, from 22.73 dB at slow_hot to 32.16 dB at fast_cold.
 
 ![abs(S21) of the extracted core at the five corners](s21.png)
 
@@ -132,7 +159,8 @@ corner from 1 to 110 GHz in 0.25 GHz steps (real and imaginary parts,
 ## Behavioural model
 
 model/shurra.va is a Verilog-A model compiled by OpenVAF (`make model`) with
-four pins, RFIN, RFOUT, VCC and GND, and every parameter is an instance
+four pins, RFIN, RFOUT, VCC and REF (its reference, named so that no
+netlist ties it to node 0 behind the user's back), and every parameter is an instance
 parameter. It has a 50 ohm input, a linear gain
 through two equal resonators, a smooth compression of the carrier's envelope
 between them, with a phase turn that grows with the compression
@@ -152,13 +180,13 @@ X1 rfin rfout vcc 0 shurra_tt
 
 | parameter | meaning | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| gain_db | peak small-signal gain of the band shape (dB) | 28.48 | 23.49 | 21.86 | 34.58 | 33.26 |
-| fc | centre (GHz) | 60.08 | 58.73 | 57.62 | 62.62 | 61.41 |
-| bw | -3 dB bandwidth (GHz) | 18.81 | 17.71 | 18.70 | 19.22 | 20.70 |
-| psat_dbm | saturated output power at the centre (dBm) | 12.93 | 10.78 | 11.58 | 14.44 | 14.71 |
-| knee | bend of the compression, 0 the sharpest | 0.220 | 0.509 | 0.429 | 0.219 | 0.048 |
-| ampm_deg | phase turn at full saturation (degrees) | -58.4 | -27.0 | -40.8 | -81.8 | -86.5 |
-| idc | supply current without drive (mA) | 45.5 | 35.0 | 54.8 | 37.0 | 60.0 |
+| gain_db | peak small-signal gain of the band shape (dB) | 28.07 | 24.33 | 23.21 | 32.48 | 31.50 |
+| fc | centre (GHz) | 59.73 | 57.63 | 56.41 | 63.01 | 62.20 |
+| bw | -3 dB bandwidth (GHz) | 19.79 | 19.33 | 18.99 | 20.59 | 20.32 |
+| psat_dbm | saturated output power at the centre (dBm) | 12.75 | 11.33 | 11.48 | 13.87 | 14.38 |
+| knee | bend of the compression, 0 the sharpest | 0.410 | 1.254 | 0.392 | 0.681 | 0.167 |
+| ampm_deg | phase turn at full saturation (degrees) | -11.6 | +6.2 | -24.4 | +1.6 | -27.4 |
+| idc | supply current without drive (mA) | 44.9 | 34.6 | 54.6 | 36.2 | 59.1 |
 
 The model leaves out the rise of the supply current under drive (see DC
 power under drive below), the output match (its output is 50 ohm) and any
@@ -168,16 +196,16 @@ to 110 GHz, `make touchstone` writes the extracted core's files.
 The envelope is compressed by (1 + knee r + r^2)^(-1/4), with r the
 envelope's square over the saturated one's, so the output saturates at
 psat_dbm and the third-order products rise 3 dB per dB at low drive. Its
-output P1dB agrees with the transistors' within 0.38 dB at every corner
+output P1dB agrees with the transistors' within 0.18 dB at every corner
 (model bench, row model_p1db, against the extracted core):
 
 | corner | transistors' output P1dB (extracted) | model's output P1dB (model) | difference |
 |---|---|---|---|
-| tt | +10.35 dBm | +10.15 dBm | 0.20 dB |
-| slow_cold | +7.51 dBm | +7.20 dBm | 0.31 dB |
-| slow_hot | +8.36 dBm | +8.17 dBm | 0.19 dB |
-| fast_cold | +11.89 dBm | +11.52 dBm | 0.38 dB |
-| fast_hot | +12.57 dBm | +12.37 dBm | 0.19 dB |
+| tt | +9.64 dBm | +9.46 dBm | 0.18 dB |
+| slow_cold | +6.03 dBm | +5.92 dBm | 0.11 dB |
+| slow_hot | +8.24 dBm | +8.09 dBm | 0.15 dB |
+| fast_cold | +9.67 dBm | +9.60 dBm | 0.07 dB |
+| fast_hot | +11.73 dBm | +11.60 dBm | 0.14 dB |
 
 AM-AM and AM-PM of the model from `make amam`, and its two-tone figures from
 `make twotone` (two tones 100 MHz apart at 60 GHz), all model figures; the
@@ -185,65 +213,84 @@ full curves and their method are in doc/model_records.md.
 
 | corner | output at -5 dBm in | compression at -5 dBm in | AM-PM at P1dB | AM-PM at -5 dBm in | OIP3 (lowest step) |
 |---|---|---|---|---|---|
-| tt | +12.88 dBm | 10.60 dB | -6.4 deg | -41.2 deg | +24.0 dBm |
-| slow_cold | +10.53 dBm | 7.88 dB | -2.8 deg | -15.8 deg | +19.3 dBm |
-| slow_hot | +11.06 dBm | 5.57 dB | -4.1 deg | -18.5 deg | +20.5 dBm |
-| fast_cold | +14.37 dBm | 14.94 dB | -10.0 deg | -67.9 deg | +24.1 dBm |
-| fast_hot | +14.72 dBm | 13.48 dB | -10.1 deg | -68.6 deg | +31.0 dBm, not settled |
+| tt | +12.66 dBm | 10.40 dB | -1.3 deg | -8.1 deg | +22.6 dBm |
+| slow_cold | +10.85 dBm | 8.27 dB | +0.6 deg | +3.7 deg | +16.3 dBm |
+| slow_hot | +11.06 dBm | 6.67 dB | -2.4 deg | -12.3 deg | +21.2 dBm |
+| fast_cold | +13.54 dBm | 13.63 dB | +0.2 deg | +1.3 deg | +21.3 dBm |
+| fast_hot | +14.21 dBm | 12.12 dB | -3.3 deg | -21.1 deg | +27.5 dBm |
 
 ![AM-AM of the model at five corners](amam.png)
 
 The intercepts are not checked against the transistors, which were not run
-through two tones. At fast_hot the fitted knee is so sharp that the
-fifth-order products still add half a dB per dB 20 dB below P1dB, so its
-intercept is not settled at the lowest step.
+through two tones. At fast_hot the fitted knee is the sharpest, and its
+products rise 3.18 dB per dB 20 dB below P1dB, so its intercept there
+(+27.1 dBm) sits 0.4 dB under the lowest step's.
 
 ## HBT stress at the rated input
 
 The stress bench (benches/stress.sp) switches the rated input of -5 dBm on
-within two carrier cycles, with the supply feed in place, and `make stress`
-holds it for 30 ns at every corner, six thermal time constants, on the
-extracted core. Each cell gives the peak collector-emitter and the peak
-collector-base voltage in volts, over the whole run from the switch-on. The
-extracted core joins Q1's eight devices per stage into two halves on the
-same nets, so one line stands for all of them.
+within two carrier cycles, with the supply feed and the modelled grounds in
+place, and `make stress` holds it for 30 ns at every corner, six thermal time
+constants, on the extracted core. Each cell gives the peak collector-emitter
+and the peak collector-base voltage in volts, over the whole run from the
+switch-on. Each emitter's voltage is taken at its stage's device ground.
+Q1's eight devices per stage sit on the same collector and emitter nets, so
+Q1's line stands for all of them.
 
 | HBT | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| stage 1 Q1 | 1.15 / 0.41 | 1.20 / 0.41 | 1.09 / 0.36 | 1.19 / 0.44 | 1.09 / 0.40 |
-| stage 1 Q2 | 1.50 / 0.68 | 1.23 / 0.37 | 1.25 / 0.47 | 1.79 / 0.94 | 1.78 / 1.01 |
-| stage 1 QR (replica, diode) | 0.84 / 0.00 | 0.88 / 0.00 | 0.81 / 0.00 | 0.86 / 0.00 | 0.79 / 0.00 |
-| stage 1 QM (cascode bias) | 1.91 / 1.11 | 2.00 / 1.17 | 1.82 / 1.06 | 1.97 / 1.15 | 1.78 / 1.03 |
-| stage 2 Q1 | 1.18 / 0.47 | 1.22 / 0.43 | 1.11 / 0.37 | 1.24 / 0.55 | 1.14 / 0.51 |
-| stage 2 Q2 | 1.66 / 0.87 | 1.34 / 0.49 | 1.28 / 0.53 | 2.15 / 1.35 | 2.03 / 1.30 |
-| stage 2 QR (replica, diode) | 0.86 / 0.00 | 0.90 / 0.00 | 0.83 / 0.00 | 0.88 / 0.00 | 0.81 / 0.00 |
-| stage 2 QM (cascode bias) | 1.92 / 1.11 | 2.02 / 1.17 | 1.84 / 1.07 | 1.99 / 1.16 | 1.80 / 1.04 |
-| stage 3 Q1 | 1.46 / 0.91 | 1.41 / 0.73 | 1.26 / 0.57 | 1.75 / 1.37 | 1.50 / 1.09 |
-| stage 3 Q2 | 3.09 / 2.52 | 2.43 / 1.75 | 2.49 / 1.84 | 4.03 / 3.12 | 3.85 / 3.39 |
-| stage 3 QR (replica, diode) | 0.90 / 0.00 | 0.93 / 0.00 | 0.89 / 0.00 | 0.91 / 0.00 | 0.85 / 0.00 |
-| stage 3 QM (cascode bias) | 1.95 / 1.13 | 2.05 / 1.19 | 1.87 / 1.09 | 2.02 / 1.17 | 1.83 / 1.06 |
-| highest mean current per emitter | 2.81 mA | 2.05 mA | 1.98 mA | 4.85 mA | 4.02 mA |
+| stage 1 Q1 | 1.16 / 0.38 | 1.19 / 0.36 | 1.06 / 0.32 | 1.26 / 0.50 | 1.13 / 0.42 |
+| stage 1 Q2 | 1.75 / 0.93 | 1.46 / 0.59 | 1.39 / 0.60 | 2.12 / 1.31 | 2.06 / 1.31 |
+| stage 1 QR (replica) | 0.96 / 0.04 | 0.96 / 0.03 | 0.86 / 0.02 | 1.07 / 0.08 | 0.97 / 0.07 |
+| stage 1 QMa (upper multiplier) | 0.95 / 0.18 | 0.99 / 0.18 | 0.90 / 0.16 | 1.00 / 0.22 | 0.90 / 0.20 |
+| stage 1 QMb (lower multiplier) | 0.94 / 0.19 | 0.99 / 0.19 | 0.90 / 0.16 | 0.97 / 0.23 | 0.88 / 0.21 |
+| stage 2 Q1 | 1.23 / 0.64 | 1.23 / 0.56 | 1.10 / 0.44 | 1.48 / 0.97 | 1.28 / 0.79 |
+| stage 2 Q2 | 2.88 / 2.12 | 2.02 / 1.16 | 1.83 / 1.07 | 3.92 / 3.16 | 3.73 / 3.09 |
+| stage 2 QR (replica) | 1.15 / 0.10 | 1.06 / 0.05 | 0.94 / 0.03 | 1.28 / 0.15 | 1.19 / 0.15 |
+| stage 2 QMa | 0.98 / 0.19 | 1.01 / 0.17 | 0.92 / 0.15 | 1.03 / 0.22 | 0.93 / 0.19 |
+| stage 2 QMb | 0.95 / 0.21 | 1.00 / 0.19 | 0.91 / 0.16 | 0.98 / 0.26 | 0.89 / 0.23 |
+| stage 3 Q1 | 1.48 / 1.02 | 1.42 / 0.85 | 1.29 / 0.72 | 1.68 / 1.44 | 1.54 / 1.21 |
+| stage 3 Q2 | 3.13 / 2.19 | 2.50 / 1.52 | 2.60 / 1.67 | 3.80 / 2.76 | 3.90 / 2.99 |
+| stage 3 QR (replica) | 1.19 / 0.14 | 1.16 / 0.10 | 1.06 / 0.07 | 1.32 / 0.20 | 1.23 / 0.19 |
+| stage 3 QMa | 0.99 / 0.20 | 1.03 / 0.18 | 0.94 / 0.17 | 1.04 / 0.24 | 0.94 / 0.21 |
+| stage 3 QMb | 0.97 / 0.23 | 1.01 / 0.19 | 0.93 / 0.17 | 1.00 / 0.26 | 0.92 / 0.24 |
+| highest mean current per emitter (stage 3 Q1) | 2.42 mA | 2.08 mA | 2.18 mA | 2.21 mA | 2.60 mA |
 
 The kit rates npn13G2 at a BVCEO (open base) of 1.4 V minimum and 1.6 V
 typical, a BVCBO of 3.8 V minimum and 4.8 V typical, and an ICMAX of 3.5 mA
 an emitter.
 
 - **Collector-base.** Every peak Vcb stays under BVCBO's 3.8 V minimum, the
-  highest being 3.39 V at stage 3's Q2 at fast_hot (row hbt_vcb, judged at
+  highest being 3.16 V at stage 2's Q2 at fast_cold (row hbt_vcb, judged at
   every corner on the bench's 8 ns hold).
-- **Collector-emitter.** No HBT here has an open base. Q2's base is held by
-  2 pF and the cascode bias, so its swing is bounded by the collector-base
-  junction, and its Vce passes BVCEO at every corner by design. Stage 3's Q2
-  also passes 3.8 V collector-emitter at fast_cold (4.03 V) and fast_hot
-  (3.85 V), while its Vcb stays at 3.12 and 3.39 V. Q1's base is fed from the
-  replica through its base coil; stage 3's Q1 reaches 1.41 to 1.75 V, above
-  BVCEO's 1.4 V minimum at every corner but slow_hot and above its 1.6 V
-  typical at fast_cold. QM sits at 1.78 to 2.05 V, the DC level of its Vbe
-  multiplier, above BVCEO at every corner, with its base fed through
-  9.1 kohm from its divider (cells/cascode_bias.sch).
-- **Current.** The mean current per emitter over the last 60 cycles passes
-  ICMAX at fast_cold (4.85 mA, stage 3's Q2) and fast_hot (4.02 mA, stage 3's
-  Q1). This row (hbt_current) is unmet and stays on the pending list.
+- **Collector-emitter.** An HBT whose base sees more than 1 kohm at DC is
+  judged on its Vce against BVCEO's minimum. Only the held-base multipliers
+  (QMa and QMb, bases on 2.3 kohm dividers) are such, and they peak at
+  1.04 V (row hbt_vce_bias, from idle through the hold). Q2's base is held by
+  2 pF and the multipliers, Q1's through its 64 ohm resistor and the
+  replica, and the replica's through 128 ohm, so these are judged on Vcb.
+  Stage 2's and stage 3's Q2 pass 3.8 V collector-emitter at the fast
+  corners (3.92 V and 3.90 V) while their Vcb stays under 3.2 V, and stage
+  3's Q1 reaches 1.68 V at fast_cold.
+- **Current.** The mean current per emitter over the last 60 cycles stays
+  under ICMAX at every corner, the highest 2.60 mA at stage 3's Q1 at
+  fast_hot (row hbt_current). A Q1 device whose emitter is drawn 10%
+  smaller than its neighbours runs about 2.2% denser (schematic), so three
+  sigma of the kit's area mismatch reaches about 2.8 mA there.
+
+### Into a mismatched load
+
+`make rugged` drives the rated input into a 3:1 load (a reflection of 0.5,
+single-frequency equivalents at 60 GHz) at eight phases at the fast
+corners, with the stress bench's 8 ns hold (extracted). The specification
+asks for no ruggedness, and no row holds it; the record is:
+
+| corner | highest Vcb | highest Vce | highest current per emitter | DC power |
+|---|---|---|---|---|
+| fast_cold | 3.21 V (stage 2 Q2, 45 deg) | 4.09 V (stage 3 Q2, 45 deg) | 2.67 mA (stage 3 Q1, 315 deg) | 159 to 206 mW |
+| fast_hot | 3.38 V (stage 3 Q2, 180 deg) | 4.13 V (stage 3 Q2, 180 deg) | 3.31 mA (stage 3 Q2, 45 deg) | 204 to 266 mW |
+
+At every phase every HBT stays within BVCBO and ICMAX.
 
 ## DC power under drive
 
@@ -253,31 +300,41 @@ idle figure. From `make stress` at the end of the 30 ns hold (extracted):
 
 | corner | no drive | at -5 dBm in |
 |---|---|---|
-| tt | 113.7 mW | 204.0 mW |
-| slow_cold | 80.4 mW | 137.0 mW |
-| slow_hot | 126.0 mW | 149.7 mW |
-| fast_cold | 99.8 mW | 350.6 mW |
-| fast_hot | 161.8 mW | 312.8 mW |
+| tt | 112.2 mW | 187.1 mW |
+| slow_cold | 79.4 mW | 142.7 mW |
+| slow_hot | 125.5 mW | 159.8 mW |
+| fast_cold | 97.7 mW | 182.8 mW |
+| fast_hot | 159.4 mW | 229.7 mW |
 
 The idle figures are the idle bench's (`signoff sim signoff/shurra.toml idle`).
-A supply for Shurra must deliver 130 mA at 2.7 V (fast_cold at the rated input).
+A supply for Shurra must deliver 85 mA at 2.7 V (fast_hot at the rated input).
 
 ## Area
 
-The drawn core is 390 by 346 um, 134,248 um2 (0.134 mm2), from
-`signoff run signoff/pa_core.toml` (pa_core.area_um2), with 2,636 fF of
-extracted wiring capacitance. The coils, the two DC blocks and the output
-shunt sit outside it.
+The drawn core is 709.8 by 210 um, 149,058 um2 (0.149 mm2), from
+`signoff run signoff/pa_core.toml` (pa_core.area_um2). The three stages run
+along the top edge with their pins, each bias and vccd decap directly under
+its pin, and the VCC decoupling and the reference mirror along the bottom
+edge. The coils, the two DC blocks and the output shunt sit outside it.
 
 ![pa_core layout](layout.png)
 
 ## Integration rules
 
-- **Shared ground.** The two RF ports' pad grounds may share at most 0.4 pH
-  of return. `make ground` on the extracted core found K reaching 1 at
-  0.5 pH at the fast corners and S12 passing -40 dB at 1 pH at typical.
-  Keep stage 3's emitters and the output network's shunt returns beside the
-  output's ground pads, as the core does, and the input's beside its own.
+- **Grounds.** Every ground pin reaches the die's plane through its own
+  vias, as the benches model with 5 pH each. Each stage's device ground
+  holds K above 1 up to 8 pH at fast_cold and 10 pH at typical
+  (`make ground`, K first at 1 at 10 and 12 pH), so it must be kept well
+  under 8 pH; the decoupling grounds hold K above 1 up to 20 pH. Do not join
+  ground pins on chip, and tie no ground but VSUB to the substrate.
+- **Shared ground.** The two RF ports' pad grounds may share at most 0.1 pH
+  of return: `make ground` found K reaching 1 at 0.2 pH at the fast corners
+  and S12 passing -40 dB at 0.5 pH. In practice the input and the output
+  need their own ground pads and bond wires, joined only on the board's
+  plane.
+- **Substrate.** The figures assume a substrate no better a conductor than
+  20 ohm cm under the core's nets; at 2 ohm cm K still held (2.96 at
+  typical, scratch), at 0.5 ohm cm it did not.
 - **Coils and networks.** The matching networks are part of the IP but lie
   outside the drawn core. Their values are in netlist/networks.spice, and
   every figure here is for coils of Q = 12 at 60 GHz (netlist/coil.spice);
@@ -287,6 +344,7 @@ shunt sit outside it.
 - **Supply.** The figures hold with VCC through 1 nH of bond wire and no
   decoupling off chip; the on-chip damper keeps the wire's ring down.
 - **Reference.** IREF must be drawn out at the law above, ramped with VCC.
+  The amplifier settles within 104 ns of the ramps' end at every corner.
 
 ## What changed from the CMOS original
 
@@ -301,18 +359,21 @@ scaled replica bias for each stage.
 | what | CMOS original | Shurra | why |
 |---|---|---|---|
 | transistors | 90 nm nMOS cascodes | npn13G2 cascodes | the kit's MOS has too little gain at 60 GHz ("RF Power Potential of 45 nm CMOS Technology", Sections III and IV) |
-| cascode base (gate) | decoupled with 5 pF | held by a Vbe multiplier behind 30 ohm, with a local 2 pF cap_cmim at each Q2 base | Q2's swing is then bounded by BVCBO (3.8 V minimum) rather than BVCEO (1.4 V minimum); a resistive base alone made every stage oscillate |
+| cascode base (gate) | decoupled with 5 pF | held by two stacked Vbe multipliers behind 30 ohm, with a local 2 pF cap_cmim at each Q2 base | Q2's swing is then bounded by BVCBO (3.8 V minimum) rather than BVCEO (1.4 V minimum); a resistive base alone made every stage oscillate, and one multiplier of the full height sat over BVCEO |
 | lines and stubs | coplanar waveguides | lumped coils with Q = 12, outside the core | the kit has no line or inductor model; the coils are the project's own model |
 | capacitors | metal-metal fingers | cap_cmim | the kit's MIM capacitor |
 | stage bias | three identical stages | three identical cascode cells at 7, 10 and 22 mA, and a 90 fF harmonic short at stage 3's collector | stage 3 carries the current the output P1dB needs, and the short lowers the harmonic voltage at its Q2's collector for the Vcb rating |
-| supply | 2 V | 2.3 to 2.7 V | the specification's range; Q2's base is held at 1.8 to 2.05 V (the stress table's QM) |
+| supply | 2 V | 2.3 to 2.7 V | the specification's range; Q2's base is held at 1.8 to 2.05 V |
+| grounds | one ground | a device and a decoupling ground per stage, one for the VCC decoupling, and the substrate, each on its own vias | a ground shared by a stage's input and output loops, or by several stages, made the amplifier oscillate once its vias' inductance was put back |
 | bias reference | a current | a current rising as absolute temperature to the 1.5 | keeps gain and P1dB within the limits at both temperature ends |
 
 ## Open items
 
-One row of the specification's sign-off is not met and stays on the pending
-list: the mean current per emitter at the rated input exceeds the kit's
-ICMAX of 3.5 mA at the fast corners (extracted, 4.75 mA at fast_cold and
-3.98 mA at fast_hot from the stress bench's 8 ns hold). The DC power over
-mismatch is judged by an own check that stands in for the sign-off's, because
-the sign-off's extracted netlist gives the joined HBTs one mismatch draw each.
+Every row of the specification's sign-off and of the project's own is met
+on the extracted core at every corner. The pending list (signoff/pending)
+holds three parts not built yet: the drawing's table of each strap's and
+via's current against the kit's density limits, with its test (stage 3's
+straps are sized by hand for about 80 mA); the line and return inductances
+computed from the drawn geometry, where the benches hold the estimates
+above; and the high-power variant. The 3:1 ruggedness record is not held
+by a row.

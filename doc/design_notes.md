@@ -1,18 +1,20 @@
 # Shurra design notes
 
 Design failures met on the way, each with its cause and fix, and the records
-that the review asked for. The current figures are from the extracted core
-(pa_core as drawn by layout/pa_core.tcl, extracted by Magic through signoff
-with coupling capacitance) inside the schematic networks and coils, in the
-bench environment of benches/env.inc, run on 2026-12-22 with
-`signoff sim signoff/shurra.toml BENCH --corner CORNER` unless a section says
-otherwise. The records of the schematic stage are kept below them, marked as
-schematic (pa_core from its xschem cells, estimated 8 fF wire loads at its RF
-ports, the networks of that time). Figures marked "scratch" come from ngspice
-decks kept outside the project while designing, on the same netlists and kit
-models; those decks are not committed, so those figures cannot be rerun from
-the project as it stands. Figures of the behavioural model (model/shurra.va)
-are marked as model figures where they appear.
+that the review asked for. The current figures are from the extracted core of
+the ground revision (pa_core as drawn by layout/pa_core.tcl and extracted by
+Magic through signoff with coupling capacitance, a capacitance-only
+extraction, with the substrate's spreading resistance added by `make
+extract`), inside the schematic networks and coils and the modelled die of
+benches/env.inc, run on 2026-12-23 with `signoff run` or `signoff sim
+signoff/shurra.toml BENCH --corner CORNER` unless a section says otherwise.
+The records of the first drawn core (one ideal ground node) and of the
+schematic stage are kept below them, marked as such. Figures marked
+"scratch" come from ngspice decks kept outside the project while designing,
+on the same netlists and kit models; those decks are not committed, so those
+figures cannot be rerun from the project as it stands. Figures of the
+behavioural model (model/shurra.va) are marked as model figures where they
+appear.
 
 ## Failures of the first design
 
@@ -199,6 +201,11 @@ and `make mismatch` on the drawn netlist stands in (record below). The joined
 devices also move the nominal point a little: 113.69 mW at typical against
 112.14 mW split as drawn, because the device model does not scale exactly
 with Nx.
+The ground revision removed the cause: each Q1 device and each replica
+device now has its own base resistor, so no two share all four terminals
+and the extraction keeps every drawn device (DC power over mismatch in the
+records below), and the drawn-split netlist and its `-D extraction=drawn`
+selection are gone.
 
 ## Building the behavioural model
 
@@ -250,7 +257,298 @@ layout/pa_core.tcl gives its KLayout runs their own temp folder under the
 build folder, and the device generator ignores KLayout's stderr but fails
 when KLayout writes no device.
 
+## The die's grounds, lines and substrate
+
+The core was first judged on one ideal ground node. It now has eight ground
+nets, each a pin of pa_core joined to the plane by its own 5 pH and 20 mohm
+in benches/env.inc: a device ground (vss1 to vss3: emitters, held bases,
+replica, held-base generator, bias decap) and a decoupling ground (vssdec1
+to vssdec3: the vccd decap) for each stage, vssb for the VCC decoupling and
+damper, and vsub, the substrate, which alone carries ptaps. The lines from
+each core pin to what it feeds are in series with the pin (pa_core_wired),
+and the bias and vccd decaps sit at their pins. No node anywhere is named
+gnd, because ngspice ties every such node to node 0, a subcircuit pin
+included (tests/netlist.test looks for one in every netlist and bench).
+
+### The bias decap on the decoupling ground
+With the bias decap on the decoupling ground, as the plan first had it, the
+amplifier was unstable at every corner: K of -183 at 18.5 GHz at tt, -117 at
+19.5 GHz at fast_cold and -280 at 17.5 GHz at slow_hot, with abs(S22) up to
+3.7 in band at fast_cold (scratch decks of the schematic in the bench
+environment, networks not re-tuned). Stage 3's decoupling return alone at
+0 pH removed the low-frequency mode, and RC dampers from vccd3 to the same
+ground did not help. The base coil returns to the bias decap and the choke
+to the vccd decap, so both loops of the stage shared the decoupling ground's
+5 pH. Fix: the bias decap is on the stage's device ground, where the base
+loop closes on the emitters; the decoupling ground holds the vccd decap
+alone. Scratch runs then gave K of 1.18 to 14.2 at the five corners before
+the networks were re-centred.
+
+### A substrate of metal
+The first extraction of the new drawing gave K of -2.09 at 59.75 GHz and S12
+of -34.6 dB at tt (sparam bench). Magic puts every net's capacitance to the
+substrate on one node, vsub, 1.49 pF in all (167 fF from vssdec3's plates,
+94 fF from each stage's device ground, 17 to 18 fF from each b and c line),
+and with vsub on its own 5 pH that node became a ground shared by every
+stage. vsub at 0 pH gave K of 4.52 and at 1 pH 6.17, and at 2 pH K fell to
+-0.83; removing the capacitances of either the ground nets or the signal
+nets alone did not help. The die's p- substrate is resistive, and taps
+hundreds of um apart are kilo-ohms apart. Fix: `make extract` puts each
+net's substrate capacitance on a node of its own, joined to vsub by the
+spreading resistance of a disc of the same area, R = rho / (4 a), with the
+area taken as the capacitance over Metal5's 0.0077 fF/um2 (the largest
+area a metal above the field could give, so the lowest resistance) and rho
+of 20 ohm cm (scripts/substrate.tcl). Those resistances run from 0.59 kohm
+under vdamp's plates to 23 kohm under the smallest nets (0.77 kohm under
+each device ground, 1.9 kohm under b1). The same netlist at 50, 10, 2 and 0.5 ohm cm gave
+K of 5.32, 6.07, 2.96 and -1.24 at tt (scratch, one run each): the
+amplifier needs the substrate to be no better a conductor than about
+2 ohm cm under its nets.
+
+### The held-base stack swung at the switch-on
+Two stacked Vbe multipliers replace the single one (QM idled at 1.8 to
+2.05 V collector-emitter with 9.1 kohm at its base). Without decoupling at
+their middle node the RF on cas swung the upper one to 1.48 V collector-
+emitter at the rated input at fast_cold (scratch). A 1 pF cap_cmim at the
+middle node brought that to 0.97 V on the schematic, but the extracted core
+still reached 1.31 V at fast_cold, a spike at the switch-on, when cas moves
+and the top of the stack follows it through Riso's 50 ohm. Fix: a second
+1 pF at the top of the stack; on a copy of the extracted netlist it held the
+upper multiplier to 1.03 V (stress bench at fast_cold, -6 dBm).
+
+### A base feed that did not limit stage 3
+The plan's first means against stage 3's current at the rated input was a
+DC resistor in its base feed behind the bias decap, with the replica's base
+resistors scaled so the idle current holds. At fast_cold, -5 dBm, 20 ns hold
+(scratch, the networks of the first drawn core), a 900 ohm feed left stage 3
+at 3.38 mA an emitter against 3.36 mA with the 50 ohm feed; the bias pin's
+mean voltage fell only from 0.810 to 0.784 V, because at the fast corners
+Q1's current gain is high and its mean base current grows by about 30 uA
+under drive. A feed over 1 kohm would also put Q1, whose collector-emitter
+voltage peaks at 1.71 V there, under the 1.4 V rule for a resistively fed
+base. The feed stays 50 ohm. What brought the current within ICMAX was the
+circuit as a whole in its real surroundings: the device grounds' 5 pH
+degenerate every stage, the bias decap moved, and the re-centred networks
+present stage 3 with a different drive. On the extracted core stage 3 now
+reaches 2.94 mA an emitter at fast_hot and 2.41 mA at fast_cold at -5 dBm.
+
+### Stage 3's current had two states
+On the schematic with the networks of the first drawn core, stage 3 at
+fast_cold and -5 dBm settled in one of two states depending on small
+changes: 3.36 to 3.40 mA an emitter with the held base near 1.75 V, or 4.3
+to 4.7 mA with it near 1.96 V and Q2's base current reversed by 240 to
+300 uA (20 ns holds, scratch). A decap on the replica's node or a larger
+cascode-bias feed sent it to the high state. The replica behind 50 ohm sees
+part of the base's RF, and its rectified mean voltage falls with drive,
+which holds the bias down; an RF-clean replica does not. Neither state was
+kept as a design figure. The extracted core with the re-centred networks
+reads 2.94 mA at -5 dBm, and the switch-on, the 30 ns hold of `make stress`
+and the 3:1 loads of `make rugged` are recorded below.
+
+### The search stuck at its bounds
+The first `make tune` runs with the returns and lines in place left S11 at
+-7.2 to -8.2 dB, with lstub1 at its 300 pH bound and the input DC block held
+at 2 pF. Stage 1's input, about 20 ohm at 60 GHz with the returns, wants a
+series capacitor near 80 fF and a first stub near 75 pH, so the DC block is
+now a searched value and the caps' lower bound is 50 fF. From there the
+search reached S11 of -16.3 dB on the schematic and -14.9 dB on the
+extraction.
+
+### A floating pad in the stress bench
+The stress bench's load became a single-frequency equivalent (a resistor
+with a series coil or capacitor) for the 3:1 records. With a series
+capacitor the output pad, DC blocked inside the amplifier, had no DC path,
+and the operating point failed at fast_hot. A 1 Mohm across the load gives
+it one.
+
+### Transient CPU time
+The compression run on the new extraction took 113 s of CPU at tt against
+the 45 s budget: the extraction now holds 42 npn13G2, 52 rppd and 586
+coupling capacitors. KLU, now in every run's options, took it to 50 s with
+the same figures to 1e-4 dB (op1db, psat and PAE at tt). The run is still
+over the 45 s budget, and CI's time is recorded below.
+
 ## Records on the extracted core
+
+These figures are from the drawn core of the ground revision (eight ground
+nets, decaps at their pins, per-device base resistors, stacked Vbe
+multipliers with decaps at their middle and top) extracted by Magic through
+signoff with coupling capacitance, with the substrate's spreading
+resistance added by `make extract`, inside the schematic networks and coils
+and the bench environment of benches/env.inc. They were run on 2026-12-23;
+the corner figures come from one `signoff run signoff/shurra.toml`.
+
+### The drawn core
+`signoff run signoff/pa_core.toml`: DRC clean in the kit's deck, LVS matched
+(127 devices, 22 ports), area 149,058 um2 (709.8 by 210 um, pa_core.area_um2,
+against 0.2 mm2 in the budget), core_pdc 112.22 mW at typical, and the three
+ground rows met at every corner: the highest share of one ground's rise on
+another is 1.2e-7 (grounds_apart), the lowest rise of a driven ground
+0.99999 of its probe's (grounds_off_plane), and the highest 10 GHz
+impedance of a ground 0.0101 of its 1 kohm probe (grounds_connected). The
+stages run left to right along the top edge, each with its bias decap left
+of its b line and its vccd decap right of its c line, directly under their
+pins. The lines as drawn, which benches/env.inc takes as TopMetal2 straps:
+
+| line | drawn | inductance in the benches |
+|---|---|---|
+| b to the resistor bar | 54 um, 4.5 um wide | 34.5 pH |
+| c to Q2's collector strap | 25.5 um, 8 um wide | 11.2 pH |
+| bias pin to its decap's plate | 4 um of TopMetal2 and 5.1 um of TopMetal1, 5 um wide (taken as 10 um) | 3.2 pH |
+| vccd pin to its decap's plate | 8 um of TopMetal2 and 9.1 to 9.4 um of TopMetal1, 8 um wide (taken as 18 um) | 6.6 pH |
+| vcc pin to Cvcc | about 6.5 um, 9 um wide (taken as 7 um) | 1.5 pH |
+
+### Every corner
+
+| corner | S21 at 60 GHz | lowest S21, 58 to 63 GHz | -3 dB band | S11 max | S12 max | lowest K (at) | lowest mu | abs(Delta) max | output P1dB | psat | PAE | DC power |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 28.07 dB | 27.82 dB | 50.7 to 70.4 GHz | -14.59 dB | -51.75 dB | 3.85 (66.25 GHz) | 1.0072 | 0.9900 | +9.64 dBm | +12.39 dBm | 10.8 % | 112.2 mW |
+| slow_cold | 24.13 dB | 23.59 dB | 48.8 to 68.1 GHz | -11.97 dB | -52.79 dB | 6.69 (63.5 GHz) | 1.0078 | 0.9894 | +6.03 dBm | +10.37 dBm | 8.7 % | 79.4 mW |
+| slow_hot | 22.73 dB | 21.91 dB | 47.7 to 66.7 GHz | -11.00 dB | -53.02 dB | 7.44 (62.5 GHz) | 1.0081 | 0.9891 | +8.24 dBm | +10.85 dBm | 7.6 % | 125.5 mW |
+| fast_cold | 32.16 dB | 31.59 dB | 53.5 to 74.1 GHz | -11.38 dB | -50.81 dB | 2.40 (69.25 GHz) | 1.0061 | 0.9910 | +9.67 dBm | +13.18 dBm | 13.5 % | 97.7 mW |
+| fast_hot | 31.33 dB | 30.81 dB | 52.9 to 73.2 GHz | -13.14 dB | -50.47 dB | 2.21 (69.0 GHz) | 1.0065 | 0.9907 | +11.73 dBm | +14.08 dBm | 12.3 % | 159.4 mW |
+
+S21 at 60 GHz spreads 9.43 dB, from 22.73 dB at slow_hot to 32.16 dB at
+fast_cold, against 12.67 dB on the first drawn core: the device grounds'
+5 pH degenerate every stage, most where the current is highest. The lowest
+mu lies at 1 GHz at every corner, where the DC-blocked ports reflect almost
+fully. The compression runs' top steps are 5.85 to 5.94 dB into
+compression, and the input P1dB at typical is -17.40 dBm, 12.40 dB under
+the rated -5 dBm (row rated_margin). Over 20 fixed seeds at typical S21 at
+60 GHz stays between 27.36 and 29.57 dB and the DC power between 107.1 and
+122.7 mW, on the sign-off's own netlist.
+
+### Idle at every corner
+
+| corner | stage currents | Q1 Vcb (stage 1, 2, 3) | Q2 base current (stage 1, 2, 3) | turn-on |
+|---|---|---|---|---|
+| tt | 6.98, 10.01, 22.05 mA | 0.204, 0.195, 0.155 V | 9.1, 14.4, 42.5 uA | 63.5 ns |
+| slow_cold | 5.36, 7.69, 16.97 mA | 0.219, 0.211, 0.170 V | 8.4, 12.6, 34.3 uA | 103.6 ns |
+| slow_hot | 8.64, 12.27, 26.08 mA | 0.172, 0.154, 0.081 V | 31.2, 47.8, 136.2 uA | 51.5 ns |
+| fast_cold | 5.55, 8.01, 18.08 mA | 0.226, 0.224, 0.204 V | 0.7, 2.1, 9.0 uA | 80.6 ns |
+| fast_hot | 9.18, 13.18, 29.05 mA | 0.188, 0.177, 0.139 V | 2.2, 10.0, 42.4 uA | 43.6 ns |
+
+The turn-on time runs from the end of the 100 ns ramps of VCC and IREF to
+the last time a stage current lies more than 2 % from its settled value
+(idle bench, turnon_ns); three stages each 2 % off move the gain by about
+0.5 dB. slow_cold is the slowest, 104 ns, as the cold replicas and
+multipliers charge their decaps from the smallest currents.
+
+### HBT stress at the rated input
+The stress bench at -5 dBm, 8 ns hold (rows of the sign-off):
+
+| corner | peak Vcb | current per emitter | Q1 peak Vce | multipliers' peak Vce | DC power |
+|---|---|---|---|---|---|
+| tt | 2.19 V (stage 3 Q2) | 2.41 mA (stage 3 Q1) | 1.47 V | 0.99 V | 186.9 mW |
+| slow_cold | 1.50 V (stage 3 Q2) | 2.08 mA | 1.42 V | 1.03 V | 142.4 mW |
+| slow_hot | 1.67 V (stage 3 Q2) | 2.18 mA | 1.29 V | 0.94 V | 159.8 mW |
+| fast_cold | 3.16 V (stage 2 Q2) | 2.21 mA | 1.68 V | 1.04 V | 182.4 mW |
+| fast_hot | 3.09 V (stage 2 Q2) | 2.60 mA (stage 3 Q1) | 1.54 V | 0.94 V | 229.6 mW |
+
+`make stress` holds the same input 30 ns at every corner (the per-HBT table
+is in the datasheet): the current per emitter reads 2.42, 2.08, 2.18, 2.21
+and 2.60 mA, the highest Vcb 3.16 V (stage 2's Q2 at fast_cold) and the DC
+power 187.1, 142.7, 159.8, 182.8 and 229.7 mW, within 0.01 mA and 0.5 mW of
+the 8 ns hold. On the first drawn core the current reached 4.75 mA at
+fast_cold; with the grounds' returns, the lines and the re-centred networks
+stage 3 is driven less deeply there and stage 2 sets the highest Vcb.
+
+### Ruggedness into 3:1
+`make rugged` (stress bench, -5 dBm into a reflection of 0.5 at eight
+phases, single-frequency equivalents, 8 ns hold):
+
+| corner | highest Vcb (phase) | highest Vce (phase) | highest current per emitter (phase) | DC power |
+|---|---|---|---|---|
+| fast_cold | 3.21 V, stage 2 Q2 (45 deg) | 4.09 V, stage 3 Q2 (45 deg) | 2.67 mA, stage 3 Q1 (315 deg) | 158.7 to 206.0 mW |
+| fast_hot | 3.38 V, stage 3 Q2 (180 deg) | 4.13 V, stage 3 Q2 (180 deg) | 3.31 mA, stage 3 Q2 (45 deg) | 204.3 to 266.3 mW |
+
+Every HBT stays within BVCBO and ICMAX at all sixteen loads; the first drawn
+core reached 3.88 V at fast_hot and 180 degrees. Q2's collector-emitter
+voltage passes 4 V, with its base held. The same run before the top decap
+of the held-base stack was added put the multipliers at up to 1.45 V and
+stage 3 at up to 3.66 mA an emitter (fast_hot, 45 degrees), over 1.4 V and
+3.5 mA. No row holds the base design into 3:1.
+
+### Ground returns
+`make ground`:
+
+| return swept | corner | K first at or below 1 | S12 first above -40 dB |
+|---|---|---|---|
+| device grounds (ldevice, decoupling grounds at 5 pH) | tt | 12 pH (held at 10 pH) | 15 pH (held at 12 pH) |
+| device grounds | fast_cold | 10 pH (held at 8 pH) | 15 pH (held at 12 pH) |
+| decoupling grounds (ldecap, device grounds at 5 pH) | tt | none up to 20 pH | none up to 20 pH |
+| decoupling grounds | fast_cold | none up to 20 pH | none up to 20 pH |
+| shared by both ports' pad grounds (lshared) | tt | 0.3 pH (held at 0.2 pH) | 0.7 pH (held at 0.5 pH) |
+| shared | slow_cold, slow_hot | 0.7 pH (held at 0.5 pH) | 0.7 pH (held at 0.5 pH) |
+| shared | fast_cold, fast_hot | 0.2 pH (held at 0.1 pH) | 0.5 pH (held at 0.4 pH) |
+
+Each stage's device ground holds up to 8 pH at fast_cold, so the drawn
+returns must stay under that, with margin on the 5 pH the benches assume;
+the decoupling grounds are not critical. The ports' shared return is
+tighter than on the first drawn core (0.4 pH), so the input's and the
+output's grounds must reach the plane through their own pads and vias,
+sharing 0.1 pH at most.
+
+### DC power over mismatch
+`make mismatch` (idle bench, 200 fixed seeds at typical, on the sign-off's
+own netlist): mean 113.73 mW, sigma 4.88 mW, lowest 101.24 mW, highest
+128.49 mW, mean plus 4.5 sigma 135.69 mW. No seed passes the 130 mW row,
+and the 4.5-sigma figure does. With every Q1 and replica device on its own
+base resistor the extraction keeps each drawn device as an instance, so
+this netlist and the drawn layout have the same number of mismatch draws.
+
+### Network search
+`make tune` on the extracted core, 600 evaluations from the schematic's
+search result: S21 of 28.23 dB at 60 GHz, 27.88 to 28.24 dB from 57 to
+64 GHz, a -3 dB band of 50.4 to 70.6 GHz, S11 of -14.9 dB, K of 5.02 and
+46.94 ohm at stage 3's collector. The networks are in
+netlist/networks.spice. (The sign-off figures at tt above are from the
+networks as written, with the top decap of the held-base stack added after
+the search.)
+
+### Load-pull
+`make loadpull` at slow_cold (doc/loadpull.md): the best output P1dB at
+Q2's collector is +10.47 dBm at 38 ohm, within 0.1 dB from 30 to 46 ohm,
+and the output network presents 46.94 ohm.
+
+### Behavioural model against the transistors
+`make fit` (model bench at the five corners on the extracted core):
+
+| corner | gain | centre | bandwidth | psat | knee | AM-PM | fit rms | transistor P1dB | model P1dB | error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 28.07 dB | 59.73 GHz | 19.79 GHz | +12.75 dBm | 0.410 | -11.6 deg | 0.055 dB | +9.64 dBm | +9.46 dBm | 0.18 dB |
+| slow_cold | 24.33 dB | 57.63 GHz | 19.33 GHz | +11.33 dBm | 1.254 | +6.2 deg | 0.030 dB | +6.03 dBm | +5.92 dBm | 0.11 dB |
+| slow_hot | 23.21 dB | 56.41 GHz | 18.99 GHz | +11.48 dBm | 0.392 | -24.4 deg | 0.053 dB | +8.24 dBm | +8.09 dBm | 0.15 dB |
+| fast_cold | 32.48 dB | 63.01 GHz | 20.59 GHz | +13.87 dBm | 0.681 | +1.6 deg | 0.054 dB | +9.67 dBm | +9.60 dBm | 0.07 dB |
+| fast_hot | 31.50 dB | 62.20 GHz | 20.32 GHz | +14.38 dBm | 0.167 | -27.4 deg | 0.043 dB | +11.73 dBm | +11.60 dBm | 0.14 dB |
+
+These parameters are in model/corners.spice.
+
+### Crossings and supply kick
+`make crossings` (sparam and idle once each): every row held at ss with
+-20 C and 2.7 V (S21 24.04 dB, K 6.97, Q1 Vcb 0.177 V, 93.7 mW), ff with
+85 C and 2.3 V (31.47 dB, K 2.10, 0.128 V, 135.1 mW), fast HBTs with wcs
+resistors and caps (32.16 dB, K 2.45, 0.172 V, 114.8 mW) and slow HBTs with
+bcs resistors and caps (23.74 dB, K 6.13, 0.135 V, 109.3 mW). `make kick`
+at fast_cold: a 40 mA step from VCC dips it by 115 mV and swings vccd3 by
+156 mV within 5 ns; from 5 ns on VCC moves by 4.4 mV peak to peak, and it
+settles 8.0 mV low.
+
+### Planted faults
+`signoff run signoff/shurra.toml` caught both circuit faults:
+no_q2_base_cap on rollett_k at all five corners (K of -161,398 at fast_hot),
+and ob3_stage2_size on op1db at slow_cold (+1.52 dBm against +4 dBm, a
+clearer catch than the 0.16 dB of the first drawn core). `signoff run
+signoff/pa_core.toml` caught the layout fault no_base_cap_via on LVS, with
+Cba's top plate cut off in all three stages.
+
+## Records of the first drawn core
+
+These are the closing records of the first drawn core, judged on one ideal
+ground node with no line inductance and the substrate on that node, with
+the networks of that time; every figure below is superseded by the records
+above.
+
 
 ### The drawn core
 `signoff run signoff/pa_core.toml`: DRC clean in the kit's deck, LVS matched,

@@ -2,8 +2,9 @@
 
 Made by `make loadpull` (benches/loadpull.sp with scripts/loadpull.tcl, run by
 `signoff sim signoff/shurra.toml loadpull --corner slow_cold`) on the
-extracted core, 2026-12-22, with IREF at its slow_cold value of 77 uA, so
-stage 3 idles near 17 mA.
+extracted core, 2026-12-23, with IREF at its slow_cold value of 77 uA, so
+stage 3 idles near 17 mA. The core sits in the modelled die as in every
+bench: its eight grounds on their returns and the lines at its pins.
 
 Stage 3 of pa_core is driven from an EMF behind 10 ohm through an ideal 40 pH
 coil. Its collector sees an ideal 118 pH coil to vccd3 in parallel with the
@@ -15,21 +16,27 @@ the compression bench around each load's own probed input P1dB.
 
 | load (ohm) | output P1dB (dBm) | saturated output (dBm) | small-signal gain (dB) |
 |---|---|---|---|
-| 30 | 9.466 | 13.084 | 13.830 |
-| 38 | 9.785 | 12.881 | 14.794 |
-| 46 | 9.776 | 12.567 | 15.555 |
-| 54 | 9.593 | 12.187 | 16.182 |
-| 62 | 9.317 | 11.797 | 16.708 |
-| 70 | 8.987 | 11.408 | 17.161 |
-| 80 | 8.544 | 10.954 | 17.643 |
+| 30 | 10.365 | 13.412 | 12.325 |
+| 38 | 10.471 | 13.137 | 13.381 |
+| 46 | 10.402 | 12.778 | 14.235 |
+| 54 | 10.234 | 12.388 | 14.951 |
+| 62 | 10.010 | 12.017 | 15.565 |
+| 70 | 9.750 | 11.650 | 16.101 |
+| 80 | 9.399 | 11.199 | 16.685 |
 
-P1dB is flat between 38 and 46 ohm and falls on either side, and saturated
-power falls as the load rises. On the schematic the peak sat at 46 ohm
-(9.77 dBm); the drawn core moves it little. The output network (50 pH choke,
-90 fF collector shunt, 127 pH series coil, 1 pF block, pad and 50 ohm)
-presents 47.05 ohm in parallel form at 60 GHz at typical (the load deck of
-`make tune` on the extracted core), 0.01 dB from the best P1dB.
+P1dB peaks at 38 ohm and stays within 0.1 dB of it from 30 to 46 ohm, and
+saturated power falls as the load rises. On the first drawn core, judged on
+one ground node, the best P1dB was 9.78 dBm at 38 to 46 ohm; stage 3's
+device ground now degenerates it, which lowers its gain by about 1.4 dB and
+raises its P1dB at the collector by about 0.7 dB. The 118 pH tank was set
+for the first drawn core's collector node and was not re-tuned. The output
+network (91 pH choke, 90 fF collector shunt, 113 pH series coil, 1 pF
+block, pad and 50 ohm) presents 46.94 ohm in parallel form at 60 GHz at
+typical (the load deck of `make tune` on the extracted core), within the
+flat region.
 
-The whole amplifier at slow_cold gives an output P1dB of +7.51 dBm at the pad
-on the extracted core (compression bench, `signoff sim signoff/shurra.toml
-compression --corner slow_cold`).
+The whole amplifier at slow_cold gives an output P1dB of +6.03 dBm at the
+pad on the extracted core (compression bench, `signoff run
+signoff/shurra.toml`). The 4.4 dB between the collector's P1dB here and the
+pad's is the output network's loss and the drivers' share of the
+compression.

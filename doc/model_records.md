@@ -2,11 +2,11 @@
 
 Every figure here comes from the behavioural model alone (model/shurra.va
 with the parameters that `make fit` wrote into model/corners.spice from the
-extracted core), not from transistors. The records were run on 2026-12-22,
-one ngspice thread each, after the compression law became analytic in the
-envelope's square (doc/design_notes.md, Building the behavioural model).
+extracted core), not from transistors. The records were run on 2026-12-23,
+one ngspice thread each, on the parameters fitted to the core of the ground
+revision (doc/design_notes.md, Records on the extracted core).
 
-`make amam` (6 s) drives each corner from a 50 ohm EMF into 50 ohm at 60 GHz
+`make amam` (10 s) drives each corner from a 50 ohm EMF into 50 ohm at 60 GHz
 in 1 dB steps of available power. The steps run from the first whole dBm at
 least 30 dB below the input P1dB up to the rated -5 dBm, and that P1dB is
 taken from the closed form (model::response). Each step lasts 20 cycles and
@@ -18,13 +18,18 @@ as it compresses. Nothing failed.
 
 | corner | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | output at -5 dBm in (dBm) | compression at -5 dBm in (dB) | AM-PM at P1dB (deg) | AM-PM at -5 dBm in (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 28.48 | -17.33 | 10.15 | 12.88 | 10.60 | -6.41 | -41.16 |
-| slow_cold | 23.42 | -15.22 | 7.20 | 10.53 | 7.88 | -2.82 | -15.80 |
-| slow_hot | 21.63 | -12.46 | 8.17 | 11.06 | 5.57 | -4.10 | -18.47 |
-| fast_cold | 34.32 | -21.82 | 11.50 | 14.37 | 14.94 | -9.96 | -67.93 |
-| fast_hot | 33.20 | -19.83 | 12.37 | 14.72 | 13.48 | -10.06 | -68.60 |
+| tt | 28.06 | -17.61 | 9.45 | 12.66 | 10.40 | -1.26 | -8.09 |
+| slow_cold | 24.12 | -17.21 | 5.90 | 10.85 | 8.27 | 0.63 | 3.69 |
+| slow_hot | 22.72 | -13.62 | 8.10 | 11.06 | 6.67 | -2.35 | -12.34 |
+| fast_cold | 32.17 | -21.60 | 9.57 | 13.54 | 13.63 | 0.20 | 1.33 |
+| fast_hot | 31.33 | -18.75 | 11.58 | 14.21 | 12.12 | -3.25 | -21.08 |
 
-`make twotone` (174 s) drives two equal tones at 59.95 and 60.05 GHz in 2 dB
+At slow_cold and fast_cold the fitted AM-PM coefficient came out positive
+(+6.2 and +1.6 degrees), so the output there leads slightly as it
+compresses. The linear fit of the transistors' step phases gives small
+coefficients at those corners, and their sign was not examined further.
+
+`make twotone` (186 s) drives two equal tones at 59.95 and 60.05 GHz in 2 dB
 steps of total available power, from at least 30 dB below the one-tone input
 P1dB up to 2 dB above its nearest whole dBm. Each step settles for 1 ns
 before a 20 ns DFT window, which holds whole cycles of both tones and of the
@@ -36,20 +41,20 @@ the lowest step, and at the steps nearest 20 and 10 dB below the input P1dB
 
 | corner | lowest step (dBm) | slope there | OIP3 there (dBm) | 20 dB below P1dB (dBm) | IM3 there (dBc) | slope there | OIP3 there (dBm) | OIP3 10 dB below P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -49 | 3.01 | 23.97 | -37 | -70.39 | 3.15 | 23.66 | 21.47 |
-| slow_cold | -47 | 3.00 | 19.34 | -35 | -67.66 | 3.05 | 19.23 | 18.34 |
-| slow_hot | -43 | 3.01 | 20.47 | -33 | -69.45 | 3.05 | 20.36 | 19.42 |
-| fast_cold | -52 | 3.02 | 24.15 | -42 | -69.12 | 3.14 | 23.87 | 21.80 |
-| fast_hot | -50 | 3.09 | 30.98 | -40 | -79.12 | 3.56 | 29.74 | 24.36 |
+| tt | -48 | 3.01 | 22.56 | -38 | -70.78 | 3.06 | 22.44 | 21.40 |
+| slow_cold | -49 | 3.00 | 16.34 | -37 | -64.43 | 3.00 | 16.32 | 16.12 |
+| slow_hot | -44 | 3.01 | 21.18 | -34 | -70.64 | 3.06 | 21.05 | 19.96 |
+| fast_cold | -53 | 3.00 | 21.29 | -41 | -66.13 | 3.03 | 21.22 | 20.56 |
+| fast_hot | -49 | 3.02 | 27.46 | -39 | -75.56 | 3.18 | 27.10 | 24.59 |
 
-The products rise 3 dB per dB at the lowest steps, so OIP3 is about +24 dBm
-at tt and +19 to +24 dBm at the other corners, 12 to 14 dB above the output
-P1dB. fast_hot is the exception: its fitted knee of 0.048 leaves the
-third-order term so small that the fifth-order one already adds half a
-dB per dB 20 dB below P1dB, and its OIP3 is not settled even at the lowest
-step. The transistors were not run through two tones, so these intercepts
-are not checked against them; only the model's output P1dB is (the model
-bench, row model_p1db).
+The products rise 3 dB per dB at the lowest steps at every corner, so OIP3
+is about +22.6 dBm at tt and +16.3 to +27.5 dBm at the other corners, 10 to
+16 dB above the output P1dB. fast_hot has the sharpest fitted knee (0.167),
+whose small third-order term lets the fifth-order one add 0.18 dB per dB
+20 dB below P1dB, and slow_cold the softest (1.25), whose intercept sits
+only 10.4 dB above its P1dB. The transistors were not run through two
+tones, so these intercepts are not checked against them; only the model's
+output P1dB is (the model bench, row model_p1db).
 
 Off centre the envelope form leaves the model's transient a little away
 from its closed form. With the earlier Rapp law at fast_cold (centre
