@@ -366,7 +366,8 @@ The compression run on the new extraction took 113 s of CPU at tt against
 the 45 s budget: the extraction now holds 42 npn13G2, 52 rppd and 586
 coupling capacitors. KLU, now in every run's options, took it to 50 s with
 the same figures to 1e-4 dB (op1db, psat and PAE at tt). The run is still
-over the 45 s budget, and CI's time is recorded below.
+over the 45 s budget; CI's time, which the budget serves, is recorded
+below.
 
 ## Records on the extracted core
 
@@ -533,6 +534,14 @@ bcs resistors and caps (23.74 dB, K 6.13, 0.135 V, 109.3 mW). `make kick`
 at fast_cold: a 40 mA step from VCC dips it by 115 mV and swings vccd3 by
 156 mV within 5 ns; from 5 ns on VCC moves by 4.4 mV peak to peak, and it
 settles 8.0 mV low.
+
+### CI
+`.ci/run` in a fresh clone with an empty HOME (2026-12-23): exit 0 in
+15 min 56 s of wall time and 46 min of CPU, `make test` 160 passed and 0
+failed, and SIGNOFF PASS on both configurations. The spec check of
+signoff/shurra.toml took 254 s and its faults 179 s; signoff/pa_core.toml's
+spec 326 s (the grounds deck and core_idle at five corners) and its fault
+82 s. `make sim` in the same clone took 2 min 26 s.
 
 ### Planted faults
 `signoff run signoff/shurra.toml` caught both circuit faults:
