@@ -465,7 +465,10 @@ rather than a base feed, the stacked multipliers with their middle decap,
 each device on its own base resistor, the new rows) were given with the
 specification and the plan to one reviewer who had no part in them and read
 no project file. The reviewer built a stage-3 model of their own on the
-kit's models; the whole amplifier was not simulated.
+kit's models; the whole amplifier was not simulated. The substrate's
+spreading resistance, added to the bench netlist after the core was drawn
+(doc/design_notes.md, A substrate of metal), and the top decap of the
+held-base stack were not part of what the reviewer read.
 
 .. list-table::
    :header-rows: 1

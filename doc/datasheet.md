@@ -334,7 +334,8 @@ edge. The coils, the two DC blocks and the output shunt sit outside it.
   plane.
 - **Substrate.** The figures assume a substrate no better a conductor than
   20 ohm cm under the core's nets; at 2 ohm cm K still held (2.96 at
-  typical, scratch), at 0.5 ohm cm it did not.
+  typical, scratch, on the first extraction of this drawing with networks
+  from the schematic's search), at 0.5 ohm cm it did not.
 - **Coils and networks.** The matching networks are part of the IP but lie
   outside the drawn core. Their values are in netlist/networks.spice, and
   every figure here is for coils of Q = 12 at 60 GHz (netlist/coil.spice);

@@ -300,8 +300,9 @@ area taken as the capacitance over Metal5's 0.0077 fF/um2 (the largest
 area a metal above the field could give, so the lowest resistance) and rho
 of 20 ohm cm (scripts/substrate.tcl). Those resistances run from 0.59 kohm
 under vdamp's plates to 23 kohm under the smallest nets (0.77 kohm under
-each device ground, 1.9 kohm under b1). The same netlist at 50, 10, 2 and 0.5 ohm cm gave
-K of 5.32, 6.07, 2.96 and -1.24 at tt (scratch, one run each): the
+each device ground, 1.9 kohm under b1). The same netlist (the first extraction of this drawing, with
+networks from the schematic's search) at 50, 10, 2 and 0.5 ohm cm gave K of
+5.32, 6.07, 2.96 and -1.24 at tt (scratch, one run each): the
 amplifier needs the substrate to be no better a conductor than about
 2 ohm cm under its nets.
 
