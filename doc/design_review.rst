@@ -351,8 +351,8 @@ extraction cannot show, and in conditions the benches did not exercise.
        4.75 mA an emitter at fast_cold at the rated input.
      - serious
      - The returns and the re-centred networks bring fast_cold to
-       32.5 dB; stage 3 reaches 2.94 mA an emitter at the rated -5 dBm
-       (fast_hot). A floor row at 20 dB; no ceiling (E3).
+       32.16 dB; stage 3 reaches 2.60 mA an emitter at the rated -5 dBm
+       (fast_hot, extracted). A floor row at 20 dB; no ceiling (E3).
      - hbt_current at every corner (extracted); s21_60g_floor
    * - D5
      - The cascode bias's Vbe multiplier idled at 1.84 to 2.06 V
@@ -494,8 +494,9 @@ held-base stack were not part of what the reviewer read.
      - serious
      - Not taken: the rating is a density, and in the amplifier a Q1 device
        of stage 3 drawn 10% smaller ran 2.2% denser at fast_cold (one
-       device's Nx set to 1.8, schematic). At -5 dBm the worst stage mean
-       is 2.94 mA, so three sigma reaches about 3.13 mA.
+       device's Nx set to 1.8, scratch, schematic). At -5 dBm the worst
+       stage mean is 2.60 mA (fast_hot, extracted), so three sigma reaches
+       about 2.8 mA. No bench runs the stress rows over mismatch.
      - hbt_current; doc/design_notes.md
    * - F2
      - The trial that closed the base-feed route lacked the feed's current

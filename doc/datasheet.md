@@ -275,7 +275,7 @@ an emitter.
 - **Current.** The mean current per emitter over the last 60 cycles stays
   under ICMAX at every corner, the highest 2.60 mA at stage 3's Q1 at
   fast_hot (row hbt_current). A Q1 device whose emitter is drawn 10%
-  smaller than its neighbours runs about 2.2% denser (schematic), so three
+  smaller than its neighbours runs about 2.2% denser (scratch, schematic), so three
   sigma of the kit's area mismatch reaches about 2.8 mA there.
 
 ### Into a mismatched load
@@ -364,7 +364,7 @@ scaled replica bias for each stage.
 | lines and stubs | coplanar waveguides | lumped coils with Q = 12, outside the core | the kit has no line or inductor model; the coils are the project's own model |
 | capacitors | metal-metal fingers | cap_cmim | the kit's MIM capacitor |
 | stage bias | three identical stages | three identical cascode cells at 7, 10 and 22 mA, and a 90 fF harmonic short at stage 3's collector | stage 3 carries the current the output P1dB needs, and the short lowers the harmonic voltage at its Q2's collector for the Vcb rating |
-| supply | 2 V | 2.3 to 2.7 V | the specification's range; Q2's base is held at 1.8 to 2.05 V |
+| supply | 2 V | 2.3 to 2.7 V | the specification's range; Q2's base is held by two multipliers of 0.88 to 1.04 V each (the stress table's QMa and QMb) |
 | grounds | one ground | a device and a decoupling ground per stage, one for the VCC decoupling, and the substrate, each on its own vias | a ground shared by a stage's input and output loops, or by several stages, made the amplifier oscillate once its vias' inductance was put back |
 | bias reference | a current | a current rising as absolute temperature to the 1.5 | keeps gain and P1dB within the limits at both temperature ends |
 

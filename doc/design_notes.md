@@ -331,7 +331,9 @@ base. The feed stays 50 ohm. What brought the current within ICMAX was the
 circuit as a whole in its real surroundings: the device grounds' 5 pH
 degenerate every stage, the bias decap moved, and the re-centred networks
 present stage 3 with a different drive. On the extracted core stage 3 now
-reaches 2.94 mA an emitter at fast_hot and 2.41 mA at fast_cold at -5 dBm.
+reaches 2.60 mA an emitter at fast_hot and 2.21 mA at fast_cold at -5 dBm
+(with the top decap of the held-base stack, added later; before it the
+same core read 2.94 and 2.41 mA).
 
 ### Stage 3's current had two states
 On the schematic with the networks of the first drawn core, stage 3 at
@@ -343,7 +345,7 @@ cascode-bias feed sent it to the high state. The replica behind 50 ohm sees
 part of the base's RF, and its rectified mean voltage falls with drive,
 which holds the bias down; an RF-clean replica does not. Neither state was
 kept as a design figure. The extracted core with the re-centred networks
-reads 2.94 mA at -5 dBm, and the switch-on, the 30 ns hold of `make stress`
+reads 2.60 mA at -5 dBm, and the switch-on, the 30 ns hold of `make stress`
 and the 3:1 loads of `make rugged` are recorded below.
 
 ### The search stuck at its bounds
