@@ -27,12 +27,16 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/pa_core.gds
 
-build/layout/pa_core.gds: layout/pa_core.tcl layout/device.py
+# The drawing takes its straps' widths and via counts from the current
+# table, and writes the line and return inductances of what it drew for the
+# benches beside the GDS
+build/layout/pa_core.gds: layout/pa_core.tcl layout/device.py layout/currents.tcl
 	mkdir -p build/layout
 	# a Magic run that stops part way must not leave the last layout behind
-	rm -f $@
+	rm -f $@ build/layout/pa_core.wires.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	test -s build/layout/pa_core.wires.spice || { echo "no build/layout/pa_core.wires.spice"; exit 1; }
 
 # Magic's extraction through signoff, its parallel MOS fingers merged into
 # multi-finger devices and the substrate's spreading resistance put under
@@ -105,7 +109,9 @@ ground: netlist model extract
 	cat build/ground.txt
 
 # HBT stress over a long hold at every corner. Each corner runs in its own
-# run folder (--out), so the five can run side by side.
+# run folder (--out), so the five can run side by side. The path currents
+# go to layout/stress_currents.txt, the committed record that the drawing's
+# current table is held to (tests/current.test).
 STRESS_HOLD_NS := 30
 
 stress: netlist model extract
@@ -118,9 +124,12 @@ stress: netlist model extract
 	        --out build/signoff/stress.$$corner > build/stress.$$corner.log 2>&1 & \
 	done; \
 	wait
-	tclsh scripts/stress.tcl $(STRESS_HOLD_NS) $(foreach corner,$(CORNERS),$(corner) build/signoff/stress.$(corner)/spec/stress/*/run.log) > build/stress.part
+	tclsh scripts/stress.tcl -currents layout/stress_currents.txt $(STRESS_HOLD_NS) $(foreach corner,$(CORNERS),$(corner) build/signoff/stress.$(corner)/spec/stress/*/run.log) > build/stress.part
 	mv build/stress.part build/stress.txt
 	cat build/stress.txt
+	# the drawing's current table against the record just written
+	tclsh scripts/currents.tcl > build/currents.txt || { cat build/currents.txt; exit 1; }
+	head -6 build/currents.txt
 
 # The rated input into a 3:1 load (reflection 0.5) at eight phases at the
 # fast corners, held 8 ns as the stress rows are; into such a load Q2 may

@@ -5,8 +5,15 @@
 * plane; supply is the ideal source the bench provides.
 
 * Returns of the core's grounds to the plane: each ground is its own net and
-* pin, on its own vias. make ground sweeps ldevice and ldecap.
-.param ldevice=5p ldecap=5p lreturn=5p rreturn=20m
+* pin, on its own vias. Each return is the drawn run from the devices to the
+* pin (build/layout/pa_core.wires.spice, from layout/pa_core.tcl) in series
+* with the pin's joint to the plane and 20 mohm. A device ground's pin is a
+* band along its stage's top edge that the plane meets along its length, so
+* its joint adds nothing (ldevice); the narrower pins of the decoupling
+* grounds, VSSB and VSUB join through 5 pH. make ground sweeps ldevice and
+* ldecap, the integration rules the datasheet states.
+.include ../build/layout/pa_core.wires.spice
+.param ldevice=0 ldecap=5p lreturn=5p rreturn=20m
 .param lvssb={lreturn} lvsub={lreturn}
 
 .subckt bench_env supply vcc rfin rfout gin gout gret iref
@@ -33,14 +40,14 @@ Xiref iref iref_source ramp={ramp}
 * device grounds (emitters, held bases, bias), decoupling grounds (vccd
 * decaps), the VCC decoupling and damper, and the substrate
 .subckt core_returns vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub
-Xvss1 vss1 ground_return ind={ldevice}
-Xvss2 vss2 ground_return ind={ldevice}
-Xvss3 vss3 ground_return ind={ldevice}
-Xvssdec1 vssdec1 ground_return ind={ldecap}
-Xvssdec2 vssdec2 ground_return ind={ldecap}
-Xvssdec3 vssdec3 ground_return ind={ldecap}
-Xvssb vssb ground_return ind={lvssb}
-Xvsub vsub ground_return ind={lvsub}
+Xvss1 vss1 ground_return ind={lret_vss1 + ldevice}
+Xvss2 vss2 ground_return ind={lret_vss2 + ldevice}
+Xvss3 vss3 ground_return ind={lret_vss3 + ldevice}
+Xvssdec1 vssdec1 ground_return ind={lret_vssdec1 + ldecap}
+Xvssdec2 vssdec2 ground_return ind={lret_vssdec2 + ldecap}
+Xvssdec3 vssdec3 ground_return ind={lret_vssdec3 + ldecap}
+Xvssb vssb ground_return ind={lret_vssb + lvssb}
+Xvsub vsub ground_return ind={lret_vsub + lvsub}
 .ends core_returns
 
 .subckt ground_return net ind=5p
@@ -49,34 +56,26 @@ Rreturn via 0 {rreturn}
 .ends ground_return
 
 * Lines inside the drawn core from each pin to what it feeds, which Magic's
-* extraction leaves out, as layout/pa_core.tcl draws them: the partial
-* self-inductance of a strap of length l, width w and thickness t (um),
-* mutual terms left out, taken as TopMetal2 (3 um thick) throughout. The
-* bias, vccd and vcc pins hold their decoupling, so their lines run from
-* the pin to the decap's plate; the DC runs beyond it (to the replica's
-* feed, the rsil feeds and, on vcc, the bus along the stages) carry little
-* RF and are not modelled. iref carries DC alone.
-.func lstrap(l, w, t) {0.2e-12*l*(ln(2*l/(w + t)) + 0.5 + 0.2235*(w + t)/l)}
-.param lline_b={lstrap(54, 4.5, 3)}
-.param lline_c={lstrap(26, 8, 3)}
-.param lline_bias={lstrap(10, 5, 3)}
-.param lline_vccd={lstrap(18, 8, 3)}
-.param lline_vcc={lstrap(7, 9, 3)}
+* extraction leaves out: computed by layout/pa_core.tcl from the drawn runs
+* (build/layout/pa_core.wires.spice, included above). The bias, vccd and vcc
+* pins hold their decoupling, so their lines run from the pin to the
+* decap's plate; the DC runs beyond it carry little RF and are not modelled.
+* iref carries DC alone.
 
 .subckt pa_core_wired b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref
 + vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub
-Lb1 b1 b1_line {lline_b}
-Lc1 c1 c1_line {lline_c}
-Lbias1 bias1 bias1_line {lline_bias}
-Lvccd1 vccd1 vccd1_line {lline_vccd}
-Lb2 b2 b2_line {lline_b}
-Lc2 c2 c2_line {lline_c}
-Lbias2 bias2 bias2_line {lline_bias}
-Lvccd2 vccd2 vccd2_line {lline_vccd}
-Lb3 b3 b3_line {lline_b}
-Lc3 c3 c3_line {lline_c}
-Lbias3 bias3 bias3_line {lline_bias}
-Lvccd3 vccd3 vccd3_line {lline_vccd}
+Lb1 b1 b1_line {lline_b1}
+Lc1 c1 c1_line {lline_c1}
+Lbias1 bias1 bias1_line {lline_bias1}
+Lvccd1 vccd1 vccd1_line {lline_vccd1}
+Lb2 b2 b2_line {lline_b2}
+Lc2 c2 c2_line {lline_c2}
+Lbias2 bias2 bias2_line {lline_bias2}
+Lvccd2 vccd2 vccd2_line {lline_vccd2}
+Lb3 b3 b3_line {lline_b3}
+Lc3 c3 c3_line {lline_c3}
+Lbias3 bias3 bias3_line {lline_bias3}
+Lvccd3 vccd3 vccd3_line {lline_vccd3}
 Lvcc vcc vcc_line {lline_vcc}
 Xcore b1_line c1_line bias1_line vccd1_line b2_line c2_line bias2_line vccd2_line
 + b3_line c3_line bias3_line vccd3_line vcc_line iref

@@ -232,6 +232,13 @@ if n_ok = n_expected and t_end > tstop - period/100
   let q1_vce_peak_v = vce_top
   let vce_bias_max_v = vbias_top
   print hold_ns vcb_peak_v ic_emitter_max_ma q1_vce_peak_v vce_bias_max_v pdc_mw
+  * path currents over the window (mA), for the drawing's current table:
+  * the supply, the reference mirror's share, and per stage Q2's collector,
+  * Q2's base and Q1's base
+  let i_supply_ma = i_supply_a*1000
+  let i_mirror_ma = i_mirror
+  print i_supply_ma i_mirror_ma
+  print ic_coil_s1 ic_coil_s2 ic_coil_s3 ib_q2_s1 ib_q2_s2 ib_q2_s3 ib_q1_s1 ib_q1_s2 ib_q1_s3
   echo "highest Vcb: $vcb_top_at; highest current per emitter: $ie_top_at; highest Q1 Vce: $vce_top_at; highest resistively biased Vce: $vbias_top_at"
 else
   echo "error: $&n_ok of $&n_expected measures made, transient ended at $&t_end s; no worst figures"

@@ -100,9 +100,59 @@ proc stress::table {minimum runs} {
     return [join $lines \n]
 }
 
+# Path currents the deck prints after the per-HBT figures, in mA over the
+# same window: the supply, the reference mirror's share, and per stage Q2's
+# collector, Q2's base and Q1's base (the base coil's, its sign as the coil
+# reads it)
+proc stress::pathNames {} {
+    set names {i_supply_ma i_mirror_ma}
+    foreach part {ic_coil ib_q2 ib_q1} {
+        foreach stage {1 2 3} {
+            lappend names ${part}_s$stage
+        }
+    }
+    return $names
+}
+
+# The record that the drawing's current table is held to: one line per
+# corner, each path's mean current at the rated input (mA)
+proc stress::currents {minimum runs} {
+    set columns {corner isup imir ic1 ic2 ic3 ib2_1 ib2_2 ib2_3 ib1_1 ib1_2 ib1_3}
+    set lines [list "# Path currents at the rated input (mA), the mean over the last 60 cycles of the hold, on the extracted core" \
+        "# written by make stress (scripts/stress.tcl) from the stress bench's run logs; not edited by hand" \
+        [join $columns]]
+    foreach {corner path} $runs {
+        # the same refusals as the stress table: an unreadable, short or
+        # other corner's run, or a hold under the minimum
+        set figures [figures $corner $path]
+        if {[dict get $figures hold_ns] < $minimum} {
+            fail "$corner: held [format %.2f [dict get $figures hold_ns]] ns, the record needs $minimum ns or more"
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set row [list $corner]
+        foreach name [pathNames] {
+            if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $text -> value]
+                    || ![string is double -strict $value]} {
+                fail "$corner: no path current $name in $path"
+            }
+            lappend row [format %.3f $value]
+        }
+        lappend lines [join $row]
+    }
+    return [join $lines \n]
+}
+
 proc stress::main {arguments} {
+    # -currents FILE also writes the path-current record
+    set record {}
+    if {[lindex $arguments 0] eq "-currents"} {
+        set record [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
     if {[llength $arguments] < 3 || [llength $arguments] % 2 != 1} {
-        fail "usage: tclsh stress.tcl MIN_HOLD_NS CORNER RUN.LOG \[CORNER RUN.LOG ...\]"
+        fail "usage: tclsh stress.tcl \[-currents FILE\] MIN_HOLD_NS CORNER RUN.LOG \[CORNER RUN.LOG ...\]"
     }
     set minimum [lindex $arguments 0]
     if {![string is double -strict $minimum]} {
@@ -113,7 +163,15 @@ proc stress::main {arguments} {
     if {[llength $corners] != [llength $runs] / 2} {
         fail "a corner is named twice: [join $corners {, }]"
     }
-    puts [table $minimum $runs]
+    set text [table $minimum $runs]
+    if {$record ne ""} {
+        set lines [currents $minimum $runs]
+        set channel [open $record.part w]
+        puts $channel $lines
+        close $channel
+        file rename -force $record.part $record
+    }
+    puts $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -35,5 +35,23 @@ test short-hold {the default 8 ns hold does not make the table} -body {
     stress::table 30 [list tt [fixture::stressLog tt {hold_ns 8.0666666667}]]
 } -returnCodes error -match glob -result {tt: held 8.07 ns*}
 
+# path currents, as the deck prints them after the per-HBT figures
+set paths {i_supply_ma 74.86 i_mirror_ma 5.892 ic_coil_s1 10.365 ic_coil_s2 20.144 ic_coil_s3 38.46
+    ib_q2_s1 0.014 ib_q2_s2 0.038 ib_q2_s3 0.191 ib_q1_s1 -0.016 ib_q1_s2 -0.049 ib_q1_s3 -0.175}
+
+test path-record {the path-current record: its header, then a line per corner with the eleven currents in order} -body {
+    set text [stress::currents 30 [list tt [fixture::stressLog tt_hold_30n $paths]]]
+    set lines [split $text \n]
+    list [llength $lines] [lindex $lines 2] [lindex $lines 3] [string match "*not edited by hand*" [lindex $lines 1]]
+} -result {4 {corner isup imir ic1 ic2 ic3 ib2_1 ib2_2 ib2_3 ib1_1 ib1_2 ib1_3} {tt 74.860 5.892 10.365 20.144 38.460 0.014 0.038 0.191 -0.016 -0.049 -0.175} 1}
+
+test path-missing {a run log without a path current makes no record} -body {
+    stress::currents 30 [list tt [fixture::stressLog tt_hold_30n [dict remove $paths ib_q1_s3]]]
+} -returnCodes error -match glob -result {tt: no path current ib_q1_s3 in *}
+
+test path-garbled {a path current that is not a number makes no record} -body {
+    stress::currents 30 [list tt [fixture::stressLog tt_hold_30n [dict replace $paths ic_coil_s3 3B.46]]]
+} -returnCodes error -match glob -result {tt: no path current ic_coil_s3 in *}
+
 fixture::cleanup
 cleanupTests
