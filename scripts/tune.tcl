@@ -35,7 +35,7 @@ namespace eval tune {
         bw_high_ghz  min    70            1.0 1.0
         s11_max_db   max    -14           1.0 1.0
         k_min        minsat 1.5           0.5 1.0
-        rload3_ohm   target 47            1.5 1.0
+        rload3_ohm   target 38            1.5 1.0
     }]
 
     # Frequencies (GHz): gain flat over gainBand, S11 over s11Band, K over
