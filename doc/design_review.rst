@@ -25,9 +25,10 @@ a row says extracted.
      - Low-pass output section (collector choke, series coil, DC block, pad).
        The load was then set by a load-pull of stage 3 at slow_cold, which put
        the best P1dB near 58 to 62 ohm rather than the 34 to 40 ohm of the hand
-       estimate. On the revised stage the best P1dB moved to about 46 ohm, and
-       the network with its collector shunt presents 47.2 ohm (an AC run of
-       the output network alone, doc/loadpull.md).
+       estimate. On the revised stage the best P1dB moved to about 46 ohm,
+       and on the core drawn for its currents to 38 ohm, which the network
+       with its collector shunt now presents (an AC run of the output
+       network alone, doc/loadpull.md).
      - ``make loadpull`` (doc/loadpull.md); op1db row at every corner
    * - R2
      - A coil model with its 60 GHz loss in the DC path drops 56 to 68 mV in
@@ -333,18 +334,21 @@ extraction cannot show, and in conditions the benches did not exercise.
        as zero.
      - serious
      - Eight ground pins and nets (device and decoupling ground of each
-       stage, VSSB, VSUB), each joined to the plane through 5 pH and
-       20 mohm in benches/env.inc in every bench of the whole amplifier.
+       stage, VSSB, VSUB), each on its own return in benches/env.inc in
+       every bench of the whole amplifier: the run drawn from the devices
+       to the pin, computed by layout/pa_core.tcl (2.95 pH for each device
+       ground), and the pin's joint to the plane (none added along a device
+       ground's pin band, 5 pH at the narrower pins), with 20 mohm.
      - rollett_k and mu at every corner; ``make ground`` (device and
        decoupling returns swept to 20 pH, doc/design_notes.md)
    * - D3
      - 80 to 100 pH of line from the vccd pins and 40 pH from the bias pins
        to their far decoupling took K to 0.10 at typical.
      - serious
-     - Each bias and vccd decap sits at its pin, 10 and 18 um of
-       TopMetal2 from it; every line from a core pin to what it feeds is in
-       series with that pin in the benches (pa_core_wired in
-       benches/env.inc, 1.5 to 35 pH).
+     - Each bias and vccd decap sits at its pin, its plate 4.1 and 8.1 um
+       from the pin's edge; every line from a core pin to what it feeds is
+       in series with that pin in the benches (pa_core_wired in
+       benches/env.inc), computed from the drawn runs (0.8 to 46.1 pH).
      - rollett_k, mu, s11 and the band rows at every corner
    * - D4
      - S21 at 60 GHz ran from 21.6 to 34.3 dB, and stage 3 averaged
@@ -382,17 +386,23 @@ extraction cannot show, and in conditions the benches did not exercise.
      - Stage 3's wiring carries up to 7.7 times the kit's current density
        at the rated input.
      - serious
-     - Not in this revision: the current table and the drawing sized from
-       it are listed in signoff/pending (current_table).
-     - the pending list
+     - layout/currents.tcl holds the current of every strap, contact row
+       and via array on a supply, ground, collector or emitter path, and
+       layout/pa_core.tcl draws each from its row; stage 3's rsil feed is
+       60 um wide, its Q1 collectors have three via rows each and the mid
+       bus three layers.
+     - tests/current.test with the stress record of every corner
+       (layout/stress_currents.txt, ``make stress``)
    * - D9
      - Stage 3's Q1 row returned to its plane through via rows at its ends
        only, about 14 pH the extraction does not see.
      - serious
-     - The device ground's return is modelled at 5 pH in every bench; the
-       returns computed from the drawing are listed in signoff/pending
-       (drawn_inductance).
-     - ``make ground``; the pending list
+     - The cascode is lifted 18 um under the top edge, with its base caps
+       over the row's ends and a third riser between Q2's halves: each
+       device ground's computed return is 2.95 pH, against the 10 pH at
+       which ``make ground`` had found K reaching 1 at fast_cold.
+     - the computed returns in every bench (build/layout/pa_core.wires.spice);
+       rollett_k and mu; ``make ground``
    * - D10
      - Into a 3:1 load at fast_hot stage 3's Q2 reached 3.88 V
        collector-base.
@@ -520,3 +530,11 @@ held-base stack were not part of what the reviewer read.
      - Checked: stage 3's feed gives 1.97 times stage 1's at slow_cold
        against 2.00 (schematic), so the feeds stay in saturation.
      - idle bench at slow_cold (q1_vcb_idle)
+
+The drawing for current and inductance
+--------------------------------------
+
+The redraw of the core for its currents and inductance (D8 and D9) follows
+the plan as it stands (Ground and wiring; Layout) and changed no block, pin
+or budget of it, so it was not given to a fresh reviewer. What it found on
+the way is in doc/design_notes.md (Drawing for current and inductance).

@@ -96,7 +96,7 @@ set current_table {
         "mid bus: at Q2's outer edge it carries the three outer Q1 devices"
     mid_bus_vias      {$q1c*2/3}          {via2 via3}  {1680 1680}
         "vias along the mid bus joining its layers"
-    q2_emitter_m2     {$q1c/2}            metal2     14.2
+    q2_emitter_m2     {$q1c/2}            metal2     15.35
         "one Q2 half's emitter strip down to the mid bus"
     q2_collector_m1   {$ic/2/2}           metal1     15.35
         "one Q2 half's collector pad: the via row above the strip draws its current across it"
@@ -113,10 +113,10 @@ set current_table {
     vss_row           {$vsse/2}            metal5     19.7
         "device ground along the row under Q2, half the stage's device current each way"
     vss_left          {$vsse*0.42}         metal5     27.01
-        "device ground up the row's left end to the pin band; the three risers share the row's current by their width-to-length ratios (0.41, 0.41, 0.17)"
+        "device ground up the row's left end to the pin band; the three risers share the row's current by their width-to-length ratios (0.42, 0.42, 0.16)"
     vss_right         {$vsse*0.42}         metal5     27.01
         "device ground up the right cap's plate to the pin band"
-    vss_centre        {$vsse*0.18}         metal5     5.0
+    vss_centre        {$vsse*0.17}         metal5     5.0
         "device ground up between Q2's halves to the band over Q2"
     vss_band          {$vsse}              metal5     143.76
         "device ground pin band along the top edge: the current crosses it along its length"
@@ -189,17 +189,17 @@ set current_table {
         "vccd2, the decap's plate up to the pin"
     s2_vccd_strap     {$ic2}              metal7     8.0
         "vccd2 pin"
-    s3_feed_cont      {$ic3}              cont       176
-        "stage 3's rsil feed, each head's contact bar (60 um wide)"
-    s3_feed_m1        {$ic3}              metal1     59.96
+    s3_feed_cont      {$ic3}              cont       211
+        "stage 3's rsil feed, each head's contact bar (72 um wide)"
+    s3_feed_m1        {$ic3}              metal1     71.96
         "stage 3's rsil feed, each head's metal1 out to its stack"
-    s3_feed_head      {$ic3}              {via1 via2 via3 via4 via5} {726 726 726 726 207}
+    s3_feed_head      {$ic3}              {via1 via2 via3 via4 via5} {876 876 876 876 249}
         "stage 3's rsil head up to TopMetal1"
-    s3_feed_foot      {$ic3}              {via1 via2 via3 via4 via5 via6} {726 726 726 726 207 29}
+    s3_feed_foot      {$ic3}              {via1 via2 via3 via4 via5 via6} {876 876 876 876 249 35}
         "stage 3's rsil foot to the vcc bus"
-    s3_feed_m6        {$ic3}              metal6     4.0
+    s3_feed_m6        {$ic3}              metal6     5.0
         "stage 3's feed, TopMetal1 from the rsil's head over to the decap block"
-    s3_feed_m7        {$ic3}              metal7     59.0
+    s3_feed_m7        {$ic3}              metal7     71.0
         "stage 3's feed, TopMetal2 from the foot's stack down to the bus"
     s3_vccd_m6        {$ic3}              metal6     8.0
         "vccd3, the decap block's plate to the pin's stack"

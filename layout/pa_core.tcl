@@ -414,7 +414,7 @@ proc stage {index} {
     rect metal1 50.52 -17.0 55.48 -15.13
     stack 1 6 51.0 -17.0 55.0 -16.0
     rect metal6 50.5 -17.5 60.0 -15.5
-    place cap_dec 57.5 -52.5
+    place cap_dec 57.5 -49.5
     rect metal6 93.0 -30.0 98.0 -26.0
     rect metal6 96.0 -30.0 98.0 -3.0
     rect metal6 70.5 -5.0 98.0 -3.0
@@ -529,7 +529,7 @@ proc decap {k w l} {
 # Stage 3's 30 pF vccd decap, four 70.71 um tiles of 7.5 pF in a block at
 # its vccd pin, fed by a 1.6 ohm rsil to the block's lower left
 proc output_decap {w l} {
-    set dx 107.5
+    set dx 119.5
     foreach x [list $dx [expr {$dx + 73.5}]] {
         foreach y {-36.81 -110.31} {
             place tile $x $y
@@ -544,8 +544,8 @@ proc output_decap {w l} {
     strap s3_vccd_strap metal7 v [expr {$pin + 4.0}] 35.0 43.0
     run vssdec_pin_3 metal5 v [expr {$dx + 106.0}] 34.0 43.0 15.0
 
-    lassign [feed 3 res_feed_3 46.0 $w $l -71.0] x1 x2 head
-    set y [expr {$head - 3.5}]
+    lassign [feed 3 res_feed_3 46.0 $w $l -71.5] x1 x2 head
+    set y [expr {$head - 3.8}]
     strap s3_feed_m6 metal6 h [expr {$y + [width s3_feed_m6] / 2.0}] [expr {$x1 - 0.5}] $dx
 }
 
@@ -561,7 +561,7 @@ set iin_y -13.55
 
 # each stage's rsil feed, width and length in um, as netlist/pa_core.spice
 # gives them: wide enough that its heads' contacts carry the stage's current
-set feeds {1 {20 27.3} 2 {36 50.1} 3 {60 12.4}}
+set feeds {1 {20 27.3} 2 {36 50.1} 3 {72 15.17}}
 
 # heights of the vcc bus and the vsub line under the stages
 set bus_y 77
@@ -866,8 +866,8 @@ proc ports {} {
         pin vssdec$k metal5 [expr {$x + 130}] $low [expr {$x + 142}] $edge
     }
     set x [lindex $::stage_x 2]
-    pin vccd3 metal7 [expr {$x + 156.5}] $low [expr {$x + 164.5}] $edge
-    pin vssdec3 metal5 [expr {$x + 206}] $low [expr {$x + 221}] $edge
+    pin vccd3 metal7 [expr {$x + 168.5}] $low [expr {$x + 176.5}] $edge
+    pin vssdec3 metal5 [expr {$x + 218}] $low [expr {$x + 233}] $edge
     pin vcc metal7 1 0 10 1
     pin vssb metal5 60 0 80 2.0
     pin vsub metal2 0 $::vsub_y 1 [expr {$::vsub_y + 2}]

@@ -7,8 +7,8 @@
 * 36 um wide for their heads' contacts
 Xstage1 b1 c1 bias1 vccd1 ib1 ic1 vcc vss1 vssdec1 vsub pa_stage wfeed=20u lfeed=27.3u wdecap=44.7u
 Xstage2 b2 c2 bias2 vccd2 ib2 ic2 vcc vss2 vssdec2 vsub pa_stage wfeed=36u lfeed=50.1u wdecap=44.7u
-* output stage: 1.6 ohm feed, 60 um wide, 30 pF holds the choke's return
-Xstage3 b3 c3 bias3 vccd3 ib3 ic3 vcc vss3 vssdec3 vsub pa_stage wfeed=60u lfeed=12.4u wdecap=141.4u
+* output stage: 1.6 ohm feed, 72 um wide, 30 pF holds the choke's return
+Xstage3 b3 c3 bias3 vccd3 ib3 ic3 vcc vss3 vssdec3 vsub pa_stage wfeed=72u lfeed=15.17u wdecap=141.4u
 Xmirror vcc iref ib1 ib2 ib3 ic1 ic2 ic3 ref_mirror
 
 * VCC decoupling: 15 pF, with the bond wire's damper beside it

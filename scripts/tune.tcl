@@ -50,7 +50,10 @@ namespace eval tune {
 
     # Every value of netlist/networks.spice: name, group, the bounds of the
     # search (searched on a log scale) or fixed, role. Caps: cap_cmim of
-    # 5.8 to 37 um square.
+    # 5.8 to 37 um square. The inter-stage networks are held at the values
+    # of the ground revision: searched again on the core drawn for its
+    # currents, they drove stage 2 to 49.5 mA and stage 3 to 3.69 mA an
+    # emitter at the rated input at fast_cold (doc/design_notes.md).
     variable coil {20e-12 300e-12}
     variable cap {50e-15 2e-12}
     variable parameters [subst {
@@ -58,12 +61,12 @@ namespace eval tune {
         cblock_in   input        {$cap}   "DC block, series arm"
         lseries_in  input        {$coil}  "series arm"
         lstub2      input        {$coil}  "shunt at stage 1's base, feeds bias1"
-        lcollector1 inter1       {$coil}  "stage 1 collector"
-        cseries1    inter1       {$cap}   "series arm"
-        lbase2      inter1       {$coil}  "shunt at stage 2's base, feeds bias2"
-        lcollector2 inter2       {$coil}  "stage 2 collector"
-        cseries2    inter2       {$cap}   "series arm"
-        lbase3      inter2       {$coil}  "shunt at stage 3's base, feeds bias3"
+        lcollector1 inter1       fixed    "stage 1 collector"
+        cseries1    inter1       fixed    "series arm"
+        lbase2      inter1       fixed    "shunt at stage 2's base, feeds bias2"
+        lcollector2 inter2       fixed    "stage 2 collector"
+        cseries2    inter2       fixed    "series arm"
+        lbase3      inter2       fixed    "shunt at stage 3's base, feeds bias3"
         lchoke      output       {$coil}  "stage 3 collector feed from vccd3"
         cshunt_out  output       fixed    "harmonic short at stage 3's collector"
         lseries_out output       {$coil}  "series coil to the pad"
