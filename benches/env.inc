@@ -40,18 +40,19 @@ Xiref iref iref_source ramp={ramp}
 * device grounds (emitters, held bases, bias), decoupling grounds (vccd
 * decaps), the VCC decoupling and damper, and the substrate
 .subckt core_returns vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub
-Xvss1 vss1 ground_return ind={lret_vss1 + ldevice}
-Xvss2 vss2 ground_return ind={lret_vss2 + ldevice}
-Xvss3 vss3 ground_return ind={lret_vss3 + ldevice}
-Xvssdec1 vssdec1 ground_return ind={lret_vssdec1 + ldecap}
-Xvssdec2 vssdec2 ground_return ind={lret_vssdec2 + ldecap}
-Xvssdec3 vssdec3 ground_return ind={lret_vssdec3 + ldecap}
-Xvssb vssb ground_return ind={lret_vssb + lvssb}
-Xvsub vsub ground_return ind={lret_vsub + lvsub}
+Xvss1 vss1 ground_return ind={lret_vss1} joint={ldevice}
+Xvss2 vss2 ground_return ind={lret_vss2} joint={ldevice}
+Xvss3 vss3 ground_return ind={lret_vss3} joint={ldevice}
+Xvssdec1 vssdec1 ground_return ind={lret_vssdec1} joint={ldecap}
+Xvssdec2 vssdec2 ground_return ind={lret_vssdec2} joint={ldecap}
+Xvssdec3 vssdec3 ground_return ind={lret_vssdec3} joint={ldecap}
+Xvssb vssb ground_return ind={lret_vssb} joint={lvssb}
+Xvsub vsub ground_return ind={lret_vsub} joint={lvsub}
 .ends core_returns
 
-.subckt ground_return net ind=5p
-Lreturn net via {ind}
+* the drawn run and the pin's joint in series
+.subckt ground_return net ind=5p joint=0
+Lreturn net via {ind + joint}
 Rreturn via 0 {rreturn}
 .ends ground_return
 

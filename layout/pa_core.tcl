@@ -340,6 +340,7 @@ proc cascode {prefix top} {
     rect metal1 70.02 -16.8 79.98 -18.98
     stack 1 6 71.0 -17.8 79.0 -16.8
     rect metal6 70.5 -18.3 79.5 -6.0
+    rect metal6 70.5 -6.0 72.5 10.96
     rect metal1 70.02 -22.5 79.98 -20.13
     stack 1 6 71.0 -22.5 79.0 -21.5
 
@@ -773,14 +774,18 @@ proc ref_mirror_block {x0 y0} {
 
     # vcc straps on metal3 up across the rows, clear of the columns, each
     # dropping to every row's vcc track: the sources' feed
-    set zone [expr {3.5 * ($column + 0.6) + 1.0}]
+    # as many as the current table shares the sources' current among, spread
+    # evenly over the two halves outside the columns
+    set zone [expr {3.5 * ($column + 0.6) + 4.0}]
+    set count $::currents::mirror_straps
+    set halves [list [list [expr {$x0 + 3.0}] [expr {$middle - $zone - 2.0}] [expr {($count + 1) / 2}]] \
+        [list [expr {$middle + $zone}] [expr {$x1 - 5.0}] [expr {$count / 2}]]]
     set straps {}
-    for {set x [expr {$x0 + 3.0}]} {$x < $x1 - 5.0} {set x [expr {$x + 20.0}]} {
-        if {abs($x - $middle) < $zone + 3.0} continue
-        lappend straps $x
-    }
-    if {[llength $straps] != $::currents::mirror_straps} {
-        error "the mirror has [llength $straps] vcc straps, the current table shares its current among $::currents::mirror_straps"
+    foreach half $halves {
+        lassign $half from to n
+        for {set i 0} {$i < $n} {incr i} {
+            lappend straps [expr {$n == 1 ? $from : $from + ($to - $from) * $i / ($n - 1.0)}]
+        }
     }
     set strap [width mirror_vcc_strap]
     foreach x $straps {

@@ -43,7 +43,7 @@ test every-corner {the committed record holds all five corners} -body {
 
 test over-limit {a row over its limit is named with its current, corner and ratio} -body {
     source [file join $fixture::cases currents_over.tcl]
-    currents::over [currents::evaluate $current_table [currents::record $record]]
+    currents::over [currents::evaluate $current_table [currents::record [file join $fixture::cases currents_record.txt]]]
 } -match glob -result {thin_strap carries 41.45 mA at fast_hot, 41.45 times its 1.00 mA}
 
 test missing-record {a record that is not there is an error} -body {

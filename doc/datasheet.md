@@ -63,7 +63,7 @@ There is no enable, trim or digital control.
 | RFOUT | output | into a 50 ohm load; DC blocked on chip |
 | VCC | supply | 2.3 to 2.7 V, fed through a bond wire of up to 1 nH with no closer decoupling off chip |
 | IREF | bias, current drawn out | 100 uA at 27 C drawn out of the pin, rising as absolute temperature to the power 1.5: I = 100 uA x ((T + 273.15) / 300.15)^1.5, so 77 uA at -20 C and 130 uA at 85 C |
-| VSS1, VSS2, VSS3 | ground | each stage's device ground: emitters, held base, replica, held-base generator and bias decap; joined to the die's plane by its own vias |
+| VSS1, VSS2, VSS3 | ground | each stage's device ground: emitters, held base, replica, held-base generator and bias decap; a Metal5 band along the stage's top edge, 144 um long, that the die's plane meets along its length; the stage's emitter current at the rated input (up to 52 mA for VSS3) returns through it |
 | VSSDEC1, VSSDEC2, VSSDEC3 | ground | each stage's decoupling ground, the vccd decap's plate, where the stage's collector coil returns; its own vias to the plane |
 | VSSB | ground | the VCC decoupling and the damper; its own vias to the plane |
 | VSUB | substrate | the substrate, which alone carries the ptaps; its own vias to the plane |
@@ -91,8 +91,8 @@ against an ideal supply or ground:
 |---|---|
 | VCC feed | 1 nH and 0.2 ohm of bond wire from an ideal source |
 | RF pad grounds | each port's own, 10 pH and 20 mohm to the die's plane |
-| core grounds | each of the eight (VSS1 to VSS3, VSSDEC1 to VSSDEC3, VSSB, VSUB), 5 pH and 20 mohm to the plane |
-| lines inside the core | a series inductance at each pin by the strap formula of the drawn length, mutual terms left out: 34.5 pH at each b, 11.2 pH at each c, 3.2 pH at each bias pin, 6.6 pH at each vccd pin, 1.5 pH at VCC |
+| core grounds | each of the eight (VSS1 to VSS3, VSSDEC1 to VSSDEC3, VSSB, VSUB) on its own return: the run drawn from its devices to its pin, computed by layout/pa_core.tcl (2.95 pH for each VSS, 2.12, 2.12 and 1.86 pH for VSSDEC1 to VSSDEC3, 586 pH for VSUB's 2 um line to stage 3's ties, none for VSSB, whose pin sits on its plate), then the pin's joint to the plane (nothing added along a VSS pin's band, 5 pH at the other pins), and 20 mohm |
+| lines inside the core | a series inductance at each pin, computed by layout/pa_core.tcl from the drawn runs by the strap formula of the kit notes, mutual terms left out: 46.1 pH at each b (its strap and a third of the bar along the base resistors), 2.8 pH at each c, 0.8 pH at each bias pin, 1.9 pH at each vccd pin, 1.8 pH at VCC |
 | substrate | each net's capacitance to the substrate on its own node, joined to VSUB by the spreading resistance of its area at 20 ohm cm (0.59 kohm under the largest plates to 23 kohm under the smallest nets) |
 | coils | the project's model (netlist/coil.spice): an inductance with a parallel resistance for Q = 12 at 60 GHz and 1 mohm of DC resistance per pH |
 | IREF | drawn by the law of the pin table, ramped with VCC where a bench starts from zero |
@@ -239,44 +239,45 @@ Q1's line stands for all of them.
 
 | HBT | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| stage 1 Q1 | 1.16 / 0.38 | 1.19 / 0.36 | 1.06 / 0.32 | 1.26 / 0.50 | 1.13 / 0.42 |
-| stage 1 Q2 | 1.75 / 0.93 | 1.46 / 0.59 | 1.39 / 0.60 | 2.12 / 1.31 | 2.06 / 1.31 |
-| stage 1 QR (replica) | 0.96 / 0.04 | 0.96 / 0.03 | 0.86 / 0.02 | 1.07 / 0.08 | 0.97 / 0.07 |
-| stage 1 QMa (upper multiplier) | 0.95 / 0.18 | 0.99 / 0.18 | 0.90 / 0.16 | 1.00 / 0.22 | 0.90 / 0.20 |
-| stage 1 QMb (lower multiplier) | 0.94 / 0.19 | 0.99 / 0.19 | 0.90 / 0.16 | 0.97 / 0.23 | 0.88 / 0.21 |
-| stage 2 Q1 | 1.23 / 0.64 | 1.23 / 0.56 | 1.10 / 0.44 | 1.48 / 0.97 | 1.28 / 0.79 |
-| stage 2 Q2 | 2.88 / 2.12 | 2.02 / 1.16 | 1.83 / 1.07 | 3.92 / 3.16 | 3.73 / 3.09 |
-| stage 2 QR (replica) | 1.15 / 0.10 | 1.06 / 0.05 | 0.94 / 0.03 | 1.28 / 0.15 | 1.19 / 0.15 |
-| stage 2 QMa | 0.98 / 0.19 | 1.01 / 0.17 | 0.92 / 0.15 | 1.03 / 0.22 | 0.93 / 0.19 |
-| stage 2 QMb | 0.95 / 0.21 | 1.00 / 0.19 | 0.91 / 0.16 | 0.98 / 0.26 | 0.89 / 0.23 |
-| stage 3 Q1 | 1.48 / 1.02 | 1.42 / 0.85 | 1.29 / 0.72 | 1.68 / 1.44 | 1.54 / 1.21 |
-| stage 3 Q2 | 3.13 / 2.19 | 2.50 / 1.52 | 2.60 / 1.67 | 3.80 / 2.76 | 3.90 / 2.99 |
-| stage 3 QR (replica) | 1.19 / 0.14 | 1.16 / 0.10 | 1.06 / 0.07 | 1.32 / 0.20 | 1.23 / 0.19 |
-| stage 3 QMa | 0.99 / 0.20 | 1.03 / 0.18 | 0.94 / 0.17 | 1.04 / 0.24 | 0.94 / 0.21 |
-| stage 3 QMb | 0.97 / 0.23 | 1.01 / 0.19 | 0.93 / 0.17 | 1.00 / 0.26 | 0.92 / 0.24 |
-| highest mean current per emitter (stage 3 Q1) | 2.42 mA | 2.08 mA | 2.18 mA | 2.21 mA | 2.60 mA |
+| stage 1 Q1 | 1.13 / 0.38 | 1.18 / 0.37 | 1.07 / 0.32 | 1.18 / 0.42 | 1.07 / 0.38 |
+| stage 1 Q2 | 1.59 / 0.72 | 1.35 / 0.46 | 1.33 / 0.52 | 1.83 / 1.03 | 1.80 / 1.02 |
+| stage 1 QR (replica) | 0.93 / 0.03 | 0.94 / 0.02 | 0.86 / 0.02 | 1.03 / 0.07 | 0.94 / 0.06 |
+| stage 1 QMa (upper multiplier) | 0.95 / 0.16 | 0.99 / 0.16 | 0.90 / 0.15 | 0.99 / 0.18 | 0.90 / 0.16 |
+| stage 1 QMb (lower multiplier) | 0.94 / 0.16 | 0.99 / 0.17 | 0.90 / 0.15 | 0.97 / 0.20 | 0.88 / 0.17 |
+| stage 2 Q1 | 1.16 / 0.56 | 1.19 / 0.50 | 1.09 / 0.40 | 1.33 / 0.79 | 1.13 / 0.60 |
+| stage 2 Q2 | 2.11 / 1.31 | 1.59 / 0.74 | 1.52 / 0.78 | 3.56 / 2.80 | 3.11 / 2.42 |
+| stage 2 QR (replica) | 0.95 / 0.04 | 0.96 / 0.03 | 0.90 / 0.03 | 1.07 / 0.06 | 0.97 / 0.05 |
+| stage 2 QMa | 0.96 / 0.16 | 1.00 / 0.16 | 0.91 / 0.15 | 1.00 / 0.20 | 0.91 / 0.17 |
+| stage 2 QMb | 0.95 / 0.18 | 1.00 / 0.17 | 0.91 / 0.15 | 0.98 / 0.23 | 0.89 / 0.20 |
+| stage 3 Q1 | 1.43 / 0.84 | 1.40 / 0.69 | 1.25 / 0.56 | 1.57 / 1.04 | 1.47 / 0.96 |
+| stage 3 Q2 | 2.82 / 2.23 | 2.17 / 1.49 | 2.30 / 1.67 | 3.37 / 2.80 | 3.53 / 3.05 |
+| stage 3 QR (replica) | 1.11 / 0.09 | 1.09 / 0.06 | 1.02 / 0.05 | 1.20 / 0.14 | 1.14 / 0.13 |
+| stage 3 QMa | 0.99 / 0.17 | 1.03 / 0.17 | 0.94 / 0.16 | 1.03 / 0.19 | 0.94 / 0.17 |
+| stage 3 QMb | 0.97 / 0.19 | 1.01 / 0.18 | 0.93 / 0.16 | 1.00 / 0.21 | 0.91 / 0.18 |
+| highest mean current per emitter (stage 3 Q1) | 2.56 mA | 1.89 mA | 1.96 mA | 2.94 mA | 3.06 mA |
 
 The kit rates npn13G2 at a BVCEO (open base) of 1.4 V minimum and 1.6 V
 typical, a BVCBO of 3.8 V minimum and 4.8 V typical, and an ICMAX of 3.5 mA
 an emitter.
 
 - **Collector-base.** Every peak Vcb stays under BVCBO's 3.8 V minimum, the
-  highest being 3.16 V at stage 2's Q2 at fast_cold (row hbt_vcb, judged at
+  highest being 3.05 V at stage 3's Q2 at fast_hot (row hbt_vcb, judged at
   every corner on the bench's 8 ns hold).
 - **Collector-emitter.** An HBT whose base sees more than 1 kohm at DC is
   judged on its Vce against BVCEO's minimum. Only the held-base multipliers
   (QMa and QMb, bases on 2.3 kohm dividers) are such, and they peak at
-  1.04 V (row hbt_vce_bias, from idle through the hold). Q2's base is held by
+  1.03 V (row hbt_vce_bias, from idle through the hold). Q2's base is held by
   2 pF and the multipliers, Q1's through its 64 ohm resistor and the
   replica, and the replica's through 128 ohm, so these are judged on Vcb.
-  Stage 2's and stage 3's Q2 pass 3.8 V collector-emitter at the fast
-  corners (3.92 V and 3.90 V) while their Vcb stays under 3.2 V, and stage
-  3's Q1 reaches 1.68 V at fast_cold.
+  Stage 3's Q2 reaches 3.53 V collector-emitter at fast_hot and stage 2's
+  3.56 V at fast_cold while their Vcb stays at or under 3.05 V, and stage
+  3's Q1 reaches 1.57 V at fast_cold.
 - **Current.** The mean current per emitter over the last 60 cycles stays
-  under ICMAX at every corner, the highest 2.60 mA at stage 3's Q1 at
+  under ICMAX at every corner, the highest 3.06 mA at stage 3's Q1 at
   fast_hot (row hbt_current). A Q1 device whose emitter is drawn 10%
-  smaller than its neighbours runs about 2.2% denser (scratch, schematic), so three
-  sigma of the kit's area mismatch reaches about 2.8 mA there.
+  smaller than its neighbours runs about 2.2% denser (scratch, schematic,
+  on the first drawn core), so three sigma of the kit's area mismatch
+  reaches about 3.3 mA there.
 
 ### Into a mismatched load
 
@@ -287,10 +288,15 @@ asks for no ruggedness, and no row holds it; the record is:
 
 | corner | highest Vcb | highest Vce | highest current per emitter | DC power |
 |---|---|---|---|---|
-| fast_cold | 3.21 V (stage 2 Q2, 45 deg) | 4.09 V (stage 3 Q2, 45 deg) | 2.67 mA (stage 3 Q1, 315 deg) | 159 to 206 mW |
-| fast_hot | 3.38 V (stage 3 Q2, 180 deg) | 4.13 V (stage 3 Q2, 180 deg) | 3.31 mA (stage 3 Q2, 45 deg) | 204 to 266 mW |
+| fast_cold | 3.58 V (stage 3 Q2, 135 deg) | 4.17 V (stage 3 Q2, 135 deg) | 3.44 mA (stage 3 Q1, 270 deg) | 199 to 263 mW |
+| fast_hot | 3.73 V (stage 3 Q2, 135 deg) | 4.25 V (stage 3 Q2, 135 deg) | 3.52 mA (stage 3 Q1, 270 deg) | 218 to 280 mW |
 
-At every phase every HBT stays within BVCBO and ICMAX.
+Every Vcb stays within BVCBO's 3.8 V minimum, by 0.07 V at fast_hot and
+135 degrees. At fast_hot and 270 degrees stage 3's Q1 averages 3.52 mA an
+emitter, 0.5 % over ICMAX; into 3:1 at that phase the rated input is over
+the device's rating. The ground revision's drawing read 3.38 V and 3.31 mA
+here: with the drawn 2.95 pH return stage 3 is degenerated less than on the
+5 pH estimate.
 
 ## DC power under drive
 
@@ -300,42 +306,88 @@ idle figure. From `make stress` at the end of the 30 ns hold (extracted):
 
 | corner | no drive | at -5 dBm in |
 |---|---|---|
-| tt | 112.2 mW | 187.1 mW |
-| slow_cold | 79.4 mW | 142.7 mW |
-| slow_hot | 125.5 mW | 159.8 mW |
-| fast_cold | 97.7 mW | 182.8 mW |
-| fast_hot | 159.4 mW | 229.7 mW |
+| tt | IDLE_tt | 189.9 mW |
+| slow_cold | IDLE_slow_cold | 130.5 mW |
+| slow_hot | IDLE_slow_hot | 147.0 mW |
+| fast_cold | IDLE_fast_cold | 232.4 mW |
+| fast_hot | IDLE_fast_hot | 252.9 mW |
 
 The idle figures are the idle bench's (`signoff sim signoff/shurra.toml idle`).
-A supply for Shurra must deliver 85 mA at 2.7 V (fast_hot at the rated input).
+A supply for Shurra must deliver 94 mA at 2.7 V (fast_hot at the rated
+input, 93.7 mA in the stress record).
 
-## Area
+## Drawn for its currents
 
-The drawn core is 709.8 by 210 um, 149,058 um2 (0.149 mm2), from
-`signoff run signoff/pa_core.toml` (pa_core.area_um2). The three stages run
-along the top edge with their pins, each bias and vccd decap directly under
-its pin, and the VCC decoupling and the reference mirror along the bottom
-edge. The coils, the two DC blocks and the output shunt sit outside it.
+layout/pa_core.tcl takes the width or cut count of every strap, contact row
+and via array on a supply, ground, collector or emitter path from the
+current table, layout/currents.tcl, which gives each one's current as the
+mean at the rated input at the corner where it is highest. The currents come
+from `make stress` (30 ns hold, extracted), recorded in
+layout/stress_currents.txt; the limits are the kit's for 11 years at 105 C
+(process specification, section 2.15). tests/current.test holds all 82 rows
+within their limits. The eight nearest their limits:
 
-![pa_core layout](layout.png)
+| row | what | current (mA), corner | limit (mA) | share of the limit |
+|---|---|---|---|---|
+| vss_centre | device ground up between Q2's halves, 5 um of Metal5 | 9.08, fast_hot | 10.0 | 0.91 |
+| q2_collector_v1 | one Q2 half's collector pad to Metal2, 70 Via1 cuts | 24.36, fast_hot | 28.0 | 0.87 |
+| q2_collector_m2 | one Q2 half's collector, 14.2 um of Metal2 | 24.36, fast_hot | 28.4 | 0.86 |
+| mirror_track | a mirror output's track along half a row, 0.38 um of Metal2 | 0.63, fast_hot | 0.76 | 0.83 |
+| q1_collector_m1 | Q1's collector pad, 5 um of Metal1, two thirds of the device's current | 4.08, fast_hot | 5.0 | 0.82 |
+| q2_emitter_m2 | one Q2 half's emitter strip, 15.35 um of Metal2 | 24.49, fast_hot | 30.7 | 0.80 |
+| q2_collector_m1 | one Q2 half's collector pad, 15.35 um of Metal1, half its current | 12.18, fast_hot | 15.35 | 0.79 |
+| s2_feed_cont | stage 2's rsil feed, each head's 106 contacts | 24.66, fast_hot | 31.8 | 0.78 |
+
+Stage 3's rsil feed is 72 um wide (211 contacts a head, 0.77 of their
+limit at 48.7 mA), stages 1's and 2's 20 and 36 um. The three cascodes are
+drawn alike, each sized for stage 3's current. Two figures are the
+project's assumptions, stated in the table: the device ground's three
+risers share the stage's current by their width-to-length ratios, and the
+kit's rsil PCell's contact bar counts as the 0.16 um contacts at 0.18 um
+spacing its length holds. Via cut counts are those of Magic's cifoutput
+rules for each box, which matched the GDS on eight boxes of each kind of
+via.
+
+The same script writes the inductance of each line from a pin to what it
+feeds and of each return, from the drawn runs by the kit notes' closed form
+(partial self-inductance, mutual terms left out), into
+build/layout/pa_core.wires.spice, which every bench takes:
+
+| line or return | as drawn | inductance |
+|---|---|---|
+| b, each stage | 36 um strap of 4.5 um TopMetal2, then a third of the 100 um Metal2 and Metal3 bar along the base resistors | 46.1 pH |
+| c, each stage | 7 um strap of 8 um TopMetal2, then half the 5 um bar over Q2 to each half's stack | 2.8 pH |
+| bias, each stage | the pin's 4 um of TopMetal2 to the bias decap's plate | 0.8 pH |
+| vccd, each stage | the pin's 8 um of TopMetal2 to the decap's plate | 1.9 pH |
+| VCC | 8 um of the 9 um trunk to Cvcc's tab | 1.8 pH |
+| device return, each stage | along the Q1 row, then three Metal5 risers side by side to the pin band | 2.95 pH |
+| decoupling return | the decap's plate to its VSSDEC pin | 2.12, 2.12, 1.86 pH |
+| substrate | VSUB's 2 um Metal2 line to stage 3's ties | 586 pH |
 
 ## Integration rules
 
 - **Grounds.** Every ground pin reaches the die's plane through its own
-  vias, as the benches model with 5 pH each. Each stage's device ground
-  holds K above 1 up to 8 pH at fast_cold and 10 pH at typical
-  (`make ground`, K first at 1 at 10 and 12 pH), so it must be kept well
-  under 8 pH; the decoupling grounds hold K above 1 up to 20 pH. Do not join
-  ground pins on chip, and tie no ground but VSUB to the substrate.
-- **Shared ground.** The two RF ports' pad grounds may share at most 0.1 pH
-  of return: `make ground` found K reaching 1 at 0.2 pH at the fast corners
-  and S12 passing -40 dB at 0.5 pH. In practice the input and the output
-  need their own ground pads and bond wires, joined only on the board's
-  plane.
+  vias. Each stage's VSS pin is a Metal5 band along the stage's top edge,
+  144 um long; the benches join the plane to it along its length and add
+  nothing to the drawn 2.95 pH return. `make ground` found K first at 1
+  with 3 pH added at fast_cold and 4 pH at typical, so the plane must meet
+  each band with no more than 2 pH of its own. The benches join the
+  decoupling grounds, VSSB and VSUB through 5 pH each. The decoupling
+  ground's joint lies in series with the collector choke's return through
+  its decap and is part of the output network: at fast_cold K stays above
+  1 from 3 pH to 20 pH at each VSSDEC pin and falls below 1 under 3 pH
+  (-0.30 at 0 pH, at 68.75 GHz), so a return drawn stiffer than 5 pH wants
+  the difference added to the collector choke. Do not join ground pins on
+  chip, and tie no ground but VSUB to the substrate.
+- **Shared ground.** The two RF ports' pad grounds may share at most 0.4 pH
+  of return: `make ground` found K reaching 1 at 0.5 pH at fast_hot and S12
+  passing -40 dB at 0.7 pH. In practice the input and the output need their
+  own ground pads and bond wires, joined only on the board's plane.
 - **Substrate.** The figures assume a substrate no better a conductor than
   20 ohm cm under the core's nets; at 2 ohm cm K still held (2.96 at
-  typical, scratch, on the first extraction of this drawing with networks
-  from the schematic's search), at 0.5 ohm cm it did not.
+  typical, scratch, on the ground revision's drawing with networks from the
+  schematic's search), at 0.5 ohm cm it did not; this was not rerun on the
+  core drawn for its currents.
 - **Coils and networks.** The matching networks are part of the IP but lie
   outside the drawn core. Their values are in netlist/networks.spice, and
   every figure here is for coils of Q = 12 at 60 GHz (netlist/coil.spice);
@@ -372,9 +424,7 @@ scaled replica bias for each stage.
 
 Every row of the specification's sign-off and of the project's own is met
 on the extracted core at every corner. The pending list (signoff/pending)
-holds three parts not built yet: the drawing's table of each strap's and
-via's current against the kit's density limits, with its test (stage 3's
-straps are sized by hand for about 80 mA); the line and return inductances
-computed from the drawn geometry, where the benches hold the estimates
-above; and the high-power variant. The 3:1 ruggedness record is not held
-by a row.
+holds one part not built yet, the high-power variant. The 3:1 ruggedness
+record is not held by a row. The current table's shares of the device
+ground among its three risers, and the count of a contact bar as
+contacts, are the project's assumptions, stated with the table.

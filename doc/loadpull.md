@@ -2,7 +2,7 @@
 
 Made by `make loadpull` (benches/loadpull.sp with scripts/loadpull.tcl, run by
 `signoff sim signoff/shurra.toml loadpull --corner slow_cold`) on the
-extracted core, 2026-12-23, with IREF at its slow_cold value of 77 uA, so
+extracted core drawn for its currents, 2026-12-23, with IREF at its slow_cold value of 77 uA, so
 stage 3 idles near 17 mA. The core sits in the modelled die as in every
 bench: its eight grounds on their returns and the lines at its pins.
 
@@ -16,27 +16,29 @@ the compression bench around each load's own probed input P1dB.
 
 | load (ohm) | output P1dB (dBm) | saturated output (dBm) | small-signal gain (dB) |
 |---|---|---|---|
-| 30 | 10.365 | 13.412 | 12.325 |
-| 38 | 10.471 | 13.137 | 13.381 |
-| 46 | 10.402 | 12.778 | 14.235 |
-| 54 | 10.234 | 12.388 | 14.951 |
-| 62 | 10.010 | 12.017 | 15.565 |
-| 70 | 9.750 | 11.650 | 16.101 |
-| 80 | 9.399 | 11.199 | 16.685 |
+| 30 | 9.727 | 13.072 | 11.492 |
+| 38 | 9.852 | 12.787 | 12.546 |
+| 46 | 9.744 | 12.400 | 13.400 |
+| 54 | 9.503 | 11.953 | 14.120 |
+| 62 | 9.191 | 11.492 | 14.741 |
+| 70 | 8.837 | 11.059 | 15.285 |
+| 80 | 8.369 | 10.557 | 15.882 |
 
-P1dB peaks at 38 ohm and stays within 0.1 dB of it from 30 to 46 ohm, and
-saturated power falls as the load rises. On the first drawn core, judged on
-one ground node, the best P1dB was 9.78 dBm at 38 to 46 ohm; stage 3's
-device ground now degenerates it, which lowers its gain by about 1.4 dB and
-raises its P1dB at the collector by about 0.7 dB. The 118 pH tank was set
-for the first drawn core's collector node and was not re-tuned. The output
-network (91 pH choke, 90 fF collector shunt, 113 pH series coil, 1 pF
-block, pad and 50 ohm) presents 46.94 ohm in parallel form at 60 GHz at
-typical (the load deck of `make tune` on the extracted core), within the
-flat region.
+This is the core drawn for its currents, with its lines and returns
+computed from the drawing. P1dB peaks at 38 ohm and stays within 0.13 dB of
+it from 30 to 46 ohm, and saturated power falls as the load rises. On the
+ground revision's drawing the best P1dB was 10.47 dBm at 38 ohm and the
+saturated power 13.14 dBm there; the drawn core's collector carries more
+wiring (35.7 fF summed over the extraction's capacitors on c3, against
+24.1 fF), and the 118 pH tank, set for the first drawn core's collector
+node, was not re-tuned. The search's load target follows this load-pull:
+the output network (45 pH choke, 90 fF collector shunt, 97 pH series coil,
+1 pF block, pad and 50 ohm) presents 38.25 ohm in parallel form at 60 GHz
+at typical (the load deck of `make tune` on the extracted core), the best
+P1dB here.
 
-The whole amplifier at slow_cold gives an output P1dB of +6.03 dBm at the
-pad on the extracted core (compression bench, `signoff run
-signoff/shurra.toml`). The 4.4 dB between the collector's P1dB here and the
-pad's is the output network's loss and the drivers' share of the
-compression.
+The whole amplifier at slow_cold gives an output P1dB of +5.61 dBm at the
+pad on the extracted core (compression bench, `signoff sim
+signoff/shurra.toml compression --corner slow_cold`). The 4.2 dB between
+the collector's P1dB here and the pad's is the output network's loss and
+the drivers' share of the compression.
