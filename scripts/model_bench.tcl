@@ -171,8 +171,26 @@ proc model::checkSteps {steps} {
     return [lmap entry $sorted {lindex $entry 0}]
 }
 
-# Squared dB distance of the model's output power from every step
-proc model::cost {band rsource rload steps coordinates} {
+# The model's output P1dB (dBm) into rload: the envelope where the
+# compression (1 + knee r^2 + r^4)^(-1/4) reaches -1 dB, from its quadratic
+# in r^2
+proc model::outputP1db {parameters rload} {
+    variable carrier
+    variable rout
+    dict with parameters {}
+    set h [resonator $fc $bw $carrier]
+    set asat [expr {sqrt(2.0 * $rout * 1e-3 * 10.0 ** ($psat_dbm / 10.0))}]
+    set c [expr {10.0 ** 0.2 - 1.0}]
+    set r2 [expr {(-$knee + sqrt($knee ** 2 + 4.0 * $c)) / 2.0}]
+    set x2 [expr {$h * 10.0 ** (-1.0 / 20.0) * $asat * sqrt($r2)}]
+    set vload [expr {2.0 * $x2 * $rload / ($rout + $rload)}]
+    return [expr {10.0 * log10($vload ** 2 / (2.0 * $rload) / 1e-3)}]
+}
+
+# Squared dB distance of the model's output power from every step, and, when
+# the transistors' output P1dB is given, that of the model's P1dB from it,
+# weighted as all the steps together
+proc model::cost {band rsource rload steps p1db coordinates} {
     lassign $coordinates psat knee
     set parameters [dict merge $band [dict create psat_dbm $psat knee $knee ampm_deg 0.0]]
     set sum 0.0
@@ -180,13 +198,17 @@ proc model::cost {band rsource rload steps coordinates} {
         set pout [lindex [response $parameters [dict get $step pin] $rsource $rload] 0]
         set sum [expr {$sum + (10.0 * log10($pout / [dict get $step pout])) ** 2}]
     }
+    if {$p1db ne {}} {
+        set sum [expr {$sum + [llength $steps] * ([outputP1db $parameters $rload] - $p1db) ** 2}]
+    }
     return $sum
 }
 
-# Saturation and knee by least squares over every step's output power in dB,
-# then the AM-PM coefficient by linear least squares over the steps' phase
-# turns from the lowest step
-proc model::compressionFit {band steps rsource rload} {
+# Saturation and knee by least squares over every step's output power in dB
+# (and the transistors' output P1dB, p1db in dBm, when given), then the AM-PM
+# coefficient by linear least squares over the steps' phase turns from the
+# lowest step
+proc model::compressionFit {band steps rsource rload {p1db {}}} {
     variable psatBounds
     variable kneeBounds
     variable evaluations
@@ -198,7 +220,7 @@ proc model::compressionFit {band steps rsource rload} {
     set start [list [expr {10.0 * log10($highest / 1e-3) + 1.0}] 0.5]
     set lower [list [lindex $psatBounds 0] [lindex $kneeBounds 0]]
     set upper [list [lindex $psatBounds 1] [lindex $kneeBounds 1]]
-    set result [neldermead::minimize [list model::cost $band $rsource $rload $steps] $start \
+    set result [neldermead::minimize [list model::cost $band $rsource $rload $steps $p1db] $start \
         -step {1.0 0.2} -lower $lower -upper $upper \
         -maxEvaluations $evaluations -tolerance $tolerance]
     lassign [dict get $result x] psat knee
@@ -217,7 +239,12 @@ proc model::compressionFit {band steps rsource rload} {
     }
     set ampm [expr {$denominator > 0 ? $numerator / $denominator * 180.0 / acos(-1) : 0.0}]
     dict set parameters ampm_deg $ampm
-    dict set parameters rms_db [expr {sqrt([dict get $result f] / [llength $steps])}]
+    set squares 0.0
+    foreach step $steps {
+        set pout [lindex [response $parameters [dict get $step pin] $rsource $rload] 0]
+        set squares [expr {$squares + (10.0 * log10($pout / [dict get $step pout])) ** 2}]
+    }
+    dict set parameters rms_db [expr {sqrt($squares / [llength $steps])}]
     return $parameters
 }
 
@@ -337,8 +364,10 @@ proc model::main {} {
     }
 
     # fit
+    # the row judges the output P1dB, so the fit holds the model to it
     set parameters [compressionFit $band [dict get $transistor steps] \
-        [dict get $schedule rsource] [dict get $schedule rload]]
+        [dict get $schedule rsource] [dict get $schedule rload] \
+        [dict get [dict get $transistor figures] op1db_dbm]]
     set lowest [lindex [dict get $transistor steps] 0]
     dict set parameters idc [expr {[dict get $lowest pdc] / $env(SIGNOFF_VDD)}]
 

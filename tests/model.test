@@ -167,5 +167,28 @@ test bench-outside-signoff {the bench run without signoff's settings exits non-z
     list $code [string match "*SIGNOFF_HEADER is not set*" $output]
 } -result {1 1}
 
+test p1db-closed-form {the model's output P1dB from its quadratic is where its response is 1 dB under the small-signal line} -body {
+    set parameters [knownCompression]
+    set small [lindex [model::response $parameters 1e-9 50.0 50.0] 0]
+    # bisect the input power (W) where the gain has fallen 1 dB
+    set lo 1e-9
+    set hi 1.0
+    for {set i 0} {$i < 200} {incr i} {
+        set mid [expr {sqrt($lo * $hi)}]
+        set pout [lindex [model::response $parameters $mid 50.0 50.0] 0]
+        if {10.0 * log10(($pout / $mid) / ($small / 1e-9)) > -1.0} {set lo $mid} else {set hi $mid}
+    }
+    set bisected [expr {10.0 * log10([lindex [model::response $parameters $lo 50.0 50.0] 0] / 1e-3)}]
+    expr {abs([model::outputP1db $parameters 50.0] - $bisected) < 1e-3}
+} -result 1
+
+test fit-holds-p1db {given the transistors' output P1dB, the fit holds the model to it when the steps' shape disagrees} -body {
+    set soft [dict merge [knownCompression] [dict create knee 3.0]]
+    set steps [modelSteps $levels $soft]
+    set target [expr {[model::outputP1db $soft 50.0] + 0.8}]
+    set fit [model::compressionFit [knownBand] $steps 50.0 50.0 $target]
+    expr {abs([model::outputP1db $fit 50.0] - $target) < 0.3}
+} -result 1
+
 fixture::cleanup
 cleanupTests

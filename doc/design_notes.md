@@ -1,15 +1,16 @@
 # Shurra design notes
 
 Design failures met on the way, each with its cause and fix, and the records
-that the review asked for. The current figures are from the extracted core of
-the ground revision (pa_core as drawn by layout/pa_core.tcl and extracted by
+that the review asked for. The current figures are from the extracted core
+drawn for its currents and inductance (pa_core as drawn by layout/pa_core.tcl and extracted by
 Magic through signoff with coupling capacitance, a capacitance-only
 extraction, with the substrate's spreading resistance added by `make
 extract`), inside the schematic networks and coils and the modelled die of
 benches/env.inc, run on 2026-12-23 with `signoff run` or `signoff sim
 signoff/shurra.toml BENCH --corner CORNER` unless a section says otherwise.
-The records of the first drawn core (one ideal ground node) and of the
-schematic stage are kept below them, marked as such. Figures marked
+The records of the ground revision's drawing, of the first drawn core (one
+ideal ground node) and of the schematic stage are kept below them, marked as
+such. Figures marked
 "scratch" come from ngspice decks kept outside the project while designing,
 on the same netlists and kit models; those decks are not committed, so those
 figures cannot be rerun from the project as it stands. Figures of the
@@ -372,9 +373,160 @@ the same figures to 1e-4 dB (op1db, psat and PAE at tt). The run is still
 over the 45 s budget; CI's time, which the budget serves, is recorded
 below.
 
-## Records on the extracted core
+## Drawing for current and inductance
 
-These figures are from the drawn core of the ground revision (eight ground
+The ground revision's drawing passed DRC and LVS, but the extraction sees
+capacitance only, so neither the kit's current-density limits nor the
+inductance of the drawn runs reached a row. layout/currents.tcl now holds a
+row for every strap, contact row and via array on a supply, ground,
+collector or emitter path: the current it carries as an expression of the
+stress record's path currents (layout/stress_currents.txt, written by `make
+stress`), its layers and its width or cut count. layout/pa_core.tcl draws
+those parts from their rows and stops if a row is not drawn or a via box
+holds fewer cuts than its row counts; tests/current.test holds every row to
+the kit's limits at 105 C (process specification, section 2.15) with the
+record's five corners. The drawing also writes build/layout/pa_core.wires.spice:
+the inductance of each line from a pin to what it feeds and of each stage's
+return to its device ground pin, by the kit notes' closed form from the
+drawn runs, mutual terms left out; benches/env.inc takes it in place of the
+estimates.
+
+Via counts are those Magic's cifoutput rules give a box (the layout script's
+cuts_in): on eight boxes of contact, Via1, Via2, TopVia1 and TopVia2 drawn in
+a scratch Magic run, the GDS held exactly that many cuts. The kit's rsil
+PCell draws each head's contact as one bar across the width; the table
+counts a bar as the 0.16 um contacts at 0.18 um spacing that its length
+holds, which is an assumption, not a kit figure.
+
+### The old drawing against the table
+Worked by hand from the ground revision's dimensions and the first stress
+record of this revision (fast_hot, the rated -5 dBm, 30 ns hold, on the
+ground revision's extraction), the old drawing broke its limits in these
+places, the worst first:
+
+| where | drawn | current | times its limit |
+|---|---|---|---|
+| the via3 from each mirror output's track to its lane | one cut | 3.66 mA (ob3) | 9.2 |
+| the iin bar to stage 3's replicas | 0.7 um of Metal1 | 3.66 mA | 5.2 |
+| stage 3's rsil feed, each head's contact bar | 9.86 um, 29 contacts | 41.4 mA | 4.8 |
+| each replica's collector jumper | 0.4 um of Metal1 | 1.83 mA | 4.6 |
+| stage 3's rsil feed, each head's Metal1 | 9.96 um | 41.4 mA | 4.2 |
+| the mirror's vcc, its two Metal1 end columns | 1 um each | 3.85 mA each | 3.9 |
+| the mid bus from Q2 to the outer Q1 devices | 2.5 um of Metal2 | 15.6 mA | 3.1 |
+| each mirror output's Metal3 track | 0.6 um | 3.66 mA | 3.1 |
+| stage 2's rsil feed, each head's contact bar | 29 contacts | 24.7 mA | 2.8 |
+| each output's Metal4 lane and its drop to the iin bar | 0.8 um; four cuts | 3.66 mA | 2.3 |
+| Q1's collector via1 | 7 cuts | 5.19 mA | 1.9 |
+| Q2's collector Metal1 up to its via rows | 14.2 um | 20.7 mA | 1.5 |
+| stage 1's rsil feed, each head's contact bar | 29 contacts | 11.2 mA | 1.3 |
+
+Fix: each part drawn from its table row. The rsil feeds are 20, 36 and
+60 um wide (27.3, 50.1 and 12.4 um long for the same 10, 10 and 1.6 ohm;
+netlist/pa_core.spice), each head's Metal1 drawn out over the full width to
+a stack; Q1's collector has a 5 um pad over its strip with three via1 rows
+and a 5 um riser; the mid bus is Metal2, Metal3 and Metal4 side by side;
+Q2's collector pad has a second via row; the replicas' collectors climb to
+a Metal2 pad and a 2.5 um jumper; the iin bar is 3.9 um of Metal2; the
+mirror's outputs have 3 um columns and risers, 2.4 um tracks and lanes for
+the replica feeds; the mirror's sources are fed by eleven Metal3 straps
+across its rows.
+
+### The return under Q2 was longer than the row
+By the closed form, the old floorplan's device return, from the Q1 row up
+two 27 um Metal5 risers 41 um long to the pin band, with the run along the
+row, came to about 10 pH (worked by hand), against the 10 pH at which
+`make ground` had found K reaching 1 at fast_cold. Cause: the base caps and
+Rdamp sat above Q2, so the row lay 43 um under the top edge. Fix: the caps
+now lie over the row's ends with their plates on the device ground, Rdamp
+under the right cap, and the cascode is lifted 18 um, so the row lies 25 um
+under the edge; a third riser climbs between Q2's halves and the pin band
+runs the stage's width. The computed return is 2.95 pH.
+
+### The lifted cascode's Metal5 needed slits
+The first draw of the lifted cascode failed the kit's DRC: Slt.c.M5, Metal5
+wider than 30 um with no slit, where the plane under the row joined the
+straps from the bias below, and M5.f, 0.5 um beside Q2's collector stacks
+where 0.6 um is needed beside lines over 5 um wide. Fix: the straps are
+strips under 30 um wide and 1 um apart, and the plane keeps 0.7 um from the
+stacks.
+
+### Stage 3's feed shorted VCC to the substrate
+LVS then found vccd3, vcc and vsub one net: the Metal4 line from stage 3's
+right substrate tie down to the vsub line crossed the new 60 um feed's via
+stacks. Fix: each stage's right tie runs on Metal4 under the row to its left
+tie, and only the left one drops.
+
+### A notch at the mirrored replica
+M2.b found a 0.025 um notch at each stage's right replica: its Metal2 pad
+ran from the wrong side of the device in the mirrored copy. Fix: the pad
+runs from the side away from its jumper for either orientation.
+
+### The drawn lines and returns unsettled the networks
+With the computed inductances in the benches and the networks of the
+ground revision, K was 0.42 at 61.75 GHz at typical, with abs(Delta) at
+0.99. The b line is longer than the estimate (46.1 pH: the 36 um strap and
+a third of the 100 um bar that feeds the base resistors, which the
+estimate left out), the c line shorter (2.8 pH against 11.2 pH). A first
+search with each device return at its computed 2.95 pH plus the 5 pH joint
+of the ground revision ended at K of 0.89 at 110 GHz and S12 of -38.2 dB
+at typical; with the joint at 0 the same networks gave K of 1.75. The
+computed return takes the place of the 5 pH estimate: each device ground's
+pin is a band along its stage's 144 um top edge that the plane meets along
+its length, so nothing is added there, while the narrower decoupling, VSSB
+and VSUB pins keep their 5 pH joints. The search, rerun in that
+environment, centred the networks with K of 5.83 at typical.
+
+The substrate's line matters too: with VSUB's return at 5 pH instead of
+the drawn 586 pH of its 2 um Metal2 line to stage 3's ties, K was -2.37 at
+typical (the ground revision's networks), as when the substrate was one
+node on 5 pH.
+
+### The search drove the drivers harder
+Searched again with every network free, on the drawn lines and returns
+(`make tune`, 600 evaluations, typical), the networks met every small-signal
+goal (K of 3.68 and S21 of 28.35 dB at typical), but moved the first
+inter-stage network far from the ground revision's (158 to 192 pH at stage
+1's collector instead of 52 pH, 249 to 300 pH at stage 2's base instead of
+45 pH). At the rated input at fast_cold stage 2 then drew 49.5 mA and stage
+3 3.69 mA an emitter, over ICMAX, with the supply at 124.5 mA (stress
+bench, 30 ns hold). With the ground revision's inter-stage networks and the
+same input and output networks, stage 2 drew 23.3 mA and stage 3 3.19 mA an
+emitter (8 ns hold). Stage 3's current also follows its return: with each
+device return at 5 pH instead of the drawn 2.95 pH it read 2.57 mA, but
+more than 2 pH added to the drawn return took K under 1 near 110 GHz at
+fast_hot. A rated input of -7 or -8 dBm would have read 3.33 or 3.11 mA and
+was not taken. Fix: the inter-stage networks are held at the ground
+revision's values (scripts/tune.tcl marks them fixed), and the search moves
+the input and output networks alone. It ends with K of 3.80 and S21 of
+27.86 dB at typical, a -3 dB band of 54.0 to 66.0 GHz: the search's own
+band goals of 52 and 70 GHz are missed, the rows' 58 and 63 GHz are met at
+every corner.
+
+### Stage 3's output fell with the first search
+After the first searches psat read +11.68 dBm and peak PAE 9.7 % at typical
+(stretch row at 10 %), against +12.39 dBm and 10.8 % on the ground
+revision. The load-pull of the new drawing (doc/loadpull.md) put stage 3's
+best P1dB at 38 ohm, not 46 ohm, with its saturated power rising further as
+the load falls. Fix: the search's load target is 38 ohm (scripts/tune.tcl);
+psat reads +12.62 dBm and PAE 11.9 % at typical.
+
+### The planted faults' copies did not build
+The first full `signoff run` of this drawing failed its faults check, both
+fault copies failing to build. In ob3_stage2_size the mirror, narrower
+with Mob3 at 99 fingers, held 9 vcc straps where the current table shares
+the sources' current among 11, and the layout script stopped. In
+no_q2_base_cap, with the base caps gone, Rdamp's top reached Q2's base only
+through the right cap's plate, and LVS failed on the copy's extraction.
+Fix: the straps are placed by count, spread over the mirror's halves
+whatever its width, and Rdamp's TopMetal1 runs on to the strap that joins
+Q2's bases; both copies build, and both faults are caught.
+
+RECORDS_NEW
+## Records of the ground revision
+
+These figures are from the drawn core of the ground revision, before it was
+redrawn for its currents and inductance; they are kept as they were run.
+They are from the drawn core of the ground revision (eight ground
 nets, decaps at their pins, per-device base resistors, stacked Vbe
 multipliers with decaps at their middle and top) extracted by Magic through
 signoff with coupling capacitance, with the substrate's spreading
