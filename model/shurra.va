@@ -5,9 +5,11 @@
 // Both resonators are written in the states of a parallel tank, normalised
 // to w0: x is the tank voltage and y the inductor's current times its
 // reactance, so at the centre y lags x by a quarter cycle with equal
-// amplitude and sqrt(x^2 + y^2) is the carrier's envelope. Compressing that
-// envelope gives AM-AM and AM-PM without harmonics at the centre; the
-// second resonator removes what the envelope's ripple leaves off centre.
+// amplitude. Off the centre y's amplitude is x's times fc/f, so y is scaled
+// by fcarrier/fc, and sqrt(x^2 + y^2) is the envelope of a carrier at
+// fcarrier wherever the centre lies. Compressing that envelope gives AM-AM
+// and AM-PM without harmonics at the carrier; the second resonator removes
+// what ripple a signal away from fcarrier leaves.
 // The compression is analytic in the envelope's square, so two tones give
 // third-order products that rise 3 dB per dB at low drive.
 
@@ -28,6 +30,9 @@ module shurra(rfin, rfout, vcc, ref);
     (* type="instance" *) parameter real fc = 60e9 from (0:inf);
     (* type="instance" *) parameter real bw = 19e9 from (0:inf);
 
+    // the carrier whose envelope the compression reads
+    (* type="instance" *) parameter real fcarrier = 60e9 from (0:inf);
+
     // saturated output power into rout at the centre, knee (0 is the
     // sharpest, 2 gives 1/sqrt(1 + r)), phase shift at full saturation
     (* type="instance" *) parameter real psat_dbm = 13 from [-30:40];
@@ -38,7 +43,7 @@ module shurra(rfin, rfout, vcc, ref);
     (* type="instance" *) parameter real idc = 45e-3 from [0:inf);
 
     real w0, q, gain, asat, ampm;
-    real vin, drive, r2, compression, phase, compressed;
+    real vin, drive, quadrature, r2, compression, phase, compressed;
 
     analog begin
         w0 = 2 * `M_PI * fc;
@@ -60,10 +65,11 @@ module shurra(rfin, rfout, vcc, ref);
         I(y1) <+ ddt(V(y1)) / w0 - V(x1);
 
         // envelope compression, phase turning with the compression
-        r2 = (V(x1) * V(x1) + V(y1) * V(y1)) / (asat * asat);
+        quadrature = V(y1) * fcarrier / fc;
+        r2 = (V(x1) * V(x1) + quadrature * quadrature) / (asat * asat);
         compression = pow(1 + knee * r2 + r2 * r2, -0.25);
         phase = ampm * (1 - compression);
-        compressed = compression * (V(x1) * cos(phase) - V(y1) * sin(phase));
+        compressed = compression * (V(x1) * cos(phase) - quadrature * sin(phase));
 
         // second resonator, then the output's Thevenin source: 2 x2 behind
         // rout gives x2 across a matched load

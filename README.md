@@ -26,39 +26,42 @@ parameters and the integration rules.
 
 ## Results at typical
 
-From `make sim` (the sparam, compression, idle and model benches at typical,
-2.5 V and 27 C), run on 2026-12-23. Every figure but the last is
-**extracted**: pa_core drawn in layout/pa_core.tcl and extracted by Magic
-through signoff with coupling capacitance, which is a capacitance-only
-extraction, inside the schematic networks and coils and the modelled die
-around it (benches/env.inc): VCC through 1 nH and 0.2 ohm, each RF port on its
-own pad ground, each of the core's eight grounds joined to the plane through
-5 pH and 20 mohm, each line from a core pin to what it feeds as an estimated
-series inductance, and the substrate's spreading resistance under every
-net's substrate capacitance (scripts/substrate.tcl). The last row compares
-the behavioural model with the transistors.
+From `signoff run signoff/shurra.toml --only spec` on 2026-12-23 (the
+sparam, compression, idle and model benches at typical, 2.5 V and 27 C, are
+what `make sim` runs). Every figure but the last is **extracted**: pa_core
+drawn in layout/pa_core.tcl and extracted by Magic through signoff with
+coupling capacitance, which is a capacitance-only extraction, inside the
+schematic networks and coils and the modelled die around it
+(benches/env.inc): VCC through 1 nH and 0.2 ohm, each RF port on its own
+pad ground, each of the core's eight grounds on its own return, each line
+from a core pin to what it feeds as a series inductance, both computed by
+the layout script from the drawn runs (build/layout/pa_core.wires.spice,
+mutual terms left out), and the substrate's spreading resistance under
+every net's substrate capacitance (scripts/substrate.tcl). The last row
+compares the behavioural model with the transistors.
 
 | row | specification | Shurra at typical |
 |---|---|---|
-| abs(S21) at 60 GHz | 15 dB at least | 28.07 dB |
-| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 27.82 dB |
-| -3 dB band | covers 58 to 63 GHz | 50.7 to 70.4 GHz |
-| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.59 dB |
-| highest abs(S12), 30 to 70 GHz | -40 dB at most | -51.75 dB |
-| lowest Rollett K, 1 to 110 GHz | above 1 | 3.85 |
-| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9900 |
-| gain from the lowest compression step | 15 dB at least | 28.04 dB |
-| output P1dB at 60 GHz | +4 dBm at least | +9.64 dBm |
-| saturated output power (stretch) | +9 dBm at least | +12.39 dBm |
-| peak PAE (stretch) | 10 % at least | 10.8 % |
+| abs(S21) at 60 GHz | 15 dB at least | 28.00 dB |
+| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 27.14 dB |
+| -3 dB band | covers 58 to 63 GHz | 54.0 to 66.2 GHz |
+| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.34 dB |
+| highest abs(S12), 30 to 70 GHz | -40 dB at most | -50.98 dB |
+| lowest Rollett K, 1 to 110 GHz | above 1 | 3.96 |
+| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9905 |
+| gain from the lowest compression step | 15 dB at least | 27.85 dB |
+| output P1dB at 60 GHz | +4 dBm at least | +8.33 dBm |
+| saturated output power (stretch) | +9 dBm at least | +12.62 dBm |
+| peak PAE (stretch) | 10 % at least | 11.9 % |
 | DC power, no drive | 130 mW at most | 112.2 mW |
-| model's output P1dB against the transistors' | within 1 dB | 0.18 dB (+9.46 against +9.64 dBm) |
+| model's output P1dB against the transistors' | within 1 dB | 0.02 dB (+8.35 against +8.33 dBm) |
 
 Every row of the specification and every row of the project's own holds at
-all five corners on the extracted core, and `signoff run` ends SIGNOFF PASS
-on both configurations. signoff/pending lists what is not built yet: the
-drawing's current-density table, line and return inductances computed from
-the drawing (the benches hold estimates), and the high-power variant. The
+all five corners on the extracted core. The drawing takes every supply,
+ground, collector and emitter strap's width and via count from a table of
+its current at the rated input (layout/currents.tcl), which
+tests/current.test holds within the kit's current-density limits.
+signoff/pending lists what is not built yet: the high-power variant. The
 datasheet has the table at every corner.
 
 ![S21 of the extracted layout at five corners](doc/s21.png)
@@ -88,7 +91,7 @@ Longer records, run outside CI:
 | `make fit` | the model bench at every corner, gathered into model/corners.spice |
 | `make model` | compile model/shurra.va with OpenVAF into build/model/shurra.osdi |
 | `make tune` | Nelder-Mead search of the matching networks at typical, into netlist/networks.spice |
-| `make ground` | S-parameters with a return shared by both ports swept from 0 to 50 pH at every corner, and each stage's device and decoupling returns from 0 to 20 pH at typical and fast_cold |
+| `make ground` | S-parameters with a return shared by both ports swept from 0 to 50 pH at every corner, and 0 to 20 pH added to each stage's device and decoupling returns at typical and fast_cold |
 | `make mismatch` | idle bench over 200 fixed seeds at typical on the sign-off's netlist, mean and sigma of the DC power |
 | `make factors` | S-parameters one corner factor at a time (sweeps/corners.toml) |
 | `make crossings` | sparam and idle at the crossings of the ranges (sweeps/corners.toml) |
@@ -96,10 +99,10 @@ Longer records, run outside CI:
 | `make loadpull` | stage 3 load-pull at slow_cold |
 | `make amam` | AM-AM and AM-PM of the behavioural model at every corner, 1 dB steps up to -5 dBm (doc/model_records.md) |
 | `make twotone` | two tones 100 MHz apart through the behavioural model at every corner, IM3 and OIP3 (doc/model_records.md) |
-| `make layout` | draw pa_core into build/layout/pa_core.gds |
+| `make layout` | draw pa_core into build/layout/pa_core.gds from the current table, with its line and return inductances in build/layout/pa_core.wires.spice |
 | `make extract` | Magic's extraction of pa_core through signoff, with its parallel MOS fingers merged and the substrate's spreading resistance added |
 | `make rugged` | the rated input into a 3:1 load at eight phases at fast_cold and fast_hot, the stress bench's 8 ns hold, into build/rugged.txt |
-| `make stress` | the stress bench held 30 ns at every corner, five runs side by side, into the per-HBT table build/stress.txt |
+| `make stress` | the stress bench held 30 ns at every corner, five runs side by side, into the per-HBT table build/stress.txt, the path-current record layout/stress_currents.txt and the current table's check build/currents.txt |
 | `make touchstone` | S-parameters at every corner as build/touchstone/shurra_CORNER.s2p |
 | `make plots` | redraw doc/layout.png from the drawn core, doc/s21.png from the Touchstone files and doc/amam.png from build/amam |
 | `make test` | the Tcl tests alone; the last line is `N passed, N failed` |
@@ -119,11 +122,11 @@ the pending list, which is not a sign-off.
 | folder | holds |
 |---|---|
 | cells/ | xschem leaf cells: cascode, bias_mirror, cascode_bias, ref_mirror |
-| layout/ | Magic Tcl floorplan of pa_core, the KLayout device generator and the layout plot |
+| layout/ | Magic Tcl floorplan of pa_core, its current table and the stress record it is held to, the KLayout device generator and the layout plot |
 | netlist/ | SPICE levels: coil model, pa_stage, pa_core, matching networks, top level, network values |
 | model/ | the behavioural model (Verilog-A) and its fitted parameters at every corner |
 | benches/ | ngspice decks: sparam, compression, idle, stress (and the 3:1 loads of make rugged), kick, loadpull, core_idle, grounds, the model's steps, AM-AM and two-tone decks, and the bench environment (supply feed, pad grounds, the core's ground returns, line inductance, rated input) |
-| scripts/ | Tcl: rawfile reader, compression, the model bench and its fit, AM-AM and two-tone sweeps, load-pull, network search, mismatch, ground-return, stress and ruggedness records, MOS finger merge, substrate resistance, and gnuplot scripts for the S21 and AM-AM plots |
+| scripts/ | Tcl: rawfile reader, compression, the model bench and its fit, AM-AM and two-tone sweeps, load-pull, network search, mismatch, ground-return, stress and ruggedness records, the current table's check, MOS finger merge, substrate resistance, and gnuplot scripts for the S21 and AM-AM plots |
 | sweeps/ | corners outside the sign-off: crossings and one-factor runs |
 | tests/ | tcltest suites; their decks and stand-ins in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits, pending list |

@@ -81,7 +81,7 @@ spread). Every bench draws IREF by this law through benches/env.inc.
 |---|---|
 | supply | 2.3 to 2.7 V |
 | temperature | -20 to 85 C |
-| rated maximum input | -5 dBm available from 50 ohm at 60 GHz, 12.4 dB above the typical input P1dB of -17.4 dBm (extracted) |
+| rated maximum input | -5 dBm available from 50 ohm at 60 GHz, 13.5 dB above the typical input P1dB of -18.5 dBm (extracted) |
 | source and load | 50 ohm, each with a 30 fF pad (the kit's cparasitic) |
 
 Every RF figure was judged in the bench environment of benches/env.inc, never
@@ -100,9 +100,13 @@ against an ideal supply or ground:
 ## Electrical characteristics
 
 Every row of the specification's sign-off and of the project's own, from one
-`signoff run signoff/shurra.toml` on 2026-12-23 that ended SIGNOFF PASS: the
-extracted core inside the schematic networks and coils, in the bench
-environment above, at each corner. The last row compares the model with the
+`signoff run signoff/shurra.toml --only spec` on 2026-12-23, every row met
+(the model's row from `make fit`, the same bench, after the model's last
+change),
+with the psat and PAE figures of its compression runs at the corners where
+no row reads them: the extracted core of the drawing for its currents
+inside the schematic networks and coils, in the bench environment above, at
+each corner. The last row compares the model with the
 transistors.
 
 | corner | process | res, cap, hbt | VCC | temperature |
@@ -115,39 +119,39 @@ transistors.
 
 | figure (extracted) | unit | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| abs(S21) at 60 GHz | dB | 15 at least (20, the project's floor) | 28.07 | 24.13 | 22.73 | 32.16 | 31.33 |
-| lowest abs(S21), 58 to 63 GHz | dB | 15 at least | 27.82 | 23.59 | 21.91 | 31.59 | 30.81 |
-| lower -3 dB edge | GHz | 58 or below | 50.7 | 48.8 | 47.7 | 53.5 | 52.9 |
-| upper -3 dB edge | GHz | 63 or above | 70.4 | 68.1 | 66.7 | 74.1 | 73.2 |
-| highest abs(S11), 58 to 63 GHz | dB | -7 at most | -14.59 | -11.97 | -11.00 | -11.38 | -13.14 |
-| highest abs(S12), 30 to 70 GHz | dB | -40 at most | -51.75 | -52.79 | -53.02 | -50.81 | -50.47 |
-| lowest Rollett K, 1 to 110 GHz | | above 1 | 3.85 | 6.69 | 7.44 | 2.40 | 2.21 |
-| frequency of the lowest K | GHz | | 66.25 | 63.5 | 62.5 | 69.25 | 69.0 |
-| lowest mu, 1 to 110 GHz | | above 1 | 1.0072 | 1.0078 | 1.0081 | 1.0061 | 1.0065 |
-| highest abs(Delta), 1 to 110 GHz | | below 1 | 0.9900 | 0.9894 | 0.9891 | 0.9910 | 0.9907 |
-| gain from the lowest compression step | dB | 15 at least | 28.04 | 24.07 | 22.66 | 32.16 | 31.33 |
-| output P1dB at 60 GHz | dBm | +4 at least | +9.64 | +6.03 | +8.24 | +9.67 | +11.73 |
-| saturated output power | dBm | +9 at least at tt (stretch) | +12.39 | +10.37 | +10.85 | +13.18 | +14.08 |
-| peak PAE | % | 10 at least at tt (stretch) | 10.8 | 8.7 | 7.6 | 13.5 | 12.3 |
+| abs(S21) at 60 GHz | dB | 15 at least (20, the project's floor) | 28.00 | 23.38 | 22.03 | 31.51 | 31.11 |
+| lowest abs(S21), 58 to 63 GHz | dB | 15 at least | 27.14 | 21.67 | 20.00 | 30.31 | 29.75 |
+| lower -3 dB edge | GHz | 58 or below | 54.0 | 51.6 | 51.3 | 56.4 | 56.8 |
+| upper -3 dB edge | GHz | 63 or above | 66.2 | 64.1 | 63.3 | 68.7 | 67.9 |
+| highest abs(S11), 58 to 63 GHz | dB | -7 at most | -14.34 | -11.10 | -10.29 | -10.74 | -11.70 |
+| highest abs(S12), 30 to 70 GHz | dB | -40 at most | -50.98 | -50.98 | -51.08 | -50.74 | -50.16 |
+| lowest Rollett K, 1 to 110 GHz | | above 1 | 3.96 | 7.51 | 8.40 | 2.16 | 1.55 |
+| frequency of the lowest K | GHz | | 59.25 | 57.25 | 57.25 | 60.5 | 61.0 |
+| lowest mu, 1 to 110 GHz | | above 1 | 1.0069 | 1.0075 | 1.0078 | 1.0059 | 1.0062 |
+| highest abs(Delta), 1 to 110 GHz | | below 1 | 0.9905 | 0.9899 | 0.9896 | 0.9915 | 0.9911 |
+| gain from the lowest compression step | dB | 15 at least | 27.85 | 23.25 | 21.88 | 31.55 | 31.16 |
+| output P1dB at 60 GHz | dBm | +4 at least | +8.33 | +5.61 | +8.29 | +6.43 | +10.21 |
+| saturated output power | dBm | +9 at least at tt (stretch) | +12.62 | +10.38 | +11.28 | +13.18 | +14.43 |
+| peak PAE | % | 10 at least at tt (stretch) | 11.9 | 9.5 | 8.8 | 13.7 | 13.9 |
 | DC power without drive | mW | 130 at most at tt | 112.2 | 79.4 | 125.5 | 97.7 | 159.4 |
-| rated input above the input P1dB | dB | 10 at least at tt | 12.40 | | | | |
-| lowest Q1 collector-base voltage at idle | V | 0 at least | 0.155 | 0.170 | 0.081 | 0.204 | 0.139 |
-| highest Vcb of any HBT at -5 dBm in, 8 ns hold | V | 3.8 at most | 2.19 | 1.50 | 1.67 | 3.16 | 3.09 |
-| highest current per emitter at -5 dBm in, 8 ns hold | mA | 3.5 at most | 2.41 | 2.08 | 2.18 | 2.21 | 2.60 |
-| highest Vce of a resistively biased HBT, idle to the end of the hold | V | 1.4 at most | 0.99 | 1.03 | 0.94 | 1.04 | 0.94 |
-| turn-on time after the supply and IREF ramps | ns | | 63.5 | 103.6 | 51.5 | 80.6 | 43.6 |
-| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.18 | 0.11 | 0.15 | 0.07 | 0.14 |
+| rated input above the input P1dB | dB | 10 at least at tt | 13.52 | | | | |
+| lowest Q1 collector-base voltage at idle | V | 0 at least | 0.163 | 0.170 | 0.081 | 0.204 | 0.139 |
+| highest Vcb of any HBT at -5 dBm in, 8 ns hold | V | 3.8 at most | 2.23 | 1.47 | 1.66 | 2.80 | 3.05 |
+| highest current per emitter at -5 dBm in, 8 ns hold | mA | 3.5 at most | 2.55 | 1.88 | 1.96 | 2.93 | 3.05 |
+| highest Vce of a resistively biased HBT, idle to the end of the hold | V | 1.4 at most | 0.99 | 1.03 | 0.94 | 1.03 | 0.94 |
+| turn-on time after the supply and IREF ramps | ns | | 64.1 | 103.8 | 51.8 | 81.0 | 43.6 |
+| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.02 | 0.02 | 0.06 | 0.10 | 0.03 |
 
 The rows at tt alone are the specification's or the project's, and the other
 corners' figures there are printed for reference. Over 20 fixed mismatch
 seeds at typical, on the sign-off's own netlist, abs(S21) at 60 GHz stays
-between 27.36 and 29.57 dB and the DC power between 107.1 and 122.7 mW;
-`make mismatch` over 200 seeds gives a mean of 113.7 mW and a sigma of
-4.9 mW, with no seed over 130 mW (128.5 mW the highest). The turn-on time
+between 26.43 and 28.69 dB and the DC power between 104.1 and 121.1 mW;
+`make mismatch` over 200 seeds gives a mean of 112.4 mW and a sigma of
+4.9 mW, with no seed over 130 mW (127.8 mW the highest). The turn-on time
 runs from the end of the 100 ns ramps of VCC and IREF to the last time a
 stage current lies more than 2 % from its settled value, which moves the
-gain by about 0.5 dB (idle bench). S21 at 60 GHz spreads 9.4 dB over the
-corners, from 22.73 dB at slow_hot to 32.16 dB at fast_cold.
+gain by about 0.5 dB (idle bench). S21 at 60 GHz spreads 9.5 dB over the
+corners, from 22.03 dB at slow_hot to 31.51 dB at fast_cold.
 
 ![abs(S21) of the extracted core at the five corners](s21.png)
 
@@ -162,8 +166,8 @@ model/shurra.va is a Verilog-A model compiled by OpenVAF (`make model`) with
 four pins, RFIN, RFOUT, VCC and REF (its reference, named so that no
 netlist ties it to node 0 behind the user's back), and every parameter is an instance
 parameter. It has a 50 ohm input, a linear gain
-through two equal resonators, a smooth compression of the carrier's envelope
-between them, with a phase turn that grows with the compression
+through two equal resonators, a smooth compression of the envelope of a
+carrier at fcarrier (60 GHz by default) between them, with a phase turn that grows with the compression
 and a 50 ohm output. It draws the small-signal supply current from VCC and
 has no events. Its parameters at each corner come from the model bench
 (`signoff sim signoff/shurra.toml model --corner CORNER`), which fits them
@@ -180,12 +184,13 @@ X1 rfin rfout vcc 0 shurra_tt
 
 | parameter | meaning | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| gain_db | peak small-signal gain of the band shape (dB) | 28.07 | 24.33 | 23.21 | 32.48 | 31.50 |
-| fc | centre (GHz) | 59.73 | 57.63 | 56.41 | 63.01 | 62.20 |
-| bw | -3 dB bandwidth (GHz) | 19.79 | 19.33 | 18.99 | 20.59 | 20.32 |
-| psat_dbm | saturated output power at the centre (dBm) | 12.75 | 11.33 | 11.48 | 13.87 | 14.38 |
-| knee | bend of the compression, 0 the sharpest | 0.410 | 1.254 | 0.392 | 0.681 | 0.167 |
-| ampm_deg | phase turn at full saturation (degrees) | -11.6 | +6.2 | -24.4 | +1.6 | -27.4 |
+| gain_db | peak small-signal gain of the band shape (dB) | 27.93 | 23.92 | 22.86 | 32.00 | 31.64 |
+| fc | centre (GHz) | 59.62 | 57.50 | 56.98 | 62.26 | 62.11 |
+| bw | -3 dB bandwidth (GHz) | 11.88 | 12.50 | 12.00 | 12.33 | 11.07 |
+| psat_dbm | saturated output power at the centre (dBm) | 13.42 | 11.57 | 12.12 | 15.40 | 15.06 |
+| knee | bend of the compression, 0 the sharpest | 1.108 | 1.391 | 0.455 | 3.289 | 0.913 |
+| fcarrier | the carrier whose envelope the compression reads (GHz) | 60 | 60 | 60 | 60 | 60 |
+| ampm_deg | phase turn at full saturation (degrees) | -32.4 | -18.5 | -39.7 | -16.2 | -40.5 |
 | idc | supply current without drive (mA) | 44.9 | 34.6 | 54.6 | 36.2 | 59.1 |
 
 The model leaves out the rise of the supply current under drive (see DC
@@ -195,17 +200,24 @@ to 110 GHz, `make touchstone` writes the extracted core's files.
 
 The envelope is compressed by (1 + knee r + r^2)^(-1/4), with r the
 envelope's square over the saturated one's, so the output saturates at
-psat_dbm and the third-order products rise 3 dB per dB at low drive. Its
-output P1dB agrees with the transistors' within 0.18 dB at every corner
-(model bench, row model_p1db, against the extracted core):
+psat_dbm and the third-order products rise 3 dB per dB at low drive. The fit
+takes psat_dbm and knee by least squares over the compression steps'
+output power, holding the model's output P1dB to the transistors' as
+heavily as all the steps together. Its output P1dB agrees with the
+transistors' within 0.10 dB at every corner (model bench, row model_p1db,
+against the extracted core):
 
 | corner | transistors' output P1dB (extracted) | model's output P1dB (model) | difference |
 |---|---|---|---|
-| tt | +9.64 dBm | +9.46 dBm | 0.18 dB |
-| slow_cold | +6.03 dBm | +5.92 dBm | 0.11 dB |
-| slow_hot | +8.24 dBm | +8.09 dBm | 0.15 dB |
-| fast_cold | +9.67 dBm | +9.60 dBm | 0.07 dB |
-| fast_hot | +11.73 dBm | +11.60 dBm | 0.14 dB |
+| tt | +8.33 dBm | +8.35 dBm | 0.02 dB |
+| slow_cold | +5.61 dBm | +5.59 dBm | 0.02 dB |
+| slow_hot | +8.29 dBm | +8.22 dBm | 0.06 dB |
+| fast_cold | +6.43 dBm | +6.53 dBm | 0.10 dB |
+| fast_hot | +10.21 dBm | +10.24 dBm | 0.03 dB |
+
+The steps' RMS distance from the model is 0.04 to 0.12 dB at four corners
+and 0.38 dB at fast_hot, whose transistors hold their gain longer before a
+sharper fall than the law can follow.
 
 AM-AM and AM-PM of the model from `make amam`, and its two-tone figures from
 `make twotone` (two tones 100 MHz apart at 60 GHz), all model figures; the
@@ -213,18 +225,16 @@ full curves and their method are in doc/model_records.md.
 
 | corner | output at -5 dBm in | compression at -5 dBm in | AM-PM at P1dB | AM-PM at -5 dBm in | OIP3 (lowest step) |
 |---|---|---|---|---|---|
-| tt | +12.66 dBm | 10.40 dB | -1.3 deg | -8.1 deg | +22.6 dBm |
-| slow_cold | +10.85 dBm | 8.27 dB | +0.6 deg | +3.7 deg | +16.3 dBm |
-| slow_hot | +11.06 dBm | 6.67 dB | -2.4 deg | -12.3 deg | +21.2 dBm |
-| fast_cold | +13.54 dBm | 13.63 dB | +0.2 deg | +1.3 deg | +21.3 dBm |
-| fast_hot | +14.21 dBm | 12.12 dB | -3.3 deg | -21.1 deg | +27.5 dBm |
+| tt | +13.13 dBm | 9.78 dB | -3.6 deg | -21.9 deg | +18.4 dBm |
+| slow_cold | +10.71 dBm | 7.66 dB | -2.0 deg | -10.8 deg | +15.7 dBm |
+| slow_hot | +11.26 dBm | 5.75 dB | -4.3 deg | -19.2 deg | +20.3 dBm |
+| fast_cold | +14.69 dBm | 11.84 dB | -1.8 deg | -12.1 deg | +15.9 dBm |
+| fast_hot | +14.65 dBm | 11.48 dB | -4.4 deg | -29.6 deg | +20.4 dBm |
 
 ![AM-AM of the model at five corners](amam.png)
 
 The intercepts are not checked against the transistors, which were not run
-through two tones. At fast_hot the fitted knee is the sharpest, and its
-products rise 3.18 dB per dB 20 dB below P1dB, so its intercept there
-(+27.1 dBm) sits 0.4 dB under the lowest step's.
+through two tones.
 
 ## HBT stress at the rated input
 
@@ -306,11 +316,11 @@ idle figure. From `make stress` at the end of the 30 ns hold (extracted):
 
 | corner | no drive | at -5 dBm in |
 |---|---|---|
-| tt | IDLE_tt | 189.9 mW |
-| slow_cold | IDLE_slow_cold | 130.5 mW |
-| slow_hot | IDLE_slow_hot | 147.0 mW |
-| fast_cold | IDLE_fast_cold | 232.4 mW |
-| fast_hot | IDLE_fast_hot | 252.9 mW |
+| tt | 112.2 mW | 189.9 mW |
+| slow_cold | 79.4 mW | 130.5 mW |
+| slow_hot | 125.5 mW | 147.0 mW |
+| fast_cold | 97.7 mW | 232.4 mW |
+| fast_hot | 159.4 mW | 252.9 mW |
 
 The idle figures are the idle bench's (`signoff sim signoff/shurra.toml idle`).
 A supply for Shurra must deliver 94 mA at 2.7 V (fast_hot at the rated

@@ -521,7 +521,138 @@ Fix: the straps are placed by count, spread over the mirror's halves
 whatever its width, and Rdamp's TopMetal1 runs on to the strap that joins
 Q2's bases; both copies build, and both faults are caught.
 
-RECORDS_NEW
+### The model drifted to its limit at fast_hot
+On this drawing the model's output P1dB fell 0.94 dB under the
+transistors' at fast_hot (`make fit`), and 1.01 dB, over the row's 1 dB,
+after the last small change to the drawing. Cause: the fit took psat_dbm
+and knee by least squares over all the compression steps, and at fast_hot
+the transistors hold their gain longer and then fall faster than the law
+bends, so the best fit over the steps moved the P1dB. Fix: the fit also
+holds the model's output P1dB, from the law's closed form, to the
+transistors', weighted as all the steps together; the difference is 0.02 to
+0.06 dB at every corner by the closed form (0.017 to 0.099 dB through the
+model's transient after the fix below), and the steps' RMS distance at
+fast_hot rose from 0.31 to 0.38 dB.
+
+### The model's transient left its closed form
+With the fit of this drawing the AM-AM test at tt (tests/amam.test,
+model-tt) failed: the compiled model's input P1dB lay 0.032 dB from the
+closed form's (0.02 dB allowed) and its AM-PM at the rated input 0.12
+degrees away (0.1 allowed). Cause: the fitted centre moved to 59.62 GHz with
+a 11.9 GHz band, and the model read its envelope from the resonator's
+quadrature state, whose amplitude off the centre is the tank's times fc/f
+(Envelope ripple off centre, above). Fix: the model scales that state by
+fcarrier/fc, a new instance parameter of 60 GHz, so it reads a 60 GHz
+carrier's envelope exactly wherever the centre lies; the test passes
+unchanged, and the model bench's P1dB differences are 0.017 to 0.099 dB.
+
+## Records of the core drawn for its currents
+
+These figures are from the core drawn for its currents and inductance
+(layout/pa_core.tcl with layout/currents.tcl), extracted by Magic through
+signoff with coupling capacitance and the substrate's spreading resistance
+added by `make extract`, with the line and return inductances the drawing
+computes (build/layout/pa_core.wires.spice) in every bench, inside the
+schematic networks and coils. They were run on 2026-12-23: the rows from
+`signoff run signoff/shurra.toml --only spec` after the last change to the
+drawing (the model_p1db figures from `make fit`, the same model bench, after
+the model's last change), the drawn core's checks from `signoff run signoff/pa_core.toml`
+before the last two changes (the mirror's straps placed by count and Rdamp's
+TopMetal1 run on to Q2's bases, after which DRC, LVS and the faults were run
+again with `--only`), and the longer records from the make targets named.
+
+### The drawn core
+`signoff run signoff/pa_core.toml`: DRC clean in the kit's deck, LVS matched
+(127 devices, 22 ports), area 151,895 um2 (723.3 by 210 um, against 149,058
+um2 before the redraw), core_pdc 112.22 mW at typical, and the three ground
+rows met: the highest share of one ground's rise on another 1.2e-7, the
+lowest rise of a driven ground 0.99999 of its probe's, the highest 10 GHz
+impedance of a ground 0.0077 of its 1 kohm probe. After the last two
+changes `--only drc,lvs` passed again, and `--only faults` caught the
+layout fault.
+
+### The current table
+`make stress` wrote layout/stress_currents.txt; `tclsh scripts/currents.tcl`
+(run by `make stress`) put all 82 rows of the table within their limits at
+every corner. The highest shares of their limits, all at fast_hot: the
+device ground's riser between Q2's halves 0.91 (9.08 mA on 5 um of Metal5,
+by the assumed share of 0.17 of the stage's device current), one Q2 half's
+collector Via1 0.87 (24.36 mA on 70 cuts), its collector Metal2 0.86, a
+mirror output's half-row track 0.83, Q1's collector pad 0.82, stage 2's
+rsil contacts 0.78, stage 3's 0.77 (48.7 mA on 211 contacts a head). The
+supply draws 93.7 mA at fast_hot at the rated input.
+
+### Lines and returns
+From the drawn runs, mutual terms left out: b 46.1 pH, c 2.8 pH, bias
+0.8 pH, vccd 1.9 pH at each stage, VCC 1.8 pH; each stage's device return
+2.95 pH, the decoupling returns 2.12, 2.12 and 1.86 pH, VSUB's line to stage
+3's ties 586 pH. The estimates they replace were 34.5, 11.2, 3.2, 6.6 and
+1.5 pH for the lines and 5 pH for every return.
+
+### Each row at its worst corner, before and after the redraw
+Before: the ground revision's last `signoff run signoff/shurra.toml` (its
+CI run). After: `signoff run signoff/shurra.toml --only spec` on this
+drawing. Both extracted.
+
+| row | limit | before (corner) | after (corner) |
+|---|---|---|---|
+| s21_60g | 15 dB at least | 22.74 dB (slow_hot) | 22.03 dB (slow_hot) |
+| s21_band | 15 dB at least | 21.91 dB (slow_hot) | 20.00 dB (slow_hot) |
+| bw_low | 58 GHz at most | 53.55 GHz (fast_cold) | 56.82 GHz (fast_hot) |
+| bw_high | 63 GHz at least | 66.70 GHz (slow_hot) | 63.30 GHz (slow_hot) |
+| s11 | -7 dB at most | -11.00 dB (slow_hot) | -10.29 dB (slow_hot) |
+| s12 | -40 dB at most | -50.47 dB (fast_hot) | -50.16 dB (fast_hot) |
+| rollett_k | above 1 | 2.21 (fast_hot) | 1.55 (fast_hot) |
+| delta | below 1 | 0.9910 (fast_cold) | 0.9915 (fast_cold) |
+| op1db | +4 dBm at least | +6.03 dBm (slow_cold) | +5.61 dBm (slow_cold) |
+| function (every corner) | 15 dB at least | 22.66 dB (slow_hot) | 21.88 dB (slow_hot) |
+| psat (stretch, tt) | +9 dBm at least | +12.39 dBm | +12.62 dBm |
+| pae (stretch, tt) | 10 % at least | 10.8 % | 11.9 % |
+| pdc (tt) | 130 mW at most | 112.22 mW | 112.22 mW |
+| s21 over 20 mismatch seeds | 15 dB at least | 27.36 dB | 26.43 dB |
+| pdc over 20 mismatch seeds | 130 mW at most | 122.67 mW | 121.14 mW |
+| model_p1db | 1 dB at most | 0.18 dB (tt) | 0.10 dB (fast_cold) |
+| s21_60g_floor | 20 dB at least | 22.74 dB (slow_hot) | 22.03 dB (slow_hot) |
+| mu | above 1 | 1.0061 (fast_cold) | 1.0059 (fast_cold) |
+| q1_vcb_idle | 0 V at least | 0.081 V (slow_hot) | 0.081 V (slow_hot) |
+| hbt_vcb | 3.8 V at most | 3.16 V (fast_cold) | 3.05 V (fast_hot) |
+| hbt_current | 3.5 mA at most | 2.60 mA (fast_hot) | 3.05 mA (fast_hot) |
+| hbt_vce_bias | 1.4 V at most | 1.04 V (fast_cold) | 1.03 V (fast_cold) |
+| rated_margin (tt) | 10 dB at least | 12.4 dB | 13.5 dB |
+
+The upper band edge keeps 0.3 GHz at slow_hot and K 0.55 above 1 at
+fast_hot; stage 3's current per emitter rose by 0.45 mA with its return
+down from 5 pH to the drawn 2.95 pH (The search drove the drivers harder,
+above). The datasheet holds the figures at every corner.
+
+### HBT stress, ruggedness, returns and mismatch
+- `make stress` (30 ns hold): highest Vcb 3.05 V (stage 3 Q2, fast_hot),
+  highest current per emitter 3.06 mA (stage 3 Q1, fast_hot), multipliers'
+  Vce at most 1.03 V, DC power at the rated input 189.9, 130.5, 147.0,
+  232.4 and 252.9 mW at tt, slow_cold, slow_hot, fast_cold and fast_hot.
+- `make rugged` (3:1, eight phases, 8 ns hold): highest Vcb 3.58 V at
+  fast_cold and 3.73 V at fast_hot (stage 3 Q2, 135 degrees), within
+  BVCBO; highest current 3.44 mA at fast_cold and 3.52 mA at fast_hot
+  (stage 3 Q1, 270 degrees), the latter 0.5 % over ICMAX. No row holds it.
+- `make ground`: K first at 1 with 4 pH added to each device return at
+  typical and 3 pH at fast_cold (the drawn 2.95 pH in place); the
+  decoupling returns at typical from 0 to 20 pH keep K above 1, while at
+  fast_cold K is under 1 from 0 to 2 pH added and above it from 3 to 20 pH
+  (2.16 at the benches' 5 pH); the return both ports share reaches K of 1
+  at 0.5 pH at fast_hot and S12 of -40 dB at 0.7 pH.
+- `make mismatch` (200 seeds, tt, the idle bench): DC power mean 112.4 mW,
+  sigma 4.93 mW, 99.9 to 127.8 mW; the mean plus 4.5 sigma is 134.6 mW.
+- `make loadpull` (slow_cold): best P1dB at the collector 9.85 dBm at
+  38 ohm (doc/loadpull.md).
+- `make fit`: the model within 0.017 to 0.099 dB of the transistors'
+  output P1dB at every corner.
+
+### Network search
+The last `make tune` (600 evaluations, typical, inter-stage networks held)
+ended at S21 of 27.86 dB at 60 GHz, 26.32 to 27.86 dB from 57 to 64 GHz,
+a band of 54.0 to 66.0 GHz, S11 of -14.12 dB, K of 3.80 and 38.25 ohm at
+stage 3's collector (netlist/networks.spice).
+
 ## Records of the ground revision
 
 These figures are from the drawn core of the ground revision, before it was

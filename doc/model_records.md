@@ -3,8 +3,11 @@
 Every figure here comes from the behavioural model alone (model/shurra.va
 with the parameters that `make fit` wrote into model/corners.spice from the
 extracted core), not from transistors. The records were run on 2026-12-23,
-one ngspice thread each, on the parameters fitted to the core of the ground
-revision (doc/design_notes.md, Records on the extracted core).
+one ngspice thread each, on the parameters fitted to the core drawn for its
+currents and inductance, the fit held to the transistors' output P1dB,
+with the model reading the envelope of a 60 GHz carrier (fcarrier)
+wherever its fitted centre lies (doc/design_notes.md, Records of the core
+drawn for its currents).
 
 `make amam` (10 s) drives each corner from a 50 ohm EMF into 50 ohm at 60 GHz
 in 1 dB steps of available power. The steps run from the first whole dBm at
@@ -18,16 +21,15 @@ as it compresses. Nothing failed.
 
 | corner | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | output at -5 dBm in (dBm) | compression at -5 dBm in (dB) | AM-PM at P1dB (deg) | AM-PM at -5 dBm in (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 28.06 | -17.61 | 9.45 | 12.66 | 10.40 | -1.26 | -8.09 |
-| slow_cold | 24.12 | -17.21 | 5.90 | 10.85 | 8.27 | 0.63 | 3.69 |
-| slow_hot | 22.72 | -13.62 | 8.10 | 11.06 | 6.67 | -2.35 | -12.34 |
-| fast_cold | 32.17 | -21.60 | 9.57 | 13.54 | 13.63 | 0.20 | 1.33 |
-| fast_hot | 31.33 | -18.75 | 11.58 | 14.21 | 12.12 | -3.25 | -21.08 |
+| tt | 27.90 | -18.57 | 8.34 | 13.13 | 9.78 | -3.55 | -21.87 |
+| slow_cold | 23.36 | -16.77 | 5.59 | 10.71 | 7.66 | -2.02 | -10.83 |
+| slow_hot | 22.01 | -12.75 | 8.26 | 11.26 | 5.75 | -4.33 | -19.18 |
+| fast_cold | 31.53 | -24.07 | 6.46 | 14.69 | 11.84 | -1.76 | -12.06 |
+| fast_hot | 31.14 | -19.95 | 10.19 | 14.65 | 11.48 | -4.38 | -29.63 |
 
-At slow_cold and fast_cold the fitted AM-PM coefficient came out positive
-(+6.2 and +1.6 degrees), so the output there leads slightly as it
-compresses. The linear fit of the transistors' step phases gives small
-coefficients at those corners, and their sign was not examined further.
+The fitted AM-PM coefficients are all negative on this drawing (-16.2 to
+-40.5 degrees), so the output lags more as it compresses at every corner;
+on the ground revision's fit two corners came out slightly positive.
 
 `make twotone` (186 s) drives two equal tones at 59.95 and 60.05 GHz in 2 dB
 steps of total available power, from at least 30 dB below the one-tone input
@@ -41,22 +43,24 @@ the lowest step, and at the steps nearest 20 and 10 dB below the input P1dB
 
 | corner | lowest step (dBm) | slope there | OIP3 there (dBm) | 20 dB below P1dB (dBm) | IM3 there (dBc) | slope there | OIP3 there (dBm) | OIP3 10 dB below P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -48 | 3.01 | 22.56 | -38 | -70.78 | 3.06 | 22.44 | 21.40 |
-| slow_cold | -49 | 3.00 | 16.34 | -37 | -64.43 | 3.00 | 16.32 | 16.12 |
-| slow_hot | -44 | 3.01 | 21.18 | -34 | -70.64 | 3.06 | 21.05 | 19.96 |
-| fast_cold | -53 | 3.00 | 21.29 | -41 | -66.13 | 3.03 | 21.22 | 20.56 |
-| fast_hot | -49 | 3.02 | 27.46 | -39 | -75.56 | 3.18 | 27.10 | 24.59 |
+| tt | -49 | 3.00 | 18.39 | -39 | -64.96 | 3.00 | 18.37 | 18.15 |
+| slow_cold | -47 | 3.00 | 15.69 | -37 | -64.61 | 3.00 | 15.68 | 15.54 |
+| slow_hot | -43 | 3.01 | 20.30 | -33 | -68.32 | 3.05 | 20.19 | 19.25 |
+| fast_cold | -56 | 3.00 | 15.86 | -44 | -62.71 | 2.98 | 15.87 | 15.91 |
+| fast_hot | -50 | 3.00 | 20.35 | -40 | -64.39 | 3.01 | 20.32 | 19.97 |
 
 The products rise 3 dB per dB at the lowest steps at every corner, so OIP3
-is about +22.6 dBm at tt and +16.3 to +27.5 dBm at the other corners, 10 to
-16 dB above the output P1dB. fast_hot has the sharpest fitted knee (0.167),
-whose small third-order term lets the fifth-order one add 0.18 dB per dB
-20 dB below P1dB, and slow_cold the softest (1.25), whose intercept sits
-only 10.4 dB above its P1dB. The transistors were not run through two
-tones, so these intercepts are not checked against them; only the model's
-output P1dB is (the model bench, row model_p1db).
+is about +18.4 dBm at tt and +15.7 to +20.3 dBm at the other corners, 9 to
+12 dB above the output P1dB. Held to the transistors' P1dB, the fitted knees
+run from 0.46 (slow_hot) to 3.29 (fast_cold), the softest law and the
+lowest intercept above its P1dB being fast_cold's. The transistors were not
+run through two tones, so these intercepts are not checked against them;
+only the model's output P1dB is (the model bench, row model_p1db).
 
-Off centre the envelope form leaves the model's transient a little away
+The model now reads the envelope of a carrier at fcarrier (60 GHz) rather
+than at its resonators' centre, which the fits put 0.4 to 3.0 GHz away
+(doc/design_notes.md, The model's transient left its closed form). Before
+that, off centre the envelope form left the model's transient a little away
 from its closed form. With the earlier Rapp law at fast_cold (centre
 62.6 GHz) the compressed output was up to 0.08 dB higher and the phase up to
 1.8 degrees off, and the output carried a third harmonic of up to -53 dBc in
