@@ -30,7 +30,7 @@ layout: build/layout/pa_core.gds
 # The drawing takes its straps' widths and via counts from the current
 # table, and writes the line and return inductances of what it drew for the
 # benches beside the GDS
-build/layout/pa_core.gds: layout/pa_core.tcl layout/device.py layout/currents.tcl
+build/layout/pa_core.gds: layout/pa_core.tcl layout/device.py layout/currents.tcl netlist/pa_core.spice
 	mkdir -p build/layout
 	# a Magic run that stops part way must not leave the last layout behind
 	rm -f $@ build/layout/pa_core.wires.spice

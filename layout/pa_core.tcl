@@ -560,9 +560,20 @@ set core_h 210
 set lift 18.0
 set iin_y -13.55
 
-# each stage's rsil feed, width and length in um, as netlist/pa_core.spice
-# gives them: wide enough that its heads' contacts carry the stage's current
-set feeds {1 {20 27.3} 2 {36 50.1} 3 {72 15.17}}
+# each stage's rsil feed, width and length in um, read from
+# netlist/pa_core.spice, which sizes them wide enough that their heads'
+# contacts carry the stages' currents (layout/currents.tcl)
+set feeds [dict create]
+set channel [open [file join $root netlist pa_core.spice]]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^Xstage([123]) .* wfeed=([0-9.]+)u lfeed=([0-9.]+)u} $line -> k w l]} {
+        dict set feeds $k [list $w $l]
+    }
+}
+close $channel
+if {[lsort [dict keys $feeds]] ne {1 2 3}} {
+    error "netlist/pa_core.spice gives no rsil feed for every stage"
+}
 
 # heights of the vcc bus and the vsub line under the stages
 set bus_y 77

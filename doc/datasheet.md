@@ -63,7 +63,7 @@ There is no enable, trim or digital control.
 | RFOUT | output | into a 50 ohm load; DC blocked on chip |
 | VCC | supply | 2.3 to 2.7 V, fed through a bond wire of up to 1 nH with no closer decoupling off chip |
 | IREF | bias, current drawn out | 100 uA at 27 C drawn out of the pin, rising as absolute temperature to the power 1.5: I = 100 uA x ((T + 273.15) / 300.15)^1.5, so 77 uA at -20 C and 130 uA at 85 C |
-| VSS1, VSS2, VSS3 | ground | each stage's device ground: emitters, held base, replica, held-base generator and bias decap; a Metal5 band along the stage's top edge, 144 um long, that the die's plane meets along its length; the stage's emitter current at the rated input (up to 52 mA for VSS3) returns through it |
+| VSS1, VSS2, VSS3 | ground | each stage's device ground: emitters, held base, replica, held-base generator and bias decap; a Metal5 band along the stage's top edge, 144 um long, that the die's plane meets along its length; the stage's device current at the rated input (up to 53 mA for VSS3) returns through it |
 | VSSDEC1, VSSDEC2, VSSDEC3 | ground | each stage's decoupling ground, the vccd decap's plate, where the stage's collector coil returns; its own vias to the plane |
 | VSSB | ground | the VCC decoupling and the damper; its own vias to the plane |
 | VSUB | substrate | the substrate, which alone carries the ptaps; its own vias to the plane |
