@@ -777,7 +777,7 @@ proc ref_mirror_block {x0 y0} {
     ref_mirror_rect via1 [expr {$x0 + 0.6}] [expr {$y0 + 1.45}] [expr {$x1 - 0.6}] [expr {$y0 + 2.15}]
     ref_mirror_rect metal2 [expr {$x0 + 0.5}] [expr {$y0 + 0.3}] [expr {$x1 - 0.5}] [expr {$y0 + 2.7}]
     ref_mirror_rect via2 [expr {$x0 + 0.6}] [expr {$y0 + 0.4}] [expr {$x1 - 0.6}] [expr {$y0 + 1.1}]
-    dict set ::drawn mirror_vcc metal2 2.4
+    dict set ::drawn mirror_vcc metal2 [expr {2.7 - 0.3}]
     set base [expr {$y0 + 3.0 - [width mirror_vcc metal3]}]
     ref_mirror_rect metal3 $x0 $base $x1 [expr {$y0 + 3.0}]
     dict set ::drawn mirror_vcc metal3 [width mirror_vcc metal3]
@@ -997,10 +997,21 @@ proc wires {path} {
 load pa_core -silent
 pa_core
 
-# every row of the current table is drawn, and drawn as it says
+# Every row of the current table is drawn, on every layer it lists, at least
+# as wide or with at least as many cuts as it says. Parts drawn at a fixed
+# size (the mirror's 0.38 um tracks, its 2.4 um Metal2 strap) record that
+# size, so a table row asking for more stops the drawing.
 foreach name [dict keys $table] {
     if {![dict exists $drawn $name]} {
         error "$name is in the current table but not drawn"
+    }
+    foreach layer [entry $name layers] size [entry $name sizes] {
+        if {![dict exists $drawn $name $layer]} {
+            error "$name: no $layer drawn"
+        }
+        if {[dict get $drawn $name $layer] < $size} {
+            error "$name: $layer drawn at [dict get $drawn $name $layer], the current table asks $size"
+        }
     }
 }
 wires [file join $build pa_core.wires.spice]
