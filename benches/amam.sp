@@ -1,7 +1,9 @@
 * Shurra behavioural model at 60 GHz through 1 dB steps of available power
 *
 * A template: scripts/amam.tcl fills in the fields in at signs for one corner of
-* model/corners.spice and runs the deck in build/amam/CORNER/.
+* model/corners.spice and runs the deck in build/amam/CORNER/ (for another
+* variant, model/corners_NAME.spice and build/amam_NAME/CORNER/). The supply
+* is the corner's own, from its card, so the DC power is the corner's.
 
 .include "@CORNERS@"
 
@@ -14,7 +16,7 @@
 .param tmax={period/64}
 .param rsource=@RSOURCE@
 .param rload=@RLOAD@
-.param vdd=2.5
+.param vdd=@VDD@
 
 * EMF amplitude (V peak) for an available power of p dBm into rsource
 .func emf_peak(p) {sqrt(8*rsource*1e-3*pwr(10, p/10))}

@@ -1,10 +1,6 @@
 * Shurra compression at 60 GHz: eight available-power steps of 40 cycles from
 * a 50 ohm EMF, placed around this corner's own input P1dB
 
-.include ../netlist/match_in.spice
-.include ../netlist/match_inter.spice
-.include ../netlist/match_out.spice
-.include ../netlist/shurra.spice
 .include env.inc
 
 .param rsource=50
@@ -29,29 +25,28 @@ set schedule = "compression.schedule"
 .include place.inc
 echo "rated $&prated" >> $schedule
 
-save v(vss1) v(vss2) v(vss3) v(emf) v(gin) v(rfout) v(gout) v(supply) i(vsupply) v(xdut.b1) v(xdut.c1) v(xdut.b2) v(xdut.c2) v(xdut.b3) v(xdut.c3)
-+ v(xdut.xcore.xcore.xstage1_xcascode_mid) v(xdut.xcore.xcore.xstage2_xcascode_mid) v(xdut.xcore.xcore.xstage3_xcascode_mid)
-+ v(xdut.xcore.xcore.xstage1_xcascode_casb) v(xdut.xcore.xcore.xstage2_xcascode_casb) v(xdut.xcore.xcore.xstage3_xcascode_casb)
+.include stages.inc
+save v(emf) v(gin) v(rfout) v(gout) v(supply) i(vsupply)
+foreach s $stage_list
+  set cascode = xdut.xcore.xcore.xstage$s[0]$sep[0]xcascode$sep[0]
+  save v($device_grounds[$s]) v(xdut.b$s[0]) v(xdut.c$s[0]) v($cascode[0]mid) v($cascode[0]casb)
+end
 tran $&tmax $&tstop 0 $&tmax
 
 * HBT stress waveforms, per stage
-let vce_q1_s1 = v(xdut.xcore.xcore.xstage1_xcascode_mid) - v(vss1)
-let vcb_q1_s1 = v(xdut.xcore.xcore.xstage1_xcascode_mid) - v(xdut.b1)
-let vce_q2_s1 = v(xdut.c1) - v(xdut.xcore.xcore.xstage1_xcascode_mid)
-let vcb_q2_s1 = v(xdut.c1) - v(xdut.xcore.xcore.xstage1_xcascode_casb)
-let vce_q1_s2 = v(xdut.xcore.xcore.xstage2_xcascode_mid) - v(vss2)
-let vcb_q1_s2 = v(xdut.xcore.xcore.xstage2_xcascode_mid) - v(xdut.b2)
-let vce_q2_s2 = v(xdut.c2) - v(xdut.xcore.xcore.xstage2_xcascode_mid)
-let vcb_q2_s2 = v(xdut.c2) - v(xdut.xcore.xcore.xstage2_xcascode_casb)
-let vce_q1_s3 = v(xdut.xcore.xcore.xstage3_xcascode_mid) - v(vss3)
-let vcb_q1_s3 = v(xdut.xcore.xcore.xstage3_xcascode_mid) - v(xdut.b3)
-let vce_q2_s3 = v(xdut.c3) - v(xdut.xcore.xcore.xstage3_xcascode_mid)
-let vcb_q2_s3 = v(xdut.c3) - v(xdut.xcore.xcore.xstage3_xcascode_casb)
+set stress = ( )
+foreach s $stage_list
+  set cascode = xdut.xcore.xcore.xstage$s[0]$sep[0]xcascode$sep[0]
+  let vce_q1_s$s[0] = v($cascode[0]mid) - v($device_grounds[$s])
+  let vcb_q1_s$s[0] = v($cascode[0]mid) - v(xdut.b$s[0])
+  let vce_q2_s$s[0] = v(xdut.c$s[0]) - v($cascode[0]mid)
+  let vcb_q2_s$s[0] = v(xdut.c$s[0]) - v($cascode[0]casb)
+  set stress = ( $stress vce_q1_s$s[0] vcb_q1_s$s[0] vce_q2_s$s[0] vcb_q2_s$s[0] )
+end
 
 set filetype=binary
 let vemf = v(emf) - v(gin)
 let vout = v(rfout) - v(gout)
-write compression.raw vemf vout v(supply) i(vsupply) vce_q1_s1 vcb_q1_s1 vce_q2_s1 vcb_q2_s1
-+ vce_q1_s2 vcb_q1_s2 vce_q2_s2 vcb_q2_s2 vce_q1_s3 vcb_q1_s3 vce_q2_s3 vcb_q2_s3
+write compression.raw vemf vout v(supply) i(vsupply) $stress
 .endc
 .end

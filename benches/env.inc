@@ -6,13 +6,13 @@
 
 * Returns of the core's grounds to the plane: each ground is its own net and
 * pin, on its own vias. Each return is the drawn run from the devices to the
-* pin (build/layout/pa_core.wires.spice, from layout/pa_core.tcl) in series
+* pin (the variant's wires file: build/layout/pa_core.wires.spice from
+* layout/pa_core.tcl, or the estimates of netlist/wires_hp.spice) in series
 * with the pin's joint to the plane and 20 mohm. A device ground's pin is a
 * band along its stage's top edge that the plane meets along its length, so
 * its joint adds nothing (ldevice); the narrower pins of the decoupling
 * grounds, VSSB and VSUB join through 5 pH. make ground sweeps ldevice and
 * ldecap, the integration rules the datasheet states.
-.include ../build/layout/pa_core.wires.spice
 .param ldevice=0 ldecap=5p lreturn=5p rreturn=20m
 .param lvssb={lreturn} lvsub={lreturn}
 
@@ -82,6 +82,36 @@ Xcore b1_line c1_line bias1_line vccd1_line b2_line c2_line bias2_line vccd2_lin
 + b3_line c3_line bias3_line vccd3_line vcc_line iref
 + vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub pa_core
 .ends pa_core_wired
+
+* The high-power core with the same lines, and each half of the pair's own
+* run to the shared VSS3 and VSSDEC3 bands
+.subckt pa_core_hp_wired b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 b4 c4 bias4 vccd4 vcc iref
++ vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub
+Lb1 b1 b1_line {lline_b1}
+Lc1 c1 c1_line {lline_c1}
+Lbias1 bias1 bias1_line {lline_bias1}
+Lvccd1 vccd1 vccd1_line {lline_vccd1}
+Lb2 b2 b2_line {lline_b2}
+Lc2 c2 c2_line {lline_c2}
+Lbias2 bias2 bias2_line {lline_bias2}
+Lvccd2 vccd2 vccd2_line {lline_vccd2}
+Lb3 b3 b3_line {lline_b3}
+Lc3 c3 c3_line {lline_c3}
+Lbias3 bias3 bias3_line {lline_bias3}
+Lvccd3 vccd3 vccd3_line {lline_vccd3}
+Lb4 b4 b4_line {lline_b4}
+Lc4 c4 c4_line {lline_c4}
+Lbias4 bias4 bias4_line {lline_bias4}
+Lvccd4 vccd4 vccd4_line {lline_vccd4}
+Lvcc vcc vcc_line {lline_vcc}
+Lvss3 vss3 vss3_run {lrun_vss}
+Lvss4 vss3 vss4_run {lrun_vss}
+Lvssdec3 vssdec3 vssdec3_run {lrun_vssdec}
+Lvssdec4 vssdec3 vssdec4_run {lrun_vssdec}
+Xcore b1_line c1_line bias1_line vccd1_line b2_line c2_line bias2_line vccd2_line
++ b3_line c3_line bias3_line vccd3_line b4_line c4_line bias4_line vccd4_line vcc_line iref
++ vss1 vss2 vss3_run vss4_run vssdec1 vssdec2 vssdec3_run vssdec4_run vssb vsub pa_core_hp
+.ends pa_core_hp_wired
 
 * VCC's bond wire from the ideal supply, no closer off-chip decoupling
 .subckt supply_feed supply vcc

@@ -1,9 +1,5 @@
 * Shurra supply kick: a 40 mA step drawn from VCC at idle, to show the feed's ring decays
 
-.include ../netlist/match_in.spice
-.include ../netlist/match_inter.spice
-.include ../netlist/match_out.spice
-.include ../netlist/shurra.spice
 .include env.inc
 
 Xdut rfin rfout vcc iref gin vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub shurra

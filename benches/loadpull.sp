@@ -10,9 +10,6 @@
 * output network's loss comes on top. For each load in the foreach below the
 * deck writes loadpull_raw_<load> and its step schedule loadpull_schedule_<load>.
 
-* for cwire, the port-to-coil wire of the top level
-.include ../netlist/shurra.spice
-
 .param rsource=10
 .param rload=38
 .include steps.inc

@@ -1,9 +1,5 @@
 * Shurra S-parameters, 50 ohm ports at the pads
 
-.include ../netlist/match_in.spice
-.include ../netlist/match_inter.spice
-.include ../netlist/match_out.spice
-.include ../netlist/shurra.spice
 .include env.inc
 
 Xdut rfin rfout vcc iref gin vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub shurra

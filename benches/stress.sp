@@ -1,9 +1,5 @@
 * Shurra HBT stress at the rated maximum input, 60 GHz from a 50 ohm EMF
 
-.include ../netlist/match_in.spice
-.include ../netlist/match_inter.spice
-.include ../netlist/match_out.spice
-.include ../netlist/shurra.spice
 .include env.inc
 
 .param rsource=50
@@ -68,10 +64,12 @@ Cload m2 b {xl < -1e-3 ? 1/(omega*(-xl)) : 1u}
 .control
 set num_threads=1
 set numdgt=10
+.include stages.inc
 
-* The core is simulated as extracted, where parallel HBTs are merged and lose
-* their names, so currents come from the coils around it. Per stage, from
-* cells/*.sch, every emitter but Q2's and QMa's on the stage's device ground:
+* The drawn core is simulated as extracted, where parallel HBTs are merged
+* and lose their names, so currents come from the coils around it. Per
+* stage, from cells/*.sch, every emitter but Q2's and QMa's on the stage's
+* device ground:
 *   Q1 (q1a to q1h, Nx = 2, 16 emitters): collector mid, bases ba to bh
 *   Q2 (q2a and q2b, Nx = 8, 16 emitters): collector c<stage>, base casb, emitter mid
 *   QR (qra and qrb, Nx = 1): collector ib<stage>, bases bra and brb
@@ -81,23 +79,23 @@ set numdgt=10
 * read across Rdamp (cas to casb). QR carries its mirror output less Q1's base
 * current (the base coil's), and each multiplier at most its mirror output; the
 * mirror's outputs share the supply current left after the collector coils in
-* proportion to their fingers in cells/ref_mirror.sch (ob 69, 99, 221 and oc
-* 16, 20, 32 of 465). Q1's end devices, a and h, stand for the row.
+* proportion to their fingers (stages.inc). Q1's end devices, a and h, stand
+* for the row.
 set hbts = ( )
 set q1s = ( )
 set biased = ( )
-foreach s 1 2 3
-  set stage = xdut.xcore.xcore.xstage$s[0]
-  save v(xdut.c$s) v(xdut.xcore.xcore.ib$s) v(xdut.xcore.xcore.ic$s) v(vss$s)
-  save v($stage[0]_xcascode_mid) v($stage[0]_xcascode_ba) v($stage[0]_xcascode_bh)
-  save v($stage[0]_xcascode_casb) v($stage[0]_cas) v($stage[0]_xbias_bra)
-  save v($stage[0]_xcasbias_mm) v($stage[0]_xcasbias_mba) v($stage[0]_xcasbias_mbb)
+foreach s $stage_list
+  set stage = xdut.xcore.xcore.xstage$s[0]$sep[0]
+  set cascode = $stage[0]xcascode$sep[0]
+  save v(xdut.c$s[0]) v(xdut.xcore.xcore.ib$s[0]) v(xdut.xcore.xcore.ic$s[0]) v($device_grounds[$s])
+  save v($cascode[0]mid) v($cascode[0]ba) v($cascode[0]bh)
+  save v($cascode[0]casb) v($stage[0]cas) v($stage[0]xbias$sep[0]bra)
+  save v($stage[0]xcasbias$sep[0]mm) v($stage[0]xcasbias$sep[0]mba) v($stage[0]xcasbias$sep[0]mbb)
+  save l.xdut.$collector_coils[$s].lcoil#branch l.xdut.$base_coils[$s].lcoil#branch
   set hbts = ( $hbts s$s[0]_q1a s$s[0]_q1h s$s[0]_q2 s$s[0]_qr s$s[0]_qma s$s[0]_qmb )
   set q1s = ( $q1s s$s[0]_q1a s$s[0]_q1h )
   set biased = ( $biased s$s[0]_qma s$s[0]_qmb )
 end
-save l.xdut.xinter1.xcollector.lcoil#branch l.xdut.xinter2.xcollector.lcoil#branch l.xdut.xout.xchoke.lcoil#branch
-save l.xdut.xin.xstub2.lcoil#branch l.xdut.xinter1.xbase.lcoil#branch l.xdut.xinter2.xbase.lcoil#branch
 save v(supply) i(vsupply) v(rtwin)
 
 tran 0.26p $&tstop 0 0.26p
@@ -107,65 +105,52 @@ let i_supply = -i(vsupply)
 meas tran i_supply_a avg i_supply from=$&tavg to=$&tstop
 let i_mirror = i_supply_a*1000
 let rdamp = v(rtwin)[0]/1m
+let n_ok = length(i_supply_a)
 
-* per stage: Q2's collector coil, Q2's base current across Rdamp, Q1's base coil
-let ic2 = -l.xdut.xinter1.xcollector.lcoil#branch*1000
-let ib1 = l.xdut.xin.xstub2.lcoil#branch*1000
-meas tran ic_coil_s1 avg ic2 from=$&tavg to=$&tstop
-meas tran ib_q1_s1 avg ib1 from=$&tavg to=$&tstop
-let ic2 = -l.xdut.xinter2.xcollector.lcoil#branch*1000
-let ib1 = l.xdut.xinter1.xbase.lcoil#branch*1000
-meas tran ic_coil_s2 avg ic2 from=$&tavg to=$&tstop
-meas tran ib_q1_s2 avg ib1 from=$&tavg to=$&tstop
-let ic2 = -l.xdut.xout.xchoke.lcoil#branch*1000
-let ib1 = l.xdut.xinter2.xbase.lcoil#branch*1000
-meas tran ic_coil_s3 avg ic2 from=$&tavg to=$&tstop
-meas tran ib_q1_s3 avg ib1 from=$&tavg to=$&tstop
-let n_ok = length(i_supply_a) + length(ic_coil_s1) + length(ic_coil_s2) + length(ic_coil_s3)
-let n_ok = n_ok + length(ib_q1_s1) + length(ib_q1_s2) + length(ib_q1_s3)
-let i_mirror = i_mirror - ic_coil_s1 - ic_coil_s2 - ic_coil_s3
+* per stage: Q2's collector coil and Q1's base coil
+foreach s $stage_list
+  let ic2 = -l.xdut.$collector_coils[$s].lcoil#branch*1000
+  let ib1 = l.xdut.$base_coils[$s].lcoil#branch*1000
+  meas tran ic_coil_s$s[0] avg ic2 from=$&tavg to=$&tstop
+  meas tran ib_q1_s$s[0] avg ib1 from=$&tavg to=$&tstop
+  let n_ok = n_ok + length(ic_coil_s$s[0]) + length(ib_q1_s$s[0])
+  let i_mirror = i_mirror - ic_coil_s$s[0]
+end
 
 * waveforms: vcb_<hbt> and vce_<hbt> (V); ic_<hbt>_ma, the mean collector
 * current per emitter over the window (mA)
-foreach s 1 2 3
-  let nb = 69
-  let nc = 16
-  if $s = 2
-    let nb = 99
-    let nc = 20
-  end
-  if $s = 3
-    let nb = 221
-    let nc = 32
-  end
-  set stage = xdut.xcore.xcore.xstage$s[0]
-  let vss = v(vss$s)
-  let mid = v($stage[0]_xcascode_mid)
-  let casb = v($stage[0]_xcascode_casb)
-  let mm = v($stage[0]_xcasbias_mm)
-  let ib2 = (v($stage[0]_cas) - casb)/rdamp*1000
+foreach s $stage_list
+  let nb = $replica_fingers[$s]
+  let nc = $multiplier_fingers[$s]
+  set stage = xdut.xcore.xcore.xstage$s[0]$sep[0]
+  set cascode = $stage[0]xcascode$sep[0]
+  let vss = v($device_grounds[$s])
+  let mid = v($cascode[0]mid)
+  let casb = v($cascode[0]casb)
+  let mm = v($stage[0]xcasbias$sep[0]mm)
+  let ib2 = (v($stage[0]cas) - casb)/rdamp*1000
   meas tran ib_q2_s$s[0] avg ib2 from=$&tavg to=$&tstop
   let n_ok = n_ok + length(ib_q2_s$s[0])
 
-  let vcb_s$s[0]_q1a = mid - v($stage[0]_xcascode_ba)
-  let vcb_s$s[0]_q1h = mid - v($stage[0]_xcascode_bh)
-  let vcb_s$s[0]_q2 = v(xdut.c$s) - casb
-  let vcb_s$s[0]_qr = v(xdut.xcore.xcore.ib$s) - v($stage[0]_xbias_bra)
-  let vcb_s$s[0]_qma = v(xdut.xcore.xcore.ic$s) - v($stage[0]_xcasbias_mba)
-  let vcb_s$s[0]_qmb = mm - v($stage[0]_xcasbias_mbb)
+  let vcb_s$s[0]_q1a = mid - v($cascode[0]ba)
+  let vcb_s$s[0]_q1h = mid - v($cascode[0]bh)
+  let vcb_s$s[0]_q2 = v(xdut.c$s[0]) - casb
+  let vcb_s$s[0]_qr = v(xdut.xcore.xcore.ib$s[0]) - v($stage[0]xbias$sep[0]bra)
+  let vcb_s$s[0]_qma = v(xdut.xcore.xcore.ic$s[0]) - v($stage[0]xcasbias$sep[0]mba)
+  let vcb_s$s[0]_qmb = mm - v($stage[0]xcasbias$sep[0]mbb)
   let vce_s$s[0]_q1a = mid - vss
   let vce_s$s[0]_q1h = mid - vss
-  let vce_s$s[0]_q2 = v(xdut.c$s) - mid
-  let vce_s$s[0]_qr = v(xdut.xcore.xcore.ib$s) - vss
-  let vce_s$s[0]_qma = v(xdut.xcore.xcore.ic$s) - mm
+  let vce_s$s[0]_q2 = v(xdut.c$s[0]) - mid
+  let vce_s$s[0]_qr = v(xdut.xcore.xcore.ib$s[0]) - vss
+  let vce_s$s[0]_qma = v(xdut.xcore.xcore.ic$s[0]) - mm
   let vce_s$s[0]_qmb = mm - vss
 
   let ic_s$s[0]_q2_ma = ic_coil_s$s[0]/16
   let ic_s$s[0]_q1a_ma = (ic_coil_s$s[0] + ib_q2_s$s[0])/16
   let ic_s$s[0]_q1h_ma = ic_s$s[0]_q1a_ma
-  let ic_s$s[0]_qr_ma = (i_mirror*nb/465 - ib_q1_s$s[0])/2
-  let ic_s$s[0]_qma_ma = i_mirror*nc/465
-  let ic_s$s[0]_qmb_ma = i_mirror*nc/465
+  let ic_s$s[0]_qr_ma = (i_mirror*nb/$mirror_fingers - ib_q1_s$s[0])/2
+  let ic_s$s[0]_qma_ma = i_mirror*nc/$mirror_fingers
+  let ic_s$s[0]_qmb_ma = i_mirror*nc/$mirror_fingers
 end
 
 * Each measure that succeeds adds one to n_ok; one that fails leaves no
@@ -221,7 +206,7 @@ let n_ok = n_ok + length(pdc_mw)
 * the transient must reach the end of the hold, or the windows above were cut;
 * of HBTs with equal figures, the line below names the first
 let t_end = time[length(time)-1]
-let n_expected = 7 + 3 + 2*$#hbts + $#biased + 1
+let n_expected = 1 + 3*$#stage_list + 2*$#hbts + $#biased + 1
 if n_ok = n_expected and t_end > tstop - period/100
   foreach d $hbts
     print ic_$d[0]_ma
@@ -238,7 +223,9 @@ if n_ok = n_expected and t_end > tstop - period/100
   let i_supply_ma = i_supply_a*1000
   let i_mirror_ma = i_mirror
   print i_supply_ma i_mirror_ma
-  print ic_coil_s1 ic_coil_s2 ic_coil_s3 ib_q2_s1 ib_q2_s2 ib_q2_s3 ib_q1_s1 ib_q1_s2 ib_q1_s3
+  foreach s $stage_list
+    print ic_coil_s$s[0] ib_q2_s$s[0] ib_q1_s$s[0]
+  end
   echo "highest Vcb: $vcb_top_at; highest current per emitter: $ie_top_at; highest Q1 Vce: $vce_top_at; highest resistively biased Vce: $vbias_top_at"
 else
   echo "error: $&n_ok of $&n_expected measures made, transient ended at $&t_end s; no worst figures"

@@ -1,7 +1,9 @@
 * Shurra behavioural model driven by two equal tones 100 MHz apart around 60 GHz
 *
 * A template: scripts/twotone.tcl fills in the fields in at signs for one
-* corner of model/corners.spice and runs the deck in build/twotone/CORNER/.
+* corner of model/corners.spice and runs the deck in build/twotone/CORNER/
+* (for another variant, model/corners_NAME.spice and build/twotone_NAME/).
+* No figure reads the supply, so it stays at 2.5 V.
 
 .include "@CORNERS@"
 

@@ -538,3 +538,85 @@ The redraw of the core for its currents and inductance (D8 and D9) follows
 the plan as it stands (Ground and wiring; Layout) and changed no block, pin
 or budget of it, so it was not given to a fresh reviewer. What it found on
 the way is in doc/design_notes.md (Drawing for current and inductance).
+
+Review of the high-power variant
+--------------------------------
+
+Before the variant was designed, the specification and the plan's
+High-power variant section were given to one reviewer who had no part in
+them and read no project file. The reviewer worked small ngspice runs of
+npn13G2 in the kit (h21 at 60 GHz against current at three temperatures and
+both process ends), a Python sum of the combiner's losses with Q = 12 coils
+and a deck of the VCC feed alone; the pair itself was not simulated. The
+figures in the fix column come from the variant's schematic runs of
+2026-12-23 (doc/design_notes.md, The high-power variant).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - +16 dBm needs 5.5 to 8 dB more drive than the base variant's stage 3
+       takes, which a class-A stage 2 could give only at 56 mA or more.
+     - serious
+     - Not seen: stage 2 at 16 mA drives the pair to +16.4 dBm on the
+       first cut and +15.75 dBm on the searched networks at typical, since
+       the pair's gain in compression is higher than the estimate took.
+     - psat_hp (stretch)
+   * - H2
+     - At the idle the budget leaves, S21 at 60 GHz at slow_hot would be 15
+       to 19.6 dB, under the 20 dB floor.
+     - serious
+     - The first cut gave 19.4 dB; the network search at all five corners
+       brought it to 21.8 dB with the pair at 8 mA a half.
+     - s21_60g_floor at slow_hot
+   * - H3
+     - A swing-limited pair moves psat by 2.3 to 3 dB from 2.3 to 2.7 V.
+     - serious
+     - Recorded by ``make supply VARIANT=hp``; the goal of 2 dB is not a
+       row.
+     - the supply record
+   * - H4
+     - At 2.7 V the pair carries 2.9 to 5.2 mA an emitter at the rated
+       input; a resistive base feed cannot hold fast_cold without starving
+       slow_hot, because beta spreads from 138 to 1244.
+     - serious
+     - Seen: 3.82 mA an emitter at fast_cold. Three attempts (less drive,
+       two base-feed rppds) failed; the row stays unmet and listed.
+     - hbt_current, rugged_current; signoff/pending
+   * - H5
+     - K and mu cannot see the pair's odd mode, and a current combiner
+       does not damp it.
+     - serious
+     - An rppd of about 50 ohm across each pair of ports (splitter and
+       combiner) and an odd-mode kick bench; the kick decays to a few
+       millionths in 2.5 ns at fast_cold, with or without the rppds.
+     - odd_mode at every corner
+   * - H6
+     - The Wilkinson path loses 1.3 dB; 15 % PAE would need 80 % of ideal
+       class B.
+     - moderate
+     - The combiner is a low-pass pair of arms with the rppd across the
+       collectors; PAE is 12.8 % at typical, under the 15 % goal.
+     - pae_hp (stretch)
+   * - H7
+     - Under class AB the vccd nodes droop 60 mV at the end of each
+       40-cycle step, reading the top step low.
+     - moderate
+     - Not addressed: the compression bench is unchanged and psat is read
+       from its steps.
+     - none
+   * - H8
+     - The eight-phase 3:1 sweep at two corners costs 16 runs, half of
+       CI's time.
+     - minor
+     - The ruggedness rows run in the sign-off on the stress bench's
+       eight phases at the two fast corners, side by side with the other
+       runs.
+     - CI time
+

@@ -1,5 +1,5 @@
-// Shurra behavioural model: 60 GHz power amplifier, RFIN to RFOUT, with the
-// small-signal supply current drawn from VCC
+// Shurra behavioural model: 60 GHz power amplifier, RFIN to RFOUT, with a
+// supply current drawn from VCC that follows the drive
 //
 // The band shape is two equal resonators around one memoryless compression.
 // Both resonators are written in the states of a parallel tank, normalised
@@ -12,6 +12,20 @@
 // what ripple a signal away from fcarrier leaves.
 // The compression is analytic in the envelope's square, so two tones give
 // third-order products that rise 3 dB per dB at low drive.
+//
+// With r2 the envelope's square against asat^2, the envelope's gain is
+//     (1 + expansion r2^2 / (1 + r2^2)) (1 + knee r2 + r2^2)^(-1/4)
+// The second factor compresses; the first lifts the gain as the envelope
+// nears saturation, as a class-AB output's gain rises with drive, and
+// reaches 1 + expansion at full drive. asat is the saturated envelope over
+// 1 + expansion, so the output still saturates at psat_dbm, and with
+// expansion = 0 the law is the compression alone. The phase turns with the
+// compression factor alone.
+//
+// The supply current is idc + idrive (1 + drive_shape) r2 / (1 + drive_shape r2):
+// idc without drive, idc + idrive where the envelope reaches asat, growing
+// as the drive's power for drive_shape = 0 and levelling off sooner the
+// larger drive_shape is.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -39,11 +53,17 @@ module shurra(rfin, rfout, vcc, ref);
     (* type="instance" *) parameter real knee = 0.5 from [0:20];
     (* type="instance" *) parameter real ampm_deg = 0 from [-180:180];
 
-    // supply current without drive
+    // gain lift at full drive (0 for none)
+    (* type="instance" *) parameter real expansion = 0 from [0:20];
+
+    // supply current without drive, its growth with drive and the shape of
+    // that growth
     (* type="instance" *) parameter real idc = 45e-3 from [0:inf);
+    (* type="instance" *) parameter real idrive = 0 from (-inf:inf);
+    (* type="instance" *) parameter real drive_shape = 0 from [0:inf);
 
     real w0, q, gain, asat, ampm;
-    real vin, drive, quadrature, r2, compression, phase, compressed;
+    real vin, drive, quadrature, r2, compression, lift, phase, compressed;
 
     analog begin
         w0 = 2 * `M_PI * fc;
@@ -52,7 +72,7 @@ module shurra(rfin, rfout, vcc, ref);
         q = sqrt(sqrt(2) - 1) * fc / bw;
 
         gain = pow(10, gain_db / 20);
-        asat = sqrt(2 * rout * pow(10, psat_dbm / 10) * 1e-3);
+        asat = sqrt(2 * rout * pow(10, psat_dbm / 10) * 1e-3) / (1 + expansion);
         ampm = ampm_deg * `M_PI / 180;
 
         // 50 ohm input
@@ -64,12 +84,13 @@ module shurra(rfin, rfout, vcc, ref);
         I(x1) <+ ddt(V(x1)) / w0 + (V(x1) - drive) / q + V(y1);
         I(y1) <+ ddt(V(y1)) / w0 - V(x1);
 
-        // envelope compression, phase turning with the compression
+        // envelope compression and lift, phase turning with the compression
         quadrature = V(y1) * fcarrier / fc;
         r2 = (V(x1) * V(x1) + quadrature * quadrature) / (asat * asat);
         compression = pow(1 + knee * r2 + r2 * r2, -0.25);
+        lift = 1 + expansion * r2 * r2 / (1 + r2 * r2);
         phase = ampm * (1 - compression);
-        compressed = compression * (V(x1) * cos(phase) - quadrature * sin(phase));
+        compressed = lift * compression * (V(x1) * cos(phase) - quadrature * sin(phase));
 
         // second resonator, then the output's Thevenin source: 2 x2 behind
         // rout gives x2 across a matched load
@@ -77,6 +98,6 @@ module shurra(rfin, rfout, vcc, ref);
         I(y2) <+ ddt(V(y2)) / w0 - V(x2);
         I(rfout, ref) <+ (V(rfout, ref) - 2 * V(x2)) / rout;
 
-        I(vcc, ref) <+ idc;
+        I(vcc, ref) <+ idc + idrive * (1 + drive_shape) * r2 / (1 + drive_shape * r2);
     end
 endmodule

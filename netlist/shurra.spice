@@ -9,6 +9,10 @@
 
 * Wire from each RF port at the core's edge to its coil: 20 um of TopMetal2,
 * about 0.1 fF/um. The core's own wiring comes from its extraction.
+.include match_in.spice
+.include match_inter.spice
+.include match_out.spice
+
 .param cwire={20*0.1f}
 
 .subckt shurra rfin rfout vcc iref gin vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub

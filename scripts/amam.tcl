@@ -1,6 +1,10 @@
 #!/usr/bin/env tclsh
-# AM-AM and AM-PM of the behavioural model at every corner (make amam)
-# usage: tclsh scripts/amam.tcl [CORNER ...]
+# AM-AM, AM-PM and DC power of the behavioural model at every corner (make amam)
+# usage: tclsh scripts/amam.tcl [-variant NAME] [CORNER ...]
+#
+# The base variant's library is model/corners.spice and its records go to
+# build/amam; another variant's are model/corners_NAME.spice and
+# build/amam_NAME.
 
 source [file join [file dirname [file normalize [info script]]] model_bench.tcl]
 
@@ -26,7 +30,12 @@ namespace eval amam {
     variable settleDb 0.01
     variable settleDeg 0.1
 
-    variable instanceKeys {rin rout gain_db fc bw psat_dbm knee ampm_deg idc}
+    variable instanceKeys {rin rout gain_db fc bw psat_dbm knee ampm_deg expansion
+        idc idrive drive_shape}
+
+    # the variant whose library is read, and the command that runs it
+    variable variant base
+    variable command "make amam"
 }
 
 proc amam::fail {message} {
@@ -37,7 +46,8 @@ proc amam::fail {message} {
 # Corners
 # ---------------------------------------------------------------------------
 
-# Instance parameters of every shurra_CORNER subcircuit, in file order
+# Instance parameters of every shurra_CORNER subcircuit, in file order, and
+# its supply (vdd, V) from the "* CORNER, supply V V" line before it
 proc amam::readCorners {path} {
     variable instanceKeys
     set text [deck::readFile $path]
@@ -45,11 +55,23 @@ proc amam::readCorners {path} {
 
     set corners [dict create]
     set corner {}
+    set supplies [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
+        if {[regexp {^\*\s*(\w+), supply (\S+) V$} $line -> name vdd]} {
+            if {![string is double -strict $vdd] || !($vdd > 0)} {
+                fail "$path: corner $name has a supply of \"$vdd\" V"
+            }
+            dict set supplies $name $vdd
+            continue
+        }
         if {[regexp {^\.subckt\s+shurra_(\w+)\s+rfin\s+rfout\s+vcc\s+ref$} $line -> name]} {
             set corner $name
             set parameters {}
+            if {![dict exists $supplies $name]} {
+                fail "$path: corner $name gives no supply (a \"* $name, supply V V\" line before it)"
+            }
+            dict set parameters vdd [dict get $supplies $name]
             continue
         }
         if {$corner eq {}} {
@@ -90,19 +112,30 @@ proc amam::readCorners {path} {
 }
 
 # Available input power (dBm) at 1 dB of gain compression, from the model's
-# closed form. The gain falls as the square of the envelope compression.
+# closed form. The gain is the square of the envelope's gain, which the lift
+# may hold above 1 for a while, so the first crossing is found by stepping
+# up in 0.5 dB steps, then bisected.
 proc amam::closedFormInputPoint {parameters} {
     variable rsource
     variable rload
     set target [expr {10.0 ** -0.05}]
     set low -100.0
-    set high 40.0
-    foreach end [list $low $high] {
-        lappend compressions [lindex [model::response $parameters \
-            [expr {1e-3 * 10.0 ** ($end / 10.0)}] $rsource $rload] 2]
+    set high $low
+    set found 0
+    if {[lindex [model::response $parameters [expr {1e-3 * 10.0 ** ($low / 10.0)}] \
+            $rsource $rload] 2] > $target} {
+        while {$high < 40.0} {
+            set high [expr {$high + 0.5}]
+            if {[lindex [model::response $parameters [expr {1e-3 * 10.0 ** ($high / 10.0)}] \
+                    $rsource $rload] 2] < $target} {
+                set found 1
+                break
+            }
+            set low $high
+        }
     }
-    if {!([lindex $compressions 0] > $target && [lindex $compressions 1] < $target)} {
-        fail "the closed form does not compress by 1 dB between $low and $high dBm"
+    if {!$found} {
+        fail "the closed form does not compress by 1 dB between -100 and 40 dBm"
     }
     while {$high - $low > 1e-6} {
         set middle [expr {($low + $high) / 2.0}]
@@ -200,7 +233,7 @@ proc amam::writeSchedule {path levels} {
     deck::writeFile $path [join $lines \n]\n
 }
 
-proc amam::writeDeck {folder corner levels} {
+proc amam::writeDeck {folder corner levels {vdd 2.5}} {
     variable root
     variable corners
     variable cycles
@@ -208,6 +241,7 @@ proc amam::writeDeck {folder corner levels} {
     variable rload
     deck::writeFile [file join $folder amam.sp] [fillTemplate [file join $root benches amam.sp] [list \
         @CORNERS@ $corners \
+        @VDD@ $vdd \
         @CYCLES@ $cycles \
         @STEPS@ [llength $levels] \
         @RSOURCE@ $rsource \
@@ -264,27 +298,35 @@ proc amam::measure {schedulePath rawPath} {
         drift_db $driftDb drift_deg $driftDeg]
 }
 
-# Rows of pin_dbm pout_dbm gain_db phase_deg, lowest input first, with the
-# phase taken from the lowest step
+# Rows of pin_dbm pout_dbm gain_db phase_deg pdc_mw pae_pct, lowest input
+# first, with the phase taken from the lowest step; pdc is the supply's DC
+# power and PAE is (pout - pin) / pdc
 proc amam::curve {steps} {
     set steps [lsort -command compression::comparePower $steps]
     set reference [dict get [lindex $steps 0] phase]
     return [lmap step $steps {
         set pin [dict get $step pin]
         set pout [dict get $step pout]
+        set pdc [dict get $step pdc]
+        if {!($pdc > 0)} {
+            fail "step [dict get $step step] draws $pdc W from the supply"
+        }
         list [compression::dbm $pin "input power of step [dict get $step step]"] \
             [compression::dbm $pout "output power of step [dict get $step step]"] \
             [expr {10.0 * log10($pout / $pin)}] \
-            [expr {[compression::wrap [expr {[dict get $step phase] - $reference}]] * 180.0 / acos(-1)}]
+            [expr {[compression::wrap [expr {[dict get $step phase] - $reference}]] * 180.0 / acos(-1)}] \
+            [expr {$pdc * 1e3}] [expr {100.0 * ($pout - $pin) / $pdc}]
     }]
 }
 
 # Headline figures of a curve: small-signal gain from the lowest step, 1 dB
-# point, and output, compression and AM-PM at the step scheduled at the
-# rated input
+# point, output, compression and AM-PM at the step scheduled at the rated
+# input, the largest rise of the gain from a step to a higher one (the
+# lift's), DC power at the lowest step and the rated one, and PAE at the
+# rated step and at its best
 proc amam::figures {steps} {
     variable rated
-    compression::checkFields $steps {step scheduled pin pout phase} "a curve"
+    compression::checkFields $steps {step scheduled pin pout phase pdc} "a curve"
     set steps [lsort -command compression::comparePower $steps]
     set rows [curve $steps]
     set pins [lmap row $rows {lindex $row 0}]
@@ -312,7 +354,7 @@ proc amam::figures {steps} {
     if {$ratedRow eq {}} {
         fail "no step is scheduled at the rated $rated dBm"
     }
-    lassign $ratedRow -> ratedPout ratedGain ratedPhase
+    lassign $ratedRow -> ratedPout ratedGain ratedPhase ratedPdc ratedPae
     set gainDb [expr {10.0 * log10($smallSignalGain)}]
 
     return [dict create \
@@ -322,7 +364,12 @@ proc amam::figures {steps} {
         pout_rated_dbm $ratedPout \
         compression_rated_db [expr {$gainDb - $ratedGain}] \
         ampm_p1db_deg [model::interpolate $pins $phases $inputPointDbm] \
-        ampm_rated_deg $ratedPhase]
+        ampm_rated_deg $ratedPhase \
+        gain_rise_db [model::gainRise $steps] \
+        pdc_small_mw [lindex $rows 0 4] \
+        pdc_rated_mw $ratedPdc \
+        pae_rated_pct $ratedPae \
+        pae_peak_pct [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 5}]]]
 }
 
 # ---------------------------------------------------------------------------
@@ -343,26 +390,29 @@ proc amam::runCorner {folder corner parameters} {
     set inputPoint [closedFormInputPoint $parameters]
     set levels [levels $inputPoint]
     writeSchedule [file join $folder amam.schedule] $levels
-    writeDeck $folder $corner $levels
+    writeDeck $folder $corner $levels [dict get $parameters vdd]
     deck::run $folder amam.sp
     set measured [measure [file join $folder amam.schedule] [file join $folder amam.raw]]
     return [dict merge $measured [dict create \
-        closed_ip1db_dbm $inputPoint \
+        closed_ip1db_dbm $inputPoint vdd [dict get $parameters vdd] \
         figures [figures [dict get $measured steps]]]]
 }
 
 proc amam::writeRecord {path corner result} {
     variable cycles
     variable window
+    variable corners
+    variable command
     set lines [list \
-        "# Shurra behavioural model, $corner (model/corners.spice), 60 GHz, make amam" \
+        "# Shurra behavioural model, $corner (model/[file tail $corners]), 60 GHz, $command" \
+        "# supply [dict get $result vdd] V, the corner's own, for the DC power" \
         [format "# closed-form input P1dB %.3f dBm sets the lowest step" [dict get $result closed_ip1db_dbm]] \
         [format "# %d cycles a step, DFT over the last %d; last half of the window within %.4f dB and %.4f degrees" \
             $cycles $window [dict get $result drift_db] [dict get $result drift_deg]]]
     dict for {name value} [dict get $result figures] {
         lappend lines "# $name = [fixed $value 3]"
     }
-    lappend lines "# pin_dbm pout_dbm gain_db phase_deg"
+    lappend lines "# pin_dbm pout_dbm gain_db phase_deg pdc_mw pae_pct"
     foreach row [curve [dict get $result steps]] {
         lappend lines [join [lmap value $row {fixed $value 3}]]
     }
@@ -391,13 +441,53 @@ proc amam::table {title names rows} {
     return [join $lines \n]
 }
 
+# Take the leading -variant NAME from a sweep's arguments: the library
+# model/corners_NAME.spice, the folder build/SWEEP_NAME and the command in
+# the records (base: model/corners.spice, build/SWEEP, make SWEEP); returns
+# the arguments left, the corners
+proc amam::chooseVariant {sweep arguments} {
+    variable root
+    variable corners
+    variable variant
+    variable command
+    set chosen base
+    if {[lindex $arguments 0] eq "-variant"} {
+        if {[llength $arguments] < 2} {
+            fail "-variant needs a name"
+        }
+        set chosen [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {![regexp {^[a-z][a-z0-9]*$} $chosen]} {
+        fail "variant \"$chosen\" is not a name of small letters and digits"
+    }
+    foreach argument $arguments {
+        if {[string index $argument 0] eq "-"} {
+            fail "unknown option $argument (usage: tclsh scripts/$sweep.tcl \[-variant NAME\] \[CORNER ...\])"
+        }
+    }
+    set variant $chosen
+    if {$chosen eq "base"} {
+        set corners [file join $root model corners.spice]
+        set ::${sweep}::output [file join $root build $sweep]
+        set command "make $sweep"
+    } else {
+        set corners [file join $root model corners_$chosen.spice]
+        set ::${sweep}::output [file join $root build ${sweep}_$chosen]
+        set command "tclsh scripts/$sweep.tcl -variant $chosen"
+    }
+    return $arguments
+}
+
 # Run a sweep (the namespace whose runCorner and writeRecord do the work and
 # whose output names the folder) at the chosen corners, every corner of the
 # library by default, and print the table of figures; returns the number of
 # corners that failed
 proc amam::sweepCorners {sweep names title arguments} {
     variable corners
+    set arguments [chooseVariant $sweep $arguments]
     set library [readCorners $corners]
+    set title "$title, model/[file tail $corners]"
     set chosen [expr {[llength $arguments] ? $arguments : [dict keys $library]}]
     foreach corner $chosen {
         if {![dict exists $library $corner]} {
@@ -432,7 +522,8 @@ proc amam::sweepCorners {sweep names title arguments} {
 proc amam::main {arguments} {
     variable rated
     return [sweepCorners amam \
-        {gain_db ip1db_dbm op1db_dbm pout_rated_dbm compression_rated_db ampm_p1db_deg ampm_rated_deg} \
+        {gain_db ip1db_dbm op1db_dbm pout_rated_dbm compression_rated_db ampm_p1db_deg ampm_rated_deg
+            gain_rise_db pdc_small_mw pdc_rated_mw pae_rated_pct pae_peak_pct} \
         "Shurra behavioural model, AM-AM and AM-PM at 60 GHz, rated input $rated dBm" $arguments]
 }
 

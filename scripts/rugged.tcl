@@ -38,6 +38,7 @@ proc rugged::worst {figures kind} {
 }
 
 proc rugged::table {paths} {
+    stress::resetStages
     set rows {}
     foreach path $paths {
         lassign [load $path] corner gamma phase

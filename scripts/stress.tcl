@@ -2,13 +2,51 @@
 # Per-HBT stress table from the stress bench's run logs, one line per corner
 # usage: tclsh scripts/stress.tcl MIN_HOLD_NS CORNER RUN.LOG [CORNER RUN.LOG ...]
 
+# The HBTs of every stage: the base variant has three, the high-power
+# variant four (the output pair's halves are stages 3 and 4). The stage
+# count is read from the logs, and every log must hold the same.
 namespace eval stress {
+    variable stages 0
     variable hbts {}
-    foreach stage {1 2 3} {
+}
+
+proc stress::setStages {count} {
+    variable stages
+    variable hbts
+    if {$stages == $count} {
+        return
+    }
+    if {$stages != 0} {
+        fail "one log holds $stages stages, another $count"
+    }
+    set stages $count
+    set hbts {}
+    for {set stage 1} {$stage <= $count} {incr stage} {
         foreach device {q1a q1h q2 qr qma qmb} {
             lappend hbts s${stage}_$device
         }
     }
+}
+
+# a new table: its logs set the count again
+proc stress::resetStages {} {
+    variable stages
+    variable hbts
+    set stages 0
+    set hbts {}
+}
+
+# stages of one log, from the collector coil currents the deck prints for
+# each: s1 upwards with no gap
+proc stress::stagesIn {text} {
+    set count 0
+    while {[regexp -line "^ic_coil_s[expr {$count + 1}]\\s*=" $text]} {
+        incr count
+    }
+    if {$count < 3} {
+        fail "the log prints the currents of $count stages, not 3 or more"
+    }
+    return $count
 }
 
 proc stress::fail {message} {
@@ -46,6 +84,7 @@ proc stress::figures {corner path} {
         fail "$corner: the deck printed \"$message\""
     }
 
+    setStages [stagesIn $text]
     set figures [dict create]
     foreach name [wanted] {
         set lines [regexp -all -inline -line "^$name\\s*=.*" $text]
@@ -65,12 +104,7 @@ proc stress::figures {corner path} {
 
 proc stress::table {minimum runs} {
     variable hbts
-    set columns corner
-    foreach hbt $hbts {
-        lappend columns ${hbt}_vce_v ${hbt}_vcb_v ${hbt}_ma
-    }
-    lappend columns pdc_mw
-
+    resetStages
     set rows {}
     set holds {}
     foreach {corner path} $runs {
@@ -92,6 +126,11 @@ proc stress::table {minimum runs} {
     if {[llength [lsort -unique $holds]] != 1} {
         fail "the corners ran different holds: [join $holds {, }] ns"
     }
+    set columns corner
+    foreach hbt $hbts {
+        lappend columns ${hbt}_vce_v ${hbt}_vcb_v ${hbt}_ma
+    }
+    lappend columns pdc_mw
 
     set lines [list "# rated input held [lindex $holds 0] ns (peaks in V, mean current per emitter in mA, DC power in mW)" [join $columns]]
     foreach row $rows {
@@ -117,6 +156,7 @@ proc stress::pathNames {} {
 # The record that the drawing's current table is held to: one line per
 # corner, each path's mean current at the rated input (mA)
 proc stress::currents {minimum runs} {
+    resetStages
     set columns {corner isup imir ic1 ic2 ic3 ib2_1 ib2_2 ib2_3 ib1_1 ib1_2 ib1_3}
     set lines [list "# Path currents at the rated input (mA), the mean over the last 60 cycles of the hold, on the extracted core" \
         "# written by make stress (scripts/stress.tcl) from the stress bench's run logs; not edited by hand" \

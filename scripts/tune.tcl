@@ -216,6 +216,7 @@ proc tune::writeDecks {root dir} {
     deck::writeFile [file join $dir tune_sp.sp] [join [list \
         "* Shurra network search: the S-parameter bench's circuit" \
         {*}$header \
+        ".include \"[file join $root netlist shurra.spice]\"" \
         [deck::body [file join $root benches sparam.sp] circuit] \
         .control \
         "set num_threads=1" \

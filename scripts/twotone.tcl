@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 # Two-tone intermodulation of the behavioural model at every corner (make twotone)
-# usage: tclsh scripts/twotone.tcl [CORNER ...]
+# usage: tclsh scripts/twotone.tcl [-variant NAME] [CORNER ...]
+#
+# The variant chooses the library and the folder as for scripts/amam.tcl:
+# model/corners_NAME.spice and build/twotone_NAME for any but base.
 
 source [file join [file dirname [file normalize [info script]]] amam.tcl]
 
@@ -313,7 +316,7 @@ proc twotone::writeRecord {path corner result} {
     variable window
     variable settle
     set lines [list \
-        "# Shurra behavioural model, $corner (model/corners.spice), make twotone" \
+        "# Shurra behavioural model, $corner (model/[file tail $amam::corners]), $amam::command" \
         [format "# tones at %g and %g GHz, products at %g and %g GHz" [expr {$low / 1e9}] \
             [expr {$high / 1e9}] {*}[lmap frequency [products [schedule {}]] {expr {$frequency / 1e9}}]] \
         [format "# %g ns settling and a %g ns DFT window a step" [expr {$settle * 1e9}] [expr {$window * 1e9}]] \

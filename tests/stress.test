@@ -53,5 +53,19 @@ test path-garbled {a path current that is not a number makes no record} -body {
     stress::currents 30 [list tt [fixture::stressLog tt_hold_30n [dict replace $paths ic_coil_s3 3B.46]]]
 } -returnCodes error -match glob -result {tt: no path current ic_coil_s3 in *}
 
+test four-stages {the high-power variant's logs: stage 4's HBTs follow stage 3's} -body {
+    set text [stress::table 30 [list tt [fixture::stressLog tt_hold_30n {} {} 4] fast_hot [fixture::stressLog fast_hot_hold_30n {} {} 4]]]
+    set columns [lindex [split $text \n] 1]
+    list [llength $columns] [lindex $columns end-3] [lindex [split $text \n] end]
+} -result {74 s4_qmb_vce_v {fast_hot 1.010 0.510 0.100 1.020 0.520 0.200 1.030 0.530 0.300 1.040 0.540 0.400 1.050 0.550 0.500 1.060 0.560 0.600 1.070 0.570 0.700 1.080 0.580 0.800 1.090 0.590 0.900 1.100 0.600 1.000 1.110 0.610 1.100 1.120 0.620 1.200 1.130 0.630 1.300 1.140 0.640 1.400 1.150 0.650 1.500 1.160 0.660 1.600 1.170 0.670 1.700 1.180 0.680 1.800 1.190 0.690 1.900 1.200 0.700 2.000 1.210 0.710 2.100 1.220 0.720 2.200 1.230 0.730 2.300 1.240 0.740 2.400 203.3}}
+
+test mixed-stages {a three-stage log beside a four-stage one is an error} -body {
+    stress::table 30 [list tt [fixture::stressLog tt_hold_30n {} {} 4] slow_cold [fixture::stressLog slow_cold_hold_30n]]
+} -returnCodes error -match glob -result {one log holds 4 stages, another 3}
+
+test gap-stages {a log whose stage currents skip a stage names fewer than three} -body {
+    stress::table 30 [list tt [fixture::stressLog tt_hold_30n {} ic_coil_s2]]
+} -returnCodes error -match glob -result {the log prints the currents of 1 stages, not 3 or more}
+
 fixture::cleanup
 cleanupTests

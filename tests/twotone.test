@@ -248,6 +248,25 @@ test levels-span {2 dB steps through the rounded P1dB, from 30 dB under it to 2 
     list [llength $levels] [lindex $levels 0] [lindex $levels end] $spacings
 } -result {18 -49.0 -15.0 2.0}
 
+# Variant
+test variant-choice {-variant hp reads model/corners_hp.spice and writes build/twotone_hp, base the plain names} -body {
+    set saved [list $amam::corners $twotone::output $amam::command]
+    set left [amam::chooseVariant twotone {-variant hp fast_hot}]
+    set hp [list $left [file tail $amam::corners] [file tail $twotone::output] $amam::command]
+    set left [amam::chooseVariant twotone {}]
+    set base [list $left [file tail $amam::corners] [file tail $twotone::output] $amam::command]
+    lassign $saved amam::corners twotone::output amam::command
+    list $hp $base
+} -result {{fast_hot corners_hp.spice twotone_hp {tclsh scripts/twotone.tcl -variant hp}} {{} corners.spice twotone {make twotone}}}
+
+test variant-garbled {-variant without a name, or an unknown option, is refused before anything runs} -body {
+    set codes {}
+    foreach arguments {{-variant} {-variant Hp} {-library model/corners_hp.spice}} {
+        lappend codes [catch {exec [info nameofexecutable] [file join $fixture::root scripts twotone.tcl] {*}$arguments 2>@1}]
+    }
+    set codes
+} -result {1 1 1}
+
 # The compiled model at tt, well below compression: the tones follow the
 # closed form and the products rise 3 dB per dB, plus a few hundredths from
 # the fifth-order term 26 dB under P1dB

@@ -287,14 +287,20 @@ proc fixture::refused {result pattern} {
 # names them: every HBT's peaks as meas lines, then the currents and the worst
 # figures. Entries of changes replace a figure's value, and those of drop
 # leave its lines out. Needs scripts/stress.tcl sourced.
-proc fixture::stressLog {folder {changes {}} {drop {}}} {
+proc fixture::stressLog {folder {changes {}} {drop {}} {stages 3}} {
     set lines [list "Circuit: * run at tt, 2.5 v, 27 c" ""]
     set index 0
-    foreach hbt $stress::hbts {
-        incr index
-        dict set values vce_${hbt}_v [expr {1.0 + $index / 100.0}]
-        dict set values vcb_${hbt}_v [expr {0.5 + $index / 100.0}]
-        dict set values ic_${hbt}_ma [expr {$index / 10.0}]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        foreach device {q1a q1h q2 qr qma qmb} {
+            set hbt s${stage}_$device
+            incr index
+            dict set values vce_${hbt}_v [expr {1.0 + $index / 100.0}]
+            dict set values vcb_${hbt}_v [expr {0.5 + $index / 100.0}]
+            dict set values ic_${hbt}_ma [expr {$index / 10.0}]
+        }
+    }
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        dict set values ic_coil_s$stage [expr {10.0 * $stage}]
     }
     dict set values pdc_mw 203.27
     dict set values hold_ns 30

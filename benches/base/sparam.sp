@@ -1,0 +1,3 @@
+* Shurra S-parameters, 50 ohm ports at the pads
+.include ../../netlist/shurra.spice
+.include ../sparam.sp

@@ -1,0 +1,20 @@
+* Matching network values of the high-power variant, from a Nelder-Mead
+* search of the S-parameter bench at all five corners on the schematic core
+* (flat gain from 57 to 64 GHz, S11 under -13 dB, K over 1.3, mu over 1,
+* -3 dB edges outside 55 and 66 GHz, S21 at slow_hot 21 dB or more), started
+* from stage 3's networks of the base variant and a combiner set by hand for
+* about 26 ohm at each collector
+
+* input match
+.param lstub1=73p cblock_in=66f lseries_in=22p lstub2=358p
+
+* inter-stage 1
+.param lcollector1=111p cseries1=1383f lbase2=56p
+
+* splitter, its isolation rppd 10 um wide
+.param lcollector2=29p cseries2=44f lbase3=134p
+.param wiso_split=10u liso_split=1.65u
+
+* combiner, its isolation rppd 10 um wide
+.param lchoke=119p cshunt_out=40f lbranch_out=134p csum_out=43f cblock_out=0.5p
+.param wiso_out=10u liso_out=1.65u

@@ -20,15 +20,25 @@ RFIN --[ input match ]--[ stage 1 ]--[ inter 1 ]--[ stage 2 ]--[ inter 2 ]--[ st
 
 The stages, their bias and the decoupling form the drawn core, pa_core; the
 matching networks are lumped coils (Q = 12) and cap_cmim capacitors around it.
+
+A high-power variant replaces stage 3 by two cascodes of the same cell,
+split from stage 2 and combined into RFOUT, for about 3 dB more saturated
+output at the same idle power. The sign-off configuration's variable
+chooses it (`signoff run signoff/shurra.toml -D variant=hp`, or
+`VARIANT=hp` for the make targets); its core, pa_core_hp, is not drawn yet,
+so it is judged on its schematic with estimated lines.
 The datasheet, doc/datasheet.md, gives the full block diagram, the pins and
 IREF's law, the corner table, the HBT stress at the rated input, the model's
 parameters and the integration rules.
 
 ## Results at typical
 
-From `signoff run signoff/shurra.toml --only spec` on 2026-12-23 (the
-sparam, compression, idle and model benches at typical, 2.5 V and 27 C, are
-what `make sim` runs). Every figure but the last is **extracted**: pa_core
+From `signoff run signoff/shurra.toml --only spec` and `signoff run
+signoff/shurra.toml -D variant=hp` on 2026-12-23 (the sparam, compression,
+idle and model benches at typical, 2.5 V and 27 C, are what `make sim` and
+`make sim VARIANT=hp` run). The high-power variant's figures are
+**schematic**, with the lines of netlist/wires_hp.spice. Every figure of
+the base variant but the last is **extracted**: pa_core
 drawn in layout/pa_core.tcl and extracted by Magic through signoff with
 coupling capacitance, which is a capacitance-only extraction, inside the
 schematic networks and coils and the modelled die around it
@@ -40,29 +50,33 @@ mutual terms left out), and the substrate's spreading resistance under
 every net's substrate capacitance (scripts/substrate.tcl). The last row
 compares the behavioural model with the transistors.
 
-| row | specification | Shurra at typical |
-|---|---|---|
-| abs(S21) at 60 GHz | 15 dB at least | 28.00 dB |
-| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 27.14 dB |
-| -3 dB band | covers 58 to 63 GHz | 54.0 to 66.2 GHz |
-| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.34 dB |
-| highest abs(S12), 30 to 70 GHz | -40 dB at most | -50.98 dB |
-| lowest Rollett K, 1 to 110 GHz | above 1 | 3.96 |
-| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9905 |
-| gain from the lowest compression step | 15 dB at least | 27.85 dB |
-| output P1dB at 60 GHz | +4 dBm at least | +8.33 dBm |
-| saturated output power (stretch) | +9 dBm at least | +12.62 dBm |
-| peak PAE (stretch) | 10 % at least | 11.9 % |
-| DC power, no drive | 130 mW at most | 112.2 mW |
-| model's output P1dB against the transistors' | within 1 dB | 0.02 dB (+8.35 against +8.33 dBm) |
+| row | specification | base variant at typical (extracted) | high-power variant at typical (schematic) |
+|---|---|---|---|
+| abs(S21) at 60 GHz | 15 dB at least | 28.00 dB | 26.67 dB |
+| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 27.14 dB | 26.60 dB |
+| -3 dB band | covers 58 to 63 GHz | 54.0 to 66.2 GHz | 43.3 to 74.9 GHz |
+| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.34 dB | -16.23 dB |
+| highest abs(S12), 30 to 70 GHz | -40 dB at most | -50.98 dB | -53.70 dB |
+| lowest Rollett K, 1 to 110 GHz | above 1 | 3.96 | 4.39 |
+| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9905 | 0.9961 |
+| gain from the lowest compression step | 15 dB at least | 27.85 dB | 26.63 dB |
+| output P1dB at 60 GHz | +4 dBm at least | +8.33 dBm | +9.92 dBm |
+| saturated output power (stretch) | +9 dBm at least | +12.62 dBm | +15.75 dBm |
+| peak PAE (stretch) | 10 % at least | 11.9 % | 12.8 % |
+| DC power, no drive | 130 mW at most | 112.2 mW | 114.6 mW |
+| model's output P1dB against the transistors' | within 1 dB | 0.02 dB | 0.01 dB |
 
 Every row of the specification and every row of the project's own holds at
 all five corners on the extracted core. The drawing takes every supply,
 ground, collector and emitter strap's width and via count from a table of
 its current at the rated input (layout/currents.tcl), which
 tests/current.test holds within the kit's current-density limits.
-signoff/pending lists what is not built yet: the high-power variant. The
-datasheet has the table at every corner.
+The high-power variant holds every row of the specification at every
+corner on its schematic, but not the project's HBT rows at the rated input:
+its halves carry 3.82 mA an emitter at fast_cold, over ICMAX, and into a 3:1
+load their Q2 reaches 5.08 V collector-base. signoff/pending lists these,
+with the variant's drawing and its own load-pull, which are not built yet.
+The datasheet has both variants' tables at every corner.
 
 ![S21 of the extracted layout at five corners](doc/s21.png)
 
@@ -82,13 +96,19 @@ scripts/amam.gp), and model/corners.spice is written by `make fit`.
 ## Commands
 
     make sim      netlist the cells, compile the model, draw and extract the core, run the sparam, compression, idle and model benches at typical, print the results table
-    make check    what CI runs (.ci/run): the Tcl tests, then signoff run on every configuration in signoff/
+    make check    what CI runs (.ci/run): the Tcl tests, then signoff run on every configuration in signoff/ and on the high-power variant
+
+The targets below take `VARIANT=hp` for the high-power variant, whose
+records carry the suffix _hp (build/rugged_hp.txt, for example); `make
+tune`, `make loadpull`, `make layout` and `make extract` serve the base
+variant alone.
 
 Longer records, run outside CI:
 
 | target | what it runs |
 |---|---|
-| `make fit` | the model bench at every corner, gathered into model/corners.spice |
+| `make fit` | the model bench at every corner, gathered into model/corners.spice (model/corners_hp.spice with VARIANT=hp) |
+| `make supply` | saturated output and peak PAE at typical at 2.3, 2.5 and 2.7 V, into build/supply.txt |
 | `make model` | compile model/shurra.va with OpenVAF into build/model/shurra.osdi |
 | `make tune` | Nelder-Mead search of the matching networks at typical, into netlist/networks.spice |
 | `make ground` | S-parameters with a return shared by both ports swept from 0 to 50 pH at every corner, and 0 to 20 pH added to each stage's device and decoupling returns at typical and fast_cold |
@@ -121,13 +141,13 @@ the pending list, which is not a sign-off.
 
 | folder | holds |
 |---|---|
-| cells/ | xschem leaf cells: cascode, bias_mirror, cascode_bias, ref_mirror |
+| cells/ | xschem leaf cells: cascode, bias_mirror, cascode_bias, ref_mirror, and ref_mirror_hp for the high-power variant |
 | layout/ | Magic Tcl floorplan of pa_core, its current table and the stress record it is held to, the KLayout device generator and the layout plot |
-| netlist/ | SPICE levels: coil model, pa_stage, pa_core, matching networks, top level, network values |
+| netlist/ | SPICE levels: coil model, pa_stage, pa_core and pa_core_hp, matching networks with the splitter and combiner, both top levels, each variant's network values and its file of values and lines (variant_base.spice, variant_hp.spice) |
 | model/ | the behavioural model (Verilog-A) and its fitted parameters at every corner |
-| benches/ | ngspice decks: sparam, compression, idle, stress (and the 3:1 loads of make rugged), kick, loadpull, core_idle, grounds, the model's steps, AM-AM and two-tone decks, and the bench environment (supply feed, pad grounds, the core's ground returns, line inductance, rated input) |
+| benches/ | ngspice decks, each amplifier bench with a short deck per variant in base/ and hp/ that includes its top level, and the per-stage probes (stages.inc): sparam, compression, idle, stress (and the 3:1 loads of make rugged), kick, loadpull, core_idle, grounds, the model's steps, AM-AM and two-tone decks, and the bench environment (supply feed, pad grounds, the core's ground returns, line inductance, rated input) |
 | scripts/ | Tcl: rawfile reader, compression, the model bench and its fit, AM-AM and two-tone sweeps, load-pull, network search, mismatch, ground-return, stress and ruggedness records, the current table's check, MOS finger merge, substrate resistance, and gnuplot scripts for the S21 and AM-AM plots |
 | sweeps/ | corners outside the sign-off: crossings and one-factor runs |
 | tests/ | tcltest suites; their decks and stand-ins in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, locked limits, pending list |
+| signoff/ | sign-off configuration, locked limits, each variant's own rows and benches (rows/), pending list |
 | doc/ | datasheet, design review table, design notes, model records, load-pull record, plots |

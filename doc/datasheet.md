@@ -168,8 +168,8 @@ netlist ties it to node 0 behind the user's back), and every parameter is an ins
 parameter. It has a 50 ohm input, a linear gain
 through two equal resonators, a smooth compression of the envelope of a
 carrier at fcarrier (60 GHz by default) between them, with a phase turn that grows with the compression
-and a 50 ohm output. It draws the small-signal supply current from VCC and
-has no events. Its parameters at each corner come from the model bench
+and a 50 ohm output. It draws from VCC a supply current that grows with
+drive, and has no events. Its parameters at each corner come from the model bench
 (`signoff sim signoff/shurra.toml model --corner CORNER`), which fits them
 to that corner's extracted core. `make fit` gathers them into
 model/corners.spice, one subcircuit a corner:
@@ -184,40 +184,44 @@ X1 rfin rfout vcc 0 shurra_tt
 
 | parameter | meaning | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| gain_db | peak small-signal gain of the band shape (dB) | 27.93 | 23.92 | 22.86 | 32.00 | 31.64 |
+| gain_db | peak small-signal gain of the band shape (dB) | 27.92 | 23.92 | 22.86 | 32.00 | 31.64 |
 | fc | centre (GHz) | 59.62 | 57.50 | 56.98 | 62.26 | 62.11 |
-| bw | -3 dB bandwidth (GHz) | 11.88 | 12.50 | 12.00 | 12.33 | 11.07 |
-| psat_dbm | saturated output power at the centre (dBm) | 13.42 | 11.57 | 12.12 | 15.40 | 15.06 |
-| knee | bend of the compression, 0 the sharpest | 1.108 | 1.391 | 0.455 | 3.289 | 0.913 |
+| bw | -3 dB bandwidth (GHz) | 11.88 | 12.50 | 12.00 | 12.33 | 11.06 |
+| psat_dbm | saturated output power at the centre (dBm) | 13.29 | 11.59 | 12.03 | 15.01 | 15.07 |
+| knee | bend of the compression, 0 the sharpest | 1.012 | 1.418 | 0.921 | 2.789 | 0.934 |
+| expansion | gain lift at full drive, 0 for none | 0.051 | 0.000 | 0.337 | 0.046 | 0.000 |
 | fcarrier | the carrier whose envelope the compression reads (GHz) | 60 | 60 | 60 | 60 | 60 |
-| ampm_deg | phase turn at full saturation (degrees) | -32.4 | -18.5 | -39.7 | -16.2 | -40.5 |
-| idc | supply current without drive (mA) | 44.9 | 34.6 | 54.6 | 36.2 | 59.1 |
+| ampm_deg | phase turn at full saturation (degrees) | -30.5 | -18.5 | -26.4 | -15.6 | -40.4 |
+| idc | supply current without drive (mA) | 44.9 | 34.5 | 54.6 | 36.2 | 59.0 |
+| idrive | supply current added at full drive (mA) | 4.51 | 4.68 | 1.58 | 8.14 | 5.77 |
+| drive_shape | how soon the added current levels off, 0 as the drive power | 0.020 | 0.011 | 0.006 | 0.126 | 0.185 |
 
-The model leaves out the rise of the supply current under drive (see DC
-power under drive below), the output match (its output is 50 ohm) and any
+The model's supply current rises with drive by a fitted law (see DC power
+under drive below); it leaves out the output match (its output is 50 ohm) and any
 response outside the band beyond its two resonators. For S-parameters from 1
 to 110 GHz, `make touchstone` writes the extracted core's files.
 
-The envelope is compressed by (1 + knee r + r^2)^(-1/4), with r the
-envelope's square over the saturated one's, so the output saturates at
-psat_dbm and the third-order products rise 3 dB per dB at low drive. The fit
-takes psat_dbm and knee by least squares over the compression steps'
-output power, holding the model's output P1dB to the transistors' as
-heavily as all the steps together. Its output P1dB agrees with the
-transistors' within 0.10 dB at every corner (model bench, row model_p1db,
-against the extracted core):
+The envelope's gain is (1 + expansion r^2/(1 + r^2)) (1 + knee r + r^2)^(-1/4),
+with r the envelope's square over the saturated one's: the second factor
+compresses, and the first lifts the gain as a class-AB output's does, up to
+1 + expansion at full drive. The output saturates at psat_dbm and the
+third-order products rise 3 dB per dB at low drive. The supply current is
+idc + idrive (1 + drive_shape) r/(1 + drive_shape r), so a system simulation
+reads DC power and PAE from the model. The fit takes psat_dbm, knee and
+expansion by least squares over the compression steps' output power,
+holding the model's output P1dB to the transistors', and the current law
+from each step's DC power. Its output P1dB agrees with the transistors'
+within 0.07 dB at every corner for both variants (model bench, row
+model_p1db; doc/model_records.md has the fits and the high-power variant's
+parameters, model/corners_hp.spice):
 
 | corner | transistors' output P1dB (extracted) | model's output P1dB (model) | difference |
 |---|---|---|---|
-| tt | +8.33 dBm | +8.35 dBm | 0.02 dB |
-| slow_cold | +5.61 dBm | +5.59 dBm | 0.02 dB |
-| slow_hot | +8.29 dBm | +8.22 dBm | 0.06 dB |
-| fast_cold | +6.43 dBm | +6.53 dBm | 0.10 dB |
-| fast_hot | +10.21 dBm | +10.24 dBm | 0.03 dB |
-
-The steps' RMS distance from the model is 0.04 to 0.12 dB at four corners
-and 0.38 dB at fast_hot, whose transistors hold their gain longer before a
-sharper fall than the law can follow.
+| tt | +8.33 dBm | +8.31 dBm | 0.02 dB |
+| slow_cold | +5.61 dBm | +5.55 dBm | 0.06 dB |
+| slow_hot | +8.29 dBm | +8.22 dBm | 0.07 dB |
+| fast_cold | +6.43 dBm | +6.47 dBm | 0.04 dB |
+| fast_hot | +10.21 dBm | +10.21 dBm | 0.00 dB |
 
 AM-AM and AM-PM of the model from `make amam`, and its two-tone figures from
 `make twotone` (two tones 100 MHz apart at 60 GHz), all model figures; the
@@ -225,11 +229,11 @@ full curves and their method are in doc/model_records.md.
 
 | corner | output at -5 dBm in | compression at -5 dBm in | AM-PM at P1dB | AM-PM at -5 dBm in | OIP3 (lowest step) |
 |---|---|---|---|---|---|
-| tt | +13.13 dBm | 9.78 dB | -3.6 deg | -21.9 deg | +18.4 dBm |
-| slow_cold | +10.71 dBm | 7.66 dB | -2.0 deg | -10.8 deg | +15.7 dBm |
-| slow_hot | +11.26 dBm | 5.75 dB | -4.3 deg | -19.2 deg | +20.3 dBm |
-| fast_cold | +14.69 dBm | 11.84 dB | -1.8 deg | -12.1 deg | +15.9 dBm |
-| fast_hot | +14.65 dBm | 11.48 dB | -4.4 deg | -29.6 deg | +20.4 dBm |
+| tt | +13.05 dBm | 9.85 dB | -3.6 deg | -21.2 deg | +18.3 dBm |
+| slow_cold | +10.71 dBm | 7.65 dB | -2.0 deg | -10.8 deg | +15.6 dBm |
+| slow_hot | +11.20 dBm | 5.80 dB | -6.3 deg | -16.2 deg | +15.1 dBm |
+| fast_cold | +14.43 dBm | 12.10 dB | -1.7 deg | -11.9 deg | +15.8 dBm |
+| fast_hot | +14.67 dBm | 11.47 dB | -4.4 deg | -29.6 deg | +20.3 dBm |
 
 ![AM-AM of the model at five corners](amam.png)
 
@@ -374,6 +378,89 @@ build/layout/pa_core.wires.spice, which every bench takes:
 | decoupling return | the decap's plate to its VSSDEC pin | 2.12, 2.12, 1.86 pH |
 | substrate | VSUB's 2 um Metal2 line to stage 3's ties | 586 pH |
 
+## High-power variant
+
+The high-power variant replaces stage 3 by a pair of the same cascode cell.
+Stage 2's collector drives both bases through a splitter, and the two
+collectors meet at a summing node before the DC block and RFOUT. An rppd of
+about 50 ohm sits across the two bases and across the two collectors, so
+the pair's odd mode is loaded while the signal, which swings both halves
+alike, sees neither. Each half has its own replica, held base, feed and
+decoupling, on the output pair's shared device and decoupling grounds
+(VSS3, VSSDEC3). Its pins are those of the base variant.
+
+```
+                                           +-- Cseries --[ stage 3 ]-- Lbranch --+
+RFIN --[ input match ]--[ stage 1 ]--[ inter 1 ]--[ stage 2 ]--+      rppd 50 ohm     rppd 50 ohm      +-- Cblock -- RFOUT
+                                           +-- Cseries --[ stage 4 ]-- Lbranch --+
+```
+
+It is chosen by the sign-off configuration's variable (`signoff run
+signoff/shurra.toml -D variant=hp`); its core, pa_core_hp, is not drawn
+yet, so every figure below is **schematic**, with the lines estimated in
+netlist/wires_hp.spice from the base variant's drawing. The figures come
+from `signoff sim signoff/shurra.toml BENCH -D variant=hp` on the
+schematic, 2026-12-23.
+
+| figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| abs(S21) at 60 GHz (dB) | 26.67 | 23.31 | 21.76 | 30.88 | 29.54 |
+| lowest abs(S21), 58 to 63 GHz (dB) | 26.60 | 23.10 | 21.40 | 30.78 | 29.39 |
+| -3 dB band (GHz) | 43.3 to 74.9 | 42.2 to 71.5 | 41.4 to 69.7 | 46.0 to 80.9 | 45.1 to 78.8 |
+| highest abs(S11), 58 to 63 GHz (dB) | -16.23 | -12.94 | -11.59 | -12.08 | -13.86 |
+| lowest Rollett K, 1 to 110 GHz | 4.39 | 6.73 | 8.72 | 1.43 | 2.84 |
+| lowest mu | 1.0009 | 1.0010 | 1.0011 | 1.0007 | 1.0008 |
+| output P1dB (dBm) | +9.92 | +4.91 | +7.69 | +14.76 | +14.57 |
+| saturated output (dBm) | +15.75 | +13.60 | +13.84 | +16.37 | +16.48 |
+| peak PAE (%) | 12.8 | 10.9 | 10.1 | 16.5 | 14.9 |
+| DC power, no drive (mW) | 114.6 | 80.9 | 129.8 | 99.5 | 163.2 |
+| DC power at the rated -5 dBm (mW) | 324 | 211 | 211 | 499 | 468 |
+
+The specification's DC power row is judged at typical alone.
+
+HBT stress at the rated -5 dBm, the stress bench's 8 ns hold into 50 ohm
+(schematic). The halves' Q1 and Q2 carry the most, and at fast_cold they
+pass ICMAX; the row stays open (signoff/pending).
+
+| corner | highest Vcb (V) | highest current per emitter (mA) | Q1's highest Vce (V) | resistively biased HBTs' highest Vce (V) |
+|---|---|---|---|---|
+| tt | 2.24 | 2.48 | 1.47 | 0.98 |
+| slow_cold | 1.20 | 1.67 | 1.37 | 1.02 |
+| slow_hot | 1.24 | 1.53 | 1.28 | 0.94 |
+| fast_cold | 3.78 | 3.82 | 1.72 | 1.00 |
+| fast_hot | 3.28 | 3.37 | 1.57 | 0.93 |
+
+Into a 3:1 load (reflection 0.5) at the rated input, held as above, the
+pair's Q2 passes BVCBO at seven of the sixteen conditions; the rows
+rugged_vcb and rugged_current stay open.
+
+| load phase (degrees) | 0 | 45 | 90 | 135 | 180 | 225 | 270 | 315 |
+|---|---|---|---|---|---|---|---|---|
+| fast_cold, highest Vcb (V) | 4.52 | 4.64 | 3.84 | 3.63 | 3.95 | 5.08 | 4.14 | 4.43 |
+| fast_cold, current per emitter (mA) | 3.27 | 3.48 | 3.10 | 3.76 | 3.90 | 3.68 | 3.39 | 3.32 |
+| fast_hot, highest Vcb (V) | 3.37 | 3.32 | 3.80 | 3.71 | 3.73 | 4.50 | 3.84 | 3.64 |
+| fast_hot, current per emitter (mA) | 3.24 | 3.22 | 3.04 | 3.31 | 3.40 | 3.41 | 3.19 | 3.19 |
+
+The two variants side by side at typical, each figure as its column says:
+
+| figure | base (extracted) | high-power (schematic) |
+|---|---|---|
+| abs(S21) at 60 GHz | 28.00 dB | 26.67 dB |
+| output P1dB | +8.33 dBm | +9.92 dBm |
+| saturated output | +12.62 dBm | +15.75 dBm |
+| peak PAE | 11.9 % | 12.8 % |
+| DC power, no drive | 112.2 mW | 114.6 mW |
+| worst output P1dB (slow_cold) | +5.61 dBm | +4.91 dBm |
+| HBT ratings at the rated input, every corner | held | 3.82 mA an emitter at fast_cold, over ICMAX |
+| drawn | yes | no |
+
+Choose the base variant where the HBT ratings at the rated input must hold
+at every corner, and the high-power variant where 3 dB more saturated
+output matters and the input can be held under the rated level at the fast
+corners. The behavioural model is fitted to both (model/corners.spice and
+model/corners_hp.spice, `make fit VARIANT=hp`), and draws a supply current
+that grows with drive (doc/model_records.md).
+
 ## Integration rules
 
 - **Grounds.** Every ground pin reaches the die's plane through its own
@@ -433,8 +520,10 @@ scaled replica bias for each stage.
 ## Open items
 
 Every row of the specification's sign-off and of the project's own is met
-on the extracted core at every corner. The pending list (signoff/pending)
-holds one part not built yet, the high-power variant. The 3:1 ruggedness
-record is not held by a row. The current table's shares of the device
+on the extracted core at every corner for the base variant. The pending
+list (signoff/pending) holds the high-power variant's open rows (its HBT
+current at the rated input at fast_cold, and its Vcb and current into 3:1),
+its drawing and its own load-pull. The base variant's 3:1 ruggedness record
+is not held by a row. The current table's shares of the device
 ground among its three risers, and the count of a contact bar as
 contacts, are the project's assumptions, stated with the table.

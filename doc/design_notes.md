@@ -546,6 +546,122 @@ fcarrier/fc, a new instance parameter of 60 GHz, so it reads a 60 GHz
 carrier's envelope exactly wherever the centre lies; the test passes
 unchanged, and the model bench's P1dB differences are 0.017 to 0.099 dB.
 
+## The high-power variant
+
+The high-power variant (`-D variant=hp`) keeps stages 1 and 2 and replaces
+stage 3 by two cascodes of the same cell, stages 3 and 4 of pa_core_hp,
+each with its own replica, held base, feed and decoupling. Stage 2's
+collector drives both bases through a splitter (netlist/match_split.spice),
+and the two collectors meet at a summing node through a combiner
+(netlist/match_combine.spice), each with an rppd of about 50 ohm between
+its two ports. The variant shares the cells, the network files, the benches
+and the bench environment; its top level is netlist/shurra_hp.spice, its
+lines are estimates (netlist/wires_hp.spice) until it is drawn, and it is
+judged on its schematic.
+
+### Line-up
+
+We set the line-up before sizing anything, inside the 130 mW at typical with
+the base variant's mismatch spread (its 20-seed maximum lies 9 mW above its
+nominal) kept in hand. Every stage keeps the cell's 16 emitters, so the
+pair's idle sets its density, and each replica costs an eighth of its
+stage. The pair's idle is as low as its gain at slow_hot allows, because
+its current grows with drive in class AB.
+
+| | estimate before sizing | first schematic run (tt) |
+|---|---|---|
+| stage 1 idle | 7 mA, as the base variant | 6.98 mA |
+| stage 2 idle | 16 mA (E5 asks 16 to 22 mA), 1.0 mA an emitter | 16.1 mA |
+| each half's idle | 8 mA, 0.5 mA an emitter | 8.15 mA |
+| replicas, multiplier feeds and IREF | 6.2 mA | |
+| DC power, no drive | 113 mW | 114.3 mW |
+| each half's load | 26 ohm, from stage 3's load-pull (13.1 dBm at 30 ohm at slow_cold) | |
+| each half's mean current at +16 dBm | 28 mA (class B: 2/pi of the 45 mA fundamental into 26 ohm, after 1.1 dB of network loss) | |
+| drive stage 2 must deliver | about +8 dBm into the splitter (the pair's saturated gain near 8 dB) | |
+| psat at 2.3 and 2.7 V | -2.3 and +1.9 dB from typical if the swing alone limits it (VCC less 1.5 V of knee), so a spread up to 4 dB | |
+
+Stage 2 at 16 mA can deliver the drive: the base variant's stage 3 gives
++12.6 dBm at 22 mA. The estimate left +16 dBm within reach at typical and
+named the supply spread as the risk.
+
+### Benches did not reach the variant's core
+
+The first configuration chose the top level through an include of
+[spice], which held both top levels' network values, and every deck named
+`shurra`. Signoff supplies only the cells that a deck's own instances reach,
+so the runs found no core at all. Each bench of the amplifier is now a
+short deck per variant (benches/base/, benches/hp/) that includes its top
+level and then the shared bench, and the configuration names it through
+the variable (`deck = "benches/$variant/sparam.sp"`). ngspice also
+evaluates the parameters of subcircuits that nothing instantiates, so both
+top levels cannot sit in one deck behind an `.if`.
+
+The control sections probe each stage through benches/stages.inc: its nets
+by their extracted or schematic names, its coils, its device ground and its
+mirror fingers, chosen by the `stages` and `drawn` parameters of the
+variant's file.
+
+### First cut: band centred low, K under 1 at fast_cold
+
+With stage 3's networks of the base variant on both halves and a combiner
+set by hand for 26 ohm, the first schematic run gave +16.4 dBm and 13.3 %
+at typical, but the band ran from 48.3 to 63.6 GHz at typical (61.7 GHz at
+slow_cold), S21 at slow_hot was 19.4 dB and K fell to 0.87 at 65.5 GHz at
+fast_cold. A Nelder-Mead search of all fourteen network values against the
+S-parameter bench at all five corners at once (flat gain from 57 to 64 GHz,
+S11, K and mu, the -3 dB edges, S21 at slow_hot) fixed all of them in 300
+evaluations. It moved the combiner to about 33 ohm at each collector, which
+cost 0.65 dB of saturated output (+15.75 dBm at typical). The search ran
+outside the project (a scratch script on the S-parameter bench's decks), so
+make tune still searches the base variant alone.
+
+### The pair passes ICMAX at the rated input at fast_cold
+
+At the rated -5 dBm at fast_cold each half carries 61 mA, 3.82 mA an
+emitter, over the 3.5 mA of hbt_current; the supply draws 185 mA (499 mW).
+The rated input lies 10 dB over the input P1dB, so the pair is driven far
+into class AB, and its current is set by how far its bases are driven, not
+by its idle. Three attempts, each at fast_cold on the schematic:
+
+1. Stage 2 at 12 mA instead of 16 mA, for less drive: 3.81 mA an emitter,
+   while output P1dB at slow_cold fell to +4.10 dBm. Undone.
+2. An rppd of 360 ohm in each half's base feed behind the replica's
+   decoupling, with a second 2 pF decap at the bias pin where the base coil
+   returns, as the plan suggests for limiting class-AB growth: K fell to -68
+   near 28 GHz at slow_hot (and below zero at every corner tried). Undone.
+3. The same with 150 ohm: K of -70 at slow_hot, -27 at fast_cold and -43
+   at typical, near 30 GHz. Undone.
+
+The row stays unmet at 3.82 mA and is listed in signoff/pending. A feed
+that limits the pair's mean base current must do so without a second
+decoupling node in the base coil's return, and β runs from about 140 to
+over 1000 across the corners, so a resistive limit that holds fast_cold
+cuts slow_hot's gain (review H4).
+
+### Into 3:1 the pair passes BVCBO at the switch-on
+
+Into a 3:1 load at the rated input the pair's Q2 reaches 5.08 V
+collector-base at fast_cold and 225 degrees and 4.50 V at fast_hot, and
+3.90 mA an emitter at fast_cold and 180 degrees; each peak falls about
+1.7 ns after the input switches on, while the supply current's step rings
+in the 1 nH feed. One attempt so far: three times the VCC damper (90 pF
+behind 2 ohm in place of 30 pF behind 4 ohm) left 5.02 V and 3.69 mA at
+fast_cold and 225 degrees, so the ring is not what sets the peak; the swing
+into the high-impedance phases is. Undone. The rugged rows stay unmet and
+listed, with one recorded attempt for the voltage and the three above for
+the current.
+
+### The behavioural model on the class-AB output
+
+The model's compression-only law missed the variant's output P1dB by 0.59
+and 0.50 dB at fast_cold and fast_hot. It now multiplies the compression
+by a gain expansion term in the envelope's square, and draws a supply
+current that grows with the envelope (model/shurra.va); with both at zero
+it is the earlier law. The fit holds both variants within 0.07 dB at every
+corner (doc/model_records.md). At the fast corners the variant's output
+falls by 5 to 6 dB at the compression bench's top step, which the fit
+leaves out; the cause was not looked into.
+
 ## Records of the core drawn for its currents
 
 These figures are from the core drawn for its currents and inductance

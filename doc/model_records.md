@@ -1,71 +1,213 @@
 # Behavioural model records
 
-Every figure here comes from the behavioural model alone (model/shurra.va
-with the parameters that `make fit` wrote into model/corners.spice from the
-extracted core), not from transistors. The records were run on 2026-12-23,
-one ngspice thread each, on the parameters fitted to the core drawn for its
-currents and inductance, the fit held to the transistors' output P1dB,
-with the model reading the envelope of a 60 GHz carrier (fcarrier)
-wherever its fitted centre lies (doc/design_notes.md, Records of the core
-drawn for its currents).
+Two libraries of fitted parameters hold the behavioural model
+(model/shurra.va) at the five sign-off corners, one subcircuit a corner:
+model/corners.spice for the base variant, fitted to the extracted core, and
+model/corners_hp.spice for the high-power variant (hp), fitted to the
+schematic of its output pair, which is not drawn yet. Every record here was
+run on 2026-12-23, one ngspice thread each. A figure marked "model" comes
+from the model alone; a figure marked "transistors" comes from the
+transistor circuit the model bench ran beside it, the extracted core (base)
+or the schematic (hp). No figure here comes from a drawn layout of hp.
 
-`make amam` (10 s) drives each corner from a 50 ohm EMF into 50 ohm at 60 GHz
-in 1 dB steps of available power. The steps run from the first whole dBm at
-least 30 dB below the input P1dB up to the rated -5 dBm, and that P1dB is
-taken from the closed form (model::response). Each step lasts 20 cycles and
-the DFT of scripts/compression.tcl reads the last 10. Reading only the last
-5, or running 40 cycles and reading 20, moved no figure by more than
-0.001 dB or 0.001 degrees. AM-PM is the output's phase against the EMF,
-taken from the lowest step, so a negative figure means the output lags more
-as it compresses. Nothing failed.
+## The law
 
-| corner | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | output at -5 dBm in (dBm) | compression at -5 dBm in (dB) | AM-PM at P1dB (deg) | AM-PM at -5 dBm in (deg) |
-|---|---|---|---|---|---|---|---|
-| tt | 27.90 | -18.57 | 8.34 | 13.13 | 9.78 | -3.55 | -21.87 |
-| slow_cold | 23.36 | -16.77 | 5.59 | 10.71 | 7.66 | -2.02 | -10.83 |
-| slow_hot | 22.01 | -12.75 | 8.26 | 11.26 | 5.75 | -4.33 | -19.18 |
-| fast_cold | 31.53 | -24.07 | 6.46 | 14.69 | 11.84 | -1.76 | -12.06 |
-| fast_hot | 31.14 | -19.95 | 10.19 | 14.65 | 11.48 | -4.38 | -29.63 |
+The envelope's gain against its small-signal gain is
+(1 + expansion r2^2 / (1 + r2^2)) (1 + knee r2 + r2^2)^(-1/4), with r2 the
+envelope's square over asat^2. The second factor is the compression the
+model had before; the first lifts the gain as the envelope nears
+saturation, as a class-AB output's gain rises with drive, up to
+1 + expansion at full drive. asat is the saturated envelope over
+1 + expansion, so the output still saturates at psat_dbm, and the output
+rises with the drive at any expansion. With expansion = 0 the model is the
+one without the lift. The phase turns with the compression factor alone.
 
-The fitted AM-PM coefficients are all negative on this drawing (-16.2 to
--40.5 degrees), so the output lags more as it compresses at every corner;
-on the ground revision's fit two corners came out slightly positive.
+The supply current, drawn from vcc at any voltage, is
+idc + idrive (1 + drive_shape) r2 / (1 + drive_shape r2): idc without drive,
+idc + idrive where the envelope reaches asat. It grows as the drive's power
+for drive_shape = 0 and levels off sooner the larger drive_shape is. Each
+corner's card gives the supply its current was fitted at (2.5 V at tt,
+2.3 V at the slow corners, 2.7 V at the fast ones); the DC power below is
+that supply times the model's current.
 
-`make twotone` (186 s) drives two equal tones at 59.95 and 60.05 GHz in 2 dB
-steps of total available power, from at least 30 dB below the one-tone input
-P1dB up to 2 dB above its nearest whole dBm. Each step settles for 1 ns
-before a 20 ns DFT window, which holds whole cycles of both tones and of the
-products at 59.85 and 60.15 GHz. IM3 is the larger product against the tone
-beside it, its slope is taken against the step below, and OIP3 is the tone's
-output plus half the distance down to the product. The table gives them at
-the lowest step, and at the steps nearest 20 and 10 dB below the input P1dB
-(input given for both tones together).
+## Fit (the model bench at every corner)
+
+Run with make fit's commands, `signoff sim signoff/shurra.toml -D
+variant=base model` (and `variant=hp`) at the five corners, two at a time,
+then scripts/corners.tcl; the bench is scripts/model_bench.tcl. The fit
+takes saturation, knee and expansion by least squares over the compression
+bench's eight steps in dB, holding the model's output P1dB, read between the
+steps as the row reads the transistors', to theirs; it starts from no
+expansion and from two lifted points and keeps the best. Steps above the
+one of highest output are left out, since the law's output only rises with
+the drive. The drive law takes idc from the lowest step's DC power, idrive
+by linear least squares over the steps' DC power, and drive_shape by a grid
+and golden sections. op1db_error_db is |model - transistors| of the output
+P1dB through the same steps, the figure the row model_p1db holds to 1 dB.
+
+Base variant, extracted core:
+
+| corner | expansion (model) | steps fitted | fit rms (dB) | transistors' output P1dB (dBm) | model's output P1dB (dBm) | op1db_error_db | idrive (mA, model) | drive_shape (model) | current rms (mA) | DC power at top step, transistors (mW) | same, model (mW) | peak PAE, transistors (%) | same, model (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.051 | 8 | 0.038 | 8.33 | 8.31 | 0.021 | 4.51 | 0.020 | 0.13 | 152.2 | 151.9 | 11.94 | 11.89 |
+| slow_cold | 0 | 8 | 0.082 | 5.61 | 5.55 | 0.058 | 4.68 | 0.011 | 0.12 | 112.8 | 112.3 | 9.50 | 9.41 |
+| slow_hot | 0.337 | 8 | 0.078 | 8.29 | 8.22 | 0.065 | 1.58 | 0.006 | 0.10 | 148.4 | 148.0 | 8.83 | 8.63 |
+| fast_cold | 0.046 | 8 | 0.042 | 6.43 | 6.47 | 0.037 | 8.14 | 0.126 | 0.13 | 151.6 | 151.7 | 13.69 | 13.80 |
+| fast_hot | 0 | 8 | 0.378 | 10.21 | 10.21 | 0.003 | 5.77 | 0.185 | 0.46 | 199.1 | 199.7 | 13.87 | 13.22 |
+
+The worst op1db_error_db is 0.065 dB (slow_hot); the fit without the lift
+and drive law gave 0.017 to 0.099 dB (fast_cold) on the same core. The
+lift is small or none at four corners; at slow_hot it takes 0.34 with a
+softer knee (0.92 against 0.46), which lowers the fit's rms from 0.12 to
+0.08 dB. The base core's DC power grows almost as the input power (drive
+shapes of 0.006 to 0.19), 40 mW over its idle at the top step at tt. fast_hot
+keeps the step that sits 1 dB off the curve, which no smooth law follows.
+
+High-power variant, schematic:
+
+| corner | expansion (model) | steps fitted | fit rms (dB) | transistors' output P1dB (dBm) | model's output P1dB (dBm) | op1db_error_db | idrive (mA, model) | drive_shape (model) | current rms (mA) | DC power at top step, transistors (mW) | same, model (mW) | peak PAE, transistors (%) | same, model (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.336 | 8 | 0.079 | 9.92 | 9.91 | 0.011 | 23.1 | 0.243 | 2.77 | 296.4 | 293.2 | 12.83 | 12.47 |
+| slow_cold | 0.218 | 8 | 0.067 | 4.91 | 4.89 | 0.017 | 21.5 | 0.294 | 1.90 | 205.4 | 204.2 | 10.93 | 10.94 |
+| slow_hot | 0.197 | 8 | 0.038 | 7.69 | 7.67 | 0.022 | 16.9 | 0.269 | 1.52 | 234.2 | 232.4 | 10.07 | 10.08 |
+| fast_cold | 0.695 | 7 | 0.117 | 14.76 | 14.79 | 0.025 | 27.1 | 0.336 | 3.58 | 366.8 | 305.7 | 16.51 | 15.93 |
+| fast_hot | 0.459 | 7 | 0.022 | 14.57 | 14.57 | 0.003 | 26.0 | 0.359 | 2.58 | 407.4 | 340.2 | 14.92 | 15.26 |
+
+The worst op1db_error_db is 0.025 dB (fast_cold); the model without the
+lift and drive law gave 0.033 to 0.59 dB (fast_cold) on the same schematic.
+The transistors' gain falls 0.5 to 0.8 dB by 4 dB under the input P1dB and
+then holds within about 0.6 dB over the next 5 dB of drive; the lift is
+what holds the model's gain there. Only at fast_cold does the transistors'
+gain rise, by 0.45 dB from that dip (the bench's transistor_gain_rise_db);
+the model's rises 0.17 dB there. At both fast corners the transistors'
+output falls at the top step, 6.0 dB at fast_cold (16.37 to 10.37 dBm as the
+input goes from -12.09 to -9.17 dBm) and 5.4 dB at fast_hot (16.48 to
+11.09 dBm from -10.46 to -7.49 dBm), so the fit leaves that step out and
+the model saturates there instead; its DC power at that step is 61 and
+67 mW under the transistors'. The output pair's DC power grows about as the
+input power at first and levels off with drive shapes near 0.3, up to
+182 mW over its idle at tt's top step.
+
+## AM-AM, AM-PM and DC power (model)
+
+`make amam` (base, model/corners.spice, 6 s) and
+`tclsh scripts/amam.tcl -variant hp` (model/corners_hp.spice, records in
+build/amam_hp, 6 s) drive each corner from a 50 ohm EMF into 50 ohm at
+60 GHz in 1 dB steps of available power, at the corner's own supply. The
+steps run from the first whole dBm at least 30 dB below the input P1dB up to
+the rated -5 dBm, and that P1dB is taken from the closed form
+(model::response). Each step lasts 20 cycles and the DFT of
+scripts/compression.tcl reads the last 10; the last half of each window
+stayed within 0.0014 dB and 0.022 degrees of the whole (base) and within
+0.0001 dB and 0.0001 degrees (hp, whose wider band settles sooner). AM-PM is the
+output's phase against the EMF, taken from the lowest step, so a negative
+figure means the output lags more as it compresses. The gain's rise is the
+largest rise from one step to a higher one. Nothing failed.
+
+Base variant, model:
+
+| corner | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | output at -5 dBm in (dBm) | compression at -5 dBm in (dB) | AM-PM at P1dB (deg) | AM-PM at -5 dBm in (deg) | gain's rise (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27.90 | -18.61 | 8.30 | 13.05 | 9.85 | -3.57 | -21.15 | 0.00 |
+| slow_cold | 23.36 | -16.81 | 5.56 | 10.71 | 7.65 | -2.01 | -10.81 | 0.00 |
+| slow_hot | 22.01 | -12.81 | 8.20 | 11.20 | 5.80 | -6.33 | -16.19 | 0.00 |
+| fast_cold | 31.53 | -24.13 | 6.40 | 14.43 | 12.10 | -1.72 | -11.91 | 0.00 |
+| fast_hot | 31.14 | -19.98 | 10.16 | 14.67 | 11.47 | -4.37 | -29.58 | 0.00 |
+
+| corner | supply (V) | DC power, lowest step (mW) | DC power at -5 dBm in (mW) | PAE at -5 dBm in (%) | peak PAE (%) |
+|---|---|---|---|---|---|
+| tt | 2.5 | 112.23 | 209.10 | 9.51 | 12.03 |
+| slow_cold | 2.3 | 79.44 | 131.60 | 8.72 | 9.58 |
+| slow_hot | 2.3 | 125.55 | 147.37 | 8.73 | 8.78 |
+| fast_cold | 2.7 | 97.71 | 229.89 | 11.93 | 13.76 |
+| fast_hot | 2.7 | 159.44 | 230.67 | 12.56 | 13.18 |
+
+High-power variant, model:
+
+| corner | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | output at -5 dBm in (dBm) | compression at -5 dBm in (dB) | AM-PM at P1dB (deg) | AM-PM at -5 dBm in (deg) | gain's rise (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 26.66 | -15.85 | 9.81 | 15.66 | 6.00 | -4.03 | -15.07 | 0.00 |
+| slow_cold | 23.30 | -17.44 | 4.86 | 13.16 | 5.14 | -2.88 | -13.38 | 0.00 |
+| slow_hot | 21.75 | -13.12 | 7.63 | 13.00 | 3.75 | -3.39 | -11.65 | 0.00 |
+| fast_cold | 30.87 | -15.23 | 14.65 | 17.32 | 8.55 | 1.94 | 3.61 | 0.20 |
+| fast_hot | 29.54 | -14.02 | 14.51 | 17.45 | 7.09 | -1.24 | -2.82 | 0.00 |
+
+| corner | supply (V) | DC power, lowest step (mW) | DC power at -5 dBm in (mW) | PAE at -5 dBm in (%) | peak PAE (%) |
+|---|---|---|---|---|---|
+| tt | 2.5 | 114.30 | 291.55 | 12.52 | 13.06 |
+| slow_cold | 2.3 | 80.81 | 186.83 | 10.92 | 10.92 |
+| slow_hot | 2.3 | 129.62 | 200.57 | 9.79 | 9.79 |
+| fast_cold | 2.7 | 98.34 | 350.44 | 15.32 | 16.03 |
+| fast_hot | 2.7 | 162.27 | 370.17 | 14.92 | 15.28 |
+
+The rated -5 dBm lies above the compression bench's top step at most
+corners (-9.34 dBm at tt for base, -4.88 dBm at tt for hp), so the DC power
+there is the drive law carried past the steps it was fitted to: 4.3 dB past
+them at base's tt, where the law grows almost as the input power. At the
+fast corners of hp it also lies above the step where the transistors'
+output fell, which the model does not follow. The base's AM-PM
+coefficients are all negative (-15.6 to -40.4 degrees); hp's come out
+positive at fast_cold (+4.6) and near zero at fast_hot (-4.1).
+
+## Two tones (model)
+
+`make twotone` (base, 181 s) and `tclsh scripts/twotone.tcl -variant hp`
+(records in build/twotone_hp, 194 s) drive two equal tones at 59.95 and
+60.05 GHz in 2 dB steps of total available power, from at least 30 dB below
+the one-tone input P1dB up to 2 dB above its nearest whole dBm. Each step
+settles for 1 ns before a 20 ns DFT window, which holds whole cycles of
+both tones and of the products at 59.85 and 60.15 GHz. IM3 is the larger
+product against the tone beside it, its slope is taken from the steps on
+either side, and OIP3 is the tone's output plus half the distance down to
+the product. The table gives them at the lowest step, and at the steps
+nearest 20 and 10 dB below the input P1dB (input given for both tones
+together). The supply is 2.5 V at every corner; no figure here reads it.
+
+Base variant, model:
 
 | corner | lowest step (dBm) | slope there | OIP3 there (dBm) | 20 dB below P1dB (dBm) | IM3 there (dBc) | slope there | OIP3 there (dBm) | OIP3 10 dB below P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -49 | 3.00 | 18.39 | -39 | -64.96 | 3.00 | 18.37 | 18.15 |
-| slow_cold | -47 | 3.00 | 15.69 | -37 | -64.61 | 3.00 | 15.68 | 15.54 |
-| slow_hot | -43 | 3.01 | 20.30 | -33 | -68.32 | 3.05 | 20.19 | 19.25 |
-| fast_cold | -56 | 3.00 | 15.86 | -44 | -62.71 | 2.98 | 15.87 | 15.91 |
-| fast_hot | -50 | 3.00 | 20.35 | -40 | -64.39 | 3.01 | 20.32 | 19.97 |
+| tt | -49 | 3.00 | 18.29 | -39 | -64.72 | 3.00 | 18.25 | 18.03 |
+| slow_cold | -47 | 3.00 | 15.63 | -37 | -64.46 | 2.99 | 15.60 | 15.48 |
+| slow_hot | -43 | 3.00 | 15.08 | -33 | -58.17 | 2.97 | 15.09 | 15.56 |
+| fast_cold | -56 | 3.00 | 15.81 | -44 | -62.59 | 2.98 | 15.80 | 15.85 |
+| fast_hot | -50 | 3.00 | 20.28 | -40 | -64.22 | 3.01 | 20.23 | 19.90 |
 
-The products rise 3 dB per dB at the lowest steps at every corner, so OIP3
-is about +18.4 dBm at tt and +15.7 to +20.3 dBm at the other corners, 9 to
-12 dB above the output P1dB. Held to the transistors' P1dB, the fitted knees
-run from 0.46 (slow_hot) to 3.29 (fast_cold), the softest law and the
-lowest intercept above its P1dB being fast_cold's. The transistors were not
-run through two tones, so these intercepts are not checked against them;
-only the model's output P1dB is (the model bench, row model_p1db).
+High-power variant, model:
 
-The model now reads the envelope of a carrier at fcarrier (60 GHz) rather
-than at its resonators' centre, which the fits put 0.4 to 3.0 GHz away
-(doc/design_notes.md, The model's transient left its closed form). Before
-that, off centre the envelope form left the model's transient a little away
-from its closed form. With the earlier Rapp law at fast_cold (centre
-62.6 GHz) the compressed output was up to 0.08 dB higher and the phase up to
-1.8 degrees off, and the output carried a third harmonic of up to -53 dBc in
-compression, against 0.001 dB, 0.02 degrees and -93 dBc at tt; these were
-not measured again after the change of law. Both sweep decks run with
-`reltol=1e-6`, because the default left the compressed output 0.04 dB high
-at tt and a variable time step put a false floor near -87 dBc under the
-products.
+| corner | lowest step (dBm) | slope there | OIP3 there (dBm) | 20 dB below P1dB (dBm) | IM3 there (dBc) | slope there | OIP3 there (dBm) | OIP3 10 dB below P1dB (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -46 | 2.99 | 17.37 | -36 | -59.51 | 2.97 | 17.39 | 17.64 |
+| slow_cold | -49 | 3.00 | 13.74 | -37 | -60.92 | 2.98 | 13.74 | 13.85 |
+| slow_hot | -45 | 3.00 | 16.43 | -33 | -61.38 | 2.98 | 16.42 | 16.49 |
+| fast_cold | -47 | 2.98 | 15.18 | -35 | -45.39 | 2.77 | 15.42 | 19.81 |
+| fast_hot | -46 | 2.99 | 19.26 | -34 | -53.81 | 2.90 | 19.38 | 21.06 |
+
+The products rise 3 dB per dB at the lowest steps at every corner of both
+variants. The lift is of fourth order in the envelope, so its own products
+are of fifth order, but it sets the third-order ones through asat: their
+coefficient is knee / 4 over asat^2, and asat is the saturated envelope
+over 1 + expansion. The base's slow_hot intercept is 15.1 dBm against
+20.3 dBm on the fit without the lift, because its knee doubled (0.46 to
+0.92) and asat fell by 1 / 1.34, which together raise the third-order
+products about 8.6 dB. At hp's fast corners the lift's fifth-order products bend the slope under 3
+already 20 dB below the P1dB, and the intercept read 10 dB below is 4.4
+(fast_cold) and 1.7 dB (fast_hot) higher than the one read 20 dB below.
+The transistors were not run through two tones, so these intercepts are not
+checked against them; only the model's output P1dB is (the model bench, row
+model_p1db).
+
+## Notes
+
+The model reads the envelope of a carrier at fcarrier (60 GHz) rather than
+at its resonators' centre, which the fits put up to 3.0 GHz (base) and
+6.3 GHz (hp's slow_hot) away (doc/design_notes.md, The model's transient
+left its closed form). Before that change, off centre the envelope form
+left the model's transient a little away from its closed form. With the
+earlier Rapp law at fast_cold (centre 62.6 GHz) the compressed output was
+up to 0.08 dB higher and the phase up to 1.8 degrees off, and the output
+carried a third harmonic of up to -53 dBc in compression, against
+0.001 dB, 0.02 degrees and -93 dBc at tt; these were not measured again
+after the change of law. Both sweep decks run with `reltol=1e-6`, because
+the default left the compressed output 0.04 dB high at tt and a variable
+time step put a false floor near -87 dBc under the products.
