@@ -73,9 +73,15 @@ sim: netlist model extract
 	@echo "Shurra, variant $(VARIANT), at typical; model_p1db compares the behavioural model with it (make sim)"
 	@cat $(SIM_BENCHES:%=$(RUNS).sim.%/spec/table.md) | grep -v '^|---' | awk 'NR == 1 || !/^\| Row/'
 
+# stage 3's load-pull, or each half's for the high-power variant
+LOADPULL_DIRS := $(if $(filter base,$(VARIANT)),.,half3 half4)
+
 loadpull: netlist model extract
 	$(SHURRA) loadpull --corner slow_cold
-	tclsh scripts/loadpull.tcl $(RUNS).sim.loadpull/spec/loadpull/slow_cold > build/loadpull$(SUFFIX).txt
+	for dir in $(LOADPULL_DIRS); do \
+	    echo "# $$dir"; tclsh scripts/loadpull.tcl $(RUNS).sim.loadpull/spec/loadpull/slow_cold/$$dir || exit 1; \
+	done > build/loadpull$(SUFFIX).part
+	mv build/loadpull$(SUFFIX).part build/loadpull$(SUFFIX).txt
 	cat build/loadpull$(SUFFIX).txt
 
 mismatch: netlist model extract

@@ -25,6 +25,11 @@
 
 .csparam ton={ton}
 .csparam tstop={tstop}
+* The transient and the source's last corner lie half a cycle past tstop:
+* with a breakpoint at tstop, the step after it fell under ngspice's least
+* step into 3:1 at fast_cold and voided the run. The windows end at tstop.
+.param tend={tstop + period/2}
+.csparam tend={tend}
 .csparam tavg={tavg}
 .csparam period={period}
 .csparam hold={hold}
@@ -35,7 +40,7 @@ Vsupply supply 0 {vdd}
 Xload rfout gout load_equivalent gamma={load_gamma} phase={load_phase} freq={freq}
 
 * source, returned to the input pad ground
-Venv env 0 pwl(0 0 {ton} 0 {ton+tramp} {emf_pk} {tstop} {emf_pk})
+Venv env 0 pwl(0 0 {ton} 0 {ton+tramp} {emf_pk} {tend} {emf_pk})
 Bemf emf gin V = v(env)*sin(2*3.141592653589793*freq*(time-ton))
 Rsource emf rfin {rsource}
 
@@ -98,7 +103,7 @@ foreach s $stage_list
 end
 save v(supply) i(vsupply) v(rtwin)
 
-tran 0.26p $&tstop 0 0.26p
+tran 0.26p $&tend 0 0.26p
 
 * mirror current: supply current less the collector coils, averaged over the window
 let i_supply = -i(vsupply)

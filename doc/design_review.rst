@@ -564,45 +564,48 @@ figures in the fix column come from the variant's schematic runs of
      - +16 dBm needs 5.5 to 8 dB more drive than the base variant's stage 3
        takes, which a class-A stage 2 could give only at 56 mA or more.
      - serious
-     - Not seen: stage 2 at 16 mA drives the pair to +16.4 dBm on the
-       first cut and +15.75 dBm on the searched networks at typical, since
-       the pair's gain in compression is higher than the estimate took.
+     - Not seen: stage 2 at 16 mA drove the pair to +16.4 dBm on the first
+       cut. The kept design gives +14.9 dBm at typical, held back by the
+       halves' 8 ohm feeds (H4), not by the drive.
      - psat_hp (stretch)
    * - H2
      - At the idle the budget leaves, S21 at 60 GHz at slow_hot would be 15
        to 19.6 dB, under the 20 dB floor.
      - serious
-     - The first cut gave 19.4 dB; the network search at all five corners
-       brought it to 21.8 dB with the pair at 8 mA a half.
+     - The first cut gave 19.4 dB; the network searches at all five
+       corners bring it to 23.1 dB with the pair at 8 mA a half.
      - s21_60g_floor at slow_hot
    * - H3
      - A swing-limited pair moves psat by 2.3 to 3 dB from 2.3 to 2.7 V.
      - serious
-     - Recorded by ``make supply VARIANT=hp``; the goal of 2 dB is not a
-       row.
-     - the supply record
+     - Seen: 2.09 dB (+13.77 to +15.86 dBm at typical, schematic). The 2 dB
+       the plan asks is missed by 0.09 dB; it is not a row.
+     - ``make supply VARIANT=hp``
    * - H4
      - At 2.7 V the pair carries 2.9 to 5.2 mA an emitter at the rated
        input; a resistive base feed cannot hold fast_cold without starving
        slow_hot, because beta spreads from 138 to 1244.
      - serious
-     - Seen: 3.82 mA an emitter at fast_cold. Three attempts (less drive,
-       two base-feed rppds) failed; the row stays unmet and listed.
-     - hbt_current, rugged_current; signoff/pending
+     - Seen: 3.82 mA at fast_cold, and two base feeds made the amplifier
+       unstable. An 8 ohm collector feed for each half, whose drop grows
+       with the half's current whatever beta is, holds it at 2.97 mA
+       (3.13 mA into 3:1).
+     - hbt_current, rugged_current
    * - H5
      - K and mu cannot see the pair's odd mode, and a current combiner
        does not damp it.
      - serious
      - An rppd of about 50 ohm across each pair of ports (splitter and
-       combiner) and an odd-mode kick bench; the kick decays to a few
-       millionths in 2.5 ns at fast_cold, with or without the rppds.
+       combiner) and an odd-mode kick bench; at most 0.67 % of the kick is
+       left after 2.5 ns (slow_hot). Without the rppds the kick still
+       decayed on the first cut at fast_cold.
      - odd_mode at every corner
    * - H6
      - The Wilkinson path loses 1.3 dB; 15 % PAE would need 80 % of ideal
        class B.
      - moderate
      - The combiner is a low-pass pair of arms with the rppd across the
-       collectors; PAE is 12.8 % at typical, under the 15 % goal.
+       collectors; PAE is 12.7 % at typical, under the 15 % goal.
      - pae_hp (stretch)
    * - H7
      - Under class AB the vccd nodes droop 60 mV at the end of each
@@ -617,6 +620,6 @@ figures in the fix column come from the variant's schematic runs of
      - minor
      - The ruggedness rows run in the sign-off on the stress bench's
        eight phases at the two fast corners, side by side with the other
-       runs.
+       runs; CI took 22.7 minutes with both variants before the last
+       design change.
      - CI time
-

@@ -3,16 +3,17 @@
 * (flat gain from 57 to 64 GHz, S11 under -13 dB, K over 1.3, mu over 1,
 * -3 dB edges outside 55 and 66 GHz, S21 at slow_hot 21 dB or more), started
 * from stage 3's networks of the base variant and a combiner set by hand for
-* about 26 ohm at each collector
+* about 26 ohm at each collector; searched again, the combiner held, after
+* the feeds of stage 2 and the pair were raised to 20 and 8 ohm
 
 * input match
-.param lstub1=73p cblock_in=66f lseries_in=22p lstub2=358p
+.param lstub1=71p cblock_in=76f lseries_in=10p lstub2=401p
 
 * inter-stage 1
-.param lcollector1=111p cseries1=1383f lbase2=56p
+.param lcollector1=152p cseries1=1715f lbase2=92p
 
 * splitter, its isolation rppd 10 um wide
-.param lcollector2=29p cseries2=44f lbase3=134p
+.param lcollector2=19p cseries2=55f lbase3=155p
 .param wiso_split=10u liso_split=1.65u
 
 * combiner, its isolation rppd 10 um wide

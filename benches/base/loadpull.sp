@@ -10,10 +10,13 @@
 * output network's loss comes on top. For each load in the foreach below the
 * deck writes loadpull_raw_<load> and its step schedule loadpull_schedule_<load>.
 
+* for cwire, the port-to-coil wire of the top level
+.include ../../netlist/shurra.spice
+
 .param rsource=10
 .param rload=38
-.include steps.inc
-.include env.inc
+.include ../steps.inc
+.include ../env.inc
 
 Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 supply iref
 + vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub pa_core_wired
@@ -51,7 +54,7 @@ foreach rl 30 38 46 54 62 70 80
   reset
   echo "load $rl ohm"
   set schedule = "loadpull_schedule_$rl"
-  .include place.inc
+  .include ../place.inc
   save v(emf) v(gin) v(rfout) v(gout) v(supply) i(vsupply)
   tran $&tmax $&tstop 0 $&tmax
   let vemf = v(emf) - v(gin)

@@ -22,7 +22,7 @@ The stages, their bias and the decoupling form the drawn core, pa_core; the
 matching networks are lumped coils (Q = 12) and cap_cmim capacitors around it.
 
 A high-power variant replaces stage 3 by two cascodes of the same cell,
-split from stage 2 and combined into RFOUT, for about 3 dB more saturated
+split from stage 2 and combined into RFOUT, for about 2.3 dB more saturated
 output at the same idle power. The sign-off configuration's variable
 chooses it (`signoff run signoff/shurra.toml -D variant=hp`, or
 `VARIANT=hp` for the make targets); its core, pa_core_hp, is not drawn yet,
@@ -52,18 +52,18 @@ compares the behavioural model with the transistors.
 
 | row | specification | base variant at typical (extracted) | high-power variant at typical (schematic) |
 |---|---|---|---|
-| abs(S21) at 60 GHz | 15 dB at least | 28.00 dB | 26.67 dB |
-| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 27.14 dB | 26.60 dB |
-| -3 dB band | covers 58 to 63 GHz | 54.0 to 66.2 GHz | 43.3 to 74.9 GHz |
-| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.34 dB | -16.23 dB |
-| highest abs(S12), 30 to 70 GHz | -40 dB at most | -50.98 dB | -53.70 dB |
-| lowest Rollett K, 1 to 110 GHz | above 1 | 3.96 | 4.39 |
-| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9905 | 0.9961 |
-| gain from the lowest compression step | 15 dB at least | 27.85 dB | 26.63 dB |
-| output P1dB at 60 GHz | +4 dBm at least | +8.33 dBm | +9.92 dBm |
-| saturated output power (stretch) | +9 dBm at least | +12.62 dBm | +15.75 dBm |
-| peak PAE (stretch) | 10 % at least | 11.9 % | 12.8 % |
-| DC power, no drive | 130 mW at most | 112.2 mW | 114.6 mW |
+| abs(S21) at 60 GHz | 15 dB at least | 27.91 dB | 28.08 dB |
+| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 26.92 dB | 27.96 dB |
+| -3 dB band | covers 58 to 63 GHz | 54.0 to 65.9 GHz | 39.1 to 72.8 GHz |
+| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.20 dB | -16.50 dB |
+| highest abs(S12), 30 to 70 GHz | -40 dB at most | -50.79 dB | -57.00 dB |
+| lowest Rollett K, 1 to 110 GHz | above 1 | 3.79 | 3.65 |
+| highest abs(Delta), 1 to 110 GHz | below 1 | 0.9905 | 0.9963 |
+| gain from the lowest compression step | 15 dB at least | 27.85 dB | 28.05 dB |
+| output P1dB at 60 GHz | +4 dBm at least | +8.33 dBm | +9.73 dBm |
+| saturated output power (stretch) | +9 dBm at least | +12.62 dBm | +14.91 dBm |
+| peak PAE (stretch) | 10 % at least | 11.9 % | 12.7 % |
+| DC power, no drive | 130 mW at most | 112.2 mW | 114.3 mW |
 | model's output P1dB against the transistors' | within 1 dB | 0.02 dB | 0.01 dB |
 
 Every row of the specification and every row of the project's own holds at
@@ -71,12 +71,12 @@ all five corners on the extracted core. The drawing takes every supply,
 ground, collector and emitter strap's width and via count from a table of
 its current at the rated input (layout/currents.tcl), which
 tests/current.test holds within the kit's current-density limits.
-The high-power variant holds every row of the specification at every
-corner on its schematic, but not the project's HBT rows at the rated input:
-its halves carry 3.82 mA an emitter at fast_cold, over ICMAX, and into a 3:1
-load their Q2 reaches 5.08 V collector-base. signoff/pending lists these,
-with the variant's drawing and its own load-pull, which are not built yet.
-The datasheet has both variants' tables at every corner.
+The high-power variant holds every row of the specification and of the
+project's own at every corner on its schematic, and its HBTs stay within
+their ratings into a 3:1 load at any phase at the fast corners; its
+sign-off ends SIGNOFF PASS. signoff/pending lists the part not built yet,
+the variant's drawing. The datasheet has both variants' tables at every
+corner.
 
 ![S21 of the extracted layout at five corners](doc/s21.png)
 
@@ -100,8 +100,7 @@ scripts/amam.gp), and model/corners.spice is written by `make fit`.
 
 The targets below take `VARIANT=hp` for the high-power variant, whose
 records carry the suffix _hp (build/rugged_hp.txt, for example); `make
-tune`, `make loadpull`, `make layout` and `make extract` serve the base
-variant alone.
+tune`, `make layout` and `make extract` serve the base variant alone.
 
 Longer records, run outside CI:
 
@@ -116,7 +115,7 @@ Longer records, run outside CI:
 | `make factors` | S-parameters one corner factor at a time (sweeps/corners.toml) |
 | `make crossings` | sparam and idle at the crossings of the ranges (sweeps/corners.toml) |
 | `make kick` | a 40 mA step drawn from VCC at fast_cold |
-| `make loadpull` | stage 3 load-pull at slow_cold |
+| `make loadpull` | stage 3 load-pull at slow_cold (each half of the pair with VARIANT=hp) |
 | `make amam` | AM-AM and AM-PM of the behavioural model at every corner, 1 dB steps up to -5 dBm (doc/model_records.md) |
 | `make twotone` | two tones 100 MHz apart through the behavioural model at every corner, IM3 and OIP3 (doc/model_records.md) |
 | `make layout` | draw pa_core into build/layout/pa_core.gds from the current table, with its line and return inductances in build/layout/pa_core.wires.spice |

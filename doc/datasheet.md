@@ -119,28 +119,28 @@ transistors.
 
 | figure (extracted) | unit | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| abs(S21) at 60 GHz | dB | 15 at least (20, the project's floor) | 28.00 | 23.38 | 22.03 | 31.51 | 31.11 |
-| lowest abs(S21), 58 to 63 GHz | dB | 15 at least | 27.14 | 21.67 | 20.00 | 30.31 | 29.75 |
+| abs(S21) at 60 GHz | dB | 15 at least (20, the project's floor) | 27.91 | 23.38 | 22.03 | 31.51 | 31.11 |
+| lowest abs(S21), 58 to 63 GHz | dB | 15 at least | 26.92 | 21.67 | 20.00 | 30.31 | 29.75 |
 | lower -3 dB edge | GHz | 58 or below | 54.0 | 51.6 | 51.3 | 56.4 | 56.8 |
-| upper -3 dB edge | GHz | 63 or above | 66.2 | 64.1 | 63.3 | 68.7 | 67.9 |
-| highest abs(S11), 58 to 63 GHz | dB | -7 at most | -14.34 | -11.10 | -10.29 | -10.74 | -11.70 |
-| highest abs(S12), 30 to 70 GHz | dB | -40 at most | -50.98 | -50.98 | -51.08 | -50.74 | -50.16 |
-| lowest Rollett K, 1 to 110 GHz | | above 1 | 3.96 | 7.51 | 8.40 | 2.16 | 1.55 |
-| frequency of the lowest K | GHz | | 59.25 | 57.25 | 57.25 | 60.5 | 61.0 |
-| lowest mu, 1 to 110 GHz | | above 1 | 1.0069 | 1.0075 | 1.0078 | 1.0059 | 1.0062 |
-| highest abs(Delta), 1 to 110 GHz | | below 1 | 0.9905 | 0.9899 | 0.9896 | 0.9915 | 0.9911 |
+| upper -3 dB edge | GHz | 63 or above | 65.9 | 64.1 | 63.3 | 68.7 | 67.9 |
+| highest abs(S11), 58 to 63 GHz | dB | -7 at most | -14.20 | -11.10 | -10.29 | -10.74 | -11.70 |
+| highest abs(S12), 30 to 70 GHz | dB | -40 at most | -50.79 | -50.98 | -51.08 | -50.74 | -50.16 |
+| lowest Rollett K, 1 to 110 GHz |  | above 1 | 3.79 | 7.51 | 8.40 | 2.16 | 1.55 |
+| frequency of the lowest K | GHz |  | 59 | 57.25 | 57.25 | 60.5 | 61 |
+| lowest mu, 1 to 110 GHz |  | above 1 | 1.0069 | 1.0075 | 1.0078 | 1.0059 | 1.0062 |
+| highest abs(Delta), 1 to 110 GHz |  | below 1 | 0.9905 | 0.9899 | 0.9896 | 0.9915 | 0.9911 |
 | gain from the lowest compression step | dB | 15 at least | 27.85 | 23.25 | 21.88 | 31.55 | 31.16 |
 | output P1dB at 60 GHz | dBm | +4 at least | +8.33 | +5.61 | +8.29 | +6.43 | +10.21 |
 | saturated output power | dBm | +9 at least at tt (stretch) | +12.62 | +10.38 | +11.28 | +13.18 | +14.43 |
 | peak PAE | % | 10 at least at tt (stretch) | 11.9 | 9.5 | 8.8 | 13.7 | 13.9 |
 | DC power without drive | mW | 130 at most at tt | 112.2 | 79.4 | 125.5 | 97.7 | 159.4 |
-| rated input above the input P1dB | dB | 10 at least at tt | 13.52 | | | | |
-| lowest Q1 collector-base voltage at idle | V | 0 at least | 0.163 | 0.170 | 0.081 | 0.204 | 0.139 |
+| rated input above the input P1dB | dB | 10 at least at tt | 13.52 |  |  |  | |
+| lowest Q1 collector-base voltage at idle | V | 0 at least | 0.155 | 0.170 | 0.081 | 0.204 | 0.139 |
 | highest Vcb of any HBT at -5 dBm in, 8 ns hold | V | 3.8 at most | 2.23 | 1.47 | 1.66 | 2.80 | 3.05 |
 | highest current per emitter at -5 dBm in, 8 ns hold | mA | 3.5 at most | 2.55 | 1.88 | 1.96 | 2.93 | 3.05 |
 | highest Vce of a resistively biased HBT, idle to the end of the hold | V | 1.4 at most | 0.99 | 1.03 | 0.94 | 1.03 | 0.94 |
-| turn-on time after the supply and IREF ramps | ns | | 64.1 | 103.8 | 51.8 | 81.0 | 43.6 |
-| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.02 | 0.02 | 0.06 | 0.10 | 0.03 |
+| turn-on time after the supply and IREF ramps | ns |  | 64.3 | 103.8 | 51.8 | 81.0 | 43.6 |
+| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.02 | 0.06 | 0.07 | 0.04 | 0.00 |
 
 The rows at tt alone are the specification's or the project's, and the other
 corners' figures there are printed for reference. Over 20 fixed mismatch
@@ -385,81 +385,96 @@ Stage 2's collector drives both bases through a splitter, and the two
 collectors meet at a summing node before the DC block and RFOUT. An rppd of
 about 50 ohm sits across the two bases and across the two collectors, so
 the pair's odd mode is loaded while the signal, which swings both halves
-alike, sees neither. Each half has its own replica, held base, feed and
-decoupling, on the output pair's shared device and decoupling grounds
-(VSS3, VSSDEC3). Its pins are those of the base variant.
+alike, sees neither. Each half has its own replica, held base and
+decoupling, and its own 8 ohm supply feed, whose drop grows with the half's
+current under drive and so holds the pair within ICMAX at the rated input.
+Stage 2 has a 20 ohm feed. The halves share the output pair's device and
+decoupling grounds (VSS3, VSSDEC3), and the pins are those of the base
+variant.
 
 ```
-                                           +-- Cseries --[ stage 3 ]-- Lbranch --+
-RFIN --[ input match ]--[ stage 1 ]--[ inter 1 ]--[ stage 2 ]--+      rppd 50 ohm     rppd 50 ohm      +-- Cblock -- RFOUT
-                                           +-- Cseries --[ stage 4 ]-- Lbranch --+
+                                              +-- Cseries --[ stage 3 ]-- Lbranch --+
+RFIN --[ input match ]--[ stage 1 ]--[ inter 1 ]--[ stage 2 ]--+     rppd              rppd      +-- Cblock -- RFOUT
+                                              +-- Cseries --[ stage 4 ]-- Lbranch --+
 ```
 
 It is chosen by the sign-off configuration's variable (`signoff run
-signoff/shurra.toml -D variant=hp`); its core, pa_core_hp, is not drawn
+signoff/shurra.toml -D variant=hp`). Its core, pa_core_hp, is not drawn
 yet, so every figure below is **schematic**, with the lines estimated in
 netlist/wires_hp.spice from the base variant's drawing. The figures come
-from `signoff sim signoff/shurra.toml BENCH -D variant=hp` on the
-schematic, 2026-12-23.
+from `signoff run signoff/shurra.toml -D variant=hp` on 2026-12-23, which
+ends SIGNOFF PASS.
 
 | figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| abs(S21) at 60 GHz (dB) | 26.67 | 23.31 | 21.76 | 30.88 | 29.54 |
-| lowest abs(S21), 58 to 63 GHz (dB) | 26.60 | 23.10 | 21.40 | 30.78 | 29.39 |
-| -3 dB band (GHz) | 43.3 to 74.9 | 42.2 to 71.5 | 41.4 to 69.7 | 46.0 to 80.9 | 45.1 to 78.8 |
-| highest abs(S11), 58 to 63 GHz (dB) | -16.23 | -12.94 | -11.59 | -12.08 | -13.86 |
-| lowest Rollett K, 1 to 110 GHz | 4.39 | 6.73 | 8.72 | 1.43 | 2.84 |
-| lowest mu | 1.0009 | 1.0010 | 1.0011 | 1.0007 | 1.0008 |
-| output P1dB (dBm) | +9.92 | +4.91 | +7.69 | +14.76 | +14.57 |
-| saturated output (dBm) | +15.75 | +13.60 | +13.84 | +16.37 | +16.48 |
-| peak PAE (%) | 12.8 | 10.9 | 10.1 | 16.5 | 14.9 |
-| DC power, no drive (mW) | 114.6 | 80.9 | 129.8 | 99.5 | 163.2 |
-| DC power at the rated -5 dBm (mW) | 324 | 211 | 211 | 499 | 468 |
+| abs(S21) at 60 GHz (dB) | 28.08 | 24.39 | 23.08 | 32.40 | 31.29 |
+| lowest abs(S21), 58 to 63 GHz (dB) | 27.96 | 24.10 | 22.73 | 32.27 | 31.02 |
+| -3 dB band (GHz) | 39.1 to 72.8 | 37.2 to 70.3 | 37.5 to 69.3 | 40.7 to 76.3 | 43.6 to 75.4 |
+| highest abs(S11), 58 to 63 GHz (dB) | -16.50 | -13.19 | -11.72 | -12.11 | -13.93 |
+| highest abs(S12), 30 to 70 GHz (dB) | -57.00 | -56.69 | -57.41 | -56.38 | -56.87 |
+| lowest Rollett K, 1 to 110 GHz | 3.65 | 6.54 | 8.72 | 1.91 | 1.77 |
+| lowest mu | 1.0008 | 1.0009 | 1.0008 | 1.0008 | 1.0007 |
+| output P1dB (dBm) | +9.73 | +5.00 | +7.98 | +13.18 | +13.76 |
+| saturated output (dBm) | +14.91 | +12.84 | +12.53 | +13.95 | +16.64 |
+| peak PAE (%) | 12.7 | 11.2 | 9.0 | 11.8 | 14.9 |
+| DC power, lowest compression step (mW) | 114.5 | 80.9 | 129.7 | 99.2 | 162.8 |
+| DC power at the rated -5 dBm (mW) | 293 | 205 | 206 | 418 | 395 |
 
-The specification's DC power row is judged at typical alone.
+The specification's DC power row is judged at typical alone; there the
+idle bench gives 114.3 mW (stages 6.98, 16.1, 8.15 and 8.15 mA), and over
+20 mismatch seeds the highest is 122.5 mW. The odd-mode kick bench leaves
+at most 0.67 % of a 100 mV kick between the collectors after 2.5 ns
+(slow_hot). At fast_cold the saturated output is lower than at typical,
+because the output falls at the compression bench's top step there.
 
 HBT stress at the rated -5 dBm, the stress bench's 8 ns hold into 50 ohm
-(schematic). The halves' Q1 and Q2 carry the most, and at fast_cold they
-pass ICMAX; the row stays open (signoff/pending).
+(schematic). The pair's Q2 sees the highest collector-base voltage, and its
+Q1 the highest current.
 
 | corner | highest Vcb (V) | highest current per emitter (mA) | Q1's highest Vce (V) | resistively biased HBTs' highest Vce (V) |
 |---|---|---|---|---|
-| tt | 2.24 | 2.48 | 1.47 | 0.98 |
-| slow_cold | 1.20 | 1.67 | 1.37 | 1.02 |
-| slow_hot | 1.24 | 1.53 | 1.28 | 0.94 |
-| fast_cold | 3.78 | 3.82 | 1.72 | 1.00 |
-| fast_hot | 3.28 | 3.37 | 1.57 | 0.93 |
+| tt | 1.88 | 2.10 | 1.40 | 0.98 |
+| slow_cold | 1.12 | 1.57 | 1.37 | 1.02 |
+| slow_hot | 1.12 | 1.53 | 1.28 | 0.94 |
+| fast_cold | 2.88 | 2.97 | 1.55 | 1.00 |
+| fast_hot | 2.63 | 2.65 | 1.43 | 0.92 |
 
-Into a 3:1 load (reflection 0.5) at the rated input, held as above, the
-pair's Q2 passes BVCBO at seven of the sixteen conditions; the rows
-rugged_vcb and rugged_current stay open.
+Into a 3:1 load (reflection 0.5) at the rated input, held as above, every
+HBT stays within BVCBO and ICMAX at both fast corners (rows rugged_vcb and
+rugged_current):
 
 | load phase (degrees) | 0 | 45 | 90 | 135 | 180 | 225 | 270 | 315 |
 |---|---|---|---|---|---|---|---|---|
-| fast_cold, highest Vcb (V) | 4.52 | 4.64 | 3.84 | 3.63 | 3.95 | 5.08 | 4.14 | 4.43 |
-| fast_cold, current per emitter (mA) | 3.27 | 3.48 | 3.10 | 3.76 | 3.90 | 3.68 | 3.39 | 3.32 |
-| fast_hot, highest Vcb (V) | 3.37 | 3.32 | 3.80 | 3.71 | 3.73 | 4.50 | 3.84 | 3.64 |
-| fast_hot, current per emitter (mA) | 3.24 | 3.22 | 3.04 | 3.31 | 3.40 | 3.41 | 3.19 | 3.19 |
+| fast_cold, highest Vcb (V) | 2.88 | 3.47 | 3.71 | 3.62 | 3.43 | 2.88 | 2.88 | 2.88 |
+| fast_cold, current per emitter (mA) | 3.11 | 3.13 | 3.12 | 2.98 | 2.76 | 2.79 | 3.03 | 3.10 |
+| fast_hot, highest Vcb (V) | 2.44 | 3.18 | 3.68 | 3.65 | 3.51 | 2.80 | 2.47 | 2.45 |
+| fast_hot, current per emitter (mA) | 2.76 | 2.80 | 2.79 | 2.61 | 2.47 | 2.58 | 2.73 | 2.75 |
+
+Saturated output at typical against the supply (`make supply
+VARIANT=hp`, schematic): +13.77 dBm at 2.3 V, +14.91 dBm at 2.5 V and
++15.86 dBm at 2.7 V, a spread of 2.09 dB, with peak PAE 11.5, 12.7 and
+13.8 %.
 
 The two variants side by side at typical, each figure as its column says:
 
 | figure | base (extracted) | high-power (schematic) |
 |---|---|---|
-| abs(S21) at 60 GHz | 28.00 dB | 26.67 dB |
-| output P1dB | +8.33 dBm | +9.92 dBm |
-| saturated output | +12.62 dBm | +15.75 dBm |
-| peak PAE | 11.9 % | 12.8 % |
-| DC power, no drive | 112.2 mW | 114.6 mW |
-| worst output P1dB (slow_cold) | +5.61 dBm | +4.91 dBm |
-| HBT ratings at the rated input, every corner | held | 3.82 mA an emitter at fast_cold, over ICMAX |
+| abs(S21) at 60 GHz | 27.91 dB | 28.08 dB |
+| output P1dB | +8.33 dBm | +9.73 dBm |
+| saturated output | +12.62 dBm | +14.91 dBm |
+| peak PAE | 11.9 % | 12.7 % |
+| DC power, no drive | 112.2 mW | 114.3 mW |
+| DC power at the rated -5 dBm | 189.9 mW (30 ns hold) | 293 mW (8 ns hold) |
+| worst output P1dB (slow_cold) | +5.61 dBm | +5.00 dBm |
+| worst Vcb and current at the rated input | 3.05 V, 3.05 mA (fast_hot) | 2.88 V, 2.97 mA (fast_cold) |
+| worst Vcb and current into 3:1 | 3.73 V, 3.52 mA (fast_hot) | 3.71 V, 3.13 mA (fast_cold) |
 | drawn | yes | no |
 
-Choose the base variant where the HBT ratings at the rated input must hold
-at every corner, and the high-power variant where 3 dB more saturated
-output matters and the input can be held under the rated level at the fast
-corners. The behavioural model is fitted to both (model/corners.spice and
-model/corners_hp.spice, `make fit VARIANT=hp`), and draws a supply current
-that grows with drive (doc/model_records.md).
+Choose the high-power variant for 2.3 dB more saturated output at the same
+idle power and ratings held into 3:1, and the base variant where a drawn,
+extracted core is needed now. The behavioural model is fitted to both
+(model/corners.spice and model/corners_hp.spice, `make fit VARIANT=hp`),
+and draws a supply current that grows with drive (doc/model_records.md).
 
 ## Integration rules
 
@@ -520,10 +535,9 @@ scaled replica bias for each stage.
 ## Open items
 
 Every row of the specification's sign-off and of the project's own is met
-on the extracted core at every corner for the base variant. The pending
-list (signoff/pending) holds the high-power variant's open rows (its HBT
-current at the rated input at fast_cold, and its Vcb and current into 3:1),
-its drawing and its own load-pull. The base variant's 3:1 ruggedness record
-is not held by a row. The current table's shares of the device
+on the extracted core at every corner for the base variant, and on the
+schematic for the high-power variant. The pending list (signoff/pending)
+holds the high-power variant's drawing. The base variant's 3:1 ruggedness
+record is not held by a row. The current table's shares of the device
 ground among its three risers, and the count of a contact bar as
 contacts, are the project's assumptions, stated with the table.

@@ -611,56 +611,119 @@ fast_cold. A Nelder-Mead search of all fourteen network values against the
 S-parameter bench at all five corners at once (flat gain from 57 to 64 GHz,
 S11, K and mu, the -3 dB edges, S21 at slow_hot) fixed all of them in 300
 evaluations. It moved the combiner to about 33 ohm at each collector, which
-cost 0.65 dB of saturated output (+15.75 dBm at typical). The search ran
+cost 0.65 dB of saturated output (+15.75 dBm at typical), and left the
+pair over ICMAX at fast_cold (next section). The search ran
 outside the project (a scratch script on the S-parameter bench's decks), so
 make tune still searches the base variant alone.
 
-### The pair passes ICMAX at the rated input at fast_cold
+### The pair passed ICMAX at the rated input at fast_cold
 
-At the rated -5 dBm at fast_cold each half carries 61 mA, 3.82 mA an
-emitter, over the 3.5 mA of hbt_current; the supply draws 185 mA (499 mW).
-The rated input lies 10 dB over the input P1dB, so the pair is driven far
-into class AB, and its current is set by how far its bases are driven, not
-by its idle. Three attempts, each at fast_cold on the schematic:
+On the searched networks each half carried 61 mA at the rated -5 dBm at
+fast_cold, 3.82 mA an emitter, over the 3.5 mA of hbt_current; the supply
+drew 185 mA (499 mW). The rated input lies 10 dB over the input P1dB, so
+the pair is driven far into class AB and its current is set by how far its
+bases are driven, not by its idle. Each attempt ran at fast_cold on the
+schematic:
 
 1. Stage 2 at 12 mA instead of 16 mA, for less drive: 3.81 mA an emitter,
    while output P1dB at slow_cold fell to +4.10 dBm. Undone.
-2. An rppd of 360 ohm in each half's base feed behind the replica's
-   decoupling, with a second 2 pF decap at the bias pin where the base coil
-   returns, as the plan suggests for limiting class-AB growth: K fell to -68
-   near 28 GHz at slow_hot (and below zero at every corner tried). Undone.
+2. An rppd of 360 ohm in each half's base feed, outside the cell, with a
+   second 2 pF decap at the bias pin where the base coil returns: K fell to
+   -68 near 28 GHz at slow_hot. Undone.
 3. The same with 150 ohm: K of -70 at slow_hot, -27 at fast_cold and -43
    at typical, near 30 GHz. Undone.
+4. A higher load for each half (about 40 ohm at the collector against 33):
+   3.92 mA, so the load does not set the current. Undone.
+5. Stage 2's feed raised from 3 to 20 ohm (3.77 mA), then each half's feed
+   from 1.6 ohm to 4 ohm (3.67 mA) and to 8 ohm (3.18 mA). Kept at 20 and
+   8 ohm. The half's feed drops 0.06 V at idle and about 0.4 V at the rated
+   input at fast_cold, so its collector and Q2's held base sit lower while
+   the pair is overdriven, whatever beta is. It cost 0.8 dB of saturated
+   output at typical and raised output P1dB at slow_cold by 1.1 dB.
 
-The row stays unmet at 3.82 mA and is listed in signoff/pending. A feed
-that limits the pair's mean base current must do so without a second
-decoupling node in the base coil's return, and β runs from about 140 to
-over 1000 across the corners, so a resistive limit that holds fast_cold
-cuts slow_hot's gain (review H4).
+The higher feeds left K at 0.89 and 0.82 at the fast corners, and a second
+search that moved the combiner too lost 1.2 dB of saturated output and
+could not converge at slow_hot's top compression step. The kept networks
+come from a third search with the combiner held at the first search's
+values (about 33 ohm at each collector), which brought K to 1.77 or more.
+On them the pair carries 2.97 mA an emitter at fast_cold.
 
-### Into 3:1 the pair passes BVCBO at the switch-on
+### Into 3:1 the pair passed BVCBO
 
-Into a 3:1 load at the rated input the pair's Q2 reaches 5.08 V
-collector-base at fast_cold and 225 degrees and 4.50 V at fast_hot, and
-3.90 mA an emitter at fast_cold and 180 degrees; each peak falls about
-1.7 ns after the input switches on, while the supply current's step rings
-in the 1 nH feed. One attempt so far: three times the VCC damper (90 pF
-behind 2 ohm in place of 30 pF behind 4 ohm) left 5.02 V and 3.69 mA at
-fast_cold and 225 degrees, so the ring is not what sets the peak; the swing
-into the high-impedance phases is. Undone. The rugged rows stay unmet and
-listed, with one recorded attempt for the voltage and the three above for
-the current.
+On the first searched networks, into a 3:1 load at the rated input, the
+pair's Q2 reached 5.08 V collector-base at fast_cold and 225 degrees and
+3.90 mA an emitter at 180 degrees. Three times the VCC damper (90 pF behind
+2 ohm) left 5.02 V, so the supply's ring is not what sets the peak. The 8
+ohm feeds of the section above brought the worst to 3.71 V and 3.13 mA at
+fast_cold, and both rugged rows are met at every phase at both fast
+corners.
+
+One run of the sixteen (fast_cold, 180 degrees) stopped at the end of the
+hold with ngspice's "timestep too small" at the source's last corner,
+which sat exactly at tstop. The stress bench now runs, and holds its
+source, half a cycle past tstop, with every window still ending at tstop.
 
 ### The behavioural model on the class-AB output
 
 The model's compression-only law missed the variant's output P1dB by 0.59
-and 0.50 dB at fast_cold and fast_hot. It now multiplies the compression
-by a gain expansion term in the envelope's square, and draws a supply
-current that grows with the envelope (model/shurra.va); with both at zero
-it is the earlier law. The fit holds both variants within 0.07 dB at every
-corner (doc/model_records.md). At the fast corners the variant's output
-falls by 5 to 6 dB at the compression bench's top step, which the fit
-leaves out; the cause was not looked into.
+and 0.50 dB at fast_cold and fast_hot on the first searched networks. It
+now multiplies the compression by a gain lift in the envelope's square, and
+draws a supply current that grows with the envelope (model/shurra.va); with
+both at zero it is the earlier law. On the kept design the fit holds the
+variant within 0.33 dB (fast_cold) and the base within 0.07 dB
+(doc/model_records.md).
+
+### Records of the high-power variant
+
+From `signoff run signoff/shurra.toml -D variant=hp` on 2026-12-23, on the
+schematic core with the lines of netlist/wires_hp.spice, every row met, SIGNOFF PASS.
+
+| figure (schematic) | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| abs(S21) at 60 GHz (dB) | 28.08 | 24.39 | 23.08 | 32.40 | 31.29 |
+| lowest Rollett K | 3.65 | 6.54 | 8.72 | 1.91 | 1.77 |
+| output P1dB (dBm) | +9.73 | +5.00 | +7.98 | +13.18 | +13.76 |
+| saturated output (dBm) | +14.91 | +12.84 | +12.53 | +13.95 | +16.64 |
+| peak PAE (%) | 12.7 | 11.2 | 9.0 | 11.8 | 14.9 |
+| DC power at the rated input (mW) | 293 | 205 | 206 | 418 | 395 |
+| highest Vcb at the rated input (V) | 1.88 | 1.12 | 1.12 | 2.88 | 2.63 |
+| highest current per emitter at the rated input (mA) | 2.10 | 1.57 | 1.53 | 2.97 | 2.65 |
+| model's output P1dB error (dB, model) | 0.01 | 0.02 | 0.02 | 0.33 | 0.01 |
+
+DC power at typical with no drive is 114.3 mW (idle bench), and 122.5 mW
+at most over 20 mismatch seeds. Into 3:1 the worst is 3.71 V at fast_cold
+and 90 degrees and 3.13 mA an emitter at fast_cold and 45 degrees. The
+odd-mode kick leaves at most 0.67 % after 2.5 ns (slow_hot). Both planted
+faults of the variant are caught. Saturated output at typical, +14.91 dBm,
+and peak PAE, 12.7 %, miss the variant's stretch goals of +16 dBm and 15 %.
+
+`make supply VARIANT=hp` (the compression bench at typical with VCC at 2.3,
+2.5 and 2.7 V, schematic): saturated output +13.77, +14.91 and +15.86 dBm,
+peak PAE 11.5, 12.7 and 13.8 %. The saturated output moves 2.09 dB from
+2.3 to 2.7 V, just over the 2 dB the plan asks; the swing, set by VCC less
+the held base's knee, limits it as review H3 expected.
+
+`make loadpull VARIANT=hp` (each half at slow_cold with its 8 ohm feed,
+driven and loaded alike, an ideal 191 pH coil resonating the schematic
+collector node of 34.8 fF at tt): both halves give the same table, since
+the schematic holds them alike.
+
+| load (ohm) | output P1dB (dBm) | saturated output (dBm) | small-signal gain (dB) |
+|---|---|---|---|
+| 22 | 10.97 | 12.05 | 8.36 |
+| 26 | 10.78 | 12.12 | 9.06 |
+| 30 | 10.52 | 12.13 | 9.65 |
+| 34 | 10.22 | 12.08 | 10.17 |
+| 38 | 9.91 | 12.01 | 10.62 |
+| 46 | 9.27 | 11.79 | 11.37 |
+| 54 | 8.69 | 11.53 | 11.99 |
+
+Saturated output peaks between 26 and 34 ohm, where the combiner sits
+(about 33 ohm at each collector by the networks' own parallel form, a
+scratch calculation with the coil model of netlist/coil.spice), and P1dB
+still rises towards lower loads. The combiner was set from the base
+variant's load-pull and the searches before this record existed; the
+record agrees with it for saturated output.
 
 ## Records of the core drawn for its currents
 

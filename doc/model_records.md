@@ -63,30 +63,22 @@ softer knee (0.92 against 0.46), which lowers the fit's rms from 0.12 to
 shapes of 0.006 to 0.19), 40 mW over its idle at the top step at tt. fast_hot
 keeps the step that sits 1 dB off the curve, which no smooth law follows.
 
-High-power variant, schematic:
+High-power variant, schematic, refitted with `make fit VARIANT=hp` after
+the pair's feeds were raised to 8 ohm and the networks searched again:
 
 | corner | expansion (model) | steps fitted | fit rms (dB) | transistors' output P1dB (dBm) | model's output P1dB (dBm) | op1db_error_db | idrive (mA, model) | drive_shape (model) | current rms (mA) | DC power at top step, transistors (mW) | same, model (mW) | peak PAE, transistors (%) | same, model (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.336 | 8 | 0.079 | 9.92 | 9.91 | 0.011 | 23.1 | 0.243 | 2.77 | 296.4 | 293.2 | 12.83 | 12.47 |
-| slow_cold | 0.218 | 8 | 0.067 | 4.91 | 4.89 | 0.017 | 21.5 | 0.294 | 1.90 | 205.4 | 204.2 | 10.93 | 10.94 |
-| slow_hot | 0.197 | 8 | 0.038 | 7.69 | 7.67 | 0.022 | 16.9 | 0.269 | 1.52 | 234.2 | 232.4 | 10.07 | 10.08 |
-| fast_cold | 0.695 | 7 | 0.117 | 14.76 | 14.79 | 0.025 | 27.1 | 0.336 | 3.58 | 366.8 | 305.7 | 16.51 | 15.93 |
-| fast_hot | 0.459 | 7 | 0.022 | 14.57 | 14.57 | 0.003 | 26.0 | 0.359 | 2.58 | 407.4 | 340.2 | 14.92 | 15.26 |
+| tt | 0.381 | 8 | 0.049 | 9.73 | 9.71 | 0.015 | 17.1 | 0.296 | 2.07 | 242.0 | 238.9 | 12.71 | 12.65 |
+| slow_cold | 0.239 | 8 | 0.067 | 5.00 | 4.98 | 0.019 | 15.7 | 0.361 | 1.59 | 168.7 | 167.3 | 11.22 | 11.24 |
+| slow_hot | 0.278 | 8 | 0.026 | 7.98 | 7.96 | 0.020 | 10.4 | 0.323 | 1.04 | 194.2 | 192.9 | 9.03 | 9.07 |
+| fast_cold | 0.467 | 8 | 1.010 | 13.18 | 12.85 | 0.329 | 13.8 | 0.095 | 2.44 | 338.6 | 335.0 | 11.84 | 11.14 |
+| fast_hot | 0.418 | 8 | 0.030 | 13.76 | 13.75 | 0.007 | 20.3 | 0.270 | 2.32 | 336.2 | 332.4 | 14.93 | 14.14 |
 
-The worst op1db_error_db is 0.025 dB (fast_cold); the model without the
-lift and drive law gave 0.033 to 0.59 dB (fast_cold) on the same schematic.
-The transistors' gain falls 0.5 to 0.8 dB by 4 dB under the input P1dB and
-then holds within about 0.6 dB over the next 5 dB of drive; the lift is
-what holds the model's gain there. Only at fast_cold does the transistors'
-gain rise, by 0.45 dB from that dip (the bench's transistor_gain_rise_db);
-the model's rises 0.17 dB there. At both fast corners the transistors'
-output falls at the top step, 6.0 dB at fast_cold (16.37 to 10.37 dBm as the
-input goes from -12.09 to -9.17 dBm) and 5.4 dB at fast_hot (16.48 to
-11.09 dBm from -10.46 to -7.49 dBm), so the fit leaves that step out and
-the model saturates there instead; its DC power at that step is 61 and
-67 mW under the transistors'. The output pair's DC power grows about as the
-input power at first and levels off with drive shapes near 0.3, up to
-182 mW over its idle at tt's top step.
+The worst op1db_error_db is 0.33 dB (fast_cold), where the transistors'
+gain rises 0.29 dB before it falls and the steps sit 1.0 dB (rms) from the
+law; at the other corners the fit stays within 0.07 dB rms and 0.02 dB of
+the output P1dB. The output pair's DC power grows about as the input power
+at first and levels off with drive shapes near 0.3 at four corners.
 
 ## AM-AM, AM-PM and DC power (model)
 
@@ -122,26 +114,26 @@ Base variant, model:
 | fast_cold | 2.7 | 97.71 | 229.89 | 11.93 | 13.76 |
 | fast_hot | 2.7 | 159.44 | 230.67 | 12.56 | 13.18 |
 
-High-power variant, model:
+High-power variant, model (model/corners_hp.spice as refitted above):
 
 | corner | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | output at -5 dBm in (dBm) | compression at -5 dBm in (dB) | AM-PM at P1dB (deg) | AM-PM at -5 dBm in (deg) | gain's rise (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 26.66 | -15.85 | 9.81 | 15.66 | 6.00 | -4.03 | -15.07 | 0.00 |
-| slow_cold | 23.30 | -17.44 | 4.86 | 13.16 | 5.14 | -2.88 | -13.38 | 0.00 |
-| slow_hot | 21.75 | -13.12 | 7.63 | 13.00 | 3.75 | -3.39 | -11.65 | 0.00 |
-| fast_cold | 30.87 | -15.23 | 14.65 | 17.32 | 8.55 | 1.94 | 3.61 | 0.20 |
-| fast_hot | 29.54 | -14.02 | 14.51 | 17.45 | 7.09 | -1.24 | -2.82 | 0.00 |
+| tt | 28.07 | -17.49 | 9.58 | 15.07 | 8.00 | -5.99 | -21.73 | 0.00 |
+| slow_cold | 24.38 | -18.44 | 4.95 | 12.93 | 6.45 | -3.70 | -18.66 | 0.00 |
+| slow_hot | 23.07 | -14.18 | 7.89 | 12.47 | 5.60 | -6.87 | -23.19 | 0.00 |
+| fast_cold | 32.40 | -18.53 | 12.87 | 13.73 | 13.67 | -6.76 | -16.20 | 0.38 |
+| fast_hot | 31.28 | -16.60 | 13.68 | 16.93 | 9.35 | -8.71 | -23.62 | 0.00 |
 
 | corner | supply (V) | DC power, lowest step (mW) | DC power at -5 dBm in (mW) | PAE at -5 dBm in (%) | peak PAE (%) |
 |---|---|---|---|---|---|
-| tt | 2.5 | 114.30 | 291.55 | 12.52 | 13.06 |
-| slow_cold | 2.3 | 80.81 | 186.83 | 10.92 | 10.92 |
-| slow_hot | 2.3 | 129.62 | 200.57 | 9.79 | 9.79 |
-| fast_cold | 2.7 | 98.34 | 350.44 | 15.32 | 16.03 |
-| fast_hot | 2.7 | 162.27 | 370.17 | 14.92 | 15.28 |
+| tt | 2.5 | 114.23 | 258.00 | 12.33 | 12.82 |
+| slow_cold | 2.3 | 80.78 | 171.21 | 11.29 | 11.29 |
+| slow_hot | 2.3 | 129.55 | 190.89 | 9.09 | 9.09 |
+| fast_cold | 2.7 | 98.46 | 452.70 | 5.15 | 11.10 |
+| fast_hot | 2.7 | 162.22 | 373.33 | 13.12 | 14.28 |
 
 The rated -5 dBm lies above the compression bench's top step at most
-corners (-9.34 dBm at tt for base, -4.88 dBm at tt for hp), so the DC power
+corners, so the DC power
 there is the drive law carried past the steps it was fitted to: 4.3 dB past
 them at base's tt, where the law grows almost as the input power. At the
 fast corners of hp it also lies above the step where the transistors'
@@ -173,15 +165,15 @@ Base variant, model:
 | fast_cold | -56 | 3.00 | 15.81 | -44 | -62.59 | 2.98 | 15.80 | 15.85 |
 | fast_hot | -50 | 3.00 | 20.28 | -40 | -64.22 | 3.01 | 20.23 | 19.90 |
 
-High-power variant, model:
+High-power variant, model (build/twotone_hp.txt after the refit):
 
-| corner | lowest step (dBm) | slope there | OIP3 there (dBm) | 20 dB below P1dB (dBm) | IM3 there (dBc) | slope there | OIP3 there (dBm) | OIP3 10 dB below P1dB (dBm) |
-|---|---|---|---|---|---|---|---|---|
-| tt | -46 | 2.99 | 17.37 | -36 | -59.51 | 2.97 | 17.39 | 17.64 |
-| slow_cold | -49 | 3.00 | 13.74 | -37 | -60.92 | 2.98 | 13.74 | 13.85 |
-| slow_hot | -45 | 3.00 | 16.43 | -33 | -61.38 | 2.98 | 16.42 | 16.49 |
-| fast_cold | -47 | 2.98 | 15.18 | -35 | -45.39 | 2.77 | 15.42 | 19.81 |
-| fast_hot | -46 | 2.99 | 19.26 | -34 | -53.81 | 2.90 | 19.38 | 21.06 |
+| corner | 20 dB below P1dB, both tones (dBm) | tone out (dBm) | IM3 (dBc) | slope | OIP3 (dBm) | 10 dB below P1dB (dBm) | OIP3 there (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | -38.00 | -12.95 | -58.12 | 2.97 | 16.11 | -28.00 | 16.42 |
+| slow_cold | -38.00 | -16.63 | -60.35 | 2.98 | 13.54 | -28.00 | 13.66 |
+| slow_hot | -34.00 | -13.95 | -58.53 | 2.98 | 15.32 | -24.00 | 15.42 |
+| fast_cold | -39.00 | -9.60 | -78.81 | 4.99 | 29.81 | -29.00 | 21.24 |
+| fast_hot | -37.00 | -8.76 | -55.04 | 2.94 | 18.76 | -27.00 | 19.49 |
 
 The products rise 3 dB per dB at the lowest steps at every corner of both
 variants. The lift is of fourth order in the envelope, so its own products
@@ -190,9 +182,9 @@ coefficient is knee / 4 over asat^2, and asat is the saturated envelope
 over 1 + expansion. The base's slow_hot intercept is 15.1 dBm against
 20.3 dBm on the fit without the lift, because its knee doubled (0.46 to
 0.92) and asat fell by 1 / 1.34, which together raise the third-order
-products about 8.6 dB. At hp's fast corners the lift's fifth-order products bend the slope under 3
-already 20 dB below the P1dB, and the intercept read 10 dB below is 4.4
-(fast_cold) and 1.7 dB (fast_hot) higher than the one read 20 dB below.
+products about 8.6 dB. At hp's fast_cold the slope read 20 dB below the P1dB is 5.0, where the
+lift's fifth-order products already dominate, so its intercept there
+(29.8 dBm) is not a third-order figure; 10 dB below it reads 21.2 dBm.
 The transistors were not run through two tones, so these intercepts are not
 checked against them; only the model's output P1dB is (the model bench, row
 model_p1db).
