@@ -31,7 +31,6 @@ meas tran pdc_mw avg p_vcc from=300n to=400n
 * per stage: its current, read in the collector coil (the branch current
 * runs from the collector end, hence the sign), Q1's collector-base voltage,
 * the lower of its two end devices, and Q2's base current
-let q1_vcb_min_v = 1e3
 foreach s $stage_list
   set stage = xdut.xcore.xcore.xstage$s[0]$sep[0]
   set cascode = $stage[0]xcascode$sep[0]
@@ -45,6 +44,10 @@ foreach s $stage_list
   meas tran stage$s[0]_q2_ib_ua avg ib_q2 from=300n to=400n
   let stage$s[0]_q1_vcb_v = min(vcb_a$s[0], vcb_b$s[0])
   print stage$s[0]_q1_vcb_v
+end
+* from stage 1's figure, so a run that measured no stage prints nothing
+let q1_vcb_min_v = stage1_q1_vcb_v
+foreach s $stage_list
   let q1_vcb_min_v = min(q1_vcb_min_v, stage$s[0]_q1_vcb_v)
 end
 print q1_vcb_min_v

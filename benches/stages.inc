@@ -17,7 +17,8 @@ if stages = 4
   set replica_fingers = ( 69 160 80 80 )
   set multiplier_fingers = ( 16 28 32 32 )
   set mirror_fingers = 505
-else
+end
+if stages = 3
   set stage_list = ( 1 2 3 )
   set collector_coils = ( xinter1.xcollector xinter2.xcollector xout.xchoke )
   set base_coils = ( xin.xstub2 xinter1.xbase xinter2.xbase )

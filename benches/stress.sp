@@ -212,7 +212,9 @@ let n_ok = n_ok + length(pdc_mw)
 * of HBTs with equal figures, the line below names the first
 let t_end = time[length(time)-1]
 let n_expected = 1 + 3*$#stage_list + 2*$#hbts + $#biased + 1
-if n_ok = n_expected and t_end > tstop - period/100
+* three stages at least, so a variant file that named none prints nothing
+let n_stages = $#stage_list
+if n_ok = n_expected and t_end > tstop - period/100 and n_stages ge 3
   foreach d $hbts
     print ic_$d[0]_ma
   end

@@ -622,8 +622,9 @@ On the searched networks each half carried 61 mA at the rated -5 dBm at
 fast_cold, 3.82 mA an emitter, over the 3.5 mA of hbt_current; the supply
 drew 185 mA (499 mW). The rated input lies 10 dB over the input P1dB, so
 the pair is driven far into class AB and its current is set by how far its
-bases are driven, not by its idle. Each attempt ran at fast_cold on the
-schematic:
+bases are driven, not by its idle. Each attempt ran `signoff sim` at fast_cold on the schematic,
+in a scratch copy of the project with the change in place, so the undone
+ones cannot be rerun from the project as it stands:
 
 1. Stage 2 at 12 mA instead of 16 mA, for less drive: 3.81 mA an emitter,
    while output P1dB at slow_cold fell to +4.10 dBm. Undone.
@@ -653,7 +654,8 @@ On them the pair carries 2.97 mA an emitter at fast_cold.
 On the first searched networks, into a 3:1 load at the rated input, the
 pair's Q2 reached 5.08 V collector-base at fast_cold and 225 degrees and
 3.90 mA an emitter at 180 degrees. Three times the VCC damper (90 pF behind
-2 ohm) left 5.02 V, so the supply's ring is not what sets the peak. The 8
+2 ohm, a scratch copy as above) left 5.02 V, so the supply's ring is not
+what sets the peak. The 8
 ohm feeds of the section above brought the worst to 3.71 V and 3.13 mA at
 fast_cold, and both rugged rows are met at every phase at both fast
 corners.
