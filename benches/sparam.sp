@@ -116,5 +116,25 @@ if s21[i60] >= level
 end
 
 print s21_60g_db s21_min_db bw_low_ghz bw_high_ghz s11_max_db s12_max_db k_min k_min_ghz mu_min delta_max
+
+* K and mu above the specification's window, to 300 GHz, where npn13G2
+* still has gain; printed beside the ring-down bench, no row reads them
+sp lin 381 110g 300g
+let ghz = real(frequency)/1e9
+let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
+let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
+let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - (s_1_1*s_2_2 - s_1_2*s_2_1)*conj(s_1_1)) + mag(s_1_2*s_2_1))
+let k_above_min = vecmin(rollett)
+let mu_above_min = vecmin(mu)
+let k_above_ghz = -1
+let i = 0
+while i lt length(ghz)
+  if rollett[i] le k_above_min
+    let k_above_ghz = ghz[i]
+    break
+  end
+  let i = i + 1
+end
+print k_above_min k_above_ghz mu_above_min
 .endc
 .end
