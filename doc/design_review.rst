@@ -623,3 +623,22 @@ figures in the fix column come from the variant's schematic runs of
        runs; CI took 22.7 minutes with both variants before the last
        design change.
      - CI time
+
+Oscillation above the band
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - Undriven, the extracted core rang near 145 GHz at both fast
+       corners, 0.57 and 0.83 of its first response 2 ns later.
+     - serious
+     - 5 ohm rppd at stage 1's collector.
+     - ringdown row

@@ -17,9 +17,17 @@
 
 .subckt shurra rfin rfout vcc iref gin vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub
 Xin rfin b1 bias1 gin match_in lstub1={lstub1} cblock={cblock_in} lseries={lseries_in} lstub2={lstub2}
-Xinter1 c1 vccd1 b2 bias2 match_inter lcollector={lcollector1} cseries={cseries1} lbase={lbase2}
+Xinter1 c1_damped vccd1 b2 bias2 match_inter lcollector={lcollector1} cseries={cseries1} lbase={lbase2}
 Xinter2 c2 vccd2 b3 bias3 match_inter lcollector={lcollector2} cseries={cseries2} lbase={lbase3}
 Xout c3 vccd3 rfout 0 match_out lchoke={lchoke} cshunt={cshunt_out} lseries={lseries_out} cblock={cblock_out}
+* Stage 1's collector damper, between the core's c1 pin and its network.
+* Near 145 GHz the 52 pH collector coil resonates with Q2's collector
+* capacitance, where Q2 shows a negative output resistance, and without this
+* loss the amplifier oscillates there with no drive at the fast corners.
+* 5 ohm at typical and 4.6 ohm at bcs. Stage 1's 12.5 mA at the rated input
+* is 0.3 mA per um of its width.
+Xdamp1 c1 c1_damped 0 rppd w=40u l=0.5u b=0
+
 Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref
 + vss1 vss2 vss3 vssdec1 vssdec2 vssdec3 vssb vsub pa_core_wired
 

@@ -20,9 +20,12 @@ RFIN --[ input match ]--[ stage 1 ]--[ inter 1 ]--[ stage 2 ]--[ inter 2 ]--[ st
 
 The stages, their bias and the decoupling form the drawn core, pa_core; the
 matching networks are lumped coils (Q = 12) and cap_cmim capacitors around it.
+Stage 1's collector reaches its network through a 5 ohm rppd, which damps a
+resonance near 145 GHz where the amplifier would otherwise oscillate with no
+drive at the fast corners.
 
 A high-power variant replaces stage 3 by two cascodes of the same cell,
-split from stage 2 and combined into RFOUT, for about 2.3 dB more saturated
+split from stage 2 and combined into RFOUT, for about 2.2 dB more saturated
 output at the same idle power. The sign-off configuration's variable
 chooses it (`signoff run signoff/shurra.toml -D variant=hp`, or
 `VARIANT=hp` for the make targets); its core, pa_core_hp, is not drawn yet,
@@ -33,7 +36,7 @@ parameters and the integration rules.
 
 ## Results at typical
 
-From `signoff run signoff/shurra.toml --only spec` and `signoff run
+From `signoff run signoff/shurra.toml` on 2026-12-24 and `signoff run
 signoff/shurra.toml -D variant=hp` on 2026-12-23 (the sparam, compression,
 idle and model benches at typical, 2.5 V and 27 C, are what `make sim` and
 `make sim VARIANT=hp` run). The high-power variant's figures are
@@ -52,22 +55,26 @@ compares the behavioural model with the transistors.
 
 | row | specification | base variant at typical (extracted) | high-power variant at typical (schematic) |
 |---|---|---|---|
-| abs(S21) at 60 GHz | 15 dB at least | 27.91 dB | 28.08 dB |
-| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 26.92 dB | 27.96 dB |
-| -3 dB band | covers 58 to 63 GHz | 54.0 to 65.9 GHz | 39.1 to 72.8 GHz |
-| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.20 dB | -16.50 dB |
-| highest abs(S12), 30 to 70 GHz | -40 dB at most | -50.79 dB | -57.00 dB |
-| lowest Rollett K, 1 to 110 GHz | above 1 | 3.79 | 3.65 |
+| abs(S21) at 60 GHz | 15 dB at least | 27.68 dB | 28.08 dB |
+| lowest abs(S21), 58 to 63 GHz | 15 dB at least | 26.61 dB | 27.96 dB |
+| -3 dB band | covers 58 to 63 GHz | 53.8 to 65.8 GHz | 39.1 to 72.8 GHz |
+| highest abs(S11), 58 to 63 GHz | -7 dB at most | -14.05 dB | -16.50 dB |
+| highest abs(S12), 30 to 70 GHz | -40 dB at most | -50.91 dB | -57.00 dB |
+| lowest Rollett K, 1 to 110 GHz | above 1 | 4.08 | 3.65 |
 | highest abs(Delta), 1 to 110 GHz | below 1 | 0.9905 | 0.9963 |
-| gain from the lowest compression step | 15 dB at least | 27.85 dB | 28.05 dB |
-| output P1dB at 60 GHz | +4 dBm at least | +8.33 dBm | +9.73 dBm |
-| saturated output power (stretch) | +9 dBm at least | +12.62 dBm | +14.91 dBm |
+| gain from the lowest compression step | 15 dB at least | 27.61 dB | 28.05 dB |
+| output P1dB at 60 GHz | +4 dBm at least | +8.31 dBm | +9.73 dBm |
+| saturated output power (stretch) | +9 dBm at least | +12.68 dBm | +14.91 dBm |
 | peak PAE (stretch) | 10 % at least | 11.9 % | 12.7 % |
 | DC power, no drive | 130 mW at most | 112.2 mW | 114.3 mW |
+| ring-down 2 to 3 ns after a 1 ps pulse, no drive (the project's row) | 0.001 of the first response at most | 4.4e-6 | not run |
 | model's output P1dB against the transistors' | within 1 dB | 0.02 dB | 0.01 dB |
 
 Every row of the specification and every row of the project's own holds at
-all five corners on the extracted core. The drawing takes every supply,
+all five corners on the extracted core. With no drive the base variant
+rings down at every corner, and its K and mu stay above 1 from 110 to
+300 GHz, where no row reads them; the high-power variant has not been
+kicked. The drawing takes every supply,
 ground, collector and emitter strap's width and via count from a table of
 its current at the rated input (layout/currents.tcl), which
 tests/current.test holds within the kit's current-density limits.
@@ -144,7 +151,7 @@ the pending list, which is not a sign-off.
 | layout/ | Magic Tcl floorplan of pa_core, its current table and the stress record it is held to, the KLayout device generator and the layout plot |
 | netlist/ | SPICE levels: coil model, pa_stage, pa_core and pa_core_hp, matching networks with the splitter and combiner, both top levels, each variant's network values and its file of values and lines (variant_base.spice, variant_hp.spice) |
 | model/ | the behavioural model (Verilog-A) and its fitted parameters at every corner |
-| benches/ | ngspice decks, each amplifier bench with a short deck per variant in base/ and hp/ that includes its top level, and the per-stage probes (stages.inc): sparam, compression, idle, stress (and the 3:1 loads of make rugged), kick, loadpull, core_idle, grounds, the model's steps, AM-AM and two-tone decks, and the bench environment (supply feed, pad grounds, the core's ground returns, line inductance, rated input) |
+| benches/ | ngspice decks, each amplifier bench with a short deck per variant in base/ and hp/ that includes its top level, and the per-stage probes (stages.inc): sparam, compression, idle, stress (and the 3:1 loads of make rugged), ringdown (base only), kick, loadpull, core_idle, grounds, the model's steps, AM-AM and two-tone decks, and the bench environment (supply feed, pad grounds, the core's ground returns, line inductance, rated input) |
 | scripts/ | Tcl: rawfile reader, compression, the model bench and its fit, AM-AM and two-tone sweeps, load-pull, network search, mismatch, ground-return, stress and ruggedness records, the current table's check, MOS finger merge, substrate resistance, and gnuplot scripts for the S21 and AM-AM plots |
 | sweeps/ | corners outside the sign-off: crossings and one-factor runs |
 | tests/ | tcltest suites; their decks and stand-ins in tests/cases/, planted faults in tests/faults/ |

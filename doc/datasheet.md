@@ -3,7 +3,7 @@
 Shurra is a single-ended 60 GHz transmit power amplifier IP on IHP SG13G2 for
 a short-range gigabit radio. It takes a 50 ohm source at RFIN and drives a
 50 ohm antenna port at RFOUT with about 28 dB of small-signal gain across 58
-to 63 GHz and +9.6 dBm of output P1dB at typical. Three npn13G2 cascode stages
+to 63 GHz and +8.3 dBm of output P1dB at typical. Three npn13G2 cascode stages
 are biased as replicas of a reference current drawn out of IREF. The drawn
 core holds the transistors, their bias and the decoupling; the matching
 networks are lumped coils and cap_cmim capacitors placed around it.
@@ -25,19 +25,21 @@ model/corners.spice.
                  reference mirror (hv PMOS) --> replica bias and cascode bias of each stage
                       |                                    VCC decoupling 15 pF, damper 30 pF + 4 ohm
                       |
-RFIN -+- Cblock - Lseries -+- stage 1 - inter-stage 1 - stage 2 - inter-stage 2 - stage 3 -+- Lseries - Cblock -+- RFOUT
-      |                    |  7 mA                       10 mA                     22 mA    |                    |
-   Lstub1               Lstub2                                                Lchoke, Cshunt              50 ohm
-      |                    |                                                        |
- input pad ground        bias1                                                    vccd3
-                           |<--------------------------- pa_core --------------------------->|
+RFIN -+- Cblock - Lseries -+- stage 1 - 5 ohm - inter-stage 1 - stage 2 - inter-stage 2 - stage 3 -+- Lseries - Cblock -+- RFOUT
+      |                    |  7 mA                                10 mA                     22 mA    |                    |
+   Lstub1               Lstub2                                                         Lchoke, Cshunt              50 ohm
+      |                    |                                                                 |
+ input pad ground        bias1                                                             vccd3
+                           |<--------------------------- pa_core (the damper outside) -------->|
 ```
 
 Each stage is a cascode: Q1 of 16 emitters (eight Nx = 2 npn13G2, each on
 its own 64 ohm base resistor) with its base fed from a two-emitter replica,
 and Q2 of 16 emitters (two Nx = 8) whose base is held by two stacked Vbe
 multipliers behind 30 ohm and a local 2 pF cap_cmim. Stage 3's collector
-carries a 90 fF shunt that shorts the harmonics. Each stage has a device
+carries a 90 fF shunt that shorts the harmonics, and stage 1's collector
+reaches its network through a 5 ohm rppd that damps a resonance near
+145 GHz (see Stability beyond the band). Each stage has a device
 ground and a decoupling ground of its own, and each bias and vccd decap
 sits at its pin, where its coil returns.
 
@@ -81,7 +83,7 @@ spread). Every bench draws IREF by this law through benches/env.inc.
 |---|---|
 | supply | 2.3 to 2.7 V |
 | temperature | -20 to 85 C |
-| rated maximum input | -5 dBm available from 50 ohm at 60 GHz, 13.5 dB above the typical input P1dB of -18.5 dBm (extracted) |
+| rated maximum input | -5 dBm available from 50 ohm at 60 GHz, 13.3 dB above the typical input P1dB of -18.3 dBm (extracted) |
 | source and load | 50 ohm, each with a 30 fF pad (the kit's cparasitic) |
 
 Every RF figure was judged in the bench environment of benches/env.inc, never
@@ -100,14 +102,12 @@ against an ideal supply or ground:
 ## Electrical characteristics
 
 Every row of the specification's sign-off and of the project's own, from one
-`signoff run signoff/shurra.toml --only spec` on 2026-12-23, every row met
-(the model's row from `make fit`, the same bench, after the model's last
-change),
-with the psat and PAE figures of its compression runs at the corners where
-no row reads them: the extracted core of the drawing for its currents
-inside the schematic networks and coils, in the bench environment above, at
-each corner. The last row compares the model with the
-transistors.
+`signoff run signoff/shurra.toml` on 2026-12-24, every row met, with the
+psat and PAE figures of its compression runs at the corners where no row
+reads them and the K and mu that its S-parameter runs print above 110 GHz:
+the extracted core of the drawing for its currents inside the schematic
+networks and coils, in the bench environment above, at each corner. The
+last row compares the model with the transistors.
 
 | corner | process | res, cap, hbt | VCC | temperature |
 |---|---|---|---|---|
@@ -119,39 +119,44 @@ transistors.
 
 | figure (extracted) | unit | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| abs(S21) at 60 GHz | dB | 15 at least (20, the project's floor) | 27.91 | 23.38 | 22.03 | 31.51 | 31.11 |
-| lowest abs(S21), 58 to 63 GHz | dB | 15 at least | 26.92 | 21.67 | 20.00 | 30.31 | 29.75 |
-| lower -3 dB edge | GHz | 58 or below | 54.0 | 51.6 | 51.3 | 56.4 | 56.8 |
-| upper -3 dB edge | GHz | 63 or above | 65.9 | 64.1 | 63.3 | 68.7 | 67.9 |
-| highest abs(S11), 58 to 63 GHz | dB | -7 at most | -14.20 | -11.10 | -10.29 | -10.74 | -11.70 |
-| highest abs(S12), 30 to 70 GHz | dB | -40 at most | -50.79 | -50.98 | -51.08 | -50.74 | -50.16 |
-| lowest Rollett K, 1 to 110 GHz |  | above 1 | 3.79 | 7.51 | 8.40 | 2.16 | 1.55 |
-| frequency of the lowest K | GHz |  | 59 | 57.25 | 57.25 | 60.5 | 61 |
+| abs(S21) at 60 GHz | dB | 15 at least (20, the project's floor) | 27.68 | 23.07 | 21.75 | 31.44 | 31.06 |
+| lowest abs(S21), 58 to 63 GHz | dB | 15 at least | 26.61 | 21.35 | 19.74 | 30.31 | 29.76 |
+| lower -3 dB edge | GHz | 58 or below | 53.8 | 51.4 | 51.1 | 56.2 | 56.6 |
+| upper -3 dB edge | GHz | 63 or above | 65.8 | 64.0 | 63.3 | 68.5 | 67.7 |
+| highest abs(S11), 58 to 63 GHz | dB | -7 at most | -14.05 | -10.90 | -10.10 | -10.71 | -11.64 |
+| highest abs(S12), 30 to 70 GHz | dB | -40 at most | -50.91 | -50.97 | -51.00 | -51.04 | -50.41 |
+| lowest Rollett K, 1 to 110 GHz |  | above 1 | 4.08 | 8.05 | 9.04 | 2.26 | 1.69 |
+| frequency of the lowest K | GHz |  | 58.5 | 56.75 | 57 | 60 | 60.5 |
 | lowest mu, 1 to 110 GHz |  | above 1 | 1.0069 | 1.0075 | 1.0078 | 1.0059 | 1.0062 |
 | highest abs(Delta), 1 to 110 GHz |  | below 1 | 0.9905 | 0.9899 | 0.9896 | 0.9915 | 0.9911 |
-| gain from the lowest compression step | dB | 15 at least | 27.85 | 23.25 | 21.88 | 31.55 | 31.16 |
-| output P1dB at 60 GHz | dBm | +4 at least | +8.33 | +5.61 | +8.29 | +6.43 | +10.21 |
-| saturated output power | dBm | +9 at least at tt (stretch) | +12.62 | +10.38 | +11.28 | +13.18 | +14.43 |
-| peak PAE | % | 10 at least at tt (stretch) | 11.9 | 9.5 | 8.8 | 13.7 | 13.9 |
+| lowest Rollett K, 110 to 300 GHz |  | printed, no row | 64.0 | 132 | 157 | 25.6 | 23.8 |
+| frequency of that K | GHz |  | 110 | 110 | 110 | 146.5 | 145 |
+| lowest mu, 110 to 300 GHz |  | printed, no row | 1.025 | 1.021 | 1.021 | 1.031 | 1.031 |
+| ring-down: output 2 to 3 ns after a 1 ps pulse at RFIN, no drive, over its first response |  | 0.001 at most | 4.4e-6 | 3.9e-6 | 1.9e-6 | 8.7e-6 | 4.9e-6 |
+| gain from the lowest compression step | dB | 15 at least | 27.61 | 22.94 | 21.60 | 31.46 | 31.09 |
+| output P1dB at 60 GHz | dBm | +4 at least | +8.31 | +5.75 | +8.39 | +6.34 | +10.13 |
+| saturated output power | dBm | +9 at least at tt (stretch) | +12.68 | +10.54 | +11.34 | +13.21 | +14.48 |
+| peak PAE | % | 10 at least at tt (stretch) | 11.9 | 9.6 | 8.9 | 13.6 | 13.5 |
 | DC power without drive | mW | 130 at most at tt | 112.2 | 79.4 | 125.5 | 97.7 | 159.4 |
-| rated input above the input P1dB | dB | 10 at least at tt | 13.52 |  |  |  | |
+| rated input above the input P1dB | dB | 10 at least at tt | 13.30 |  |  |  | |
 | lowest Q1 collector-base voltage at idle | V | 0 at least | 0.155 | 0.170 | 0.081 | 0.204 | 0.139 |
-| highest Vcb of any HBT at -5 dBm in, 8 ns hold | V | 3.8 at most | 2.23 | 1.47 | 1.66 | 2.80 | 3.05 |
-| highest current per emitter at -5 dBm in, 8 ns hold | mA | 3.5 at most | 2.55 | 1.88 | 1.96 | 2.93 | 3.05 |
+| highest Vcb of any HBT at -5 dBm in, 8 ns hold | V | 3.8 at most | 2.23 | 1.48 | 1.66 | 2.80 | 3.04 |
+| highest current per emitter at -5 dBm in, 8 ns hold | mA | 3.5 at most | 2.56 | 1.92 | 1.97 | 2.92 | 3.04 |
 | highest Vce of a resistively biased HBT, idle to the end of the hold | V | 1.4 at most | 0.99 | 1.03 | 0.94 | 1.03 | 0.94 |
-| turn-on time after the supply and IREF ramps | ns |  | 64.3 | 103.8 | 51.8 | 81.0 | 43.6 |
-| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.02 | 0.06 | 0.07 | 0.04 | 0.00 |
+| turn-on time after the supply and IREF ramps | ns |  | 64.8 | 103.9 | 51.9 | 81.4 | 43.3 |
+| model's output P1dB against the transistors' (model) | dB | 1 at most | 0.02 | 0.06 | 0.07 | 0.03 | 0.04 |
 
 The rows at tt alone are the specification's or the project's, and the other
 corners' figures there are printed for reference. Over 20 fixed mismatch
 seeds at typical, on the sign-off's own netlist, abs(S21) at 60 GHz stays
-between 26.43 and 28.69 dB and the DC power between 104.1 and 121.1 mW;
-`make mismatch` over 200 seeds gives a mean of 112.4 mW and a sigma of
-4.9 mW, with no seed over 130 mW (127.8 mW the highest). The turn-on time
+between 26.14 and 28.65 dB and the DC power between 103.2 and 125.7 mW;
+`make mismatch` over 200 seeds, run before the collector damper went in,
+gave a mean of 112.4 mW and a sigma of 4.9 mW, with no seed over 130 mW
+(127.8 mW the highest). The turn-on time
 runs from the end of the 100 ns ramps of VCC and IREF to the last time a
 stage current lies more than 2 % from its settled value, which moves the
-gain by about 0.5 dB (idle bench). S21 at 60 GHz spreads 9.5 dB over the
-corners, from 22.03 dB at slow_hot to 31.51 dB at fast_cold.
+gain by about 0.5 dB (idle bench). S21 at 60 GHz spreads 9.7 dB over the
+corners, from 21.75 dB at slow_hot to 31.44 dB at fast_cold.
 
 ![abs(S21) of the extracted core at the five corners](s21.png)
 
@@ -159,6 +164,27 @@ The plot is drawn by `make plots` from the Touchstone files of
 `make touchstone`, which writes build/touchstone/shurra_CORNER.s2p for each
 corner from 1 to 110 GHz in 0.25 GHz steps (real and imaginary parts,
 50 ohm) for system simulators.
+
+## Stability beyond the band
+
+npn13G2 keeps its gain far above the band, so Shurra is checked above the
+specification's 1 to 110 GHz too. The S-parameter bench prints K and mu
+from 110 to 300 GHz, and the ring-down bench kicks the undriven amplifier
+with a 1 ps pulse at RFIN and runs for 3 ns with trapezoidal steps of
+0.1 ps, which neither hide nor damp a mode up to 300 GHz. Its row holds the
+output 2 to 3 ns after the pulse to 0.001 of its first response at every
+corner; the worst is 8.7e-6 at fast_cold (table above).
+
+Stage 1's collector reaches inter-stage 1 through a 5 ohm rppd (40 um by
+0.5 um; 4.6 ohm at bcs, 5.3 ohm at wcs). Without it, stage 1's 52 pH
+collector coil resonates with Q2's collector capacitance near 145 GHz,
+where Q2 shows a negative output resistance, and the substrate node, which
+holds every HBT's collector junction capacitance, closes a loop around it:
+the amplifier oscillated near 145 GHz with no drive at fast_cold and
+fast_hot. The damper costs 0.23 dB of S21 at 60 GHz at typical. With it the
+ring-down also decays with VSUB tied straight to the plane or left
+floating, and with coils whose Q rises with frequency (scratch runs,
+doc/design_notes.md, The core rang at 145 GHz with no drive).
 
 ## Behavioural model
 
@@ -184,17 +210,17 @@ X1 rfin rfout vcc 0 shurra_tt
 
 | parameter | meaning | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| gain_db | peak small-signal gain of the band shape (dB) | 27.92 | 23.92 | 22.86 | 32.00 | 31.64 |
-| fc | centre (GHz) | 59.62 | 57.50 | 56.98 | 62.26 | 62.11 |
-| bw | -3 dB bandwidth (GHz) | 11.88 | 12.50 | 12.00 | 12.33 | 11.06 |
-| psat_dbm | saturated output power at the centre (dBm) | 13.29 | 11.59 | 12.03 | 15.01 | 15.07 |
-| knee | bend of the compression, 0 the sharpest | 1.012 | 1.418 | 0.921 | 2.789 | 0.934 |
-| expansion | gain lift at full drive, 0 for none | 0.051 | 0.000 | 0.337 | 0.046 | 0.000 |
+| gain_db | peak small-signal gain of the band shape (dB) | 27.71 | 23.65 | 22.62 | 31.83 | 31.48 |
+| fc | centre (GHz) | 59.45 | 57.35 | 56.86 | 62.04 | 61.91 |
+| bw | -3 dB bandwidth (GHz) | 11.99 | 12.64 | 12.14 | 12.37 | 11.16 |
+| psat_dbm | saturated output power at the centre (dBm) | 13.37 | 11.80 | 12.10 | 15.13 | 15.29 |
+| knee | bend of the compression, 0 the sharpest | 1.046 | 1.437 | 0.922 | 3.020 | 0.987 |
+| expansion | gain lift at full drive, 0 for none | 0.052 | 0.000 | 0.343 | 0.038 | 0.120 |
 | fcarrier | the carrier whose envelope the compression reads (GHz) | 60 | 60 | 60 | 60 | 60 |
-| ampm_deg | phase turn at full saturation (degrees) | -30.5 | -18.5 | -26.4 | -15.6 | -40.4 |
-| idc | supply current without drive (mA) | 44.9 | 34.5 | 54.6 | 36.2 | 59.0 |
-| idrive | supply current added at full drive (mA) | 4.51 | 4.68 | 1.58 | 8.14 | 5.77 |
-| drive_shape | how soon the added current levels off, 0 as the drive power | 0.020 | 0.011 | 0.006 | 0.126 | 0.185 |
+| ampm_deg | phase turn at full saturation (degrees) | -27.4 | -16.0 | -25.4 | -10.2 | -37.6 |
+| idc | supply current without drive (mA) | 44.9 | 34.5 | 54.6 | 36.2 | 59.1 |
+| idrive | supply current added at full drive (mA) | 4.69 | 5.09 | 1.62 | 8.64 | 4.38 |
+| drive_shape | how soon the added current levels off, 0 as the drive power | 0.017 | 0.004 | 0.004 | 0.121 | 0.023 |
 
 The model's supply current rises with drive by a fitted law (see DC power
 under drive below); it leaves out the output match (its output is 50 ohm) and any
@@ -211,17 +237,18 @@ reads DC power and PAE from the model. The fit takes psat_dbm, knee and
 expansion by least squares over the compression steps' output power,
 holding the model's output P1dB to the transistors', and the current law
 from each step's DC power. Its output P1dB agrees with the transistors'
-within 0.07 dB at every corner for both variants (model bench, row
+within 0.07 dB at every corner for the base variant and 0.33 dB for the
+high-power variant (model bench, row
 model_p1db; doc/model_records.md has the fits and the high-power variant's
 parameters, model/corners_hp.spice):
 
 | corner | transistors' output P1dB (extracted) | model's output P1dB (model) | difference |
 |---|---|---|---|
-| tt | +8.33 dBm | +8.31 dBm | 0.02 dB |
-| slow_cold | +5.61 dBm | +5.55 dBm | 0.06 dB |
-| slow_hot | +8.29 dBm | +8.22 dBm | 0.07 dB |
-| fast_cold | +6.43 dBm | +6.47 dBm | 0.04 dB |
-| fast_hot | +10.21 dBm | +10.21 dBm | 0.00 dB |
+| tt | +8.31 dBm | +8.29 dBm | 0.02 dB |
+| slow_cold | +5.75 dBm | +5.69 dBm | 0.06 dB |
+| slow_hot | +8.39 dBm | +8.33 dBm | 0.07 dB |
+| fast_cold | +6.34 dBm | +6.38 dBm | 0.03 dB |
+| fast_hot | +10.13 dBm | +10.16 dBm | 0.04 dB |
 
 AM-AM and AM-PM of the model from `make amam`, and its two-tone figures from
 `make twotone` (two tones 100 MHz apart at 60 GHz), all model figures; the
@@ -229,11 +256,11 @@ full curves and their method are in doc/model_records.md.
 
 | corner | output at -5 dBm in | compression at -5 dBm in | AM-PM at P1dB | AM-PM at -5 dBm in | OIP3 (lowest step) |
 |---|---|---|---|---|---|
-| tt | +13.05 dBm | 9.85 dB | -3.6 deg | -21.2 deg | +18.3 dBm |
-| slow_cold | +10.71 dBm | 7.65 dB | -2.0 deg | -10.8 deg | +15.6 dBm |
-| slow_hot | +11.20 dBm | 5.80 dB | -6.3 deg | -16.2 deg | +15.1 dBm |
-| fast_cold | +14.43 dBm | 12.10 dB | -1.7 deg | -11.9 deg | +15.8 dBm |
-| fast_hot | +14.67 dBm | 11.47 dB | -4.4 deg | -29.6 deg | +20.3 dBm |
+| tt | +13.10 dBm | 9.58 dB | -3.2 deg | -18.7 deg | +18.3 dBm |
+| slow_cold | +10.82 dBm | 7.23 dB | -1.7 deg | -9.0 deg | +15.8 dBm |
+| slow_hot | +11.22 dBm | 5.51 dB | -6.2 deg | -15.3 deg | +15.1 dBm |
+| fast_cold | +14.55 dBm | 11.91 dB | -1.1 deg | -7.7 deg | +15.8 dBm |
+| fast_hot | +14.95 dBm | 11.13 dB | -4.9 deg | -28.3 deg | +19.4 dBm |
 
 ![AM-AM of the model at five corners](amam.png)
 
@@ -253,29 +280,29 @@ Q1's line stands for all of them.
 
 | HBT | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| stage 1 Q1 | 1.13 / 0.38 | 1.18 / 0.37 | 1.07 / 0.32 | 1.18 / 0.42 | 1.07 / 0.38 |
-| stage 1 Q2 | 1.59 / 0.72 | 1.35 / 0.46 | 1.33 / 0.52 | 1.83 / 1.03 | 1.80 / 1.02 |
-| stage 1 QR (replica) | 0.93 / 0.03 | 0.94 / 0.02 | 0.86 / 0.02 | 1.03 / 0.07 | 0.94 / 0.06 |
-| stage 1 QMa (upper multiplier) | 0.95 / 0.16 | 0.99 / 0.16 | 0.90 / 0.15 | 0.99 / 0.18 | 0.90 / 0.16 |
-| stage 1 QMb (lower multiplier) | 0.94 / 0.16 | 0.99 / 0.17 | 0.90 / 0.15 | 0.97 / 0.20 | 0.88 / 0.17 |
-| stage 2 Q1 | 1.16 / 0.56 | 1.19 / 0.50 | 1.09 / 0.40 | 1.33 / 0.79 | 1.13 / 0.60 |
-| stage 2 Q2 | 2.11 / 1.31 | 1.59 / 0.74 | 1.52 / 0.78 | 3.56 / 2.80 | 3.11 / 2.42 |
-| stage 2 QR (replica) | 0.95 / 0.04 | 0.96 / 0.03 | 0.90 / 0.03 | 1.07 / 0.06 | 0.97 / 0.05 |
-| stage 2 QMa | 0.96 / 0.16 | 1.00 / 0.16 | 0.91 / 0.15 | 1.00 / 0.20 | 0.91 / 0.17 |
+| stage 1 Q1 | 1.12 / 0.38 | 1.17 / 0.37 | 1.06 / 0.33 | 1.17 / 0.42 | 1.06 / 0.39 |
+| stage 1 Q2 | 1.48 / 0.64 | 1.22 / 0.33 | 1.21 / 0.41 | 1.84 / 1.00 | 1.78 / 0.99 |
+| stage 1 QR (replica) | 0.93 / 0.03 | 0.95 / 0.02 | 0.87 / 0.02 | 1.02 / 0.06 | 0.93 / 0.05 |
+| stage 1 QMa (upper multiplier) | 0.95 / 0.16 | 0.99 / 0.16 | 0.90 / 0.14 | 0.99 / 0.18 | 0.90 / 0.16 |
+| stage 1 QMb (lower multiplier) | 0.94 / 0.17 | 0.99 / 0.17 | 0.90 / 0.15 | 0.97 / 0.20 | 0.88 / 0.17 |
+| stage 2 Q1 | 1.16 / 0.53 | 1.19 / 0.47 | 1.08 / 0.38 | 1.34 / 0.77 | 1.13 / 0.57 |
+| stage 2 Q2 | 2.11 / 1.30 | 1.56 / 0.71 | 1.51 / 0.76 | 3.54 / 2.80 | 3.10 / 2.39 |
+| stage 2 QR (replica) | 0.95 / 0.04 | 0.97 / 0.03 | 0.90 / 0.03 | 1.07 / 0.06 | 0.97 / 0.05 |
+| stage 2 QMa | 0.96 / 0.16 | 1.00 / 0.16 | 0.91 / 0.14 | 1.00 / 0.20 | 0.91 / 0.17 |
 | stage 2 QMb | 0.95 / 0.18 | 1.00 / 0.17 | 0.91 / 0.15 | 0.98 / 0.23 | 0.89 / 0.20 |
-| stage 3 Q1 | 1.43 / 0.84 | 1.40 / 0.69 | 1.25 / 0.56 | 1.57 / 1.04 | 1.47 / 0.96 |
-| stage 3 Q2 | 2.82 / 2.23 | 2.17 / 1.49 | 2.30 / 1.67 | 3.37 / 2.80 | 3.53 / 3.05 |
-| stage 3 QR (replica) | 1.11 / 0.09 | 1.09 / 0.06 | 1.02 / 0.05 | 1.20 / 0.14 | 1.14 / 0.13 |
+| stage 3 Q1 | 1.43 / 0.84 | 1.40 / 0.69 | 1.25 / 0.56 | 1.57 / 1.02 | 1.47 / 0.95 |
+| stage 3 Q2 | 2.83 / 2.23 | 2.19 / 1.50 | 2.30 / 1.67 | 3.37 / 2.79 | 3.53 / 3.04 |
+| stage 3 QR (replica) | 1.11 / 0.09 | 1.09 / 0.06 | 1.02 / 0.05 | 1.21 / 0.14 | 1.14 / 0.13 |
 | stage 3 QMa | 0.99 / 0.17 | 1.03 / 0.17 | 0.94 / 0.16 | 1.03 / 0.19 | 0.94 / 0.17 |
 | stage 3 QMb | 0.97 / 0.19 | 1.01 / 0.18 | 0.93 / 0.16 | 1.00 / 0.21 | 0.91 / 0.18 |
-| highest mean current per emitter (stage 3 Q1) | 2.56 mA | 1.89 mA | 1.96 mA | 2.94 mA | 3.06 mA |
+| highest mean current per emitter (stage 3 Q1) | 2.56 mA | 1.92 mA | 1.97 mA | 2.93 mA | 3.05 mA |
 
 The kit rates npn13G2 at a BVCEO (open base) of 1.4 V minimum and 1.6 V
 typical, a BVCBO of 3.8 V minimum and 4.8 V typical, and an ICMAX of 3.5 mA
 an emitter.
 
 - **Collector-base.** Every peak Vcb stays under BVCBO's 3.8 V minimum, the
-  highest being 3.05 V at stage 3's Q2 at fast_hot (row hbt_vcb, judged at
+  highest being 3.04 V at stage 3's Q2 at fast_hot (row hbt_vcb, judged at
   every corner on the bench's 8 ns hold).
 - **Collector-emitter.** An HBT whose base sees more than 1 kohm at DC is
   judged on its Vce against BVCEO's minimum. Only the held-base multipliers
@@ -284,10 +311,10 @@ an emitter.
   2 pF and the multipliers, Q1's through its 64 ohm resistor and the
   replica, and the replica's through 128 ohm, so these are judged on Vcb.
   Stage 3's Q2 reaches 3.53 V collector-emitter at fast_hot and stage 2's
-  3.56 V at fast_cold while their Vcb stays at or under 3.05 V, and stage
+  3.54 V at fast_cold while their Vcb stays at or under 3.04 V, and stage
   3's Q1 reaches 1.57 V at fast_cold.
 - **Current.** The mean current per emitter over the last 60 cycles stays
-  under ICMAX at every corner, the highest 3.06 mA at stage 3's Q1 at
+  under ICMAX at every corner, the highest 3.05 mA at stage 3's Q1 at
   fast_hot (row hbt_current). A Q1 device whose emitter is drawn 10%
   smaller than its neighbours runs about 2.2% denser (scratch, schematic,
   on the first drawn core), so three sigma of the kit's area mismatch
@@ -302,12 +329,12 @@ asks for no ruggedness, and no row holds it; the record is:
 
 | corner | highest Vcb | highest Vce | highest current per emitter | DC power |
 |---|---|---|---|---|
-| fast_cold | 3.58 V (stage 3 Q2, 135 deg) | 4.17 V (stage 3 Q2, 135 deg) | 3.44 mA (stage 3 Q1, 270 deg) | 199 to 263 mW |
-| fast_hot | 3.73 V (stage 3 Q2, 135 deg) | 4.25 V (stage 3 Q2, 135 deg) | 3.52 mA (stage 3 Q1, 270 deg) | 218 to 280 mW |
+| fast_cold | 3.56 V (stage 3 Q2, 135 deg) | 4.14 V (stage 3 Q2, 135 deg) | 3.45 mA (stage 3 Q1, 270 deg) | 197 to 262 mW |
+| fast_hot | 3.73 V (stage 3 Q2, 135 deg) | 4.25 V (stage 3 Q2, 135 deg) | 3.51 mA (stage 3 Q1, 270 deg) | 215 to 278 mW |
 
 Every Vcb stays within BVCBO's 3.8 V minimum, by 0.07 V at fast_hot and
-135 degrees. At fast_hot and 270 degrees stage 3's Q1 averages 3.52 mA an
-emitter, 0.5 % over ICMAX; into 3:1 at that phase the rated input is over
+135 degrees. At fast_hot and 270 degrees stage 3's Q1 averages 3.51 mA an
+emitter, 0.3 % over ICMAX; into 3:1 at that phase the rated input is over
 the device's rating. The ground revision's drawing read 3.38 V and 3.31 mA
 here: with the drawn 2.95 pH return stage 3 is degenerated less than on the
 5 pH estimate.
@@ -320,15 +347,15 @@ idle figure. From `make stress` at the end of the 30 ns hold (extracted):
 
 | corner | no drive | at -5 dBm in |
 |---|---|---|
-| tt | 112.2 mW | 189.9 mW |
+| tt | 112.2 mW | 188.5 mW |
 | slow_cold | 79.4 mW | 130.5 mW |
-| slow_hot | 125.5 mW | 147.0 mW |
-| fast_cold | 97.7 mW | 232.4 mW |
-| fast_hot | 159.4 mW | 252.9 mW |
+| slow_hot | 125.5 mW | 146.6 mW |
+| fast_cold | 97.7 mW | 229.1 mW |
+| fast_hot | 159.4 mW | 250.1 mW |
 
 The idle figures are the idle bench's (`signoff sim signoff/shurra.toml idle`).
-A supply for Shurra must deliver 94 mA at 2.7 V (fast_hot at the rated
-input, 93.7 mA in the stress record).
+A supply for Shurra must deliver 93 mA at 2.7 V (fast_hot at the rated
+input, 92.6 mA in the stress record).
 
 ## Drawn for its currents
 
@@ -343,17 +370,17 @@ within their limits. The eight nearest their limits:
 
 | row | what | current (mA), corner | limit (mA) | share of the limit |
 |---|---|---|---|---|
-| vss_centre | device ground up between Q2's halves, 5 um of Metal5 | 9.08, fast_hot | 10.0 | 0.91 |
-| q2_collector_v1 | one Q2 half's collector pad to Metal2, 70 Via1 cuts | 24.36, fast_hot | 28.0 | 0.87 |
-| q2_collector_m2 | one Q2 half's collector, 14.2 um of Metal2 | 24.36, fast_hot | 28.4 | 0.86 |
+| vss_centre | device ground up between Q2's halves, 5 um of Metal5 | 9.05, fast_hot | 10.0 | 0.90 |
+| q2_collector_v1 | one Q2 half's collector pad to Metal2, 70 Via1 cuts | 24.27, fast_hot | 28.0 | 0.87 |
+| q2_collector_m2 | one Q2 half's collector, 14.2 um of Metal2 | 24.27, fast_hot | 28.4 | 0.85 |
 | mirror_track | a mirror output's track along half a row, 0.38 um of Metal2 | 0.63, fast_hot | 0.76 | 0.83 |
-| q1_collector_m1 | Q1's collector pad, 5 um of Metal1, two thirds of the device's current | 4.08, fast_hot | 5.0 | 0.82 |
-| q2_emitter_m2 | one Q2 half's emitter strip, 15.35 um of Metal2 | 24.49, fast_hot | 30.7 | 0.80 |
-| q2_collector_m1 | one Q2 half's collector pad, 15.35 um of Metal1, half its current | 12.18, fast_hot | 15.35 | 0.79 |
-| s2_feed_cont | stage 2's rsil feed, each head's 106 contacts | 24.66, fast_hot | 31.8 | 0.78 |
+| q1_collector_m1 | Q1's collector pad, 5 um of Metal1, two thirds of the device's current | 4.07, fast_hot | 5.0 | 0.81 |
+| q2_emitter_m2 | one Q2 half's emitter strip, 15.35 um of Metal2 | 24.40, fast_hot | 30.7 | 0.79 |
+| q2_collector_m1 | one Q2 half's collector pad, 15.35 um of Metal1, half its current | 12.13, fast_hot | 15.35 | 0.79 |
+| s3_feed_cont | stage 3's rsil feed, each head's 211 contacts | 48.53, fast_hot | 63.3 | 0.77 |
 
 Stage 3's rsil feed is 72 um wide (211 contacts a head, 0.77 of their
-limit at 48.7 mA), stages 1's and 2's 20 and 36 um. The three cascodes are
+limit at 48.5 mA), stages 1's and 2's 20 and 36 um. The three cascodes are
 drawn alike, each sized for stage 3's current. Two figures are the
 project's assumptions, stated in the table: the device ground's three
 risers share the stage's current by their width-to-length ratios, and the
@@ -459,18 +486,19 @@ The two variants side by side at typical, each figure as its column says:
 
 | figure | base (extracted) | high-power (schematic) |
 |---|---|---|
-| abs(S21) at 60 GHz | 27.91 dB | 28.08 dB |
-| output P1dB | +8.33 dBm | +9.73 dBm |
-| saturated output | +12.62 dBm | +14.91 dBm |
+| abs(S21) at 60 GHz | 27.68 dB | 28.08 dB |
+| output P1dB | +8.31 dBm | +9.73 dBm |
+| saturated output | +12.68 dBm | +14.91 dBm |
 | peak PAE | 11.9 % | 12.7 % |
 | DC power, no drive | 112.2 mW | 114.3 mW |
-| DC power at the rated -5 dBm | 189.9 mW (30 ns hold) | 293 mW (8 ns hold) |
-| worst output P1dB (slow_cold) | +5.61 dBm | +5.00 dBm |
-| worst Vcb and current at the rated input | 3.05 V, 3.05 mA (fast_hot) | 2.88 V, 2.97 mA (fast_cold) |
-| worst Vcb and current into 3:1 | 3.73 V, 3.52 mA (fast_hot) | 3.71 V, 3.13 mA (fast_cold) |
+| DC power at the rated -5 dBm | 188.5 mW (30 ns hold) | 293 mW (8 ns hold) |
+| worst output P1dB (slow_cold) | +5.75 dBm | +5.00 dBm |
+| worst Vcb and current at the rated input | 3.04 V, 3.05 mA (fast_hot) | 2.88 V, 2.97 mA (fast_cold) |
+| worst Vcb and current into 3:1 | 3.73 V, 3.51 mA (fast_hot) | 3.71 V, 3.13 mA (fast_cold) |
+| lowest K, 110 to 300 GHz | 23.8 (fast_hot) | 51.0 (fast_cold) |
 | drawn | yes | no |
 
-Choose the high-power variant for 2.3 dB more saturated output at the same
+Choose the high-power variant for 2.2 dB more saturated output at the same
 idle power and ratings held into 3:1, and the base variant where a drawn,
 extracted core is needed now. The behavioural model is fitted to both
 (model/corners.spice and model/corners_hp.spice, `make fit VARIANT=hp`),
@@ -481,14 +509,15 @@ and draws a supply current that grows with drive (doc/model_records.md).
 - **Grounds.** Every ground pin reaches the die's plane through its own
   vias. Each stage's VSS pin is a Metal5 band along the stage's top edge,
   144 um long; the benches join the plane to it along its length and add
-  nothing to the drawn 2.95 pH return. `make ground` found K first at 1
-  with 3 pH added at fast_cold and 4 pH at typical, so the plane must meet
-  each band with no more than 2 pH of its own. The benches join the
+  nothing to the drawn 2.95 pH return. `make ground` found K first at or
+  under 1 with 4 pH added at fast_cold and 5 pH at typical, and S12 over
+  -40 dB with 4 pH added at both, so the plane must meet each band with no
+  more than 3 pH of its own. The benches join the
   decoupling grounds, VSSB and VSUB through 5 pH each. The decoupling
   ground's joint lies in series with the collector choke's return through
   its decap and is part of the output network: at fast_cold K stays above
   1 from 3 pH to 20 pH at each VSSDEC pin and falls below 1 under 3 pH
-  (-0.30 at 0 pH, at 68.75 GHz), so a return drawn stiffer than 5 pH wants
+  (0.21 at 0 pH, at 68.5 GHz), so a return drawn stiffer than 5 pH wants
   the difference added to the collector choke. Do not join ground pins on
   chip, and tie no ground but VSUB to the substrate.
 - **Shared ground.** The two RF ports' pad grounds may share at most 0.4 pH
@@ -501,7 +530,9 @@ and draws a supply current that grows with drive (doc/model_records.md).
   schematic's search), at 0.5 ohm cm it did not; this was not rerun on the
   core drawn for its currents.
 - **Coils and networks.** The matching networks are part of the IP but lie
-  outside the drawn core. Their values are in netlist/networks.spice, and
+  outside the drawn core. Stage 1's 5 ohm collector damper belongs to
+  inter-stage 1 and sits at the c1 pin, ahead of the collector coil. Their
+  values are in netlist/networks.spice (the damper's in netlist/shurra.spice), and
   every figure here is for coils of Q = 12 at 60 GHz (netlist/coil.spice);
   coils of another Q, which move both gain and stability, must be run
   through the benches again. Wires from the core's ports to the coils were
@@ -537,7 +568,15 @@ scaled replica bias for each stage.
 Every row of the specification's sign-off and of the project's own is met
 on the extracted core at every corner for the base variant, and on the
 schematic for the high-power variant. The pending list (signoff/pending)
-holds the high-power variant's drawing. The base variant's 3:1 ruggedness
-record is not held by a row. The current table's shares of the device
-ground among its three risers, and the count of a contact bar as
-contacts, are the project's assumptions, stated with the table.
+holds the high-power variant's drawing. K and mu from 110 to 300 GHz are
+printed and held by no row, and the stability envelope around the bench
+environment's estimated returns has not been run. The ring-down row covers
+the base variant; the high-power variant's schematic keeps K above 50 from
+110 to 300 GHz (its S-parameter bench, 2026-12-24) but has not been kicked.
+`make mismatch` (200 seeds), `make loadpull`, `make factors` and `make
+crossings` were not run again after the collector damper, so their figures
+here (the mismatch statistics, the load-pull) are of the core before it. The
+base variant's 3:1 ruggedness record is not held by a row. The current
+table's shares of the device ground among its three risers, and the count
+of a contact bar as contacts, are the project's assumptions, stated with
+the table.

@@ -6,8 +6,10 @@ drawn for its currents and inductance (pa_core as drawn by layout/pa_core.tcl an
 Magic through signoff with coupling capacitance, a capacitance-only
 extraction, with the substrate's spreading resistance added by `make
 extract`), inside the schematic networks and coils and the modelled die of
-benches/env.inc, run on 2026-12-23 with `signoff run` or `signoff sim
-signoff/shurra.toml BENCH --corner CORNER` unless a section says otherwise.
+benches/env.inc, run with `signoff run` or `signoff sim
+signoff/shurra.toml BENCH --corner CORNER` unless a section says otherwise:
+on 2026-12-24 for Oscillation above the band, after stage 1's collector
+damper went in, and on 2026-12-23 before it for the sections above that.
 The records of the ground revision's drawing, of the first drawn core (one
 ideal ground node) and of the schematic stage are kept below them, marked as
 such. Figures marked
@@ -727,6 +729,138 @@ still rises towards lower loads. The combiner was set from the base
 variant's load-pull and the searches before this record existed; the
 record agrees with it for saturated output.
 
+## Oscillation above the band
+
+### The core rang at 145 GHz with no drive
+With no drive, a 1 ps pulse at RFIN left the extracted core ringing near
+145 GHz at both fast corners. Two to three ns after the pulse the output
+still swung 0.57 of its first response at fast_cold and 0.83 at fast_hot,
+while tt, slow_cold and slow_hot fell under 6e-6 (ringdown bench,
+trapezoidal steps of 0.1 ps). From 110 to 300 GHz K read -4.28 at tt
+(141 GHz), -0.43 at fast_cold (149 GHz) and -0.25 at fast_hot (147 GHz),
+with mu down to -1.12 at tt (sparam bench). No bench saw it before. The
+S-parameter rows stop at 110 GHz, the compression bench switches its
+carrier on within two cycles and its 40-cycle steps end before the mode
+grows, and `make kick` saves 10 ps points. The ringdown row now holds the
+late response at 0.001 of the first at every corner, and the sparam bench
+prints K and mu from 110 to 300 GHz.
+
+We took the loop apart with scratch copies of the sign-off's ringdown deck
+at fast_hot, each changing one thing:
+
+| change | late over first response |
+|---|---|
+| none (VSUB on its 586 pH line and 5 pH joint) | 0.83 |
+| VSUB tied straight to the plane | 7.9e-6 |
+| VSUB on 1 pH alone | 4.8e-6 |
+| VSUB on 2 pH alone | 0.47 |
+| VSUB on its 5 pH joint alone | 0.81 |
+| no metal capacitance to the substrate | 0.80 |
+| every HBT's substrate pin on the plane | 0.59 |
+| stage 1's and 2's HBT and resistor substrate pins on the plane | 2.7e-4 |
+| stage 3's alone on the plane | 0.88 |
+| 2 ohm in series at c1 | 5.3e-6 |
+| 2 ohm in series at c2 | 6.7e-4 |
+
+Driven by a current at VSUB in an AC run, the core shows a negative real
+part there near 147 GHz, so any return of more than about 1 pH lets it
+ring. Looking into stage 1's c1 pin with its network lifted off, Q2 shows a
+negative output resistance from 16 to 168 GHz at fast_hot, and stage 1's
+52 pH collector coil resonates with Q2's collector capacitance near
+145 GHz. The coils of netlist/coil.spice lose Q as
+12 x 60 GHz / f, which damps that resonance. With a coil whose loss is a
+series resistance set at 60 GHz, so that its Q rises with frequency, the
+amplifier oscillated at tt, fast_cold and fast_hot (0.73, 0.66 and 0.69)
+even with VSUB tied to the plane. So the gain behind the mode is stage 1's
+collector resonance, and the substrate node, which holds every HBT's
+collector junction capacitance, closes the loop around it at the fast
+corners.
+
+Attempts that were not kept (scratch, ringdown and sparam decks):
+
+1. A stiffer substrate return. It takes 1 pH or less from VSUB to the
+   plane, which no pin's joint gives.
+2. VSUB tied at RF to each stage's device ground through 1 pF and 1 ohm,
+   beside the ptaps. The ring died, but VSUB then carried stage 3's output
+   into the stage grounds: S12 rose to -44.2 dB, S21 at tt fell 1.9 dB and
+   K at fast_hot fell to 0.87. Tied to VSS1 alone, S12 was -35.9 dB and K
+   0.25.
+3. 10 ohm in series with Q2's base caps. The ring died, but S21 rose
+   1.5 dB at tt, K at fast_hot fell to 0.24 and the upper band edge at
+   slow_hot to 61.6 GHz.
+4. 2 or 4 ohm in series with the vccd decaps of stages 1 and 2. The ring
+   held (0.84 and 0.05).
+5. 4 ohm at each Q2 half's collector in the cascode cell. The ring died,
+   but the same resistance in stage 3, which does nothing for the mode,
+   cost 0.67 dB of saturated output and 1.5 points of PAE at tt.
+
+Fix: a 5 ohm rppd (40 um by 0.5 um, 4.6 ohm at bcs) between the core's c1
+pin and stage 1's collector coil, in the top level (netlist/shurra.spice).
+With the rising-Q coil, 3 ohm at c1 still rang at fast_cold (0.23) and
+4 ohm did not (9.6e-6), so the damper is 5 ohm at typical. On the
+sign-off's own decks (`signoff run signoff/shurra.toml`, 2026-12-24,
+extracted) the ring-down reads 1.9e-6 to 8.7e-6 at the five corners, K
+from 110 to 300 GHz is 23.8 or more and mu 1.021 or more, and every row is
+met. The cost is 0.23 dB of S21 at 60 GHz at tt (27.68 dB), 0.05 GHz of
+upper band edge at slow_hot (63.25 GHz); output P1dB at slow_cold rose from
++5.61 to +5.75 dBm and saturated output at tt from +12.62 to +12.68 dBm.
+In scratch runs with 4 ohm at c1 the amplifier also decays with VSUB tied
+to the plane, on 2 pH, or floating on 1 uH, and with the rising-Q coil
+(4.4e-6 at tt, 9.6e-6 at fast_cold and 5.6e-6 at fast_hot). The
+damper's own mismatch draw comes ahead of the core's in the netlist, so the
+20 fixed seeds now draw other values for the core: DC power over them reads
+103.2 to 125.7 mW (104.1 to 121.1 mW before), with the nominal unchanged
+at 112.21 mW.
+
+### Output P1dB at the fast corners with long steps
+The compression bench at fast_cold and fast_hot with each step held 360
+carrier cycles (6 ns) instead of 40, outside CI, on the extracted core with
+the damper: `signoff sim signoff/shurra.toml compression --corner
+fast_cold,fast_hot --at cycles=360`, and the same decks again by hand with
+the sign-off's gear replaced by the trapezoidal method, which does not damp
+a 145 GHz mode. The gain is read over the last 20 cycles of each step.
+
+| corner | output P1dB, 40-cycle steps (gear) | 6 ns steps, gear | 6 ns steps, trapezoidal | saturated output, 6 ns trapezoidal |
+|---|---|---|---|---|
+| fast_cold | +6.34 dBm | +6.27 dBm | +6.30 dBm | +13.28 dBm |
+| fast_hot | +10.13 dBm | +10.03 dBm | +10.05 dBm | +14.62 dBm |
+
+The gain falls smoothly through every step and no step collapses. A scratch
+script took the spectrum of the trapezoidal runs' output over the last 180
+cycles of each step (Hann window): the largest line that is not a multiple
+of 60 GHz is -83 dBc or lower at every step of both corners, and none lies
+near 145 GHz.
+
+### Records after the damper
+`make stress` (30 ns hold, every corner, extracted) after the damper:
+highest Vcb 3.04 V (stage 3 Q2, fast_hot), highest current per emitter
+3.05 mA (stage 3 Q1, fast_hot), multipliers' Vce at most 1.03 V, DC power
+at the rated input 188.5, 130.5, 146.6, 229.1 and 250.1 mW at tt,
+slow_cold, slow_hot, fast_cold and fast_hot. It rewrote
+layout/stress_currents.txt, and the current table's check keeps every row
+within its limit, the nearest the riser between Q2's halves at 0.905. Stage
+1's Q2 now peaks at 1.84 V collector-emitter at fast_cold (1.83 V before),
+read at the c1 pin on the core's side of the damper. `make fit` refitted
+model/corners.spice (model_p1db 0.024 to 0.066 dB), and `make amam`,
+`make twotone` and `make touchstone` were run again (doc/model_records.md,
+doc/s21.png, doc/amam.png).
+
+`make rugged` (3:1, eight phases, 8 ns hold): highest Vcb 3.56 V at
+fast_cold and 3.73 V at fast_hot (stage 3 Q2, 135 degrees), highest current
+3.45 mA at fast_cold and 3.51 mA at fast_hot (stage 3 Q1, 270 degrees), the
+latter 0.3 % over ICMAX as before.
+
+`make ground`: K first at or under 1 with 5 pH added to each device return
+at typical and 4 pH at fast_cold (4 and 3 pH before the damper), and S12
+passes -40 dB with 4 pH added at both. At fast_cold the decoupling returns
+still need 3 pH added for K (0.21 at none, at 68.5 GHz, against -0.30
+before). The return
+both ports share reaches K of 1 at 0.5 pH at fast_hot and S12 of -40 dB at
+0.7 pH at tt and the slow corners, as before.
+
+`make mismatch`, `make loadpull`, `make factors` and `make crossings` were
+not run again; their records below are from the core before the damper.
+
 ## Records of the core drawn for its currents
 
 These figures are from the core drawn for its currents and inductance
@@ -734,7 +868,9 @@ These figures are from the core drawn for its currents and inductance
 signoff with coupling capacitance and the substrate's spreading resistance
 added by `make extract`, with the line and return inductances the drawing
 computes (build/layout/pa_core.wires.spice) in every bench, inside the
-schematic networks and coils. They were run on 2026-12-23: the rows from
+schematic networks and coils. They were run on 2026-12-23, before stage 1's
+collector damper went in (Oscillation above the band, which gives the
+figures after it): the rows from
 `signoff run signoff/shurra.toml --only spec` after the last change to the
 drawing (the model_p1db figures from `make fit`, the same model bench, after
 the model's last change), the drawn core's checks from `signoff run signoff/pa_core.toml`

@@ -4,8 +4,9 @@ Two libraries of fitted parameters hold the behavioural model
 (model/shurra.va) at the five sign-off corners, one subcircuit a corner:
 model/corners.spice for the base variant, fitted to the extracted core, and
 model/corners_hp.spice for the high-power variant (hp), fitted to the
-schematic of its output pair, which is not drawn yet. Every record here was
-run on 2026-12-23, one ngspice thread each. A figure marked "model" comes
+schematic of its output pair, which is not drawn yet. The base variant's
+records were run on 2026-12-24, after the collector damper of stage 1 went
+in, and the high-power variant's on 2026-12-23, one ngspice thread each. A figure marked "model" comes
 from the model alone; a figure marked "transistors" comes from the
 transistor circuit the model bench ran beside it, the extracted core (base)
 or the schematic (hp). No figure here comes from a drawn layout of hp.
@@ -49,19 +50,21 @@ Base variant, extracted core:
 
 | corner | expansion (model) | steps fitted | fit rms (dB) | transistors' output P1dB (dBm) | model's output P1dB (dBm) | op1db_error_db | idrive (mA, model) | drive_shape (model) | current rms (mA) | DC power at top step, transistors (mW) | same, model (mW) | peak PAE, transistors (%) | same, model (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.051 | 8 | 0.038 | 8.33 | 8.31 | 0.021 | 4.51 | 0.020 | 0.13 | 152.2 | 151.9 | 11.94 | 11.89 |
-| slow_cold | 0 | 8 | 0.082 | 5.61 | 5.55 | 0.058 | 4.68 | 0.011 | 0.12 | 112.8 | 112.3 | 9.50 | 9.41 |
-| slow_hot | 0.337 | 8 | 0.078 | 8.29 | 8.22 | 0.065 | 1.58 | 0.006 | 0.10 | 148.4 | 148.0 | 8.83 | 8.63 |
-| fast_cold | 0.046 | 8 | 0.042 | 6.43 | 6.47 | 0.037 | 8.14 | 0.126 | 0.13 | 151.6 | 151.7 | 13.69 | 13.80 |
-| fast_hot | 0 | 8 | 0.378 | 10.21 | 10.21 | 0.003 | 5.77 | 0.185 | 0.46 | 199.1 | 199.7 | 13.87 | 13.22 |
+| tt | 0.052 | 8 | 0.043 | 8.31 | 8.29 | 0.024 | 4.69 | 0.017 | 0.12 | 154.0 | 153.6 | 11.95 | 11.89 |
+| slow_cold | 0 | 8 | 0.084 | 5.75 | 5.69 | 0.059 | 5.09 | 0.004 | 0.11 | 116.0 | 115.4 | 9.58 | 9.49 |
+| slow_hot | 0.343 | 8 | 0.078 | 8.39 | 8.33 | 0.066 | 1.62 | 0.004 | 0.10 | 149.5 | 149.0 | 8.86 | 8.66 |
+| fast_cold | 0.038 | 8 | 0.036 | 6.34 | 6.38 | 0.033 | 8.64 | 0.121 | 0.13 | 153.3 | 153.4 | 13.63 | 13.73 |
+| fast_hot | 0.120 | 8 | 0.038 | 10.13 | 10.16 | 0.037 | 4.38 | 0.023 | 0.18 | 206.8 | 206.9 | 13.54 | 13.65 |
 
-The worst op1db_error_db is 0.065 dB (slow_hot); the fit without the lift
-and drive law gave 0.017 to 0.099 dB (fast_cold) on the same core. The
-lift is small or none at four corners; at slow_hot it takes 0.34 with a
-softer knee (0.92 against 0.46), which lowers the fit's rms from 0.12 to
-0.08 dB. The base core's DC power grows almost as the input power (drive
-shapes of 0.006 to 0.19), 40 mW over its idle at the top step at tt. fast_hot
-keeps the step that sits 1 dB off the curve, which no smooth law follows.
+The worst op1db_error_db is 0.066 dB (slow_hot). The lift is small or
+none at four corners; at slow_hot it takes 0.34 with a softer knee (0.92
+against 0.46 without it), which lowered the fit's rms from 0.12 to 0.08 dB
+when the lift came in. The base core's DC power grows almost as the input
+power (drive shapes of 0.004 to 0.12), 42 mW over its idle at the top step
+at tt. Before the damper, one of fast_hot's steps sat 1 dB off the curve
+(fit rms 0.38 dB), where the oscillation of doc/design_notes.md (The core
+rang at 145 GHz with no drive) took hold between steps; with the damper its
+steps lie within 0.04 dB rms of the law.
 
 High-power variant, schematic, refitted with `make fit VARIANT=hp` after
 the pair's feeds were raised to 8 ohm and the networks searched again:
@@ -90,7 +93,7 @@ steps run from the first whole dBm at least 30 dB below the input P1dB up to
 the rated -5 dBm, and that P1dB is taken from the closed form
 (model::response). Each step lasts 20 cycles and the DFT of
 scripts/compression.tcl reads the last 10; the last half of each window
-stayed within 0.0014 dB and 0.022 degrees of the whole (base) and within
+stayed within 0.0012 dB and 0.020 degrees of the whole (base) and within
 0.0001 dB and 0.0001 degrees (hp, whose wider band settles sooner). AM-PM is the
 output's phase against the EMF, taken from the lowest step, so a negative
 figure means the output lags more as it compresses. The gain's rise is the
@@ -100,19 +103,19 @@ Base variant, model:
 
 | corner | small-signal gain (dB) | input P1dB (dBm) | output P1dB (dBm) | output at -5 dBm in (dBm) | compression at -5 dBm in (dB) | AM-PM at P1dB (deg) | AM-PM at -5 dBm in (deg) | gain's rise (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27.90 | -18.61 | 8.30 | 13.05 | 9.85 | -3.57 | -21.15 | 0.00 |
-| slow_cold | 23.36 | -16.81 | 5.56 | 10.71 | 7.65 | -2.01 | -10.81 | 0.00 |
-| slow_hot | 22.01 | -12.81 | 8.20 | 11.20 | 5.80 | -6.33 | -16.19 | 0.00 |
-| fast_cold | 31.53 | -24.13 | 6.40 | 14.43 | 12.10 | -1.72 | -11.91 | 0.00 |
-| fast_hot | 31.14 | -19.98 | 10.16 | 14.67 | 11.47 | -4.37 | -29.58 | 0.00 |
+| tt | 27.68 | -18.40 | 8.28 | 13.10 | 9.58 | -3.20 | -18.74 | 0.00 |
+| slow_cold | 23.05 | -16.35 | 5.70 | 10.82 | 7.23 | -1.74 | -9.02 | 0.00 |
+| slow_hot | 21.72 | -12.42 | 8.30 | 11.22 | 5.51 | -6.21 | -15.30 | 0.00 |
+| fast_cold | 31.45 | -24.15 | 6.31 | 14.55 | 11.91 | -1.11 | -7.68 | 0.00 |
+| fast_hot | 31.07 | -19.97 | 10.10 | 14.95 | 11.13 | -4.86 | -28.25 | 0.00 |
 
 | corner | supply (V) | DC power, lowest step (mW) | DC power at -5 dBm in (mW) | PAE at -5 dBm in (%) | peak PAE (%) |
 |---|---|---|---|---|---|
-| tt | 2.5 | 112.23 | 209.10 | 9.51 | 12.03 |
-| slow_cold | 2.3 | 79.44 | 131.60 | 8.72 | 9.58 |
-| slow_hot | 2.3 | 125.55 | 147.37 | 8.73 | 8.78 |
-| fast_cold | 2.7 | 97.71 | 229.89 | 11.93 | 13.76 |
-| fast_hot | 2.7 | 159.44 | 230.67 | 12.56 | 13.18 |
+| tt | 2.5 | 112.23 | 209.32 | 9.60 | 12.06 |
+| slow_cold | 2.3 | 79.44 | 131.66 | 8.93 | 9.71 |
+| slow_hot | 2.3 | 125.55 | 146.75 | 8.80 | 8.82 |
+| fast_cold | 2.7 | 97.71 | 237.65 | 11.85 | 13.69 |
+| fast_hot | 2.7 | 159.45 | 299.82 | 10.31 | 13.64 |
 
 High-power variant, model (model/corners_hp.spice as refitted above):
 
@@ -134,11 +137,11 @@ High-power variant, model (model/corners_hp.spice as refitted above):
 
 The rated -5 dBm lies above the compression bench's top step at most
 corners, so the DC power
-there is the drive law carried past the steps it was fitted to: 4.3 dB past
+there is the drive law carried past the steps it was fitted to: 4.1 dB past
 them at base's tt, where the law grows almost as the input power. At the
 fast corners of hp it also lies above the step where the transistors'
 output fell, which the model does not follow. The base's AM-PM
-coefficients are all negative (-15.6 to -40.4 degrees); hp's come out
+coefficients are all negative (-10.2 to -37.6 degrees); hp's come out
 positive at fast_cold (+4.6) and near zero at fast_hot (-4.1).
 
 ## Two tones (model)
@@ -159,11 +162,11 @@ Base variant, model:
 
 | corner | lowest step (dBm) | slope there | OIP3 there (dBm) | 20 dB below P1dB (dBm) | IM3 there (dBc) | slope there | OIP3 there (dBm) | OIP3 10 dB below P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -49 | 3.00 | 18.29 | -39 | -64.72 | 3.00 | 18.25 | 18.03 |
-| slow_cold | -47 | 3.00 | 15.63 | -37 | -64.46 | 2.99 | 15.60 | 15.48 |
-| slow_hot | -43 | 3.00 | 15.08 | -33 | -58.17 | 2.97 | 15.09 | 15.56 |
-| fast_cold | -56 | 3.00 | 15.81 | -44 | -62.59 | 2.98 | 15.80 | 15.85 |
-| fast_hot | -50 | 3.00 | 20.28 | -40 | -64.22 | 3.01 | 20.23 | 19.90 |
+| tt | -50 | 3.00 | 18.31 | -38 | -63.21 | 3.00 | 18.27 | 18.03 |
+| slow_cold | -48 | 3.00 | 15.81 | -36 | -63.44 | 2.99 | 15.78 | 15.64 |
+| slow_hot | -44 | 3.00 | 15.11 | -32 | -56.83 | 2.95 | 15.14 | 15.75 |
+| fast_cold | -56 | 3.00 | 15.79 | -44 | -62.70 | 2.98 | 15.78 | 15.83 |
+| fast_hot | -50 | 3.00 | 19.42 | -40 | -62.65 | 3.00 | 19.38 | 19.20 |
 
 High-power variant, model (build/twotone_hp.txt after the refit):
 
