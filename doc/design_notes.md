@@ -861,6 +861,13 @@ both ports share reaches K of 1 at 0.5 pH at fast_hot and S12 of -40 dB at
 `make mismatch`, `make loadpull`, `make factors` and `make crossings` were
 not run again; their records below are from the core before the damper.
 
+`.ci/run` in a fresh clone with an empty HOME, on the commit that put the
+damper in: exit 0 in 28 min 47 s on 8 cores with 123 min of CPU, `make
+test` 210 passed and 0 failed, SIGNOFF PASS for pa_core, shurra-base (23
+rows, three planted faults caught, the damper's among them) and shurra-hp.
+The ring-down bench and its fault added about 4 minutes. `make sim` in the
+same clone took 3 min 5 s.
+
 ## Records of the core drawn for its currents
 
 These figures are from the core drawn for its currents and inductance
