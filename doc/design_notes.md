@@ -865,7 +865,8 @@ not run again; their records below are from the core before the damper.
 damper in: exit 0 in 28 min 47 s on 8 cores with 123 min of CPU, `make
 test` 210 passed and 0 failed, SIGNOFF PASS for pa_core, shurra-base (23
 rows, three planted faults caught, the damper's among them) and shurra-hp.
-The ring-down bench and its fault added about 4 minutes. `make sim` in the
+The last CI run before the ring-down bench and its fault took 24 min 59 s.
+`make sim` in the
 same clone took 3 min 5 s.
 
 ## Records of the core drawn for its currents
