@@ -2,7 +2,7 @@
 
 Shurra is a single-ended 60 GHz transmit power amplifier IP on IHP SG13G2 for
 a short-range gigabit radio. It takes a 50 ohm source at RFIN and drives a
-50 ohm antenna port at RFOUT with about 28 dB of small-signal gain across 58
+50 ohm antenna port at RFOUT with about 27 dB of small-signal gain across 58
 to 63 GHz and +8.3 dBm of output P1dB at typical. Three npn13G2 cascode stages
 are biased as replicas of a reference current drawn out of IREF. The drawn
 core holds the transistors, their bias and the decoupling; the matching
