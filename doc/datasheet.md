@@ -183,8 +183,9 @@ holds every HBT's collector junction capacitance, closes a loop around it:
 the amplifier oscillated near 145 GHz with no drive at fast_cold and
 fast_hot. The damper costs 0.23 dB of S21 at 60 GHz at typical. With it the
 ring-down also decays with VSUB tied straight to the plane or left
-floating, and with coils whose Q rises with frequency (scratch runs with
-4 ohm, doc/design_notes.md, The core rang at 145 GHz with no drive).
+floating, and with coils whose Q rises with frequency (scratch copies of
+the ringdown decks at tt and the fast corners, doc/design_notes.md, The
+core rang at 145 GHz with no drive).
 
 ## Behavioural model
 

@@ -804,9 +804,11 @@ from 110 to 300 GHz is 23.8 or more and mu 1.021 or more, and every row is
 met. The cost is 0.23 dB of S21 at 60 GHz at tt (27.68 dB), 0.05 GHz of
 upper band edge at slow_hot (63.25 GHz); output P1dB at slow_cold rose from
 +5.61 to +5.75 dBm and saturated output at tt from +12.62 to +12.68 dBm.
-In scratch runs with 4 ohm at c1 the amplifier also decays with VSUB tied
-to the plane, on 2 pH, or floating on 1 uH, and with the rising-Q coil
-(4.4e-6 at tt, 9.6e-6 at fast_cold and 5.6e-6 at fast_hot). The
+Scratch copies of the sign-off's ringdown decks with the damper in place
+also decay with VSUB tied to the plane, on 2 pH alone or floating on 1 uH
+(7.7e-6 to 8.4e-6 at fast_cold, 4.4e-6 to 4.6e-6 at fast_hot), and with
+the rising-Q coil (4.3e-6 at tt, 8.7e-6 at fast_cold and 5.1e-6 at
+fast_hot). The
 damper's own mismatch draw comes ahead of the core's in the netlist, so the
 20 fixed seeds now draw other values for the core: DC power over them reads
 103.2 to 125.7 mW (104.1 to 121.1 mW before), with the nominal unchanged
