@@ -93,14 +93,13 @@ mismatch: netlist model extract
 kick: netlist model extract
 	$(SHURRA) kick --corner fast_cold --samples 0
 
-# Ground returns swept on the sparam bench: the return both ports' pad
-# grounds share at every corner, then each stage's device and decoupling
-# returns (the other at its 5 pH) at typical and fast_cold
+# Ground returns swept on the sparam bench at every corner: the return both
+# ports' pad grounds share, then each stage's device and decoupling joints
+# (the other at the bench's own)
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 comma := ,
 GROUND_STEPS := 0,0.1p,0.2p,0.3p,0.4p,0.5p,0.7p,1p,1.5p,2p,3p,5p,7p,10p,15p,20p,30p,40p,50p
 RETURN_STEPS := 0,1p,2p,3p,4p,5p,6p,7p,8p,10p,12p,15p,20p
-RETURN_CORNERS := tt fast_cold
 
 ground: netlist model extract
 	mkdir -p build
@@ -111,7 +110,7 @@ ground: netlist model extract
 	        --out build/signoff/ground > build/ground.$$corner.log; \
 	    tclsh scripts/ground.tcl build/signoff/ground/spec/values.csv $$corner $(words $(subst $(comma), ,$(GROUND_STEPS))) || exit 1; \
 	done > build/ground.part
-	for corner in $(RETURN_CORNERS); do \
+	for corner in $(CORNERS); do \
 	    for return in ldevice ldecap; do \
 	        $(SHURRA) sparam --corner $$corner --samples 0 -j 4 --at $$return=$(RETURN_STEPS) \
 	            --out build/signoff/ground > build/ground.$$corner.$$return.log; \

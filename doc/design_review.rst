@@ -642,3 +642,24 @@ Oscillation above the band
      - serious
      - 5 ohm rppd at stage 1's collector.
      - ringdown row
+
+Integration rules
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - At fast_hot, 2 pH at the bands gives K 0.84 and 3 pH at VSSDEC
+       0.91, inside the stated rules. The substrate model omits silicon
+       capacitance.
+     - moderate
+     - Joints swept at every corner, rules narrowed, substrate law stated,
+       capacitance left open.
+     - ``make ground``

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Ground returns: the smallest inductance at which K reaches 1 and at which
-# S12 passes -40 dB, from a values.csv of the sparam bench swept over one
+# S12 passes -40 dB, and the steps above it that hold again, from a
+# values.csv of the sparam bench swept over one
 # return (signoff sim ... sparam --at PARAMETER=...): lshared, the return
 # both ports' pad grounds share, or ldevice or ldecap, the core's returns
 # usage: tclsh scripts/ground.tcl VALUES.CSV CORNER STEPS [PARAMETER]
@@ -81,6 +82,30 @@ proc ground::crossing {points limit} {
     return {}
 }
 
+# Runs of consecutive steps, in increasing order, at which a row holds its
+# limit, each as {first last}
+proc ground::heldRuns {points limit} {
+    set runs {}
+    set run {}
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point inductance value
+        if [list $value {*}$limit] {
+            if {$run ne {}} {
+                lappend runs $run
+                set run {}
+            }
+        } elseif {$run eq {}} {
+            set run [list $inductance $inductance]
+        } else {
+            lset run 1 $inductance
+        }
+    }
+    if {$run ne {}} {
+        lappend runs $run
+    }
+    return $runs
+}
+
 proc ground::picohenry {value} {
     return [format %.3g [expr {$value * 1e12}]]
 }
@@ -114,11 +139,34 @@ proc ground::main {arguments} {
             set found [crossing $points $limit]
             if {$found eq {}} {
                 lappend words "${row}: none up to $highest pH"
-            } elseif {[lindex $found 1] eq {}} {
-                lappend words "${row}: already at [picohenry [lindex $found 0]] pH"
-            } else {
-                lappend words "${row}: [picohenry [lindex $found 0]] pH (held at [picohenry [lindex $found 1]] pH)"
+                continue
             }
+
+            # a return can also be too stiff, so the runs held above the
+            # first miss are given too
+            set held {}
+            if {[lindex $found 1] ne {}} {
+                lappend held "at [picohenry [lindex $found 1]] pH"
+            }
+            foreach run [heldRuns $points $limit] {
+                lassign $run first last
+                if {$first <= [lindex $found 0]} {
+                    continue
+                }
+                if {$first == $last} {
+                    lappend held "at [picohenry $first] pH"
+                } else {
+                    lappend held "from [picohenry $first] to [picohenry $last] pH"
+                }
+            }
+            set text "${row}: [picohenry [lindex $found 0]] pH"
+            if {[lindex $found 1] eq {}} {
+                set text "${row}: already at [picohenry [lindex $found 0]] pH"
+            }
+            if {$held ne {}} {
+                append text " (held [join $held {, }])"
+            }
+            lappend words $text
         }
         puts [join $words ", "]
     }

@@ -51,6 +51,31 @@ test device-return {the same sweep over ldevice, named as such, gives the same c
     report [lmap line $sweep {string map {lshared= ldevice=} $line}] ldevice
 } -result {tt ldevice, rollett_k: 2 pH (held at 1 pH), s12: 1 pH (held at 0.5 pH)}
 
+# K misses at the stiffest steps and holds from 2 pH, as a decoupling
+# return does
+set stiff {
+    "rollett_k,tt ldecap=0.0,0.2,,schematic"
+    "rollett_k,tt ldecap=1p,0.8,,schematic"
+    "rollett_k,tt ldecap=2p,1.3,,schematic"
+    "rollett_k,tt ldecap=5p,2,,schematic"
+    "s12,tt ldecap=0.0,-55,dB,schematic"
+    "s12,tt ldecap=1p,-52,dB,schematic"
+    "s12,tt ldecap=2p,-50,dB,schematic"
+    "s12,tt ldecap=5p,-48,dB,schematic"
+}
+
+test stiff-return {a return that misses when stiff gives the steps above that hold} -body {
+    report $stiff ldecap
+} -result {tt ldecap, rollett_k: already at 0 pH (held from 2 to 5 pH), s12: none up to 5 pH}
+
+test stiff-return-backwards {the stiff sweep written backwards gives the same steps} -body {
+    report [lreverse $stiff] ldecap
+} -result {tt ldecap, rollett_k: already at 0 pH (held from 2 to 5 pH), s12: none up to 5 pH}
+
+test held-between {a row held below and between its misses names each held step} -body {
+    report [lmap line $stiff {string map {,0.2, ,1.2, ,0.8, ,0.5, ,1.3, ,1.4, ,2, ,0.9,} $line}] ldecap
+} -result {tt ldecap, rollett_k: 1 pH (held at 0 pH, at 2 pH), s12: none up to 5 pH}
+
 test other-parameter {a sweep over lshared read as one over ldecap is an error} -body {
     ground::main [list [valuesFile $sweep] tt 4 ldecap]
 } -returnCodes error -match glob -result {*names no ldecap value}

@@ -81,9 +81,10 @@ tests/current.test holds within the kit's current-density limits.
 The high-power variant holds every row of the specification and of the
 project's own at every corner on its schematic, and its HBTs stay within
 their ratings into a 3:1 load at any phase at the fast corners; its
-sign-off ends SIGNOFF PASS. signoff/pending lists the part not built yet,
-the variant's drawing. The datasheet has both variants' tables at every
-corner.
+sign-off ends SIGNOFF PASS. signoff/pending lists the parts not built yet:
+the variant's drawing, and stability on a substrate model that holds the
+silicon's own capacitance (datasheet, Integration rules). The datasheet has
+both variants' tables at every corner.
 
 ![S21 of the extracted layout at five corners](doc/s21.png)
 
@@ -117,7 +118,7 @@ Longer records, run outside CI:
 | `make supply` | saturated output and peak PAE at typical at 2.3, 2.5 and 2.7 V, into build/supply.txt |
 | `make model` | compile model/shurra.va with OpenVAF into build/model/shurra.osdi |
 | `make tune` | Nelder-Mead search of the matching networks at typical, into netlist/networks.spice |
-| `make ground` | S-parameters with a return shared by both ports swept from 0 to 50 pH at every corner, and 0 to 20 pH added to each stage's device and decoupling returns at typical and fast_cold |
+| `make ground` | S-parameters at every corner with a return shared by both ports swept from 0 to 50 pH, and with 0 to 20 pH added to each stage's device and decoupling joints |
 | `make mismatch` | idle bench over 200 fixed seeds at typical on the sign-off's netlist, mean and sigma of the DC power |
 | `make factors` | S-parameters one corner factor at a time (sweeps/corners.toml) |
 | `make crossings` | sparam and idle at the crossings of the ranges (sweeps/corners.toml) |

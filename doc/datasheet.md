@@ -95,7 +95,7 @@ against an ideal supply or ground:
 | RF pad grounds | each port's own, 10 pH and 20 mohm to the die's plane |
 | core grounds | each of the eight (VSS1 to VSS3, VSSDEC1 to VSSDEC3, VSSB, VSUB) on its own return: the run drawn from its devices to its pin, computed by layout/pa_core.tcl (2.95 pH for each VSS, 2.12, 2.12 and 1.86 pH for VSSDEC1 to VSSDEC3, 586 pH for VSUB's 2 um line to stage 3's ties, none for VSSB, whose pin sits on its plate), then the pin's joint to the plane (nothing added along a VSS pin's band, 5 pH at the other pins), and 20 mohm |
 | lines inside the core | a series inductance at each pin, computed by layout/pa_core.tcl from the drawn runs by the strap formula of the kit notes, mutual terms left out: 46.1 pH at each b (its strap and a third of the bar along the base resistors), 2.8 pH at each c, 0.8 pH at each bias pin, 1.9 pH at each vccd pin, 1.8 pH at VCC |
-| substrate | each net's capacitance to the substrate on its own node, joined to VSUB by the spreading resistance of its area at 20 ohm cm (0.59 kohm under the largest plates to 23 kohm under the smallest nets) |
+| substrate | each net's capacitance to the substrate on its own node, joined to VSUB by the spreading resistance of a disc on a half-space, R = rho / (4 a), whose area is the capacitance over Metal5's 7.7 aF/um2, at 20 ohm cm (0.60 kohm under the largest plates to 23 kohm under the smallest nets). The silicon's own capacitance is left out. |
 | coils | the project's model (netlist/coil.spice): an inductance with a parallel resistance for Q = 12 at 60 GHz and 1 mohm of DC resistance per pH |
 | IREF | drawn by the law of the pin table, ramped with VCC where a bench starts from zero |
 
@@ -360,6 +360,9 @@ input, 92.6 mA in the stress record).
 
 ## Drawn for its currents
 
+The drawn core, pa_core, measures 723.3 by 210 um, an area of 151,895 um2
+(0.152 mm2, `signoff run signoff/pa_core.toml`, figure pa_core.area_um2).
+
 layout/pa_core.tcl takes the width or cut count of every strap, contact row
 and via array on a supply, ground, collector or emitter path from the
 current table, layout/currents.tcl, which gives each one's current as the
@@ -509,27 +512,40 @@ and draws a supply current that grows with drive (doc/model_records.md).
 
 - **Grounds.** Every ground pin reaches the die's plane through its own
   vias. Each stage's VSS pin is a Metal5 band along the stage's top edge,
-  144 um long; the benches join the plane to it along its length and add
-  nothing to the drawn 2.95 pH return. `make ground` found K first at or
-  under 1 with 4 pH added at fast_cold and 5 pH at typical, and S12 over
-  -40 dB with 4 pH added at both, so the plane must meet each band with no
-  more than 3 pH of its own. The benches join the
-  decoupling grounds, VSSB and VSUB through 5 pH each. The decoupling
-  ground's joint lies in series with the collector choke's return through
-  its decap and is part of the output network: at fast_cold K stays above
-  1 from 3 pH to 20 pH at each VSSDEC pin and falls below 1 under 3 pH
-  (0.21 at 0 pH, at 68.5 GHz), so a return drawn stiffer than 5 pH wants
-  the difference added to the collector choke. Do not join ground pins on
-  chip, and tie no ground but VSUB to the substrate.
+  144 um long. The benches join the plane to it along its length and add
+  nothing to the drawn 2.95 pH return. `make ground` (extracted) adds a
+  joint to all three bands at once, with the other grounds on the benches'
+  joints, and finds K first at or under 1 with 2 pH at fast_hot (0.84,
+  against 1.23 at 1 pH), 4 pH at fast_cold, 5 pH at typical and 6 pH at both
+  slow corners. S12 first passes -40 dB with 4 pH (5 pH at slow_hot). The
+  plane must therefore meet each band with no more than 1 pH of its own.
+- **Decoupling grounds.** The benches join the decoupling grounds, VSSB and
+  VSUB through 5 pH each. The decoupling ground's joint lies in series with
+  the collector choke's return through its decap and is part of the output
+  network, so it has a floor as well as a ceiling. With the same joint at
+  all three VSSDEC pins and none at the bands, K stays above 1 from 4 pH to
+  20 pH at every corner and falls under 1 below 4 pH at fast_hot (0.91 at 3
+  pH, 0.83 at none) and below 3 pH at fast_cold (0.21 at none, at 68.5 GHz).
+  Each VSSDEC pin must therefore meet the plane through 4 to 20 pH.
+  `make ground` does not sweep VSSB's and VSUB's joints, so the S-parameter
+  rows are shown with them at 5 pH only. Do not join ground pins on chip, and tie
+  no ground but VSUB to the substrate.
 - **Shared ground.** The two RF ports' pad grounds may share at most 0.4 pH
   of return: `make ground` found K reaching 1 at 0.5 pH at fast_hot and S12
   passing -40 dB at 0.7 pH. In practice the input and the output need their
   own ground pads and bond wires, joined only on the board's plane.
-- **Substrate.** The figures assume a substrate no better a conductor than
-  20 ohm cm under the core's nets; at 2 ohm cm K still held (2.96 at
-  typical, scratch, on the ground revision's drawing with networks from the
-  schematic's search), at 0.5 ohm cm it did not; this was not rerun on the
-  core drawn for its currents.
+- **Substrate.** Every figure rests on the resistive substrate model of the
+  bench environment. Silicon of 20 ohm cm relaxes near 7.6 GHz (its
+  resistivity times its permittivity is about 21 ps), so at 60 GHz most of
+  the substrate's current is displacement current, which that model leaves
+  out. With the silicon's capacitance put across each spreading resistance
+  (C = 21 ps / R), K falls below 1 in the band at typical and at both fast
+  corners, down to -0.68 at fast_hot, and the upper -3 dB edge falls to
+  61.6 GHz at slow_cold and 61.0 GHz at slow_hot. With that capacitance and
+  VSUB's run and joint both at 0 pH, every S-parameter row held at every
+  corner (K of 2.85 or more, S21 at 60 GHz down to 21.7 dB at slow_hot).
+  These are scratch runs of the sparam bench on the extracted core. The
+  amplifier is not yet shown stable on a substrate with its own capacitance.
 - **Coils and networks.** The matching networks are part of the IP but lie
   outside the drawn core. Stage 1's 5 ohm collector damper belongs to
   inter-stage 1 and sits at the c1 pin, ahead of the collector coil. Their
@@ -569,7 +585,9 @@ scaled replica bias for each stage.
 Every row of the specification's sign-off and of the project's own is met
 on the extracted core at every corner for the base variant, and on the
 schematic for the high-power variant. The pending list (signoff/pending)
-holds the high-power variant's drawing. K and mu from 110 to 300 GHz are
+holds the high-power variant's drawing and the substrate's own capacitance,
+under which the base variant's K falls below 1 in the band (Integration
+rules, Substrate). K and mu from 110 to 300 GHz are
 printed and held by no row, and the stability envelope around the bench
 environment's estimated returns has not been run. The ring-down row covers
 the base variant; the high-power variant's schematic keeps K above 50 from

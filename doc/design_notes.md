@@ -309,6 +309,26 @@ networks from the schematic's search) at 50, 10, 2 and 0.5 ohm cm gave K of
 amplifier needs the substrate to be no better a conductor than about
 2 ohm cm under its nets.
 
+### The silicon's own capacitance
+Not fixed. The substrate model of `make extract` is resistive, but silicon
+of 20 ohm cm relaxes near 7.6 GHz (rho times its permittivity, 11.9 times
+that of free space, is 21 ps), so at 60 GHz most of the current under each
+net is displacement current. A disc on a half-space has the same geometry
+for both, so the silicon's capacitance under each net is 21 ps over its
+spreading resistance, 14.5 fF under b1's 1.46 kohm. With that capacitance
+across each of the 131 spreading resistances of the extracted core (a
+scratch copy of build/extracted/pa_core.bench.spice, sparam bench, every
+corner, 2026-12-24), K fell to 0.008 at 57.75 GHz at tt, -0.20 at fast_cold
+and -0.68 at 60 GHz at fast_hot, mu to 0.57, and the upper -3 dB edge to
+61.6 GHz at slow_cold and 61.0 GHz at slow_hot. The substrate node couples
+every stage through VSUB's 586 pH run: with VSUB's run and joint both at
+0 pH every S-parameter row held at every corner (K of 2.85 or more at
+fast_cold, S21 at 60 GHz 21.7 dB at slow_hot and 26.1 dB at tt), while
+the run at 0 pH with the 5 pH joint left gave K of -1.87, -0.84, -1.03 and
+-3.32 at tt, fast_cold, fast_hot and slow_hot. A stiff substrate tie near
+the devices is the direction these runs point to; it is not drawn, and the
+item stays open in signoff/pending.
+
 ### The held-base stack swung at the switch-on
 Two stacked Vbe multipliers replace the single one (QM idled at 1.8 to
 2.05 V collector-emitter with 9.1 kohm at its base). Without decoupling at
@@ -852,13 +872,18 @@ fast_cold and 3.73 V at fast_hot (stage 3 Q2, 135 degrees), highest current
 3.45 mA at fast_cold and 3.51 mA at fast_hot (stage 3 Q1, 270 degrees), the
 latter 0.3 % over ICMAX as before.
 
-`make ground`: K first at or under 1 with 5 pH added to each device return
-at typical and 4 pH at fast_cold (4 and 3 pH before the damper), and S12
-passes -40 dB with 4 pH added at both. At fast_cold the decoupling returns
-still need 3 pH added for K (0.21 at none, at 68.5 GHz, against -0.30
-before). The return
-both ports share reaches K of 1 at 0.5 pH at fast_hot and S12 of -40 dB at
-0.7 pH at tt and the slow corners, as before.
+`make ground`, which now sweeps the device and decoupling joints at every
+corner (3 min 43 s on 8 cores): K first at or under 1 with 2 pH at the
+device bands at fast_hot (0.84, and 1.23 at 1 pH), 4 pH at fast_cold, 5 pH
+at typical and 6 pH at slow_cold and slow_hot; before the damper typical
+and fast_cold read 4 and 3 pH, and fast_hot had not been swept. S12 passes
+-40 dB with 4 pH at the bands at every corner but slow_hot, which holds it
+to 5 pH. The decoupling joints hold K above 1 from 4 to 20 pH at every
+corner; under that K falls to 0.91 at 3 pH and 0.83 at none at fast_hot,
+and at fast_cold to 0.21 at none (68.5 GHz, against -0.30 before), holding
+again from 3 pH. The return both ports share reaches K of 1 at 0.5 pH at
+fast_hot and S12 of -40 dB at 0.7 pH at tt and the slow corners, as
+before.
 
 `make mismatch`, `make loadpull`, `make factors` and `make crossings` were
 not run again; their records below are from the core before the damper.
