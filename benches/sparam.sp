@@ -121,6 +121,12 @@ print s21_60g_db s21_min_db bw_low_ghz bw_high_ghz s11_max_db s12_max_db k_min k
 * still has gain; printed beside the ring-down bench, no row reads them
 sp lin 381 110g 300g
 let ghz = real(frequency)/1e9
+
+* a sweep that did not run leaves the 1 to 110 GHz plot current, whose
+* minimum would then be printed as this one's
+if ghz[0] lt 109.9
+  echo "error: the 110 to 300 GHz sweep did not run"
+end
 let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
 let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - (s_1_1*s_2_2 - s_1_2*s_2_1)*conj(s_1_1)) + mag(s_1_2*s_2_1))

@@ -25,7 +25,8 @@ Xout c3 vccd3 rfout 0 match_out lchoke={lchoke} cshunt={cshunt_out} lseries={lse
 * capacitance, where Q2 shows a negative output resistance, and without this
 * loss the amplifier oscillates there with no drive at the fast corners.
 * 5 ohm at typical and 4.6 ohm at bcs. Stage 1's 12.5 mA at the rated input
-* is 0.3 mA per um of its width.
+* is 0.3 mA per um of its width. Its substrate terminal is on the plane,
+* as the die outside the core is; on VSUB, K at fast_hot falls to 1.05.
 Xdamp1 c1 c1_damped 0 rppd w=40u l=0.5u b=0
 
 Xcore b1 c1 bias1 vccd1 b2 c2 bias2 vccd2 b3 c3 bias3 vccd3 vcc iref

@@ -187,6 +187,14 @@ floating, and with coils whose Q rises with frequency (scratch copies of
 the ringdown decks at tt and the fast corners, doc/design_notes.md, The
 core rang at 145 GHz with no drive).
 
+The damper's substrate terminal is on the plane (node 0), as the benches
+model the die outside the core. With it on VSUB instead, the lowest K from 1 to 110 GHz falls
+to 1.05 at fast_hot (1.69 on the plane) and 1.63 at fast_cold, S21 at
+60 GHz rises by 0.23 dB at typical, and the ring-down still holds, 8.9e-6
+at worst (scratch copies of the sparam and ringdown runs at every corner,
+extracted). The damper must therefore be drawn with substrate taps tied
+to the plane beside it.
+
 ## Behavioural model
 
 model/shurra.va is a Verilog-A model compiled by OpenVAF (`make model`) with

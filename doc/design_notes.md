@@ -834,6 +834,17 @@ damper's own mismatch draw comes ahead of the core's in the netlist, so the
 103.2 to 125.7 mW (104.1 to 121.1 mW before), with the nominal unchanged
 at 112.21 mW.
 
+### The damper's substrate terminal
+The damper's rppd has its substrate terminal on node 0, the plane, as the
+networks around the core are modelled, while every rppd inside the core has
+it on VSUB. A scratch copy with the terminal on VSUB (sparam and ringdown
+benches, every corner, extracted, 2026-12-24) gave a lowest K from 1 to
+110 GHz of 3.37, 1.63 and 1.05 at tt, fast_cold and fast_hot (4.08, 2.26
+and 1.69 on the plane), S21 at 60 GHz of 27.91 dB at tt (27.68), and a
+ring-down of 8.9e-6 at worst. Both hold every row, but on VSUB the margin
+at fast_hot is thin, so the damper must be drawn with substrate taps tied
+to the plane beside it, or the benches run again with its drawn tie.
+
 ### Output P1dB at the fast corners with long steps
 The compression bench at fast_cold and fast_hot with each step held 360
 carrier cycles (6 ns) instead of 40, outside CI, on the extracted core with
