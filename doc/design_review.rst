@@ -663,3 +663,9 @@ Integration rules
      - Joints swept at every corner, rules narrowed, substrate law stated,
        capacitance left open.
      - ``make ground``
+   * - L2
+     - The ground tolerances were each found alone; at fast_hot two at
+       their limits together give K 0.78 to 0.93.
+     - moderate
+     - Datasheet says the tolerances do not add, with the paired figures.
+     - scratch sparam runs

@@ -118,7 +118,7 @@ Longer records, run outside CI:
 | `make supply` | saturated output and peak PAE at typical at 2.3, 2.5 and 2.7 V, into build/supply.txt |
 | `make model` | compile model/shurra.va with OpenVAF into build/model/shurra.osdi |
 | `make tune` | Nelder-Mead search of the matching networks at typical, into netlist/networks.spice |
-| `make ground` | S-parameters at every corner with a return shared by both ports swept from 0 to 50 pH, and with 0 to 20 pH added to each stage's device and decoupling joints |
+| `make ground` | S-parameters at every corner with a return shared by both ports swept from 0 to 50 pH, and with 0 to 20 pH added to each stage's device and then decoupling joints, one sweep at a time with the other joints at the benches' values |
 | `make mismatch` | idle bench over 200 fixed seeds at typical on the sign-off's netlist, mean and sigma of the DC power |
 | `make factors` | S-parameters one corner factor at a time (sweeps/corners.toml) |
 | `make crossings` | sparam and idle at the crossings of the ranges (sweeps/corners.toml) |

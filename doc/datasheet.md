@@ -531,9 +531,10 @@ and draws a supply current that grows with drive (doc/model_records.md).
   VSUB through 5 pH each. The decoupling ground's joint lies in series with
   the collector choke's return through its decap and is part of the output
   network, so it has a floor as well as a ceiling. With the same joint at
-  all three VSSDEC pins and none at the bands, K stays above 1 from 4 pH to
-  20 pH at every corner and falls under 1 below 4 pH at fast_hot (0.91 at 3
-  pH, 0.83 at none) and below 3 pH at fast_cold (0.21 at none, at 68.5 GHz).
+  all three VSSDEC pins, K stays above 1 from 4 pH to 20 pH at every corner
+  with no joint at the bands, and falls under 1 below 4 pH at fast_hot (0.91
+  at 3 pH, 0.83 at none) and below 3 pH at fast_cold (0.21 at none, at 68.5
+  GHz).
   Each VSSDEC pin must therefore meet the plane through 4 to 20 pH.
   `make ground` does not sweep VSSB's and VSUB's joints, so the S-parameter
   rows are shown with them at 5 pH only. Do not join ground pins on chip, and tie
@@ -542,6 +543,16 @@ and draws a supply current that grows with drive (doc/model_records.md).
   of return: `make ground` found K reaching 1 at 0.5 pH at fast_hot and S12
   passing -40 dB at 0.7 pH. In practice the input and the output need their
   own ground pads and bond wires, joined only on the board's plane.
+- **Together.** Each tolerance above was found with every other joint at
+  the benches' value, and they do not add: at fast_hot two of them at their
+  limits together take K below 1. With 1 pH at each band and 4 pH at each
+  VSSDEC pin K falls to 0.86 at 62.5 GHz (mu 0.98); that pair holds K above
+  1 at the other four corners, fast_cold lowest at 1.40. With 0.4 pH shared
+  by the pad grounds, K falls to 0.93 beside 1 pH at the bands, and to 0.78
+  beside 4 pH at the VSSDEC pins, where the lower -3 dB edge also rises to
+  59.1 GHz, past the 58 GHz limit. These are scratch runs of the sparam
+  bench on the extracted core, two joints set at once; the joints have not
+  been swept together, so no combined tolerance is given.
 - **Substrate.** Every figure rests on the resistive substrate model of the
   bench environment. Silicon of 20 ohm cm relaxes near 7.6 GHz (its
   resistivity times its permittivity is about 21 ps), so at 60 GHz most of
