@@ -664,8 +664,8 @@ Integration rules
        capacitance left open.
      - ``make ground``
    * - L2
-     - The ground tolerances were each found alone; at fast_hot two at
-       their limits together give K 0.78 to 0.93.
+     - The ground tolerances were each found alone; at fast_hot any two
+       at their limits together take K below 1.
      - moderate
      - Datasheet says the tolerances do not add, with the paired figures.
-     - scratch sparam runs
+     - no gate; scratch sparam runs only

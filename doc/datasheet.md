@@ -550,9 +550,12 @@ and draws a supply current that grows with drive (doc/model_records.md).
   1 at the other four corners, fast_cold lowest at 1.40. With 0.4 pH shared
   by the pad grounds, K falls to 0.93 beside 1 pH at the bands, and to 0.78
   beside 4 pH at the VSSDEC pins, where the lower -3 dB edge also rises to
-  59.1 GHz, past the 58 GHz limit. These are scratch runs of the sparam
-  bench on the extracted core, two joints set at once; the joints have not
-  been swept together, so no combined tolerance is given.
+  59.1 GHz, past the 58 GHz limit. These K and mu are the lowest from 1 to
+  110 GHz; from 110 to 300 GHz K stayed above 5 and mu above 1 in each of
+  these runs. They are scratch runs of the sparam bench on the extracted
+  core, two joints set at once, with no kick or drive run at those joints;
+  the joints have not been swept together, so no combined tolerance is
+  given.
 - **Substrate.** Every figure rests on the resistive substrate model of the
   bench environment. Silicon of 20 ohm cm relaxes near 7.6 GHz (its
   resistivity times its permittivity is about 21 ps), so at 60 GHz most of

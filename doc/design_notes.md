@@ -890,9 +890,9 @@ at typical and 6 pH at slow_cold and slow_hot; before the damper typical
 and fast_cold read 4 and 3 pH, and fast_hot had not been swept. S12 passes
 -40 dB with 4 pH at the bands at every corner but slow_hot, which holds it
 to 5 pH. With no joint at the bands, the decoupling joints hold K above 1
-from 4 to 20 pH at every corner; under that K falls to 0.91 at 3 pH and 0.83 at none at fast_hot,
-and at fast_cold to 0.21 at none (68.5 GHz, against -0.30 before), holding
-again from 3 pH. The return both ports share reaches K of 1 at 0.5 pH at
+from 4 to 20 pH at every corner; under that K falls to 0.91 at 3 pH and
+0.83 at none at fast_hot, and at fast_cold to 0.21 at none (68.5 GHz,
+against -0.30 before), holding again from 3 pH. The return both ports share reaches K of 1 at 0.5 pH at
 fast_hot and S12 of -40 dB at 0.7 pH at tt and the slow corners, as
 before.
 
